@@ -1,0 +1,172 @@
+"""Rise and fall pin capacitance: charge up to the delay threshold over the voltage to it."""
+
+import csv
+from pathlib import Path
+
+import numpy
+
+from . import spice
+from .leak import Settings, WRITE_TEMPERATURE, check_levels
+from .stimulus import Instance, instance_block, write_end, write_sequence
+
+# input edge between the slew thresholds, the same for every pin and cell
+REFERENCE_SLEW = 100e-12
+MAX_STEP = 5e-12
+SETTLE_AFTER_EDGE = 1e-9
+
+
+class CapacitanceError(Exception):
+    pass
+
+
+def ramp_time(header, rising):
+    sense = "rise" if rising else "fall"
+    lower = header.thresholds[f"slew_lower_threshold_pct_{sense}"]
+    upper = header.thresholds[f"slew_upper_threshold_pct_{sense}"]
+    if not 0 <= lower < upper <= 100:
+        raise CapacitanceError(f"slew thresholds {lower} and {upper} cannot define a ramp")
+    return REFERENCE_SLEW / ((upper - lower) / 100.0)
+
+
+def threshold_fraction(header, rising):
+    pct = header.thresholds["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"]
+    if not 0 < pct < 100:
+        raise CapacitanceError(f"input threshold {pct} % is not inside the swing")
+    return pct / 100.0
+
+
+def window_capacitance(time, volts, current, start, vdd, fraction, rising):
+    """Charge drawn from the source between the edge start and the threshold crossing, over the swing to it.
+
+    `current` is the source's branch current (ngspice sign: positive into the + node)."""
+    time = numpy.asarray(time, dtype=float)
+    volts = numpy.asarray(volts, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if not (len(time) == len(volts) == len(current)) or len(time) < 3:
+        raise CapacitanceError("waveforms of unequal or too short length")
+    target = fraction * vdd
+    after = time >= start
+    if not after.any():
+        raise CapacitanceError("no sample after the edge start")
+    begin = int(numpy.argmax(after))
+    crossed = (volts >= target) if rising else (volts <= target)
+    crossed &= after
+    if not crossed.any():
+        raise CapacitanceError("input never crosses the threshold")
+    stop = int(numpy.argmax(crossed))
+    if stop <= begin:
+        raise CapacitanceError("threshold crossed at the edge start")
+    span = volts[stop] - volts[stop - 1]
+    share = (target - volts[stop - 1]) / span if span else 1.0
+    crossing = time[stop - 1] + share * (time[stop] - time[stop - 1])
+    end_current = current[stop - 1] + share * (current[stop] - current[stop - 1])
+    start_current = numpy.interp(start, time, current)
+    start_volts = numpy.interp(start, time, volts)
+
+    times = numpy.concatenate(([start], time[begin:stop], [crossing]))
+    currents = numpy.concatenate(([start_current], current[begin:stop], [end_current]))
+    keep = numpy.concatenate(([True], numpy.diff(times) > 0))
+    charge = -numpy.trapezoid(currents[keep], times[keep])
+    swing = target - start_volts
+    if swing == 0:
+        raise CapacitanceError("no voltage change up to the threshold")
+    return charge / swing
+
+
+def plan(cell):
+    """(pin, state) pairs whose edge changes no output nor the stored value."""
+    pairs = []
+    for state in cell.states():
+        for pin in cell.inputs:
+            if not cell.edge_changes_output(state, pin):
+                pairs.append((pin, state))
+    return pairs
+
+
+def cap_job(kit, cell, pairs, settings, temperature=WRITE_TEMPERATURE):
+    header = kit.header
+    vdd = header.nom_voltage
+    subckt = kit.subckt(cell.name)
+    instances = [Instance(k, state, write_sequence(cell, state)) for k, (pin, state) in enumerate(pairs)]
+    start = write_end(instances)
+    blocks = []
+    for instance, (pin, state) in zip(instances, pairs):
+        rising = state.inputs[pin] == 0
+        blocks.append(instance_block(cell, subckt, instance, vdd, edge=(pin, start, ramp_time(header, rising))))
+    deck = spice.render("cap.sp", cell=cell.name, models=kit.models, section=kit.section,
+                        netlist=kit.netlist, options=spice.options_line(settings.gmin, settings.abstol),
+                        temperature=f"{temperature:g}", body="\n\n".join(blocks))
+    stop = start + max(ramp_time(header, True), ramp_time(header, False)) + SETTLE_AFTER_EDGE
+    keep = []
+    for instance, (pin, state) in zip(instances, pairs):
+        keep += [instance.node(pin), f"vin_{pin.lower()}_{instance.index}#branch"]
+    command = f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g} uic"
+    return spice.Job(f"{cell.name}.cap", deck, [command], keep=keep), instances, start
+
+
+def measure(kit, cells, settings=None, run_root="build/run"):
+    """{cell name: rows}, one row per pin, state and edge."""
+    settings = settings or Settings()
+    header = kit.header
+    vdd = header.nom_voltage
+    jobs, plans = [], []
+    for cell in cells:
+        pairs = plan(cell)
+        job, instances, start = cap_job(kit, cell, pairs, settings)
+        jobs.append(job)
+        plans.append((cell, pairs, instances, start))
+    results = spice.run_jobs(jobs, kit, run_root)
+
+    table = {}
+    for (cell, pairs, instances, start), result in zip(plans, results):
+        vectors = result.plots[0]
+        rows = []
+        for instance, (pin, state) in zip(instances, pairs):
+            check_levels(cell, instance, vectors, vdd, f"after the {pin} edge")
+            rising = state.inputs[pin] == 0
+            node = instance.node(pin)
+            farads = window_capacitance(vectors["time"], vectors[node],
+                                        vectors[f"vin_{pin.lower()}_{instance.index}#branch"],
+                                        start, vdd, threshold_fraction(header, rising), rising)
+            if not 0 < farads < 1e-12:
+                raise CapacitanceError(f"{cell.name} {pin} {cell.when(state)}: {farads:.4g} F is not a pin load")
+            rows.append({"cell": cell.name, "pin": pin, "edge": "rise" if rising else "fall",
+                         "state": state.key, "when": cell.when(state),
+                         "slew_s": f"{REFERENCE_SLEW:.4g}", "capacitance_F": f"{farads:.6e}"})
+        table[cell.name] = rows
+    return table
+
+
+def summary(rows):
+    """Largest rise and fall value of each pin: {pin: {"rise": F, "fall": F}}."""
+    found = {}
+    for row in rows:
+        pin, edge, value = row["pin"], row["edge"], float(row["capacitance_F"])
+        found.setdefault(pin, {})
+        if edge not in found[pin] or value > found[pin][edge]:
+            found[pin][edge] = value
+    for pin, edges in found.items():
+        for edge in ("rise", "fall"):
+            if edge not in edges:
+                raise CapacitanceError(f"pin {pin} has no {edge} edge that leaves the outputs alone")
+    return found
+
+
+def write_csv(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CapacitanceError(f"capacitance table missing: {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise CapacitanceError(f"capacitance table empty: {path}")
+    return rows

@@ -1,0 +1,162 @@
+"""Per-state leakage: a clocked write in a transient, then DC operating points at each corner."""
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+from .kit import RETURNS, SUPPLIES
+from .stimulus import Instance, instance_block, write_end, write_sequence
+
+RAIL_TOLERANCE = 0.10     # share of the supply
+BALANCE_TOLERANCE = 0.01  # supplies against returns
+WRITE_TEMPERATURE = 25.0
+
+
+class StateError(Exception):
+    pass
+
+
+@dataclass
+class Settings:
+    gmin: float = spice.GMIN
+    abstol: float = spice.ABSTOL
+
+
+def _common(kit, cell, settings, temperature):
+    return dict(cell=cell.name, models=kit.models, section=kit.section, netlist=kit.netlist,
+                options=spice.options_line(settings.gmin, settings.abstol),
+                temperature=f"{temperature:g}")
+
+
+def write_job(kit, cell, instances, vdd, settings):
+    subckt = kit.subckt(cell.name)
+    body = "\n\n".join(instance_block(cell, subckt, i, vdd) for i in instances)
+    deck = spice.render("leak_write.sp", body=body,
+                        **_common(kit, cell, settings, WRITE_TEMPERATURE))
+    stop = write_end(instances)
+    return spice.Job(f"{cell.name}.write", deck, [f"tran 10p {stop:.6g} 0 50p uic"])
+
+
+def settle_job(kit, cell, instances, vdd, written, corners, settings):
+    subckt = kit.subckt(cell.name)
+    body = "\n\n".join(instance_block(cell, subckt, i, vdd, dc=True) for i in instances)
+    nodesets = []
+    for instance in instances:
+        for net in _held_nets(cell, subckt, instance):
+            volts = written[net.lower()][-1]
+            nodesets.append(f".nodeset v({net})={volts:.6g}")
+    deck = spice.render("leak_settle.sp", body=body, nodesets="\n".join(nodesets),
+                        **_common(kit, cell, settings, corners[0].temperature))
+    commands = []
+    for corner in corners:
+        commands += [f"option temp={corner.temperature:g}", "op"]
+    return spice.Job(f"{cell.name}.settle", deck, commands)
+
+
+def _held_nets(cell, subckt, instance):
+    nets = [f"{instance.name}.{net}" for net in subckt.internal_nets]
+    nets += [instance.node(pin) for pin in cell.outputs]
+    return nets
+
+
+def instances_for(cell, states=None):
+    states = states if states is not None else cell.states()
+    return [Instance(k, state, write_sequence(cell, state)) for k, state in enumerate(states)]
+
+
+def check_levels(cell, instance, vectors, vdd, where):
+    """Output and storage net must sit within 10 % of the rail the state gives."""
+    state = instance.state
+    expected = {f"output {pin}": (instance.node(pin), level)
+                for pin, level in cell.output_levels(state).items()}
+    expected["storage net"] = (f"{instance.name}.{cell.storage_net}", cell.storage_level(state))
+    levels = {}
+    for label, (node, level) in expected.items():
+        node = node.lower()
+        if node not in vectors:
+            raise StateError(f"{cell.name} {state.key} {where}: no vector for {node}")
+        volts = float(vectors[node][-1])
+        if abs(volts - level * vdd) > RAIL_TOLERANCE * vdd:
+            raise StateError(f"{cell.name} state {cell.when(state)} {where}: {label} at {volts:.3f} V, "
+                             f"expected {level * vdd:.2f} V")
+        levels[label] = volts
+    return levels
+
+
+def state_row(cell, corner, instance, vectors, vdd):
+    k = instance.index
+    current = {}
+    for pin in SUPPLIES + RETURNS:
+        current[pin] = float(vectors[f"v{pin.lower()}_{k}#branch"][0])
+    for pin in cell.inputs:
+        current[pin] = float(vectors[f"vin_{pin.lower()}_{k}#branch"][0])
+    power = {pin: -vdd * current[pin] for pin in SUPPLIES}
+    drawn = -sum(current[pin] for pin in SUPPLIES)
+    returned = sum(current[pin] for pin in RETURNS)
+    imbalance = abs(drawn - returned) / abs(drawn) if drawn else float("inf")
+    if imbalance > BALANCE_TOLERANCE:
+        raise StateError(f"{cell.name} state {cell.when(instance.state)} at {corner.name}: supplies draw "
+                         f"{drawn:.4g} A but VGND and VNB return {returned:.4g} A")
+    levels = check_levels(cell, instance, vectors, vdd, f"at {corner.name}")
+    row = {"cell": cell.name, "corner": corner.name, "temperature_c": f"{corner.temperature:g}",
+           "extrapolated": "yes" if corner.extrapolated else "no",
+           "state": instance.state.key, "when": cell.when(instance.state)}
+    for pin in cell.inputs:
+        row[pin] = instance.state.inputs[pin]
+    row["IQ"] = instance.state.stored
+    row["power_VPWR_W"] = f"{power['VPWR']:.6e}"
+    row["power_VPB_W"] = f"{power['VPB']:.6e}"
+    row["power_total_W"] = f"{power['VPWR'] + power['VPB']:.6e}"
+    for pin in SUPPLIES + RETURNS:
+        row[f"current_{pin}_A"] = f"{current[pin]:.6e}"
+    for pin in cell.inputs:
+        row[f"current_{pin}_A"] = f"{current[pin]:.6e}"
+    row["balance_pct"] = f"{100 * imbalance:.4f}"
+    for label, volts in levels.items():
+        row["v_" + label.replace("output ", "").replace(" ", "_")] = f"{volts:.4f}"
+    return row
+
+
+def measure(kit, cells, corners, settings=None, states=None, run_root="build/run"):
+    """Rows of per-state leakage for each cell and corner: {cell name: {corner name: [rows]}}."""
+    settings = settings or Settings()
+    vdd = corners[0].voltage
+    plans = {cell.name: instances_for(cell, states) for cell in cells}
+    writes = spice.run_jobs([write_job(kit, cell, plans[cell.name], vdd, settings) for cell in cells],
+                            kit, run_root)
+    settles = []
+    for cell, result in zip(cells, writes):
+        written = result.plots[0]
+        for instance in plans[cell.name]:
+            check_levels(cell, instance, written, vdd, "after the write")
+        settles.append(settle_job(kit, cell, plans[cell.name], vdd, written, corners, settings))
+    results = spice.run_jobs(settles, kit, run_root)
+
+    table = {}
+    for cell, result in zip(cells, results):
+        table[cell.name] = {}
+        for corner, vectors in zip(corners, result.plots):
+            table[cell.name][corner.name] = [state_row(cell, corner, instance, vectors, vdd)
+                                             for instance in plans[cell.name]]
+    return table
+
+
+def write_csv(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StateError(f"leakage table missing: {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise StateError(f"leakage table empty: {path}")
+    return rows

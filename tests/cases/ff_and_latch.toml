@@ -1,0 +1,19 @@
+# A cell cannot be both a flip-flop and a latch.
+cell = "sky130_fd_sc_hd__dfrtp_1"
+inputs = ["CLK", "D", "RESET_B"]
+
+[outputs]
+Q = "IQ"
+
+[ff]
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RESET_B"
+
+[latch]
+enable = "CLK"
+data_in = "D"
+
+[storage]
+net = "a_1283_21#"
+inverted = true
