@@ -6,12 +6,17 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .leak import Settings, WRITE_TEMPERATURE, check_levels
-from .stimulus import Instance, instance_block, write_end, write_sequence
+from .leak import Settings, check_levels, held_nets, instances_for, write_job
+from .stimulus import Instance, instance_block, write_sequence
 
 # input edge between the slew thresholds, the same for every pin and cell
 REFERENCE_SLEW = 100e-12
-MAX_STEP = 5e-12
+MAX_STEP = 2e-12
+EDGE_START = 100e-12
+
+# A transient from an operating point stalls at its first step with abstol 1e-18 in ngspice 45.
+# Edge currents are near 10 uA, so 1e-15 A costs nothing here; leakage operating points keep 1e-18.
+EDGE_ABSTOL = 1e-15
 SETTLE_AFTER_EDGE = 1e-9
 
 
@@ -83,57 +88,75 @@ def plan(cell):
     return pairs
 
 
-def cap_job(kit, cell, pairs, settings, temperature=WRITE_TEMPERATURE):
+def edge_job(kit, cell, pairs, written, corners, settings):
+    """Inputs held at the state's levels, internal nets set from the write, then one edge per corner."""
     header = kit.header
     vdd = header.nom_voltage
     subckt = kit.subckt(cell.name)
-    instances = [Instance(k, state, write_sequence(cell, state)) for k, (pin, state) in enumerate(pairs)]
-    start = write_end(instances)
-    blocks = []
+    states = {state.key: k for k, state in enumerate(unique_states(pairs))}
+    instances = [Instance(k, state, write_sequence(cell, state)[-1:]) for k, (pin, state) in enumerate(pairs)]
+    blocks, nodesets = [], []
     for instance, (pin, state) in zip(instances, pairs):
         rising = state.inputs[pin] == 0
-        blocks.append(instance_block(cell, subckt, instance, vdd, edge=(pin, start, ramp_time(header, rising))))
+        blocks.append(instance_block(cell, subckt, instance, vdd,
+                                     edge=(pin, EDGE_START, ramp_time(header, rising))))
+        written_nodes = held_nets(cell, subckt, Instance(states[state.key], state, []))
+        for net, node in held_nets(cell, subckt, instance).items():
+            nodesets.append(f".nodeset v({node})={written[written_nodes[net].lower()][-1]:.6g}")
     deck = spice.render("cap.sp", cell=cell.name, models=kit.models, section=kit.section,
-                        netlist=kit.netlist, options=spice.options_line(settings.gmin, settings.abstol),
-                        temperature=f"{temperature:g}", body="\n\n".join(blocks))
-    stop = start + max(ramp_time(header, True), ramp_time(header, False)) + SETTLE_AFTER_EDGE
+                        netlist=kit.netlist, options=spice.options_line(settings.gmin, EDGE_ABSTOL),
+                        temperature=f"{corners[0].temperature:g}", body="\n\n".join(blocks),
+                        nodesets="\n".join(nodesets))
+    stop = EDGE_START + max(ramp_time(header, True), ramp_time(header, False)) + SETTLE_AFTER_EDGE
     keep = []
     for instance, (pin, state) in zip(instances, pairs):
         keep += [instance.node(pin), f"vin_{pin.lower()}_{instance.index}#branch"]
-    command = f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g} uic"
-    return spice.Job(f"{cell.name}.cap", deck, [command], keep=keep), instances, start
+    commands = []
+    for corner in corners:
+        commands += [f"option temp={corner.temperature:g}", f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
+    return spice.Job(f"{cell.name}.cap", deck, commands, keep=keep), instances
 
 
-def measure(kit, cells, settings=None, run_root="build/run"):
-    """{cell name: rows}, one row per pin, state and edge."""
+def unique_states(pairs):
+    found = {}
+    for pin, state in pairs:
+        found.setdefault(state.key, state)
+    return list(found.values())
+
+
+def measure(kit, cells, corners, settings=None, run_root="build/run"):
+    """{cell name: {corner name: rows}}, one row per pin, state and edge."""
     settings = settings or Settings()
     header = kit.header
     vdd = header.nom_voltage
-    jobs, plans = [], []
-    for cell in cells:
-        pairs = plan(cell)
-        job, instances, start = cap_job(kit, cell, pairs, settings)
-        jobs.append(job)
-        plans.append((cell, pairs, instances, start))
-    results = spice.run_jobs(jobs, kit, run_root)
+    plans = {cell.name: plan(cell) for cell in cells}
+    writes = spice.run_jobs([write_job(kit, cell, instances_for(cell, unique_states(plans[cell.name])),
+                                       vdd, settings) for cell in cells], kit, run_root)
+    jobs = [edge_job(kit, cell, plans[cell.name], result.plots[0], corners, settings)
+            for cell, result in zip(cells, writes)]
+    results = spice.run_jobs([job for job, instances in jobs], kit, run_root)
 
     table = {}
-    for (cell, pairs, instances, start), result in zip(plans, results):
-        vectors = result.plots[0]
-        rows = []
-        for instance, (pin, state) in zip(instances, pairs):
-            check_levels(cell, instance, vectors, vdd, f"after the {pin} edge")
-            rising = state.inputs[pin] == 0
-            node = instance.node(pin)
-            farads = window_capacitance(vectors["time"], vectors[node],
-                                        vectors[f"vin_{pin.lower()}_{instance.index}#branch"],
-                                        start, vdd, threshold_fraction(header, rising), rising)
-            if not 0 < farads < 1e-12:
-                raise CapacitanceError(f"{cell.name} {pin} {cell.when(state)}: {farads:.4g} F is not a pin load")
-            rows.append({"cell": cell.name, "pin": pin, "edge": "rise" if rising else "fall",
-                         "state": state.key, "when": cell.when(state),
-                         "slew_s": f"{REFERENCE_SLEW:.4g}", "capacitance_F": f"{farads:.6e}"})
-        table[cell.name] = rows
+    for cell, (job, instances), result in zip(cells, jobs, results):
+        table[cell.name] = {}
+        for corner, vectors in zip(corners, result.plots):
+            rows = []
+            for instance, (pin, state) in zip(instances, plans[cell.name]):
+                start = {name: values[:1] for name, values in vectors.items()}
+                check_levels(cell, instance, start, vdd, f"before the {pin} edge at {corner.name}")
+                check_levels(cell, instance, vectors, vdd, f"after the {pin} edge at {corner.name}")
+                rising = state.inputs[pin] == 0
+                farads = window_capacitance(vectors["time"], vectors[instance.node(pin)],
+                                            vectors[f"vin_{pin.lower()}_{instance.index}#branch"],
+                                            EDGE_START, vdd, threshold_fraction(header, rising), rising)
+                if not 0 < farads < 1e-12:
+                    raise CapacitanceError(f"{cell.name} {pin} {cell.when(state)} at {corner.name}: "
+                                           f"{farads:.4g} F is not a pin load")
+                rows.append({"cell": cell.name, "corner": corner.name, "pin": pin,
+                             "edge": "rise" if rising else "fall", "state": state.key,
+                             "when": cell.when(state), "slew_s": f"{REFERENCE_SLEW:.4g}",
+                             "capacitance_F": f"{farads:.6e}"})
+            table[cell.name][corner.name] = rows
     return table
 
 

@@ -172,7 +172,7 @@ class Cell:
         for key in required:
             if key not in self.group:
                 raise CellError(f"{self.path}: {self.kind} group has no {key}")
-        known = set(self.inputs) | {"IQ", "IQN"}
+        known = set(self.inputs) | {"IQ", "IQ_N"}
         for text in list(self.group.values()) + [e.text for e in self.outputs.values()]:
             for name in Expression(text).names:
                 if name not in known:
@@ -187,7 +187,7 @@ class Cell:
     def _values(self, inputs, stored):
         values = dict(inputs)
         values["IQ"] = stored
-        values["IQN"] = 1 - stored
+        values["IQ_N"] = 1 - stored
         return values
 
     def forced(self, inputs):

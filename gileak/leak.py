@@ -43,20 +43,22 @@ def settle_job(kit, cell, instances, vdd, written, corners, settings):
     body = "\n\n".join(instance_block(cell, subckt, i, vdd, dc=True) for i in instances)
     nodesets = []
     for instance in instances:
-        for net in _held_nets(cell, subckt, instance):
-            volts = written[net.lower()][-1]
-            nodesets.append(f".nodeset v({net})={volts:.6g}")
+        for node in held_nets(cell, subckt, instance).values():
+            nodesets.append(f".nodeset v({node})={written[node.lower()][-1]:.6g}")
     deck = spice.render("leak_settle.sp", body=body, nodesets="\n".join(nodesets),
                         **_common(kit, cell, settings, corners[0].temperature))
     commands = []
     for corner in corners:
-        commands += [f"option temp={corner.temperature:g}", "op"]
+        if corner is not corners[0]:
+            commands.append(f"option temp={corner.temperature:g}")
+        commands.append("op")
     return spice.Job(f"{cell.name}.settle", deck, commands)
 
 
-def _held_nets(cell, subckt, instance):
-    nets = [f"{instance.name}.{net}" for net in subckt.internal_nets]
-    nets += [instance.node(pin) for pin in cell.outputs]
+def held_nets(cell, subckt, instance):
+    """Cell net name to the instance's node, for every net that no source drives."""
+    nets = {net: f"{instance.name}.{net}" for net in subckt.internal_nets}
+    nets.update({pin: instance.node(pin) for pin in cell.outputs})
     return nets
 
 

@@ -1,0 +1,61 @@
+# gileak: standby leakage Liberty for sky130 sequential cells
+
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+GILEAK := bin/gileak
+BUILD := build
+SIGNOFF_CONFIG := signoff/gileak.toml
+
+export OMP_NUM_THREADS := 1
+export TMPDIR ?= /tmp
+
+CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80
+LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
+
+.PHONY: venv leak cap lib report sta yosys unit check signoff pending clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+leak: venv
+	$(GILEAK) leak --build $(BUILD)
+
+cap: venv
+	$(GILEAK) cap --build $(BUILD)
+
+lib: leak cap
+	$(GILEAK) lib --build $(BUILD)
+	$(GILEAK) report --build $(BUILD)
+
+# every written library, merged and per cell
+sta: venv
+	$(PY) -m gileak.reads sta $(BUILD)/lib
+
+yosys: venv
+	$(PY) -m gileak.reads yosys $(BUILD)/lib
+
+unit: venv
+	$(PY) -m pytest -q tests
+
+pending: venv
+	$(PY) -m gileak.pending signoff/pending
+
+signoff:
+	signoff run $(SIGNOFF_CONFIG)
+
+check: venv
+	$(MAKE) unit
+	$(MAKE) lib
+	$(MAKE) sta
+	$(MAKE) yosys
+	$(MAKE) pending
+	$(MAKE) signoff
+	$(MAKE) pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,104 @@
+"""gileak command line: one subcommand a stage."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import cap, cells, leak, liberty, report, spice
+from .kit import Kit, KitError
+
+
+def _options(parser):
+    parser.add_argument("--kit", default="sky130_fd_sc_hd")
+    parser.add_argument("--cell", action="append", dest="cells",
+                        help="cell by full or short name; every described cell when left out")
+    parser.add_argument("--corner", action="append", dest="corners",
+                        help="corner name; all four when left out")
+    parser.add_argument("--build", default="build")
+
+
+def _select(args):
+    kit = Kit(args.kit)
+    names = args.cells or cells.available()
+    chosen = [cells.load(name) for name in names]
+    corners = kit.corners()
+    if args.corners:
+        corners = [kit.corner(name) for name in args.corners]
+    return kit, chosen, corners
+
+
+def run_leak(args):
+    kit, chosen, corners = _select(args)
+    table = leak.measure(kit, chosen, corners, run_root=Path(args.build) / "run")
+    for cell_name, by_corner in table.items():
+        for corner_name, rows in by_corner.items():
+            leak.write_csv(rows, Path(args.build) / "leak" / corner_name / f"{cell_name}.csv")
+    print(f"leak: {len(chosen)} cells at {len(corners)} corners")
+
+
+def run_cap(args):
+    kit, chosen, corners = _select(args)
+    table = cap.measure(kit, chosen, corners, run_root=Path(args.build) / "run")
+    for cell_name, by_corner in table.items():
+        for corner_name, rows in by_corner.items():
+            cap.write_csv(rows, Path(args.build) / "cap" / corner_name / f"{cell_name}.csv")
+    print(f"cap: {len(chosen)} cells at {len(corners)} corners")
+
+
+def run_lib(args):
+    kit, chosen, corners = _select(args)
+    build = Path(args.build)
+    header = kit.header
+    for corner in corners:
+        entries = []
+        for cell in chosen:
+            rows = leak.read_csv(build / "leak" / corner.name / f"{cell.name}.csv")
+            capacitance = cap.summary(cap.read_csv(build / "cap" / corner.name / f"{cell.name}.csv"))
+            entry = (cell, kit.area(cell.name), rows, capacitance)
+            entries.append(entry)
+            liberty.write_library(build / "lib" / corner.name / f"{cell.name}.lib", header, corner,
+                                  f"{cell.name}__{corner.name}", [entry])
+        liberty.write_library(build / "lib" / f"{corner.name}.lib", header, corner,
+                              header.library_name(corner.name), entries)
+    print(f"lib: {len(chosen)} cells at {len(corners)} corners")
+
+
+def run_report(args):
+    kit, chosen, corners = _select(args)
+    shipped = kit.header_path
+    parts = [f".. Written by gileak report from {args.build}/ ({report.run_label()}).", ""]
+    for cell in chosen:
+        parts += [cell.name, "-" * len(cell.name), "",
+                  "Leakage power per state in pW, from VPWR and from VPB.", ""]
+        parts += [report.rst_table(*report.leakage_table(kit, cell, args.build, corners, shipped)), ""]
+        parts += ["Pin capacitance in fF, the largest over the states whose edge changes no output.", ""]
+        parts += [report.rst_table(*report.capacitance_table(cell, args.build, corners)), ""]
+    path = Path(args.build) / "report" / "tables.rst"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts))
+    print(f"report: {path}")
+
+
+STAGES = {"leak": run_leak, "cap": run_cap, "lib": run_lib, "report": run_report}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gileak")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in STAGES:
+        _options(commands.add_parser(name))
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        STAGES[args.command](args)
+    except (KitError, cells.CellError, leak.StateError, cap.CapacitanceError,
+            liberty.LibertyError, spice.SimulationError, report.ReportError) as error:
+        print(f"gileak {args.command}: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.command}: {time.time() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+"""The pending list: every unmet figure and unbuilt part, one row each."""
+
+import sys
+from pathlib import Path
+
+# gates that never stand on the list once built
+ACCURACY_GATES = ("kit-median", "estimator-unseen", "estimator-playback", "timed-paths")
+NOT_BUILT = "not built yet"
+
+
+class PendingError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"pending list missing: {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or ":" not in parts[0]:
+            raise PendingError(f"{path}:{number}: a row is a key and its reason: '{line}'")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def check(rows):
+    """Raises when an accuracy gate stands on the list as unmet, or a key repeats."""
+    seen = set()
+    for key, reason in rows:
+        if key in seen:
+            raise PendingError(f"{key} stands twice")
+        seen.add(key)
+        gate = next((name for name in ACCURACY_GATES if name in key.lower()), None)
+        if gate and not reason.startswith(NOT_BUILT):
+            raise PendingError(f"{key}: the accuracy gate {gate} never stands on the pending list ({reason})")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else "signoff/pending"
+    try:
+        rows = read(path)
+        check(rows)
+    except PendingError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    print(f"{path}: {len(rows)} rows")
+    for key, reason in rows:
+        print(f"  {key:40s} {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

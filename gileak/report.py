@@ -1,0 +1,110 @@
+"""Results tables, with the shipped tt_025C_1v80 figure of each state for reference."""
+
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from . import cap, leak
+from .cells import Expression
+
+# the shipped library is read here only, and only for comparison
+
+
+class ReportError(Exception):
+    pass
+
+
+def kit_leakage(path, cell_name):
+    """[(when expression, watts)] of one cell in a shipped Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"shipped Liberty missing: {path}")
+    text = path.read_text(errors="replace")
+    start = text.find(f'cell ("{cell_name}")')
+    if start < 0:
+        raise ReportError(f"{cell_name} not in {path}")
+    end = text.find("\n    cell (", start + 1)
+    block = text[start:end if end > 0 else len(text)]
+    unit = re.search(r'leakage_power_unit\s*:\s*"?1(\w+)"?', text)
+    if not unit or unit.group(1) != "nW":
+        raise ReportError(f"{path}: leakage_power_unit is not 1nW")
+    entries = []
+    for group in re.finditer(r"leakage_power\s*\(\s*\)\s*\{([^}]*)\}", block):
+        value = re.search(r"value\s*:\s*([-0-9.eE+]+)", group.group(1))
+        when = re.search(r'when\s*:\s*"([^"]*)"', group.group(1))
+        if not value or not when:
+            raise ReportError(f"{cell_name}: a shipped leakage_power group lacks value or when")
+        entries.append((Expression(when.group(1)), float(value.group(1)) * 1e-9))
+    if not entries:
+        raise ReportError(f"{cell_name}: no leakage_power in {path}")
+    return entries
+
+
+def kit_value(cell, state, entries):
+    """The shipped figure whose when holds in this state, or None where none or several do."""
+    values = dict(state.inputs)
+    values.update(cell.output_levels(state))
+    values.update({"IQ": state.stored, "IQ_N": 1 - state.stored})
+    matches = [watts for expression, watts in entries
+               if all(name in values for name in expression.names) and expression(values)]
+    return matches[0] if len(matches) == 1 else None
+
+
+def run_label():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    return f"commit {commit}{' with local changes' if dirty else ''}, {time.strftime('%Y-%m-%d')}"
+
+
+def _pw(watts):
+    return f"{watts * 1e12:.3f}"
+
+
+def leakage_table(kit, cell, build, corners, shipped):
+    entries = kit_leakage(shipped, cell.name)
+    by_corner = {corner.name: {row["when"]: row for row in
+                               leak.read_csv(Path(build) / "leak" / corner.name / f"{cell.name}.csv")}
+                 for corner in corners}
+    header = ["State (when)"] + [f"{c.name} VPWR / VPB" for c in corners] + ["kit tt_025C_1v80"]
+    lines = []
+    for state in cell.states():
+        when = cell.when(state)
+        row = [f"``{when}``"]
+        for corner in corners:
+            data = by_corner[corner.name].get(when)
+            if data is None:
+                raise ReportError(f"{cell.name} {corner.name}: no row for {when}")
+            row.append(f"{_pw(float(data['power_VPWR_W']))} / {_pw(float(data['power_VPB_W']))}")
+        shipped_value = kit_value(cell, state, entries)
+        row.append("n/a" if shipped_value is None else _pw(shipped_value))
+        lines.append(row)
+    return header, lines
+
+
+def capacitance_table(cell, build, corners):
+    header = ["Pin"] + [f"{c.name} rise / fall" for c in corners]
+    summaries = {c.name: cap.summary(cap.read_csv(Path(build) / "cap" / c.name / f"{cell.name}.csv"))
+                 for c in corners}
+    lines = []
+    for pin in cell.inputs:
+        row = [pin]
+        for corner in corners:
+            values = summaries[corner.name][pin]
+            row.append(f"{values['rise'] * 1e15:.3f} / {values['fall'] * 1e15:.3f}")
+        lines.append(row)
+    return header, lines
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
+    out += ["  ".join(str(item).ljust(w) for item, w in zip(row, widths)) for row in rows]
+    out.append(rule)
+    return "\n".join(out)

@@ -1,0 +1,35 @@
+# gileak
+
+gileak characterises the standby leakage of sky130 flip-flops, latches and clock gates per stored state and per temperature, and writes Liberty that OpenSTA and Yosys read. Every figure comes from the project's own ngspice runs on the kit's BSIM4 models (tt, 1.80 V) at -40, 25, 125 and 150 C. The device models are not qualified above 125 C, so every 150 C figure is marked as extrapolated.
+
+## Set-up
+
+On a fresh machine with the `chip` tools (ngspice 45 with libngspice, OpenSTA, Yosys, the sky130A kit in `$PDK_ROOT`):
+
+    make lib      # builds the venv, measures every cell at every corner, writes build/lib/
+    make check    # unit and simulation tests, the libraries, the OpenSTA and Yosys reads, signoff
+
+The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Python 3.12 or newer. `requirements.txt` pins every package the project imports.
+
+## Tools the project needs
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 and libngspice | every measurement (libngspice through InSpice, one worker process a core) |
+| OpenSTA (`sta`) | reads every written Liberty file; any warning fails |
+| Yosys | maps small designs with each written library |
+| `signoff` | the project's sign-off: `signoff run signoff/gileak.toml` |
+
+`make check` ends with `signoff run`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item still failing stands in `signoff/pending` with its reason, and `make check` prints that list.
+
+## Stages
+
+| Command | Reads | Writes |
+| --- | --- | --- |
+| `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv` |
+| `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
+| `gileak lib` | the two tables above, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+
+Each stage takes `--cell NAME` and `--corner NAME` to run part of the library. `bin/gileak` runs the package from the checkout with the project's venv.
+
+The method is described in `doc/design.rst`, the figures of the last full run in `doc/results.rst`, and the review findings with the tests that cover them in `doc/design_review.rst`.
