@@ -1,6 +1,7 @@
 """Per-state leakage: a clocked write in a transient, then DC operating points at each corner."""
 
 import csv
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,7 +80,7 @@ def check_levels(cell, instance, vectors, vdd, where):
         if node not in vectors:
             raise StateError(f"{cell.name} {state.key} {where}: no vector for {node}")
         volts = float(vectors[node][-1])
-        if abs(volts - level * vdd) > RAIL_TOLERANCE * vdd:
+        if not abs(volts - level * vdd) <= RAIL_TOLERANCE * vdd:
             raise StateError(f"{cell.name} state {cell.when(state)} {where}: {label} at {volts:.3f} V, "
                              f"expected {level * vdd:.2f} V")
         levels[label] = volts
@@ -96,8 +97,11 @@ def state_row(cell, corner, instance, vectors, vdd):
     power = {pin: -vdd * current[pin] for pin in SUPPLIES}
     drawn = -sum(current[pin] for pin in SUPPLIES)
     returned = sum(current[pin] for pin in RETURNS)
-    imbalance = abs(drawn - returned) / abs(drawn) if drawn else float("inf")
-    if imbalance > BALANCE_TOLERANCE:
+    if not drawn > 0 or not math.isfinite(drawn) or not math.isfinite(returned):
+        raise StateError(f"{cell.name} state {cell.when(instance.state)} at {corner.name}: supplies draw "
+                         f"{drawn:.4g} A, which is no leakage")
+    imbalance = abs(drawn - returned) / drawn
+    if not imbalance <= BALANCE_TOLERANCE:
         raise StateError(f"{cell.name} state {cell.when(instance.state)} at {corner.name}: supplies draw "
                          f"{drawn:.4g} A but VGND and VNB return {returned:.4g} A")
     levels = check_levels(cell, instance, vectors, vdd, f"at {corner.name}")

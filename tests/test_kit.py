@@ -29,9 +29,9 @@ def write_header(path, text, old, new):
 
 def test_header_units(kit):
     scale = kit.header.scale
-    assert scale["leakage_power_unit"] == pytest.approx(1e-9)
-    assert scale["capacitive_load_unit"] == pytest.approx(1e-12)
-    assert scale["time_unit"] == pytest.approx(1e-9)
+    assert scale["leakage_power_unit"] == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert scale["capacitive_load_unit"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert scale["time_unit"] == pytest.approx(1e-9, rel=1e-9, abs=0)
 
 
 def test_header_thresholds_and_supplies(kit):

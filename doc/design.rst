@@ -1,0 +1,105 @@
+Design
+======
+
+gileak measures the standby leakage of each legal state of a sequential cell with ngspice, on the
+kit's own netlist and BSIM4 models, and writes it into Liberty as one ``leakage_power`` group per
+state and per supply. This page describes what is built so far. The figures of the last run are in
+``results.rst`` and the review findings in ``design_review.rst``.
+
+Kit and corners
+---------------
+
+Every deck includes the kit's hd SPICE file unchanged and the ``tt`` section of
+``libs.tech/combined/sky130.lib.spice``. Units, delay and slew thresholds, the supply names and the
+operating-condition pattern come from the header of the shipped ``tt_025C_1v80`` Liberty file, read
+at run time. From the pattern ``tt_025C_1v80`` we derive the four corners:
+
+==============  ===========  ============
+Corner          Temperature  Models
+==============  ===========  ============
+tt_n40C_1v80    -40 C        qualified
+tt_025C_1v80    25 C         qualified
+tt_125C_1v80    125 C        qualified
+tt_150C_1v80    150 C        extrapolated
+==============  ===========  ============
+
+The models are not qualified above 125 C, so the 150 C library carries a header comment and the
+defined library attribute ``gileak_models_extrapolated : "true"``, and every CSV row has an
+``extrapolated`` column. Cell areas come from ``SIZE x BY y`` in the kit's LEF.
+
+Cell descriptions
+-----------------
+
+Each cell has a TOML file in ``gileak/cells/`` with its inputs, output functions, the ``ff`` or
+``latch`` group in Liberty's terms, and the storage net with its polarity. The legal states are every
+input combination times both stored values, less those the inputs force: an asserted clear or
+preset fixes the stored value, and an open latch stores its data input. ``dfrtp_1`` has 12 states and
+``dlxtn_1`` has 6.
+
+Per-state leakage
+-----------------
+
+Each state is measured in two phases, with one cell instance per state and its own VPWR, VPB, VGND
+and VNB sources, so the currents of every state are read apart.
+
+1. Write. One transient deck per cell applies a clocked write. For a flip-flop the asynchronous
+   inputs are released, the data inputs are set so that ``next_state`` gives the wanted value
+   whatever the cell held, and the clock rises once. For a latch the enable opens with the data at
+   the wanted value and then closes. Afterwards the inputs move to their final levels one at a time:
+   for a flip-flop the clock first (it can only stay high or fall), then data, then the
+   asynchronous inputs; for a latch the data first and the enable last, which is legal because an
+   open latch's state already equals its data.
+2. Settle. A second deck holds the inputs at DC and puts a ``.nodeset`` on every internal net and
+   output at its value at the end of the 25 C write. One load serves the four corners: the first
+   ``op`` runs at the deck's temperature and each following one after ``option temp``.
+
+After each operating point the outputs and the storage net must sit within 10 % of the rail that
+the state gives, and the current drawn from VPWR and VPB must come back through VGND and VNB within
+1 %. A state that fails either check stops the run with an error naming the state and corner.
+Leakage is the power drawn from VPWR and VPB together, because the pfet_01v8_hvt devices carry pA of
+GIDL into the n-well (dfrtp_1 with reset held at 25 C draws 0.29 pW from VPWR and 16.3 pW from VPB).
+
+Every deck sets the temperature, ``gmin=1e-18`` and ``abstol=1e-18``, and Newton limits by count
+(``itl1``, ``itl2``, ``itl4``). Two transient details are worth knowing:
+
+* The write transient starts with ``uic``. A transient of these cells that starts from an
+  operating point stalls at its first step with ``abstol=1e-18`` in ngspice 45, and the write does
+  not need a solved start because the clocked write sets the state anyway.
+* The capacitance transient (below) starts from an operating point with nodesets, so its deck uses
+  ``abstol=1e-15``. The edge currents are near 10 uA, so this costs nothing in accuracy.
+
+Pin capacitance
+---------------
+
+Rise and fall capacitance is the charge drawn from the pin's source from the start of its edge until
+the input crosses the library's delay threshold (``input_threshold_pct_rise`` and ``_fall``),
+divided by the voltage change up to that point. The edge is a straight ramp with a 100 ps transition
+between the slew thresholds (167 ps from rail to rail with the kit's 20 % and 80 %). Charge over the
+full swing would make rise and fall equal by construction, while the window separates them as the
+kit's figures do.
+
+A capacitance run writes each needed state once in a coarse transient, then loads one deck with an
+instance per pin, state and edge, held at the state by nodesets, and runs one short transient per
+corner. Only states in which the edge changes no output and no stored value are used, and the
+output and storage checks run before and after the edge. The largest value over those states is
+written, so that STA sees the heavier load, and ``capacitance`` is the larger of rise and fall.
+
+Liberty
+-------
+
+``gileak lib`` writes ``build/lib/CORNER/CELL.lib`` with the library name ``CELL__CORNER`` and
+``build/lib/CORNER.lib`` with every cell under the kit's name for that corner. Each cell has the
+four ``pg_pin`` groups, the ``ff`` or ``latch`` group on ``IQ`` and ``IQ_N``, ``function`` on each
+output, the three capacitance attributes on each input, and two ``leakage_power`` groups per state
+(``related_pg_pin`` VPWR and VPB) whose ``when`` covers every input and ``IQ``.
+``cell_leakage_power`` is the mean over states of the two together.
+
+Stack estimator rule
+--------------------
+
+The estimator is not built yet. Its rule for nodes inside a stack is fixed already: a node that is
+reached from a rail only through an nfet passing a high, or a pfet passing a low, is solved with the
+fitted model of the conducting device as well, and never set to the rail. Two nfet_01v8 devices
+(W 0.42 um, L 0.15 um) in series under a high output, upper gate high and lower gate low, leave the
+middle node at 1.493 V at 150 C and draw 21.3 pA, where the lower device alone at the full rail
+draws 26.9 pA. The device sweep therefore needs Vsb up to 1.8 V for such upper devices.

@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+The plan was read by reviewers looking for failures in ordinary operation, in limits and errors, and
+in budgets. Each finding below was checked against the kit before the plan changed. The table gives
+the failing case, the fix that the design now carries, and the test or run that covers it. Where
+the part is not built yet, the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dfrtp_1 with reset held at 25 C draws 0.31 pW from VPWR and 16.3 pW from VPB (GIDL of the
+       off pfet_01v8_hvt devices into the n-well). Counting VPWR alone misses nearly all of it.
+     - high
+     - Leakage is the power of VPWR and VPB, one ``leakage_power`` group per ``pg_pin``. VGND and VNB
+       must return the supply current within 1 %.
+     - ``tests/test_sim.py::test_reset_state_draws_from_the_nwell`` (VPB above 10 times VPWR); the
+       balance check on every state and its limit tests in ``tests/test_checks.py``; signoff's
+       leakage items.
+   * - R2
+     - The fit and the estimator had no GIDL and ignored the 1e-14 A junction floor of zero-area
+       diffusions.
+     - high
+     - Sweeps store the device's own id, igidl, igisl, ibd and ibs; GIDL is its own fitted part.
+     - Not built yet: the sweep, fit and estimator stand in ``signoff/pending``.
+   * - R3
+     - special_nfet_01v8 has bins only for L 0.15 to 0.18 um and W 0.36 to 0.42 um, so the planned
+       length ladder stops the sweep deck.
+     - high
+     - The ladder is cut to each flavour's bin limits; the doubled-length fault targets nfet_01v8 or
+       pfet_01v8_hvt.
+     - Not built yet: the sweep and the fault stand in ``signoff/pending``.
+   * - R4
+     - A cache key without the commands issued after loading would serve the 0 C table from the
+       -55 C entry.
+     - high
+     - The key holds the ordered commands since the load, the analysis, ``.spiceinit`` and the
+       include closure.
+     - Not built yet: the cache comes with the device sweeps.
+   * - R5
+     - gmin 1e-15 moves the VPWR current of dfrtp_1 with reset held by 18 % at -40 C.
+     - medium
+     - Every deck sets gmin 1e-18; the independent run sets its own 1e-17.
+     - ``tests/test_sim.py::test_smaller_gmin_moves_no_figure``: at -40 C a tenfold smaller gmin
+       moves no VPWR or VPB figure of dfrtp_1's 12 states by 0.5 %. The independent run is not
+       built yet.
+   * - R6
+     - Charge over the full swing gives equal rise and fall capacitance by construction, so a swap
+       of the two cannot be seen.
+     - high
+     - Charge up to the delay threshold over the voltage to it, at one reference slew of 100 ps.
+     - ``tests/test_sim.py::test_window_on_a_linear_capacitor`` (a lone 2 fF capacitor through the
+       same source and window, within 0.5 %, rise and fall); dfrtp_1 CLK gives 1.228 and 1.060 fF at
+       25 C. The swap fault is not built yet.
+   * - R7
+     - The default abstol of 1e-12 A leaves sub-pA currents 3 % low.
+     - medium
+     - Every leakage deck sets abstol 1e-18.
+     - ``tests/test_sim.py::test_smaller_abstol_moves_no_figure``: a hundredfold smaller abstol moves
+       no figure of dfrtp_1 at -40 C by 0.5 %. The sweep part is not built yet.
+   * - R8
+     - Loading the models once per state and corner would break the CI budget on two cores.
+     - medium
+     - One load per cell and phase serves the four corners through ``option temp``.
+     - ``tests/test_sim.py::test_option_temp_equals_fresh_deck``: the 150 C figures after
+       ``option temp`` equal those of a deck written at 150 C within 0.1 %. The run times are in the
+       closing notes of each change.
+   * - S1
+     - A second review: the estimator sets a node behind a conducting nfet to the full rail. Two
+       nfet_01v8 (W 0.42 um, L 0.15 um) in series, upper gate high and lower gate low, leave the
+       middle node at 1.493 V at 150 C (1.486 V at 25 C), and the stack draws 21.3 pA where the
+       lower device alone at 1.8 V draws 26.9 pA, so the rail assumption is 26 % high.
+     - high
+     - Such nodes are solved with the conducting device's fitted model, and the Vsb sweep reaches
+       1.8 V. The rule is in ``design.rst``.
+     - Not built yet: ``own:part:estimator:series-stack`` in ``signoff/pending``. The figures come
+       from a two-device ngspice deck on the kit's tt models.
