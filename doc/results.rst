@@ -10,7 +10,7 @@ the total of its one ``leakage_power`` group, and no gate is applied to it yet.
 Three things stand out. VPB carries almost all of the leakage at -40 and 25 C, because the
 pfet_01v8_hvt devices draw pA of GIDL into the n-well. VPWR grows by three to four decades between
 25 and 150 C as subthreshold channel current takes over, so at 150 C it is 98 % of the total. The
-states that store a 1 in dfrtp_1 draw 2.5 to 4 times the shipped figure at 25 C, while the states
+states that store a 1 in dfrtp_1 draw 2.4 to 4 times the shipped figure at 25 C, while the states
 that store a 0 lie within 40 % of it.
 
 
