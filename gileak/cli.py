@@ -28,22 +28,21 @@ def _select(args):
     return kit, chosen, corners
 
 
-def run_leak(args):
+def _measure(args, stage, module):
     kit, chosen, corners = _select(args)
-    table = leak.measure(kit, chosen, corners, run_root=Path(args.build) / "run")
+    table = module.measure(kit, chosen, corners, run_root=Path(args.build) / "run")
     for cell_name, by_corner in table.items():
         for corner_name, rows in by_corner.items():
-            leak.write_csv(rows, Path(args.build) / "leak" / corner_name / f"{cell_name}.csv")
-    print(f"leak: {len(chosen)} cells at {len(corners)} corners")
+            module.write_csv(rows, Path(args.build) / stage / corner_name / f"{cell_name}.csv")
+    print(f"{stage}: {len(chosen)} cells at {len(corners)} corners")
+
+
+def run_leak(args):
+    _measure(args, "leak", leak)
 
 
 def run_cap(args):
-    kit, chosen, corners = _select(args)
-    table = cap.measure(kit, chosen, corners, run_root=Path(args.build) / "run")
-    for cell_name, by_corner in table.items():
-        for corner_name, rows in by_corner.items():
-            cap.write_csv(rows, Path(args.build) / "cap" / corner_name / f"{cell_name}.csv")
-    print(f"cap: {len(chosen)} cells at {len(corners)} corners")
+    _measure(args, "cap", cap)
 
 
 def run_lib(args):
