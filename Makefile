@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-.PHONY: venv leak cap lib report sta yosys unit check signoff pending clean
+.PHONY: venv leak cap lib report verify sta yosys unit check signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -29,8 +29,13 @@ cap: venv
 	$(GILEAK) cap --build $(BUILD)
 
 lib: leak cap
+	$(GILEAK) compare --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
 	$(GILEAK) report --build $(BUILD)
+
+verify: venv
+	$(GILEAK) verify --build $(BUILD)
+	$(GILEAK) histograms --build $(BUILD)
 
 # every written library, merged and per cell
 sta: venv
@@ -51,6 +56,7 @@ signoff:
 check: venv
 	$(MAKE) unit
 	$(MAKE) lib
+	$(MAKE) verify
 	$(MAKE) sta
 	$(MAKE) yosys
 	$(MAKE) pending

@@ -60,7 +60,22 @@ Leakage is the power drawn from VPWR and VPB together, because the pfet_01v8_hvt
 GIDL into the n-well (dfrtp_1 with reset held at 25 C draws 0.29 pW from VPWR and 16.3 pW from VPB).
 
 Every deck sets the temperature, ``gmin=1e-18`` and ``abstol=1e-18``, and Newton limits by count
-(``itl1``, ``itl2``, ``itl4``). Two transient details are worth knowing:
+(``itl1``, ``itl2``, ``itl4``). Each operating point is first solved with ``abstol=1e-18``. When
+ngspice reports gmin stepping, source stepping or its transient operating point, the result is
+thrown away and the point is solved again from the nodesets with ``abstol=1e-17``, then
+``1e-16``. Gmin stepping pulls every node towards ground and can flip the stored value, and the
+transient operating point stops short of convergence (it gave a VPWR current of the wrong sign on
+edfxtp_1), so neither is ever accepted. Direct Newton needs this at -40 C, where edfxtp_1 and
+sdfxtp_2 do not converge with ``1e-18``. On edfxtp_1 at -40 C the supply currents with ``1e-15``,
+``1e-16`` and ``1e-17`` agree to six digits. The ``abstol_A`` column of each row gives the value
+that was used.
+
+Settle decks hold at most 12 states, so that large cells spread over the workers. Each settle also
+saves ``igidl``, ``igisl``, ``ibd`` and ``ibs`` of every transistor, and the rows carry the GIDL and
+junction power (each such current spans the full supply). At 25 C GIDL is 97 % of every dfrtp_1
+state.
+
+Two transient details are worth knowing:
 
 * The write transient starts with ``uic``. A transient of these cells that starts from an
   operating point stalls at its first step with ``abstol=1e-18`` in ngspice 45, and the write does
@@ -93,6 +108,57 @@ four ``pg_pin`` groups, the ``ff`` or ``latch`` group on ``IQ`` and ``IQ_N``, ``
 output, the three capacitance attributes on each input, and two ``leakage_power`` groups per state
 (``related_pg_pin`` VPWR and VPB) whose ``when`` covers every input and ``IQ``.
 ``cell_leakage_power`` is the mean over states of the two together.
+
+Clock gates
+-----------
+
+dlclkp_4 and sdlclkp_1 are described by a ``latch`` group whose enable is ``!CLK`` and whose data is
+``GATE`` (``GATE | SCE`` for sdlclkp_1), with ``GCLK = CLK&IQ``. While CLK is low the latch is open,
+so those states store the enable and the state list drops the others. The storage check uses the
+latch output that feeds the NAND with CLK. The Liberty cell carries ``clock_gating_integrated_cell``
+(``latch_posedge`` and ``latch_posedge_precontrol``) and the ``clock_gate_*_pin`` attributes.
+
+Independent check
+-----------------
+
+``gileak verify`` reads the written per-cell Liberty back with liberty-parser, applies its units, and
+compares every state's VPWR, VPB and total, ``cell_leakage_power`` and every pin's rise, fall and
+plain capacitance with an independent run. That run uses the ngspice executable instead of
+libngspice, writes each state by first storing the opposite value and then the intended one, and
+sets ``gmin=1e-17``, so a gmin bias in either run shows. It shares nothing with the primary
+measurement but the cell descriptions. Leakage must agree within 5 % or 1 pW, whichever is larger,
+and capacitance within 2 %. Each written group is compared by value, so a state written under the
+wrong ``when`` fails on its value, and a state that is missing or written twice is reported as well.
+
+Kit comparison
+--------------
+
+``gileak compare`` takes the median over states of the error of each cell's total at tt_025C_1v80
+against the shipped ``leakage_power`` group whose ``when`` holds in that state (the shipped groups
+name the output rather than ``IQ``). The bound is 25 %. One wider bound of 50 % applies to the whole
+class only with its measured reason: GIDL is more than half of every compared state's leakage, and
+in at least half of the states the shipped figure lies between our leakage less its GIDL and our
+total, so the difference sits in the GIDL part. ``build/compare/reason.txt`` gives the figures of
+the run. A cell that misses is left out of every written library and must stand in
+``signoff/pending`` by name with its error, else the stage fails.
+
+Faults
+------
+
+Four deliberate faults are patches under ``tests/faults/``, each applied by signoff to a copy of the
+project and each failing ``gileak verify`` on a value of its target:
+
+=======================  ==========================================================  ==============
+Fault                    Change                                                      Target
+=======================  ==========================================================  ==============
+inverted_state           dfrtp_1 ``CLK&D&RESET_B&IQ`` written under ``...&!IQ``      tt_025C_1v80
+leakage_1000x            every ``leakage_power`` value 1000 times too large          tt_025C_1v80
+doubled_length           X19 of dfrtp_1 (pfet_01v8_hvt, off when Q is 0) at 0.30 um   tt_150C_1v80
+swapped_capacitance      rise and fall capacitance of dfrtp_1 CLK swapped            tt_025C_1v80
+=======================  ==========================================================  ==============
+
+At 150 C X19 carries about 156 pA of the 520 pA that dfrtp_1 draws from VPWR in each state that
+stores 0, and the twin states of the inverted fault differ by 15 % on VPB at 25 C.
 
 Stack estimator rule
 --------------------

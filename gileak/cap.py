@@ -17,7 +17,7 @@ EDGE_START = 100e-12
 # A transient from an operating point stalls at its first step with abstol 1e-18 in ngspice 45.
 # Edge currents are near 10 uA, so 1e-15 A costs nothing here; leakage operating points keep 1e-18.
 EDGE_ABSTOL = 1e-15
-SETTLE_AFTER_EDGE = 1e-9
+SETTLE_AFTER_EDGE = 0.4e-9
 
 
 class CapacitanceError(Exception):
@@ -88,12 +88,13 @@ def plan(cell):
     return pairs
 
 
-def edge_job(kit, cell, pairs, written, corners, settings):
-    """Inputs held at the state's levels, internal nets set from the write, then one edge per corner."""
+def edge_job(kit, cell, pairs, written, states, corners, settings):
+    """Inputs held at the state's levels, internal nets set from the write, then one edge per corner.
+
+    `states` maps a state key to its instance in the write deck."""
     header = kit.header
     vdd = header.nom_voltage
     subckt = kit.subckt(cell.name)
-    states = {state.key: k for k, state in enumerate(unique_states(pairs))}
     instances = [Instance(k, state, write_sequence(cell, state)[-1:]) for k, (pin, state) in enumerate(pairs)]
     blocks, nodesets = [], []
     for instance, (pin, state) in zip(instances, pairs):
@@ -132,16 +133,22 @@ def measure(kit, cells, corners, settings=None, run_root="build/run"):
     plans = {cell.name: plan(cell) for cell in cells}
     writes = spice.run_jobs([write_job(kit, cell, instances_for(cell, unique_states(plans[cell.name])),
                                        vdd, settings) for cell in cells], kit, run_root)
-    jobs = [edge_job(kit, cell, plans[cell.name], result.plots[0], corners, settings)
-            for cell, result in zip(cells, writes)]
-    results = spice.run_jobs([job for job, instances in jobs], kit, run_root)
+    # one edge deck per cell and pin, so that large cells spread over the workers
+    jobs = []
+    for cell, result in zip(cells, writes):
+        states = {state.key: k for k, state in enumerate(unique_states(plans[cell.name]))}
+        for pin in cell.inputs:
+            pairs = [pair for pair in plans[cell.name] if pair[0] == pin]
+            job, instances = edge_job(kit, cell, pairs, result.plots[0], states, corners, settings)
+            job.name = f"{cell.name}.{pin}.cap"
+            jobs.append((cell, pairs, job, instances))
+    results = spice.run_jobs([job for cell, pairs, job, instances in jobs], kit, run_root)
 
-    table = {}
-    for cell, (job, instances), result in zip(cells, jobs, results):
-        table[cell.name] = {}
+    table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
+    for (cell, pairs, job, instances), result in zip(jobs, results):
         for corner, vectors in zip(corners, result.plots):
-            rows = []
-            for instance, (pin, state) in zip(instances, plans[cell.name]):
+            rows = table[cell.name][corner.name]
+            for instance, (pin, state) in zip(instances, pairs):
                 start = {name: values[:1] for name, values in vectors.items()}
                 check_levels(cell, instance, start, vdd, f"before the {pin} edge at {corner.name}")
                 check_levels(cell, instance, vectors, vdd, f"after the {pin} edge at {corner.name}")
@@ -156,7 +163,6 @@ def measure(kit, cells, corners, settings=None, run_root="build/run"):
                              "edge": "rise" if rising else "fall", "state": state.key,
                              "when": cell.when(state), "slew_s": f"{REFERENCE_SLEW:.4g}",
                              "capacitance_F": f"{farads:.6e}"})
-            table[cell.name][corner.name] = rows
     return table
 
 

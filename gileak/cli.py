@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cap, cells, leak, liberty, report, spice
+from . import cap, cells, compare, leak, liberty, pending, report, spice, verify
 from .kit import Kit, KitError
 
 
@@ -45,10 +45,24 @@ def run_cap(args):
     _measure(args, "cap", cap)
 
 
+def run_compare(args):
+    kit, chosen, corners = _select(args)
+    compare.run(kit, chosen, args.build)
+
+
 def run_lib(args):
     kit, chosen, corners = _select(args)
     build = Path(args.build)
     header = kit.header
+    left_out = build / "compare" / "left_out.txt"
+    if left_out.is_file():
+        missed = set(left_out.read_text().split())
+        for cell in chosen:
+            if cell.name in missed:
+                print(f"lib: {cell.name} left out, it misses the kit median (build/compare/cells.csv)")
+                for stale in build.glob(f"lib/*/{cell.name}.lib"):
+                    stale.unlink()
+        chosen = [cell for cell in chosen if cell.name not in missed]
     for corner in corners:
         entries = []
         for cell in chosen:
@@ -79,7 +93,24 @@ def run_report(args):
     print(f"report: {path}")
 
 
-STAGES = {"leak": run_leak, "cap": run_cap, "lib": run_lib, "report": run_report}
+def run_verify(args):
+    verify.run(args)
+
+
+def run_histograms(args):
+    kit, chosen, corners = _select(args)
+    folder = Path(args.build) / "report"
+    names = [cell.name for cell in chosen]
+    independent = report.verify_errors(args.build, names, [corner.name for corner in corners])
+    report.histogram(independent, folder / "verify_errors.png",
+                     "Written state totals against the independent run", "error (%)")
+    shipped = report.kit_errors(args.build)
+    report.histogram(shipped, folder / "kit_errors.png",
+                     "State totals against the shipped tt_025C_1v80 library", "error (%)")
+    print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
+
+
+STAGES = {"leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms, "verify": run_verify}
 
 
 def main(argv=None):
@@ -92,7 +123,8 @@ def main(argv=None):
     try:
         STAGES[args.command](args)
     except (KitError, cells.CellError, leak.StateError, cap.CapacitanceError,
-            liberty.LibertyError, spice.SimulationError, report.ReportError) as error:
+            liberty.LibertyError, spice.SimulationError, report.ReportError,
+            compare.CompareError, pending.PendingError, verify.VerifyError) as error:
         print(f"gileak {args.command}: {error}", file=sys.stderr)
         return 1
     print(f"{args.command}: {time.time() - start:.1f} s")

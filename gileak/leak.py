@@ -12,6 +12,7 @@ from .stimulus import Instance, instance_block, write_end, write_sequence
 RAIL_TOLERANCE = 0.10     # share of the supply
 BALANCE_TOLERANCE = 0.01  # supplies against returns
 WRITE_TEMPERATURE = 25.0
+SETTLE_STATES = 12
 
 
 class StateError(Exception):
@@ -22,6 +23,10 @@ class StateError(Exception):
 class Settings:
     gmin: float = spice.GMIN
     abstol: float = spice.ABSTOL
+
+    @property
+    def ladder(self):
+        return [self.abstol * 10.0 ** step for step in range(3)]
 
 
 def _common(kit, cell, settings, temperature):
@@ -46,14 +51,45 @@ def settle_job(kit, cell, instances, vdd, written, corners, settings):
     for instance in instances:
         for node in held_nets(cell, subckt, instance).values():
             nodesets.append(f".nodeset v({node})={written[node.lower()][-1]:.6g}")
-    deck = spice.render("leak_settle.sp", body=body, nodesets="\n".join(nodesets),
+    saves = ["all"]
+    for instance in instances:
+        saves += [f"{vector}" for vector in device_vectors(subckt, instance).values()]
+    save_lines = "\n".join(".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8))
+    deck = spice.render("leak_settle.sp", body=body, nodesets="\n".join(nodesets), saves=save_lines,
                         **_common(kit, cell, settings, corners[0].temperature))
     commands = []
     for corner in corners:
         if corner is not corners[0]:
             commands.append(f"option temp={corner.temperature:g}")
         commands.append("op")
-    return spice.Job(f"{cell.name}.settle", deck, commands)
+    return spice.Job(f"{cell.name}.settle", deck, commands, ladder=settings.ladder)
+
+
+# BSIM4 currents that are no channel current
+DEVICE_PARTS = {"gidl": ("igidl", "igisl"), "junction": ("ibd", "ibs")}
+
+
+def device_vectors(subckt, instance):
+    """(device, parameter) to the ngspice vector of every transistor in the instance."""
+    vectors = {}
+    for device in subckt.devices:
+        if "fet" not in device["model"]:
+            continue
+        element = f"@m.{instance.name}.{device['name']}.m{device['model']}".lower()
+        for parameters in DEVICE_PARTS.values():
+            for parameter in parameters:
+                vectors[(device["name"], parameter)] = f"{element}[{parameter}]"
+    return vectors
+
+
+def device_split(subckt, instance, vectors, vdd):
+    """GIDL and junction power of the state's transistors; each such current spans the full supply."""
+    split = {}
+    for part, parameters in DEVICE_PARTS.items():
+        amps = sum(abs(float(vectors[vector][0])) for (device, parameter), vector
+                   in device_vectors(subckt, instance).items() if parameter in parameters)
+        split[f"power_{part}_W"] = f"{vdd * amps:.6e}"
+    return split
 
 
 def held_nets(cell, subckt, instance):
@@ -87,7 +123,7 @@ def check_levels(cell, instance, vectors, vdd, where):
     return levels
 
 
-def state_row(cell, corner, instance, vectors, vdd):
+def state_row(cell, corner, instance, vectors, vdd, abstol=spice.ABSTOL):
     k = instance.index
     current = {}
     for pin in SUPPLIES + RETURNS:
@@ -119,6 +155,7 @@ def state_row(cell, corner, instance, vectors, vdd):
     for pin in cell.inputs:
         row[f"current_{pin}_A"] = f"{current[pin]:.6e}"
     row["balance_pct"] = f"{100 * imbalance:.4f}"
+    row["abstol_A"] = f"{abstol:g}"
     for label, volts in levels.items():
         row["v_" + label.replace("output ", "").replace(" ", "_")] = f"{volts:.4f}"
     return row
@@ -131,20 +168,27 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
     plans = {cell.name: instances_for(cell, states) for cell in cells}
     writes = spice.run_jobs([write_job(kit, cell, plans[cell.name], vdd, settings) for cell in cells],
                             kit, run_root)
+    # settle decks of at most SETTLE_STATES instances, so that large cells spread over the workers
     settles = []
     for cell, result in zip(cells, writes):
         written = result.plots[0]
         for instance in plans[cell.name]:
             check_levels(cell, instance, written, vdd, "after the write")
-        settles.append(settle_job(kit, cell, plans[cell.name], vdd, written, corners, settings))
-    results = spice.run_jobs(settles, kit, run_root)
+        instances = plans[cell.name]
+        for first in range(0, len(instances), SETTLE_STATES):
+            chunk = instances[first:first + SETTLE_STATES]
+            job = settle_job(kit, cell, chunk, vdd, written, corners, settings)
+            job.name = f"{cell.name}.settle{first // SETTLE_STATES}"
+            settles.append((cell, chunk, job))
+    results = spice.run_jobs([job for cell, chunk, job in settles], kit, run_root)
 
-    table = {}
-    for cell, result in zip(cells, results):
-        table[cell.name] = {}
-        for corner, vectors in zip(corners, result.plots):
-            table[cell.name][corner.name] = [state_row(cell, corner, instance, vectors, vdd)
-                                             for instance in plans[cell.name]]
+    table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
+    for (cell, chunk, job), result in zip(settles, results):
+        for corner, vectors, abstol in zip(corners, result.plots, result.abstols):
+            for instance in chunk:
+                row = state_row(cell, corner, instance, vectors, vdd, abstol)
+                row.update(device_split(kit.subckt(cell.name), instance, vectors, vdd))
+                table[cell.name][corner.name].append(row)
     return table
 
 

@@ -9,16 +9,34 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "read_libs.tcl"
 YOSYS_SCRIPT = ROOT / "yosys" / "map_libs.tcl"
 DESIGN_DIR = ROOT / "yosys"
 
-# design each kit cell maps: a Verilog module in yosys/MODULE.v
+
+class Design(NamedTuple):
+    module: str
+    passes: tuple
+    leftover: tuple = ()
+    fallback: str = ""
+
+
+# Design each kit cell serves, a Verilog module in yosys/MODULE.v, and the Yosys passes that map
+# it, in order. leftover: storage cells allowed to stay when every cell of the library allows
+# them; dfflibmap is then skipped, since a library of clock gates alone has no flop for the gated
+# register bank. fallback: why the design only instantiates its cell, which then stands as pending.
 DESIGNS = {
-    "sky130_fd_sc_hd__dfrtp_1": "flop_reset_low",
-    "sky130_fd_sc_hd__dlxtn_1": "latch_enable_low",
+    "sky130_fd_sc_hd__dfrtp_1": Design("flop_reset_low", ("dfflibmap",)),
+    "sky130_fd_sc_hd__dlxtn_1": Design("latch_enable_low", ("dfflibmap",)),
+    "sky130_fd_sc_hd__edfxtp_1": Design("flop_enable", ("dfflibmap",)),
+    "sky130_fd_sc_hd__sdfxtp_2": Design("flop_scan", (), fallback="no Yosys pass maps a scan flop"),
+    "sky130_fd_sc_hd__dlclkp_4": Design("register_bank_enable", ("clockgate", "dfflibmap"),
+                                        leftover=("$_DFF_P_",)),
+    "sky130_fd_sc_hd__sdlclkp_1": Design("register_bank_enable", ("clockgate", "dfflibmap"),
+                                         leftover=("$_DFF_P_",)),
 }
 
 TIMEOUT = 300
@@ -109,14 +127,21 @@ def sta_check(path):
 # Yosys
 
 def designs_for(cells):
+    """The (cell, design) pairs a library's cells ask for."""
     missing = [cell for cell in cells if cell not in DESIGNS]
     if missing:
         raise ReadError(f"no design in gileak.reads.DESIGNS for {', '.join(missing)}")
-    modules = []
-    for cell in cells:
-        if DESIGNS[cell] not in modules:
-            modules.append(DESIGNS[cell])
-    return modules
+    return [(cell, DESIGNS[cell]) for cell in cells]
+
+
+def designs_named(modules):
+    pairs = []
+    for module in modules:
+        found = [(cell, design) for cell, design in DESIGNS.items() if design.module == module]
+        if not found:
+            raise ReadError(f"no design {module} in gileak.reads.DESIGNS")
+        pairs.append(found[0])
+    return pairs
 
 
 def yosys_check(path, modules=None):
@@ -124,20 +149,84 @@ def yosys_check(path, modules=None):
     path = Path(path)
     cells = library_cells(path)
     try:
-        modules = modules or designs_for(cells)
+        pairs = designs_named(modules) if modules else designs_for(cells)
     except ReadError as error:
         raise ReadError(f"{path}: {error}")
-    sources = [DESIGN_DIR / f"{module}.v" for module in modules]
-    for source in sources:
+    for cell, design in pairs:
+        if not design.passes and not design.fallback:
+            raise ReadError(f"{path}: no Yosys pass maps {cell} and DESIGNS lists no fallback for it")
+        source = DESIGN_DIR / f"{design.module}.v"
         if not source.is_file():
             raise ReadError(f"{path}: design file missing: {source}")
     tool = require_tool("yosys")
 
+    # library-wide rules from the table
+    alone = all(cell in DESIGNS and DESIGNS[cell].leftover for cell in cells)
+    gates = [cell for cell in cells if cell in DESIGNS and "clockgate" in DESIGNS[cell].passes]
+
+    problems = []
+    mapped = []
+    warnings = []
+    for cell, design in pairs:
+        passes = design.passes
+        allowed = ()
+        if alone:
+            passes = tuple(name for name in passes if name != "dfflibmap")
+            allowed = design.leftover
+
+        # Other clock gates go to dont_use, or clockgate would always pick the same one.
+        others = [gate for gate in gates if gate != cell]
+        try:
+            types, lines = yosys_map(path, tool, design.module, passes, others)
+        except ReadError as error:
+            problems.append(str(error))
+            continue
+        warnings += [line.strip() for line in lines if YOSYS_WARNING.match(line)
+                     and not any(known.search(line) for known in EXPECTED_WARNINGS)]
+
+        # storage left, library cells used
+        left = {kind: count for kind, count in types.items() if is_storage(kind)}
+        kept = {kind: count for kind, count in left.items() if kind in allowed}
+        unmapped = {kind: count for kind, count in left.items() if kind not in allowed}
+        used = {kind: count for kind, count in types.items() if kind in cells}
+        if unmapped:
+            problems.append(f"{design.module} keeps unmapped {counted(unmapped)}")
+        if not used:
+            problems.append(f"{design.module} maps to no cell of the library")
+        if cell in cells and cell not in types:
+            problems.append(f"{design.module} does not use {cell}")
+
+        notes = []
+        if not design.passes:
+            notes.append(f"instantiated, {design.fallback}")
+        if kept:
+            notes.append(f"{' '.join(passes)} only, {counted(kept)} left: the library has no flop")
+        line = f"{design.module} -> {counted(used)}"
+        if notes:
+            line += " (" + "; ".join(notes) + ")"
+        mapped.append(line)
+    if problems:
+        raise ReadError(f"{path}: yosys: " + "; ".join(problems))
+
+    summary = "; ".join(mapped)
+    if warnings:
+        summary += " (warnings: " + "; ".join(dict.fromkeys(warnings)) + ")"
+    return summary
+
+
+def counted(types):
+    return ", ".join(f"{kind} x{count}" for kind, count in sorted(types.items()))
+
+
+def yosys_map(path, tool, module, passes, dont_use):
+    """One design through Yosys; returns its cell counts by type and the log lines."""
     with tempfile.TemporaryDirectory(prefix="gileak_yosys_") as folder:
         stat_path = Path(folder) / "stat.json"
         env = {
             "LIBERTY": str(path.resolve()),
-            "DESIGNS": "\n".join(str(source) for source in sources),
+            "DESIGNS": str(DESIGN_DIR / f"{module}.v"),
+            "PASSES": " ".join(passes),
+            "DONT_USE": " ".join(dont_use),
             "STAT_JSON": str(stat_path),
             # Keep TMPDIR short: Yosys' abc can hang under a long one.
             "TMPDIR": "/tmp",
@@ -147,42 +236,16 @@ def yosys_check(path, modules=None):
         errors = [line.strip() for line in lines if YOSYS_ERROR.match(line)]
         if errors or returncode:
             reason = "; ".join(errors) or f"exit {returncode}"
-            raise ReadError(f"{path}: yosys could not map {', '.join(modules)}: {reason}")
+            raise ReadError(f"could not map {module}: {reason}")
         if not stat_path.is_file():
-            raise ReadError(f"{path}: yosys wrote no statistics")
+            raise ReadError(f"no statistics for {module}")
         stat = json.loads(stat_path.read_text())
 
-    warnings = [line.strip() for line in lines
-                if YOSYS_WARNING.match(line) and not any(known.search(line) for known in EXPECTED_WARNINGS)]
-
-    # per design: no internal storage cell left, the library's own cell used
     by_module = {name.lstrip("\\"): entry.get("num_cells_by_type", {})
                  for name, entry in stat.get("modules", {}).items()}
-    problems = []
-    mapped = []
-    for module in modules:
-        types = by_module.get(module)
-        if types is None:
-            problems.append(f"{module} missing after synthesis")
-            continue
-        left = {kind: count for kind, count in types.items() if is_storage(kind)}
-        if left:
-            listed = ", ".join(f"{kind} x{count}" for kind, count in sorted(left.items()))
-            problems.append(f"{module} keeps unmapped {listed}")
-        used = {kind: count for kind, count in types.items() if kind in cells}
-        if not used:
-            problems.append(f"{module} maps to no cell of the library")
-        for cell in cells:
-            if DESIGNS.get(cell) == module and cell not in types:
-                problems.append(f"{module} does not use {cell}")
-        mapped.append(f"{module} -> " + ", ".join(f"{kind} x{count}" for kind, count in sorted(used.items())))
-    if problems:
-        raise ReadError(f"{path}: yosys: " + "; ".join(problems))
-
-    summary = "; ".join(mapped)
-    if warnings:
-        summary += " (warnings: " + "; ".join(warnings) + ")"
-    return summary
+    if module not in by_module:
+        raise ReadError(f"{module} missing after synthesis")
+    return by_module[module], lines
 
 
 CHECKS = {"sta": sta_check, "yosys": yosys_check}

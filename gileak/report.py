@@ -108,3 +108,50 @@ def rst_table(header, rows):
     out += ["  ".join(str(item).ljust(w) for item, w in zip(row, widths)) for row in rows]
     out.append(rule)
     return "\n".join(out)
+
+
+# error histograms
+
+def _read_rows(path):
+    import csv
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"table missing: {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ReportError(f"table empty: {path}")
+    return rows
+
+
+def verify_errors(build, cell_names, corner_names):
+    """Signed per-state leakage errors of the written totals against the independent run, in %."""
+    errors = []
+    for corner in corner_names:
+        for cell in cell_names:
+            for row in _read_rows(Path(build) / "verify" / corner / f"{cell}.csv"):
+                if row["kind"] == "leakage" and row["subject"].endswith(" total"):
+                    written, independent = float(row["liberty"]), float(row["independent"])
+                    errors.append(100 * (written - independent) / independent)
+    return errors
+
+
+def kit_errors(build):
+    return [float(row["error_pct"]) for row in _read_rows(Path(build) / "compare" / "states.csv")]
+
+
+def histogram(values, path, title, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    if not values:
+        raise ReportError(f"no values for {path}")
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    axes.hist(values, bins=40, color="0.35")
+    axes.set_xlabel(label)
+    axes.set_ylabel("states")
+    axes.set_title(title)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)

@@ -19,6 +19,11 @@ ABSTOL = 1e-18
 # Newton and time-step limits, by count
 ITERATION_LIMITS = {"itl1": 400, "itl2": 200, "itl4": 100}
 
+# An operating point that needs gmin or source stepping, or ngspice's transient operating point,
+# may have lost the stored state or stopped short of convergence, so the point is solved again
+# with the next abstol of the job's ladder; none of them is ever accepted.
+_NOT_DIRECT = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+
 # stderr lines that void a run
 _FAILED = re.compile(r"error|abort|interrupted|too small|singular|no convergence|"
                      r"could not find|not found|unknown|fatal", re.I)
@@ -49,6 +54,7 @@ class Job:
     deck: str
     commands: list
     keep: list = field(default_factory=list)   # vector names kept whole; others keep their last point
+    ladder: list = field(default_factory=list)  # abstol values tried in turn for each "op"
 
 
 @dataclass
@@ -57,6 +63,7 @@ class Result:
     plots: list           # one dict of vectors for each analysis command
     commands: list
     log: str
+    abstols: list = field(default_factory=list)  # the abstol each operating point converged with
 
 
 class Engine:
@@ -120,17 +127,32 @@ class Engine:
             vectors[name] = data if whole else data[-1:]
         return vectors
 
+    def direct_op(self, ladder, keep):
+        for abstol in ladder:
+            self._exec(f"option abstol={abstol:g}")
+            self.history.append(f"option abstol={abstol:g}")
+            vectors = self.run("op", keep)
+            messages = self.ngspice._stdout + self.ngspice._stderr
+            if not any(_NOT_DIRECT.search(line) for line in messages):
+                return vectors, abstol
+        raise SimulationError(f"deck {self.deck}: no operating point converged directly with abstol "
+                              f"{', '.join(f'{a:g}' for a in ladder)}")
+
     def job(self, job):
         self.load(job.name, job.deck)
-        plots = []
+        plots, abstols = [], []
         keep = {name.lower() for name in job.keep}
         for command in job.commands:
-            vectors = self.run(command, keep)
+            if command == "op" and job.ladder:
+                vectors, abstol = self.direct_op(job.ladder, keep)
+                abstols.append(abstol)
+            else:
+                vectors = self.run(command, keep)
             if vectors is not None:
                 plots.append(vectors)
         log = "\n".join(self.history)
         (self.folder / f"{job.name}.commands").write_text(log + "\n")
-        return Result(job.name, plots, list(job.commands), log)
+        return Result(job.name, plots, list(job.commands), log, abstols)
 
 
 # worker pool

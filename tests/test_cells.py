@@ -122,9 +122,17 @@ def test_edge_changes_output(dfrtp):
 @pytest.mark.parametrize("name", NAMES)
 def test_storage_level_follows_output(name):
     cell = cells.load(name)
+    shown = 0
     for state in cell.states():
-        expected = cell.output_levels(state)["Q"] ^ int(cell.storage_inverted)
-        assert cell.storage_level(state) == expected, state.key
+        other = cells.State(state.inputs, 1 - state.stored)
+        for pin, level in cell.output_levels(state).items():
+            # the output shows the stored value where flipping it flips the output
+            if cell.output_levels(other)[pin] == level:
+                continue
+            shown += 1
+            storage = cell.storage_level(state) ^ int(cell.storage_inverted)
+            assert storage == level, (state.key, pin)
+    assert shown
 
 
 # write sequences

@@ -7,4 +7,6 @@ $options
 $body
 
 $nodesets
+
+$saves
 .end

@@ -28,7 +28,11 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | --- | --- | --- |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
-| `gileak lib` | the two tables above, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell, the cells left out |
+| `gileak lib` | the tables above, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `gileak report` | the tables above | `build/report/tables.rst` |
+| `gileak verify` | the written Liberty, the kit netlist (ngspice executable) | `build/verify/CORNER/CELL.csv`; fails on any figure off its bound |
+| `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
 
 Each stage takes `--cell NAME` and `--corner NAME` to run part of the library. `bin/gileak` runs the package from the checkout with the project's venv.
 
