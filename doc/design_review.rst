@@ -36,7 +36,9 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - high
      - The ladder is cut to each flavour's bin limits; the doubled-length fault targets nfet_01v8 or
        pfet_01v8_hvt.
-     - Not built yet: the sweep and the fault stand in ``signoff/pending``.
+     - The doubled-length fault (``tests/faults/doubled_length.patch``) doubles X19 of dfrtp_1, a
+       pfet_01v8_hvt, to 0.30 um, inside the bins. The sweep is not built yet and stands in
+       ``signoff/pending``.
    * - R4
      - A cache key without the commands issued after loading would serve the 0 C table from the
        -55 C entry.
@@ -49,8 +51,8 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - medium
      - Every deck sets gmin 1e-18; the independent run sets its own 1e-17.
      - ``tests/test_sim.py::test_smaller_gmin_moves_no_figure``: at -40 C a tenfold smaller gmin
-       moves no VPWR or VPB figure of dfrtp_1's 12 states by 0.5 %. The independent run is not
-       built yet.
+       moves no VPWR or VPB figure of dfrtp_1's 12 states by 0.5 %. ``gileak verify`` runs with its
+       own gmin of 1e-17 and agrees with every written state within its bound.
    * - R6
      - Charge over the full swing gives equal rise and fall capacitance by construction, so a swap
        of the two cannot be seen.
@@ -58,11 +60,13 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - Charge up to the delay threshold over the voltage to it, at one reference slew of 100 ps.
      - ``tests/test_sim.py::test_window_on_a_linear_capacitor`` (a lone 2 fF capacitor through the
        same source and window, within 0.5 %, rise and fall); dfrtp_1 CLK gives 1.228 and 1.060 fF at
-       25 C. The swap fault is not built yet.
+       25 C. The swap fault (``tests/faults/swapped_capacitance.patch``) fails ``gileak verify`` on
+       that pin in signoff's fault stage.
    * - R7
      - The default abstol of 1e-12 A leaves sub-pA currents 3 % low.
      - medium
-     - Every leakage deck sets abstol 1e-18.
+     - Every leakage operating point is solved with abstol 1e-18 first, and with 1e-17 or 1e-16 only
+       where ngspice would otherwise fall back to stepping (the ``abstol_A`` column names it).
      - ``tests/test_sim.py::test_smaller_abstol_moves_no_figure``: a hundredfold smaller abstol moves
        no figure of dfrtp_1 at -40 C by 0.5 %. The sweep part is not built yet.
    * - R8

@@ -100,13 +100,19 @@ def run_verify(args):
 def run_histograms(args):
     kit, chosen, corners = _select(args)
     folder = Path(args.build) / "report"
-    names = [cell.name for cell in chosen]
+    left_out = Path(args.build) / "compare" / "left_out.txt"
+    missed = set(left_out.read_text().split()) if left_out.is_file() else set()
+    names = [cell.name for cell in chosen if cell.name not in missed]
     independent = report.verify_errors(args.build, names, [corner.name for corner in corners])
     report.histogram(independent, folder / "verify_errors.png",
                      "Written state totals against the independent run", "error (%)")
     shipped = report.kit_errors(args.build)
     report.histogram(shipped, folder / "kit_errors.png",
                      "State totals against the shipped tt_025C_1v80 library", "error (%)")
+    table = report.rst_table(*report.summary_table(args.build, [cell.name for cell in chosen],
+                                                   [corner.name for corner in corners], missed))
+    (folder / "summary.rst").write_text(f".. Written by gileak histograms from {args.build}/ "
+                                        f"({report.run_label()}).\n\n{table}\n")
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 

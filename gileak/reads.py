@@ -27,7 +27,7 @@ class Design(NamedTuple):
 # Design each kit cell serves, a Verilog module in yosys/MODULE.v, and the Yosys passes that map
 # it, in order. leftover: storage cells allowed to stay when every cell of the library allows
 # them; dfflibmap is then skipped, since a library of clock gates alone has no flop for the gated
-# register bank. fallback: why the design only instantiates its cell, which then stands as pending.
+# register bank. fallback: why the design only instantiates its cell, as no pass maps onto it.
 DESIGNS = {
     "sky130_fd_sc_hd__dfrtp_1": Design("flop_reset_low", ("dfflibmap",)),
     "sky130_fd_sc_hd__dlxtn_1": Design("latch_enable_low", ("dfflibmap",)),

@@ -155,3 +155,24 @@ def histogram(values, path, title, label):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
+
+
+def summary_table(build, cell_names, corner_names, left_out=()):
+    """Worst independent-check error per cell and corner, and the kit median of each cell."""
+    medians = {row["cell"]: row for row in _read_rows(Path(build) / "compare" / "cells.csv")}
+    header = ["Cell"] + [f"{corner} leakage / cap" for corner in corner_names] + ["kit median"]
+    lines = []
+    for cell in cell_names:
+        row = [cell.split("__")[-1]]
+        for corner in corner_names:
+            if cell in left_out:
+                row.append("not written")
+                continue
+            worst = {"leakage": 0.0, "capacitance": 0.0}
+            for figure in _read_rows(Path(build) / "verify" / corner / f"{cell}.csv"):
+                worst[figure["kind"]] = max(worst[figure["kind"]], abs(float(figure["error_pct"])))
+            row.append(f"{worst['leakage']:.2f} % / {worst['capacitance']:.2f} %")
+        median = medians.get(cell)
+        row.append("n/a" if median is None else f"{median['median_error_pct']} % ({median['result']})")
+        lines.append(row)
+    return header, lines
