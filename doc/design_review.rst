@@ -50,7 +50,7 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - gmin 1e-15 moves the VPWR current of dfrtp_1 with reset held by 18 % at -40 C.
      - medium
      - Every deck sets gmin 1e-18; the independent run sets its own 1e-17.
-     - ``tests/test_sim.py::test_smaller_gmin_moves_no_figure``: at -40 C a tenfold smaller gmin
+     - ``tests/test_sim.py::test_smaller_tolerance_moves_no_figure`` (gmin case): at -40 C a tenfold smaller gmin
        moves no VPWR or VPB figure of dfrtp_1's 12 states by 0.5 %. ``gileak verify`` runs with its
        own gmin of 1e-17 and agrees with every written state within its bound.
    * - R6
@@ -67,7 +67,7 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - medium
      - Every leakage operating point is solved with abstol 1e-18 first, and with 1e-17 or 1e-16 only
        where ngspice would otherwise fall back to stepping (the ``abstol_A`` column names it).
-     - ``tests/test_sim.py::test_smaller_abstol_moves_no_figure``: a hundredfold smaller abstol moves
+     - ``tests/test_sim.py::test_smaller_tolerance_moves_no_figure`` (abstol case): a hundredfold smaller abstol moves
        no figure of dfrtp_1 at -40 C by 0.5 %. The sweep part is not built yet.
    * - R8
      - Loading the models once per state and corner would break the CI budget on two cores.

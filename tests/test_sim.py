@@ -53,17 +53,10 @@ def test_storage_net_agrees_with_output(baseline, dfrtp):
             assert q == (storage != dfrtp.storage_inverted)
 
 
-def test_smaller_gmin_moves_no_figure(kit, dfrtp, baseline, tmp_path):
+@pytest.mark.parametrize("settings", [leak.Settings(gmin=spice.GMIN / 10), leak.Settings(abstol=spice.ABSTOL / 100)],
+                         ids=["tenfold smaller gmin", "hundredfold smaller abstol"])
+def test_smaller_tolerance_moves_no_figure(kit, dfrtp, baseline, settings, tmp_path):
     corner = kit.corner("tt_n40C_1v80")
-    settings = leak.Settings(gmin=spice.GMIN / 10)
-    other = leak.measure(kit, [dfrtp], [corner], settings, run_root=tmp_path)
-    shift = _largest_shift(_powers(baseline, dfrtp, corner.name), _powers(other, dfrtp, corner.name))
-    assert shift < 0.005
-
-
-def test_smaller_abstol_moves_no_figure(kit, dfrtp, baseline, tmp_path):
-    corner = kit.corner("tt_n40C_1v80")
-    settings = leak.Settings(abstol=spice.ABSTOL / 100)
     other = leak.measure(kit, [dfrtp], [corner], settings, run_root=tmp_path)
     shift = _largest_shift(_powers(baseline, dfrtp, corner.name), _powers(other, dfrtp, corner.name))
     assert shift < 0.005

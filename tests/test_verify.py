@@ -312,8 +312,8 @@ def test_check_with_garbled_netlist_fails(tmp_path, dlxtn):
 
 
 def test_unknown_kit_fails():
-    with pytest.raises(VerifyError, match="unknown kit"):
-        verify.kit_files("sky130_fd_sc_hs")
+    with pytest.raises(VerifyError, match="unknown kit .nokit."):
+        verify.kit_files("nokit")
 
 
 # write plans
@@ -432,13 +432,12 @@ def test_garbled_worker_count_fails(monkeypatch):
         verify.worker_count(4)
 
 
-# against the built library
+# against a library the flow wrote
 
 @pytest.mark.sim
-def test_dlxtn_matches_built_library(tmp_path, dlxtn):
-    built = ROOT / "build" / "lib" / CORNER.name / f"{dlxtn.name}.lib"
-    assert built.is_file(), f"{built} missing; run bin/gileak lib first"
-    written(tmp_path, built.read_text(), dlxtn)
+def test_dlxtn_matches_written_sample(tmp_path, dlxtn):
+    sample = ROOT / "tests" / "cases" / f"{dlxtn.name}__{CORNER.name}.lib"
+    written(tmp_path, sample.read_text(), dlxtn)
     assert verify.main(["--cell", "dlxtn_1", "--corner", CORNER.name, "--build", str(tmp_path)]) == 0
     with (tmp_path / "verify" / CORNER.name / f"{dlxtn.name}.csv").open(newline="") as handle:
         rows = list(csv.DictReader(handle))
