@@ -39,8 +39,6 @@ DESIGNS = {
                                          leftover=("$_DFF_P_",)),
 }
 
-TIMEOUT = 300
-
 CELL_LINE = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
 STA_PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
 STA_LIBRARY = re.compile(r"^library (\S+) cells (\d+):")
@@ -87,12 +85,8 @@ def require_tool(name):
     return found
 
 
-def run(command, env, timeout=TIMEOUT):
-    try:
-        done = subprocess.run(command, env={**os.environ, **env}, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ReadError(f"{Path(command[0]).name} did not finish within {timeout} s")
+def run(command, env):
+    done = subprocess.run(command, env={**os.environ, **env}, capture_output=True, text=True)
     return done.returncode, (done.stdout + done.stderr).splitlines()
 
 
