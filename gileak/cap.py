@@ -148,8 +148,8 @@ def measure(kit, cells, corners, settings=None, run_root="build/run"):
     for (cell, pairs, job, instances), result in zip(jobs, results):
         for corner, vectors in zip(corners, result.plots):
             rows = table[cell.name][corner.name]
+            start = {name: values[:1] for name, values in vectors.items()}
             for instance, (pin, state) in zip(instances, pairs):
-                start = {name: values[:1] for name, values in vectors.items()}
                 check_levels(cell, instance, start, vdd, f"before the {pin} edge at {corner.name}")
                 check_levels(cell, instance, vectors, vdd, f"after the {pin} edge at {corner.name}")
                 rising = state.inputs[pin] == 0

@@ -45,6 +45,12 @@ def run_cap(args):
     _measure(args, "cap", cap)
 
 
+def _left_out(build):
+    """Cells that miss the kit median, from the last compare stage."""
+    path = Path(build) / "compare" / "left_out.txt"
+    return set(path.read_text().split()) if path.is_file() else set()
+
+
 def run_compare(args):
     kit, chosen, corners = _select(args)
     compare.run(kit, chosen, args.build)
@@ -54,9 +60,8 @@ def run_lib(args):
     kit, chosen, corners = _select(args)
     build = Path(args.build)
     header = kit.header
-    left_out = build / "compare" / "left_out.txt"
-    if left_out.is_file():
-        missed = set(left_out.read_text().split())
+    missed = _left_out(build)
+    if missed:
         for cell in chosen:
             if cell.name in missed:
                 print(f"lib: {cell.name} left out, it misses the kit median (build/compare/cells.csv)")
@@ -100,8 +105,7 @@ def run_verify(args):
 def run_histograms(args):
     kit, chosen, corners = _select(args)
     folder = Path(args.build) / "report"
-    left_out = Path(args.build) / "compare" / "left_out.txt"
-    missed = set(left_out.read_text().split()) if left_out.is_file() else set()
+    missed = _left_out(args.build)
     names = [cell.name for cell in chosen if cell.name not in missed]
     independent = report.verify_errors(args.build, names, [corner.name for corner in corners])
     report.histogram(independent, folder / "verify_errors.png",
