@@ -30,11 +30,93 @@ defined library attribute ``gileak_models_extrapolated : "true"``, and every CSV
 Cell descriptions
 -----------------
 
-Each cell has a TOML file in ``gileak/cells/`` with its inputs, output functions, the ``ff`` or
-``latch`` group in Liberty's terms, and the storage net with its polarity. The legal states are every
-input combination times both stored values, less those the inputs force: an asserted clear or
-preset fixes the stored value, and an open latch stores its data input. ``dfrtp_1`` has 12 states and
-``dlxtn_1`` has 6.
+Each cell is described by a TOML file named after its short name, so
+``sky130_fd_sc_hd__dfrtp_1`` is read from ``gileak/cells/dfrtp_1.toml``. The file gives the inputs,
+the Liberty function of each output, the ``ff`` or ``latch`` group in Liberty's terms and the
+internal net that holds the stored value. This is dfrtp_1::
+
+    cell = "sky130_fd_sc_hd__dfrtp_1"
+    inputs = ["CLK", "D", "RESET_B"]
+
+    [outputs]
+    Q = "IQ"
+
+    [ff]
+    clocked_on = "CLK"
+    next_state = "D"
+    clear = "!RESET_B"
+
+    [storage]
+    net = "a_1283_21#"
+    inverted = true
+
+Functions name the inputs, the stored value ``IQ`` and its complement ``IQ_N``. The order of
+``inputs`` is the order of the state key and of the terms in each ``when``. The legal states are
+every input combination times both stored values, less those the inputs force: an asserted clear or
+preset fixes the stored value, and an open latch stores its data input. dfrtp_1 has 12 states and
+dlxtn_1 has 6. Clock gates add a ``[clock_gate]`` table (see below). Every key with its type and
+meaning is listed in ``cells.rst``, which ``python -m gileak.cells reference`` writes from the
+schema in ``gileak/cells.py``.
+
+The storage net is checked at the rail in every state along with the outputs. The outputs alone are
+not enough, because GCLK of a clock gate is low while CLK is low whatever the latch holds.
+``inverted = true`` means that the net holds the complement of IQ. In a flip-flop we take the
+slave-loop node that drives the output inverter, so Q is the complement of the net and the net holds
+IQ_N.
+
+The net is found in the kit netlist,
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``, by following the output
+pin back through its driver to the loop. Each device line gives drain, gate, source and bulk. Q of
+dfrtp_1 is driven by an inverter on ``a_1283_21#``::
+
+    X5 VGND a_1283_21# Q VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+    X19 VPWR a_1283_21# Q VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+
+``a_1283_21#`` is a NAND of ``a_1108_47#`` and RESET_B::
+
+    X21 a_1283_21# a_1108_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+    X26 VPWR RESET_B a_1283_21# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+    X11 a_1462_47# a_1108_47# a_1283_21# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+    X22 VGND RESET_B a_1462_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+
+and a clocked inverter drives its complement back onto ``a_1108_47#`` while CLK is low, which closes
+the slave loop::
+
+    X0 a_1270_413# a_1283_21# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+    X4 a_1108_47# a_193_47# a_1270_413# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+    X10 a_1108_47# a_27_47# a_1217_47# VNB sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+    X6 a_1217_47# a_1283_21# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+
+The other nets on the way are these:
+
+==============  ==============  ===========================================================
+Net             Driven by       Role
+==============  ==============  ===========================================================
+a_27_47#        X17, X18        CLK inverted
+a_193_47#       X16, X20        CLK buffered
+a_761_289#      X1, X2          master output, passed onto a_1108_47# by X14 and X25 while
+                                CLK is high
+==============  ==============  ===========================================================
+
+With RESET_B low, X26 pulls ``a_1283_21#`` high and Q low, which agrees with ``clear = "!RESET_B"``
+and ``inverted = true``. sky130_fd_sc_hd__dfrbp_1 (``tests/cases/desc_dfrbp_1.toml``) has the same
+slave loop. Its Q_N is driven from ``a_1283_21#`` through two inverters (X8 and X24 onto
+``a_1847_47#``, then X3 and X29), so Q_N is IQ_N and the same net with ``inverted = true`` serves
+both outputs. A simulation test writes its 12 states at tt_025C_1v80 and finds Q, Q_N and the
+storage net at the expected rail in each. In the latches and clock gates the storage net is the
+latch node that drives the output stage or the NAND with CLK.
+
+A description is checked when it is read, against the schema and the function rules, and
+``cells.load_checked`` also checks it against its kit subcircuit. Every input and output must be a
+port of the subcircuit, every port other than VPWR, VPB, VGND and VNB must be an input or an output
+(an undescribed input would float in the deck), and the storage net must be an internal net. Every
+fault of every named description is reported in one error, one line a fault with the file and the
+key::
+
+    gileak/cells/dfrtp_1.toml: [ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset)
+
+A user can keep descriptions in a folder of their own and pass ``--cells DIR`` to every stage. The
+files there follow the same format and are named by the short cell name.
 
 Per-state leakage
 -----------------
@@ -103,11 +185,24 @@ Liberty
 -------
 
 ``gileak lib`` writes ``build/lib/CORNER/CELL.lib`` with the library name ``CELL__CORNER`` and
-``build/lib/CORNER.lib`` with every cell under the kit's name for that corner. Each cell has the
-four ``pg_pin`` groups, the ``ff`` or ``latch`` group on ``IQ`` and ``IQ_N``, ``function`` on each
-output, the three capacitance attributes on each input, and two ``leakage_power`` groups per state
-(``related_pg_pin`` VPWR and VPB) whose ``when`` covers every input and ``IQ``.
+``build/lib/CORNER.lib`` with every passing cell under the kit's name for that corner. Each cell has
+the four ``pg_pin`` groups, the ``ff`` or ``latch`` group on ``IQ`` and ``IQ_N``, ``function`` on
+each output, the three capacitance attributes on each input, and two ``leakage_power`` groups per
+state (``related_pg_pin`` VPWR and VPB) whose ``when`` covers every input and ``IQ``.
 ``cell_leakage_power`` is the mean over states of the two together.
+
+The merged library of a corner holds exactly the cells whose compare row is current and passes,
+each once, written from their present tables. A run on some cells or corners therefore writes
+every merged library that exists again, with each merged cell's own file beside it, and removes the
+files of cells that no longer pass. ``lib`` refuses a named cell that has no compare row from its
+present leakage table. Nothing is written until every library of the run has been put together, and
+each file goes through a temporary name and a rename, so an interrupted run leaves the earlier
+files whole.
+
+Units come from the shipped header and must be values that Liberty allows (``1nW``, ``1pW``,
+``100uW`` and so on for ``leakage_power_unit``). The header reader and the writer refuse anything
+else, such as ``1nw``, ``0nW`` or ``1.0.0nW``, so every unit written is one that ``gileak verify``
+reads back.
 
 Clock gates
 -----------
@@ -121,7 +216,7 @@ latch output that feeds the NAND with CLK. The Liberty cell carries ``clock_gati
 Independent check
 -----------------
 
-``gileak verify`` reads the written per-cell Liberty back with liberty-parser, applies its units, and
+``gileak verify`` reads every written Liberty file back with liberty-parser, applies its units, and
 compares every state's VPWR, VPB and total, ``cell_leakage_power`` and every pin's rise, fall and
 plain capacitance with an independent run. That run uses the ngspice executable instead of
 libngspice, writes each state by first storing the opposite value and then the intended one, and
@@ -129,6 +224,13 @@ sets ``gmin=1e-17``, so a gmin bias in either run shows. It shares nothing with 
 measurement but the cell descriptions. Leakage must agree within 5 % or 1 pW, whichever is larger,
 and capacitance within 2 %. Each written group is compared by value, so a state written under the
 wrong ``when`` fails on its value, and a state that is missing or written twice is reported as well.
+
+The merged library of each corner is read too. The figures of each cell of the run are compared
+with the independent run under the same bounds, so a unit slip in the merged header fails on every
+value. A merged cell outside the run is compared with its own file, in SI units, within one part in
+a million. The merged library must hold exactly the cells that have a file of their own, each once,
+and none that the compare table leaves out. A cell that is left out is reported as such and not
+compared. The ``library`` column of ``build/verify/CORNER/CELL.csv`` tells the two files apart.
 
 Kit comparison
 --------------
@@ -139,8 +241,17 @@ name the output rather than ``IQ``). The bound is 25 %. One wider bound of 50 % 
 class only with its measured reason: GIDL is more than half of every compared state's leakage, and
 in at least half of the states the shipped figure lies between our leakage less its GIDL and our
 total, so the difference sits in the GIDL part. ``build/compare/reason.txt`` gives the figures of
-the run. A cell that misses is left out of every written library and must stand in
-``signoff/pending`` by name with its error, else the stage fails.
+the run and names the cells they cover. A cell that misses is left out of every written library and
+must stand in ``signoff/pending`` by name with its error, else the stage fails.
+
+The tables in ``build/compare/`` cover the whole library. Each row of ``cells.csv`` carries the
+SHA-256 of the leakage table it came from. A run on some cells renews their rows, keeps the rows of
+the other described cells whose tables are unchanged, and drops the rest. The class reason and
+every verdict are then decided over all rows that remain, so a cell's verdict never depends on which
+cells were named with it. ``cells.csv`` also gives the median over the states that store 0 and over
+those that store 1, because a cell median can pass while every state of one stored value is far off
+(dfrtp_1 in the last run: 24.2 % over IQ=0, 195.8 % over IQ=1). That figure is reported only, and
+the gate stays on the cell median.
 
 Faults
 ------
@@ -159,6 +270,31 @@ swapped_capacitance      rise and fall capacitance of dfrtp_1 CLK swapped       
 
 At 150 C X19 carries about 156 pA of the 520 pA that dfrtp_1 draws from VPWR in each state that
 stores 0, and the twin states of the inverted fault differ by 15 % on VPB at 25 C.
+
+Reads by OpenSTA and Yosys
+--------------------------
+
+``make check`` reads every written file with OpenSTA, where any warning fails, and maps a small
+design onto each with Yosys. The design is written from the cell's description when the check runs:
+a register with the cell's clear and preset, with ``if (E)`` where ``next_state`` has the enable
+form (edfxtp_1), a latch for a latch, and a bank of four flops sharing one enable for a clock gate,
+which ``clockgate`` must map onto the gate. Where ``next_state`` is neither one pin nor the enable
+form, as in the scan flop sdfxtp_2, no Yosys pass maps onto the cell, so its design instantiates it
+and the check says why. A cell added by its description alone is therefore read and mapped like the
+shipped ones.
+
+Running the stages
+------------------
+
+Every stage takes ``--cell``, ``--corner``, ``--cells DIR`` and ``--build``. Each named description
+is checked against its kit subcircuit before anything is simulated, and an unknown corner is
+refused with the list of known ones. ``PDK_ROOT`` must be set for every stage, ``verify`` included.
+``GILEAK_WORKERS`` sets the number of worker processes and must be a whole number of at least 1,
+otherwise the stage stops before its first simulation.
+
+A stage holds a lock on its build folder (``build/.gileak.lock``, a ``flock`` that the kernel drops
+when the process ends), so a second stage on the same folder stops at once with a message naming the
+holder's process and command line.
 
 Stack estimator rule
 --------------------

@@ -86,3 +86,33 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        1.8 V. The rule is in ``design.rst``.
      - Not built yet: ``own:part:estimator:series-stack`` in ``signoff/pending``. The figures come
        from a two-device ngspice deck on the kit's tt models.
+   * - P1
+     - A third review ran the stages as a user would. ``compare --cell X`` rewrote the list of
+       left-out cells with X's result alone, so a later ``lib`` on another cell wrote a cell that
+       misses the kit median, and the class bound depended on which cells were named together.
+     - high
+     - The compare tables cover the whole library. Each row carries the SHA-256 of its leakage
+       table, a partial run renews only its own rows, and the class reason is decided over every
+       described cell with a current row and names them. ``lib`` refuses a cell with no current row.
+     - ``tests/test_compare.py::test_partial_run_keeps_the_other_verdicts``,
+       ``test_class_reason_names_every_current_cell``, ``test_changed_table_drops_its_row``;
+       ``tests/test_stages.py::test_lib_refuses_a_cell_without_compare_row``,
+       ``test_lib_refuses_a_stale_compare_row``, ``test_lib_leaves_out_a_missed_cell_after_a_partial_compare``.
+   * - P2
+     - Each ``lib --cell`` run replaced the merged library with the chosen cells alone, and
+       ``lib --cell A --cell A`` wrote the cell group twice.
+     - high
+     - The merged library of a corner holds exactly the passing cells from their present tables,
+       each once. Every merged library that exists is written again on each run, each file through
+       a temporary name and a rename after every cell has succeeded.
+     - ``tests/test_stages.py::test_merged_library_holds_each_passing_cell_once``,
+       ``test_verdict_change_renews_every_merged_library``, ``test_failed_cell_writes_no_library``.
+   * - P3
+     - ``verify`` read only the per-cell files, so a merged library with ``leakage_power_unit``
+       changed to ``1uW`` passed it and the OpenSTA read.
+     - high
+     - ``verify`` reads the merged library too. The figures of the cells of the run are compared with
+       the independent run, the others with their own files, and the merged library must hold the
+       same cells as the per-cell files, once each and none left out.
+     - ``tests/test_verify.py::test_merged_unit_slip_fails_on_its_values`` (simulation) and the
+       ``test_merged_*`` cases of ``tests/test_stages.py``.

@@ -1,16 +1,24 @@
 """Cell descriptions: pins, function, storage element and the legal states."""
 
+import argparse
 import itertools
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .kit import RETURNS, SUPPLIES, KitError
 
 CELL_DIR = Path(__file__).parent / "cells"
 
 
 class CellError(Exception):
-    pass
+    """One or more faults, one a line."""
+
+    def __init__(self, *faults):
+        self.faults = list(faults)
+        super().__init__("\n".join(self.faults))
 
 
 # Liberty boolean expressions
@@ -119,6 +127,235 @@ class Expression:
         return walk(self.tree)
 
 
+# description schema
+
+STRING = "string"
+BOOLEAN = "boolean"
+STRINGS = "list of strings"
+STRING_TABLE = "table of strings"
+TABLE = "table"
+
+ELEMENT = "one of ff, latch"
+
+# a table whose keys are pin names has this one entry in place of fixed keys
+ANY_PIN = "<pin>"
+
+
+@dataclass(frozen=True)
+class Key:
+    kind: str
+    required: object    # True, False or a choice such as ELEMENT
+    meaning: str
+
+
+SCHEMA = {
+    "": {
+        "cell": Key(STRING, True, "Full cell name, the subcircuit name in the kit netlist"),
+        "inputs": Key(STRINGS, True, "Input pins, in the order of the state key and the when terms"),
+        "outputs": Key(STRING_TABLE, True, "Output pins and their functions"),
+        "ff": Key(TABLE, ELEMENT, "Flip-flop group in Liberty terms"),
+        "latch": Key(TABLE, ELEMENT, "Latch group in Liberty terms"),
+        "clock_gate": Key(TABLE, False, "Integrated clock gate attributes, for clock gates only"),
+        "storage": Key(TABLE, True, "Internal net that holds the stored value"),
+    },
+    "outputs": {
+        ANY_PIN: Key(STRING, True, "Liberty function of the output over the inputs, IQ and IQ_N"),
+    },
+    "ff": {
+        "clocked_on": Key(STRING, True, "Clock pin, the stored value is written on its rising edge"),
+        "next_state": Key(STRING, True, "Value stored at the clock edge"),
+        "clear": Key(STRING, False, "Asynchronous clear, forces IQ to 0 while true"),
+        "preset": Key(STRING, False, "Asynchronous preset, forces IQ to 1 while true"),
+    },
+    "latch": {
+        "enable": Key(STRING, True, "Condition on one pin under which the latch is open"),
+        "data_in": Key(STRING, True, "Value that the open latch stores"),
+    },
+    "clock_gate": {
+        "integrated": Key(STRING, True, "Liberty clock_gating_integrated_cell, e.g. latch_posedge"),
+        "clock": Key(STRING, True, "Clock input pin"),
+        "enable": Key(STRING, True, "Enable input pin"),
+        "test": Key(STRING, False, "Test enable input pin"),
+        "out": Key(STRING, True, "Gated clock output pin"),
+    },
+    "storage": {
+        "net": Key(STRING, True, "Internal net of the kit subcircuit that holds the stored value"),
+        "inverted": Key(BOOLEAN, True, "True where the net holds IQ_N rather than IQ"),
+    },
+}
+
+STORED = ("IQ", "IQ_N")
+CONTROL_KEYS = ("clocked_on", "clear", "preset", "enable")
+RESERVED = STORED + SUPPLIES + RETURNS
+_PIN_NAME = re.compile(r"[A-Za-z]\w*")
+
+
+def _toml_type(value):
+    if isinstance(value, bool):
+        return "a boolean"
+    if isinstance(value, str):
+        return f"a string ({value!r})"
+    if isinstance(value, int):
+        return "an integer"
+    if isinstance(value, float):
+        return "a float"
+    if isinstance(value, list):
+        return "an array"
+    if isinstance(value, dict):
+        return "a table"
+    return "a date or time"
+
+
+def _type_faults(kind, value):
+    if kind == STRING:
+        ok = isinstance(value, str)
+    elif kind == BOOLEAN:
+        ok = isinstance(value, bool)
+    elif kind in (TABLE, STRING_TABLE):
+        ok = isinstance(value, dict)
+    else:
+        ok = isinstance(value, list)
+    if not ok:
+        return [f"must be a {kind}, not {_toml_type(value)}"]
+    if kind == STRINGS:
+        return [f"entry {number} must be a string, not {_toml_type(entry)}"
+                for number, entry in enumerate(value, 1) if not isinstance(entry, str)]
+    return []
+
+
+def _label(table, key):
+    return f"[{table}] {key}" if table else key
+
+
+def shown(path):
+    """The path relative to the working folder where it lies below it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def _pin_faults(pin):
+    if not _PIN_NAME.fullmatch(pin):
+        return [f"'{pin}' is no pin name (a letter, then letters, digits and _)"]
+    if pin in RESERVED:
+        return [f"{pin} is reserved for the stored value or a supply"]
+    return []
+
+
+def schema_faults(data):
+    """(key label, fault) for every key that the schema does not allow as written."""
+    faults = []
+
+    def table_faults(table, values):
+        allowed = SCHEMA[table]
+        for key, value in values.items():
+            if ANY_PIN in allowed:
+                rule = allowed[ANY_PIN]
+                faults.extend((_label(table, key), text) for text in _pin_faults(key))
+            elif key in allowed:
+                rule = allowed[key]
+            else:
+                faults.append((_label(table, key), f"unknown key (allowed: {', '.join(allowed)})"))
+                continue
+            type_faults = _type_faults(rule.kind, value)
+            faults.extend((_label(table, key), text) for text in type_faults)
+            if not type_faults and not table and key in SCHEMA:
+                table_faults(key, value)
+        for key, rule in allowed.items():
+            if rule.required is not True:
+                continue
+            if key == ANY_PIN:
+                if not values:
+                    faults.append((table, "names no pin"))
+            elif key not in values:
+                faults.append((_label(table, key), "missing (required)"))
+
+    table_faults("", data)
+
+    present = [key for key, rule in SCHEMA[""].items() if rule.required == ELEMENT and key in data]
+    if len(present) > 1:
+        faults.append((", ".join(present), "a cell has either an ff or a latch group, not both"))
+    elif not present:
+        faults.append(("ff, latch", "a cell has either an ff or a latch group, and this one has neither"))
+
+    inputs = data.get("inputs")
+    if isinstance(inputs, list):
+        if not inputs:
+            faults.append(("inputs", "names no pin"))
+        seen = set()
+        for pin in inputs:
+            if not isinstance(pin, str):
+                continue
+            faults.extend(("inputs", text) for text in _pin_faults(pin))
+            if pin in seen:
+                faults.append(("inputs", f"{pin} is named twice"))
+            seen.add(pin)
+        outputs = data.get("outputs")
+        if isinstance(outputs, dict):
+            for pin in outputs:
+                if pin in seen:
+                    faults.append((_label("outputs", pin), f"{pin} is an input as well"))
+    return faults
+
+
+def _function_faults(data):
+    """(key label, fault) for functions that do not parse, name no known pin or break a rule."""
+    faults = []
+    inputs = data.get("inputs")
+    known = None
+    if isinstance(inputs, list) and all(isinstance(pin, str) for pin in inputs):
+        known = list(inputs) + list(STORED)
+
+    def parse(table, key, text):
+        try:
+            expression = Expression(text)
+        except CellError as error:
+            faults.append((_label(table, key), str(error)))
+            return None
+        if known is not None:
+            # the element is forced and clocked from the inputs alone
+            allowed = inputs if table != "outputs" and key in CONTROL_KEYS else known
+            for name in expression.names:
+                if name not in allowed:
+                    faults.append((_label(table, key), f"unknown pin {name} in '{text}' "
+                                   f"(allowed: {', '.join(allowed)})"))
+        return expression
+
+    for table in ("outputs", "ff", "latch"):
+        group = data.get(table)
+        if not isinstance(group, dict):
+            continue
+        for key, text in group.items():
+            if isinstance(text, str) and (table == "outputs" or key in SCHEMA[table]):
+                expression = parse(table, key, text)
+                if expression is None:
+                    continue
+                if table == "ff" and key == "clocked_on" and expression.tree[0] != "var":
+                    faults.append(("[ff] clocked_on", f"only a rising clock on one pin is handled, not '{text}'"))
+                if table == "latch" and key == "enable" and len(expression.names) != 1:
+                    faults.append(("[latch] enable", f"only an enable on one pin is handled, not '{text}'"))
+
+    gate = data.get("clock_gate")
+    outputs = data.get("outputs")
+    if isinstance(gate, dict) and known is not None:
+        for key in ("clock", "enable", "test"):
+            pin = gate.get(key)
+            if isinstance(pin, str) and pin not in inputs:
+                faults.append((_label("clock_gate", key), f"{pin} is no input (inputs: {', '.join(inputs)})"))
+        pin = gate.get("out")
+        if isinstance(pin, str) and isinstance(outputs, dict) and pin not in outputs:
+            faults.append(("[clock_gate] out", f"{pin} is no output (outputs: {', '.join(outputs)})"))
+    return faults
+
+
+def description_faults(data, where):
+    """Every fault of a read description, each as 'file: key: fault'."""
+    faults = schema_faults(data) + _function_faults(data)
+    return [f"{where}: {label}: {text}" for label, text in faults]
+
+
 # cell descriptions
 
 @dataclass
@@ -132,32 +369,36 @@ class State:
         return f"{levels}_{self.stored}"
 
 
+def read_description(path):
+    """The TOML table of a description file; a missing file or a syntax error raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"{shown(path)}: cell description missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{shown(path)}: TOML syntax: {error}") from None
+    except UnicodeDecodeError as error:
+        raise CellError(f"{shown(path)}: not UTF-8 text: {error}") from None
+
+
 class Cell:
     def __init__(self, path):
         path = Path(path)
-        if not path.is_file():
-            raise CellError(f"cell description missing: {path}")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise CellError(f"{path}: {error}") from None
+        data = read_description(path)
+        faults = description_faults(data, shown(path))
+        if faults:
+            raise CellError(*faults)
         self.path = path
-        try:
-            self.name = data["cell"]
-            self.inputs = list(data["inputs"])
-            self.outputs = {pin: Expression(text) for pin, text in data["outputs"].items()}
-            storage = data["storage"]
-            self.storage_net = storage["net"]
-            self.storage_inverted = bool(storage["inverted"])
-            self.clock_gate = data.get("clock_gate")
-            self.ff = data.get("ff")
-            self.latch = data.get("latch")
-        except KeyError as error:
-            raise CellError(f"{path}: missing {error}") from None
-        if (self.ff is None) == (self.latch is None):
-            raise CellError(f"{path}: a cell has either an ff or a latch group")
+        self.name = data["cell"]
+        self.inputs = list(data["inputs"])
+        self.outputs = {pin: Expression(text) for pin, text in data["outputs"].items()}
+        self.storage_net = data["storage"]["net"]
+        self.storage_inverted = data["storage"]["inverted"]
+        self.clock_gate = data.get("clock_gate")
+        self.ff = data.get("ff")
+        self.latch = data.get("latch")
         self.state_var = "IQ"
-        self._check()
 
     @property
     def kind(self):
@@ -166,21 +407,6 @@ class Cell:
     @property
     def group(self):
         return self.ff if self.ff is not None else self.latch
-
-    def _check(self):
-        required = ("clocked_on", "next_state") if self.ff is not None else ("enable", "data_in")
-        for key in required:
-            if key not in self.group:
-                raise CellError(f"{self.path}: {self.kind} group has no {key}")
-        known = set(self.inputs) | {"IQ", "IQ_N"}
-        for text in list(self.group.values()) + [e.text for e in self.outputs.values()]:
-            for name in Expression(text).names:
-                if name not in known:
-                    raise CellError(f"{self.path}: '{text}' names unknown pin {name}")
-        if self.ff is not None:
-            clock = Expression(self.ff["clocked_on"])
-            if clock.tree != ("var", clock.names[0]):
-                raise CellError(f"{self.path}: only a rising clocked_on on one pin is handled")
 
     # logic
 
@@ -273,10 +499,191 @@ class Cell:
         return before != after or stored != state.stored
 
 
+# checks against the kit subcircuit
+
+def kit_problems(cell, subckt):
+    """Faults of a description against its kit subcircuit, each as 'file: key: fault'."""
+    where = shown(cell.path)
+    signals = [port for port in subckt.ports if port not in SUPPLIES + RETURNS]
+    listed = f"(ports: {', '.join(signals)})"
+    faults = []
+
+    for pin in cell.inputs:
+        if pin not in subckt.ports:
+            faults.append(f"{where}: inputs: {pin} is no port of {subckt.name} {listed}")
+    for pin in cell.outputs:
+        if pin not in subckt.ports:
+            faults.append(f"{where}: [outputs] {pin}: {pin} is no port of {subckt.name} {listed}")
+
+    for port in signals:
+        if port not in cell.inputs and port not in cell.outputs:
+            faults.append(f"{where}: inputs, outputs: port {port} of {subckt.name} is neither an input "
+                          f"nor an output, so it would float in the deck")
+
+    net = cell.storage_net
+    if net in subckt.ports:
+        faults.append(f"{where}: [storage] net: {net} is a port of {subckt.name}, not an internal net")
+    elif net not in subckt.internal_nets:
+        faults.append(f"{where}: [storage] net: {net} is no net of {subckt.name}")
+    return faults
+
+
+# loading by name
+
+def _short(name):
+    return name.split("__")[-1]
+
+
+def described(directory=CELL_DIR):
+    """Short names of the description files in a folder."""
+    return sorted(path.stem for path in Path(directory).glob("*.toml"))
+
+
+def _name_faults(cell, name=None):
+    where = shown(cell.path)
+    faults = []
+    if _short(cell.name) != cell.path.stem:
+        faults.append(f"{where}: cell: {cell.name} must be described in {_short(cell.name)}.toml, "
+                      f"the file that its short name finds")
+    if name is not None and "__" in name and cell.name != name:
+        faults.append(f"{where}: cell: describes {cell.name}, not {name}")
+    return faults
+
+
+def _read(name, directory):
+    """(cell or None, faults) for a full or short cell name."""
+    directory = Path(directory)
+    path = directory / f"{_short(name)}.toml"
+    if not path.is_file():
+        names = ", ".join(described(directory)) or "none"
+        return None, [f"{shown(path)}: no description of {name} (described: {names})"]
+    try:
+        cell = Cell(path)
+    except CellError as error:
+        return None, error.faults
+    faults = _name_faults(cell, name)
+    return (None if faults else cell), faults
+
+
 def load(name, directory=CELL_DIR):
-    short = name.split("__")[-1]
-    return Cell(Path(directory) / f"{short}.toml")
+    cell, faults = _read(name, directory)
+    if faults:
+        raise CellError(*faults)
+    return cell
+
+
+def load_checked(names, kit, directory=CELL_DIR):
+    """The named cells, each checked against the schema and its kit subcircuit.
+
+    Every fault of every description is raised together in one CellError."""
+    if not names:
+        raise CellError(f"{shown(directory)}: no cell named")
+    faults, chosen = [], []
+    for name in dict.fromkeys(names):
+        cell, found = _read(name, directory)
+        faults += found
+        if cell is None or cell.name in (other.name for other in chosen):
+            continue
+        try:
+            subckt = kit.subckt(cell.name)
+        except KitError as error:
+            faults.append(f"{shown(cell.path)}: cell: {error}")
+            continue
+        faults += kit_problems(cell, subckt)
+        chosen.append(cell)
+    if faults:
+        raise CellError(*dict.fromkeys(faults))
+    return chosen
 
 
 def available(directory=CELL_DIR):
-    return sorted(Cell(path).name for path in Path(directory).glob("*.toml"))
+    """Names of every cell described in the folder; a fault in any file raises."""
+    directory = Path(directory)
+    if not directory.is_dir():
+        raise CellError(f"{shown(directory)}: no folder of cell descriptions")
+    paths = sorted(directory.glob("*.toml"))
+    if not paths:
+        raise CellError(f"{shown(directory)}: no cell description (*.toml)")
+    faults, names = [], []
+    for path in paths:
+        try:
+            cell = Cell(path)
+        except CellError as error:
+            faults += error.faults
+            continue
+        faults += _name_faults(cell)
+        names.append(cell.name)
+    if faults:
+        raise CellError(*faults)
+    return sorted(names)
+
+
+# key reference
+
+def _required_text(rule):
+    if rule.required is True:
+        return "yes"
+    if rule.required is False:
+        return "no"
+    return rule.required
+
+
+def _rst_table(header, rows):
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return lines
+
+
+def reference():
+    """doc/cells.rst, written from SCHEMA."""
+    rows = []
+    for table, keys in SCHEMA.items():
+        for key, rule in keys.items():
+            key_text = "any output pin" if key == ANY_PIN else f"``{key}``"
+            rows.append([f"[{table}]" if table else "top level", key_text, rule.kind,
+                         _required_text(rule), rule.meaning])
+    lines = [
+        ".. Generated by python -m gileak.cells reference > doc/cells.rst, do not edit.",
+        "",
+        "Cell description keys",
+        "=====================",
+        "",
+        "A cell description is a TOML file named after the short cell name (``dfrtp_1.toml``).",
+        "Every key below is checked with its TOML type, and a key that is not listed is a fault.",
+        "",
+    ]
+    lines += _rst_table(["Table", "Key", "Type", "Required", "Meaning"], rows)
+    lines += [
+        "",
+        "Functions use the Liberty operators ``!``, ``'``, ``&``, ``*``, ``|``, ``+`` and ``^`` with",
+        "parentheses and the constants 0 and 1. They may name the inputs, ``IQ`` and ``IQ_N``, except",
+        "``clocked_on``, ``clear``, ``preset`` and the latch ``enable``, which name inputs only.",
+        "``clocked_on`` is a single pin and the latch ``enable`` names one pin. A cell has exactly one",
+        "of ``ff`` and ``latch``, and where clear and preset are asserted together, clear wins.",
+        "",
+        "Pin names start with a letter and hold letters, digits and ``_``. They are unique over inputs",
+        "and outputs, and ``IQ``, ``IQ_N``, VPWR, VPB, VGND and VNB are reserved. The ``clock``,",
+        "``enable`` and ``test`` pins of a clock gate are inputs, and its ``out`` pin is an output.",
+        "",
+        "Against the kit netlist, every input and output must be a port of the subcircuit, every port",
+        "other than VPWR, VPB, VGND and VNB must be an input or an output, and the storage net must be",
+        "an internal net of the subcircuit.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gileak.cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("reference", help="print the key reference, doc/cells.rst")
+    parser.parse_args(argv)
+    sys.stdout.write(reference())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

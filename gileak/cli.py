@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import cap, cells, compare, leak, liberty, pending, report, spice, verify
 from .kit import Kit, KitError
+from .lock import BuildBusy, build_lock
 
 
 def _options(parser):
@@ -15,16 +16,22 @@ def _options(parser):
                         help="cell by full or short name; every described cell when left out")
     parser.add_argument("--corner", action="append", dest="corners",
                         help="corner name; all four when left out")
+    parser.add_argument("--cells", dest="cell_dir", default=str(cells.CELL_DIR),
+                        help="folder of cell descriptions (default: the package's own)")
     parser.add_argument("--build", default="build")
+
+
+def _described(args):
+    return cells.available(args.cell_dir)
 
 
 def _select(args):
     kit = Kit(args.kit)
-    names = args.cells or cells.available()
-    chosen = [cells.load(name) for name in names]
+    names = args.cells or _described(args)
+    chosen = cells.load_checked(names, kit, args.cell_dir)
     corners = kit.corners()
     if args.corners:
-        corners = [kit.corner(name) for name in args.corners]
+        corners = [kit.corner(name) for name in dict.fromkeys(args.corners)]
     return kit, chosen, corners
 
 
@@ -45,41 +52,59 @@ def run_cap(args):
     _measure(args, "cap", cap)
 
 
-def _left_out(build):
-    """Cells that miss the kit median, from the last compare stage."""
-    path = Path(build) / "compare" / "left_out.txt"
-    return set(path.read_text().split()) if path.is_file() else set()
-
-
 def run_compare(args):
     kit, chosen, corners = _select(args)
-    compare.run(kit, chosen, args.build)
+    compare.run(kit, chosen, args.build, _described(args))
+
+
+def _entry(kit, cell, build, corner):
+    rows = leak.read_csv(build / "leak" / corner.name / f"{cell.name}.csv")
+    capacitance = cap.summary(cap.read_csv(build / "cap" / corner.name / f"{cell.name}.csv"))
+    return cell, kit.area(cell.name), rows, capacitance
 
 
 def run_lib(args):
     kit, chosen, corners = _select(args)
     build = Path(args.build)
     header = kit.header
-    missed = _left_out(build)
-    if missed:
-        for cell in chosen:
-            if cell.name in missed:
-                print(f"lib: {cell.name} left out, it misses the kit median (build/compare/cells.csv)")
-                for stale in build.glob(f"lib/*/{cell.name}.lib"):
-                    stale.unlink()
-        chosen = [cell for cell in chosen if cell.name not in missed]
-    for corner in corners:
-        entries = []
-        for cell in chosen:
-            rows = leak.read_csv(build / "leak" / corner.name / f"{cell.name}.csv")
-            capacitance = cap.summary(cap.read_csv(build / "cap" / corner.name / f"{cell.name}.csv"))
-            entry = (cell, kit.area(cell.name), rows, capacitance)
-            entries.append(entry)
-            liberty.write_library(build / "lib" / corner.name / f"{cell.name}.lib", header, corner,
-                                  f"{cell.name}__{corner.name}", [entry])
-        liberty.write_library(build / "lib" / f"{corner.name}.lib", header, corner,
-                              header.library_name(corner.name), entries)
-    print(f"lib: {len(chosen)} cells at {len(corners)} corners")
+    verdicts = {cell.name: compare.current_verdict(build, cell.name) for cell in chosen}
+    for cell in chosen:
+        if verdicts[cell.name] == compare.LEFT_OUT:
+            print(f"lib: {cell.name} left out, it misses the kit median (build/compare/cells.csv)")
+            for stale in build.glob(f"lib/*/{cell.name}.lib"):
+                stale.unlink()
+
+    # The merged library of a corner holds exactly the passing cells, from their present tables,
+    # and each merged cell's own file is written beside it from the same entry. Every merged
+    # library that exists is renewed too, since a verdict may have changed since it was written.
+    merged = [cells.load(name, args.cell_dir) for name in compare.passing(build, _described(args))]
+    renewed = list(corners)
+    for corner in kit.corners():
+        if corner not in renewed and (build / "lib" / f"{corner.name}.lib").is_file():
+            renewed.append(corner)
+
+    texts, removed = {}, []
+    for corner in renewed:
+        entries = [_entry(kit, cell, build, corner) for cell in merged]
+        for entry in entries:
+            name = entry[0].name
+            texts[build / "lib" / corner.name / f"{name}.lib"] = liberty.library_text(
+                header, corner, f"{name}__{corner.name}", [entry])
+        keep = {cell.name for cell in merged}
+        removed += [stale for stale in (build / "lib" / corner.name).glob("*.lib") if stale.stem not in keep]
+        path = build / "lib" / f"{corner.name}.lib"
+        if entries:
+            texts[path] = liberty.library_text(header, corner, header.library_name(corner.name), entries)
+        elif path.is_file():
+            removed.append(path)
+
+    for path, text in texts.items():
+        liberty.write_text(path, text)
+    for path in removed:
+        path.unlink()
+        print(f"lib: {path} removed, it holds no passing cell")
+    names = ", ".join(cell.name.split("__")[-1] for cell in merged) or "no cell"
+    print(f"lib: {', '.join(corner.name for corner in renewed)} written with {names}")
 
 
 def run_report(args):
@@ -105,7 +130,8 @@ def run_verify(args):
 def run_histograms(args):
     kit, chosen, corners = _select(args)
     folder = Path(args.build) / "report"
-    missed = _left_out(args.build)
+    rows = compare.verdicts(args.build)
+    missed = {name for name, row in rows.items() if row["result"] != compare.PASS}
     names = [cell.name for cell in chosen if cell.name not in missed]
     independent = report.verify_errors(args.build, names, [corner.name for corner in corners])
     report.histogram(independent, folder / "verify_errors.png",
@@ -120,7 +146,11 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-STAGES = {"leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms, "verify": run_verify}
+STAGES = {"leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib, "report": run_report,
+          "histograms": run_histograms, "verify": run_verify}
+ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
+          spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
+          verify.VerifyError, BuildBusy)
 
 
 def main(argv=None):
@@ -131,10 +161,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.time()
     try:
-        STAGES[args.command](args)
-    except (KitError, cells.CellError, leak.StateError, cap.CapacitanceError,
-            liberty.LibertyError, spice.SimulationError, report.ReportError,
-            compare.CompareError, pending.PendingError, verify.VerifyError) as error:
+        spice.worker_count()
+        with build_lock(args.build):
+            STAGES[args.command](args)
+    except ERRORS as error:
         print(f"gileak {args.command}: {error}", file=sys.stderr)
         return 1
     print(f"{args.command}: {time.time() - start:.1f} s")

@@ -130,7 +130,8 @@ class Kit:
         for corner in self.corners():
             if corner.name == name:
                 return corner
-        raise KitError(f"unknown corner '{name}'")
+        known = ", ".join(corner.name for corner in self.corners())
+        raise KitError(f"unknown corner '{name}' (known: {known})")
 
     def subckt(self, cell):
         if self._subckts is None:
@@ -149,23 +150,40 @@ class Kit:
 
 # shipped Liberty header
 
-_UNIT = re.compile(r"^\s*([0-9.]+)\s*([a-zA-Z]+)\s*$")
 _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
-_BASE = {"time_unit": "s", "voltage_unit": "V", "leakage_power_unit": "W",
-         "current_unit": "A", "pulling_resistance_unit": "ohm"}
+
+# the values that Liberty allows for each unit attribute
+LIBERTY_UNITS = {
+    "time_unit": ("1ps", "10ps", "100ps", "1ns"),
+    "voltage_unit": ("1mV", "10mV", "100mV", "1V"),
+    "leakage_power_unit": ("1pW", "10pW", "100pW", "1nW", "10nW", "100nW", "1uW", "10uW", "100uW", "1mW"),
+    "current_unit": ("1uA", "10uA", "100uA", "1mA", "1A"),
+    "pulling_resistance_unit": ("1ohm", "10ohm", "100ohm", "1kohm"),
+}
+_UNIT = re.compile(r"(1|10|100)(f|p|n|u|m|k|)([a-zA-Z]+)")
 
 
-def _unit_scale(text, base):
-    match = _UNIT.match(text)
-    if not match:
-        raise KitError(f"unit '{text}' cannot be read")
-    number, unit = match.groups()
-    if not unit.lower().endswith(base.lower()):
-        raise KitError(f"unit '{text}' is not in {base}")
-    prefix = unit[: len(unit) - len(base)]
-    if prefix not in _PREFIX:
-        raise KitError(f"unit '{text}' has an unknown prefix")
-    return float(number) * _PREFIX[prefix]
+def unit_scale(name, text):
+    """The SI value of one Liberty unit, e.g. leakage_power_unit "1nW" is 1e-9 W."""
+    if name not in LIBERTY_UNITS:
+        raise KitError(f"{name} is no Liberty unit attribute")
+    if text not in LIBERTY_UNITS[name]:
+        raise KitError(f"{name} '{text}' is not one of Liberty's values ({', '.join(LIBERTY_UNITS[name])})")
+    number, prefix, base = _UNIT.fullmatch(text).groups()
+    return int(number) * _PREFIX[prefix]
+
+
+def capacitive_scale(number, unit):
+    """capacitive_load_unit (1, "pf") in farads."""
+    if unit not in ("ff", "pf"):
+        raise KitError(f"capacitive_load_unit '{unit}' is neither ff nor pf")
+    try:
+        value = float(number)
+    except (TypeError, ValueError):
+        raise KitError(f"capacitive_load_unit value '{number}' is not a number") from None
+    if not value > 0 or value == float("inf"):
+        raise KitError(f"capacitive_load_unit value '{number}' is not a positive number")
+    return value * _PREFIX[unit[0]]
 
 
 def _attribute(text, name):
@@ -191,14 +209,14 @@ def read_header(path):
     library = match.group(1)
 
     units, scale = {}, {}
-    for name, base in _BASE.items():
+    for name in LIBERTY_UNITS:
         units[name] = _attribute(text, name)
-        scale[name] = _unit_scale(units[name], base)
-    match = re.search(r"capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
+        scale[name] = unit_scale(name, units[name])
+    match = re.search(r"capacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
     if not match:
         raise KitError(f"header has no capacitive_load_unit in {path}")
+    scale["capacitive_load_unit"] = capacitive_scale(match.group(1), match.group(2))
     units["capacitive_load_unit"] = (float(match.group(1)), match.group(2))
-    scale["capacitive_load_unit"] = float(match.group(1)) * _PREFIX[_cap_prefix(match.group(2))]
 
     thresholds = {}
     for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -231,16 +249,6 @@ def read_header(path):
                   thresholds=thresholds, voltage_map=voltage_map,
                   nom_voltage=voltage, nom_temperature=temperature, process=process,
                   temp_width=len(temp_label), voltage_label=voltage_label, text=text)
-
-
-def _cap_prefix(unit):
-    unit = unit.lower()
-    if not unit.endswith("f"):
-        raise KitError(f"capacitive unit '{unit}' cannot be read")
-    prefix = unit[:-1]
-    if prefix not in _PREFIX:
-        raise KitError(f"capacitive unit '{unit}' has an unknown prefix")
-    return prefix
 
 
 def _number(text, name):

@@ -1,8 +1,9 @@
 """Liberty writer: one library per cell and corner, and one per corner with every cell."""
 
+import os
 from pathlib import Path
 
-from .kit import MODEL_MAX_TEMP, RETURNS, SUPPLIES
+from .kit import LIBERTY_UNITS, MODEL_MAX_TEMP, RETURNS, SUPPLIES, KitError, capacitive_scale, unit_scale
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_PINS = {"VPWR": "VPB", "VGND": "VNB"}
@@ -17,8 +18,20 @@ def _number(value):
     return f"{value:.7g}"
 
 
+def checked_units(header):
+    """The header's units, each one that Liberty allows, so that every reader of ours reads it back."""
+    units = header.units
+    try:
+        for name in LIBERTY_UNITS:
+            unit_scale(name, units[name])
+        capacitive_scale(*units["capacitive_load_unit"])
+    except (KeyError, KitError) as error:
+        raise LibertyError(f"header unit refused: {error}") from None
+    return units
+
+
 def header_lines(header, corner, library):
-    scale = header.units
+    scale = checked_units(header)
     cap_value, cap_unit = scale["capacitive_load_unit"]
     extrapolated = corner.temperature > MODEL_MAX_TEMP
     lines = [
@@ -153,13 +166,24 @@ def _clock_gate_pin_attributes(cell, pin):
     return names
 
 
-def write_library(path, header, corner, library, entries):
+def library_text(header, corner, library, entries):
     """entries: (cell, area, leakage rows of this corner, capacitance summary) for each cell."""
     lines = header_lines(header, corner, library)
     for cell, area, rows, capacitance in entries:
         lines += cell_lines(cell, area, rows, capacitance, header)
     lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_text(path, text):
+    """Writes through a temporary name, so that no reader ever sees half a library."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(text)
+    temporary.replace(path)
     return path
+
+
+def write_library(path, header, corner, library, entries):
+    return write_text(path, library_text(header, corner, library, entries))

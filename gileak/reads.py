@@ -1,6 +1,7 @@
 """OpenSTA read check and Yosys mapping check of the written Liberty files."""
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -11,42 +12,34 @@ import tempfile
 from pathlib import Path
 from typing import NamedTuple
 
+from .cells import CELL_DIR, CellError, Expression, load
+
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "read_libs.tcl"
 YOSYS_SCRIPT = ROOT / "yosys" / "map_libs.tcl"
-DESIGN_DIR = ROOT / "yosys"
 
 
 class Design(NamedTuple):
+    """A small Verilog module written for one described cell, and the passes that map it.
+
+    leftover: storage cells allowed to stay when every cell of the library allows them, as
+    dfflibmap is then skipped (a library of clock gates alone has no flop for the gated bank).
+    fallback: why the module only instantiates its cell. latch: the signal Yosys warns about.
+    """
+    cell: str
     module: str
+    verilog: str
     passes: tuple
     leftover: tuple = ()
     fallback: str = ""
+    latch: str = ""
 
-
-# Design each kit cell serves, a Verilog module in yosys/MODULE.v, and the Yosys passes that map
-# it, in order. leftover: storage cells allowed to stay when every cell of the library allows
-# them; dfflibmap is then skipped, since a library of clock gates alone has no flop for the gated
-# register bank. fallback: why the design only instantiates its cell, as no pass maps onto it.
-DESIGNS = {
-    "sky130_fd_sc_hd__dfrtp_1": Design("flop_reset_low", ("dfflibmap",)),
-    "sky130_fd_sc_hd__dlxtn_1": Design("latch_enable_low", ("dfflibmap",)),
-    "sky130_fd_sc_hd__edfxtp_1": Design("flop_enable", ("dfflibmap",)),
-    "sky130_fd_sc_hd__sdfxtp_2": Design("flop_scan", (), fallback="no Yosys pass maps a scan flop"),
-    "sky130_fd_sc_hd__dlclkp_4": Design("register_bank_enable", ("clockgate", "dfflibmap"),
-                                        leftover=("$_DFF_P_",)),
-    "sky130_fd_sc_hd__sdlclkp_1": Design("register_bank_enable", ("clockgate", "dfflibmap"),
-                                         leftover=("$_DFF_P_",)),
-}
 
 CELL_LINE = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
 STA_PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
 STA_LIBRARY = re.compile(r"^library (\S+) cells (\d+):")
 YOSYS_ERROR = re.compile(r"^\s*ERROR\b")
 YOSYS_WARNING = re.compile(r"^\s*Warning:")
-
-# latch designs infer a latch on purpose
-EXPECTED_WARNINGS = (re.compile(r"Latch inferred for signal `\\latch_"),)
 
 # Yosys' internal flip-flop and latch cells, coarse and fine-grained
 COARSE_STORAGE = {
@@ -118,50 +111,256 @@ def sta_check(path):
     return f"library {name}, cells {count}"
 
 
-# Yosys
+# Yosys designs from the cell descriptions
 
-def designs_for(cells):
-    """The (cell, design) pairs a library's cells ask for."""
-    missing = [cell for cell in cells if cell not in DESIGNS]
-    if missing:
-        raise ReadError(f"no design in gileak.reads.DESIGNS for {', '.join(missing)}")
-    return [(cell, DESIGNS[cell]) for cell in cells]
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+STATE_NAMES = ("IQ", "IQ_N")
+BANK_WIDTH = 4
 
 
-def designs_named(modules):
-    pairs = []
-    for module in modules:
-        found = [(cell, design) for cell, design in DESIGNS.items() if design.module == module]
-        if not found:
-            raise ReadError(f"no design {module} in gileak.reads.DESIGNS")
-        pairs.append(found[0])
-    return pairs
+class Fallback(Exception):
+    """No pass maps onto the cell, so its design instantiates it; the message says why."""
 
 
-def yosys_check(path, modules=None):
-    """modules: the designs to map; by default those of the library's cells."""
-    path = Path(path)
-    cells = library_cells(path)
+def describe(name, directory=CELL_DIR):
     try:
-        pairs = designs_named(modules) if modules else designs_for(cells)
+        return load(name, directory)
+    except CellError as error:
+        faults = "; ".join(str(error).splitlines())
+        raise ReadError(f"no usable description of {name}: {faults}") from None
+
+
+def design_for(cell):
+    """The Verilog module for one described cell, and the Yosys passes that map it."""
+    module = "design_" + cell.name.split("__")[-1]
+    for name in [module, cell.name, *cell.inputs, *cell.outputs]:
+        if not IDENTIFIER.fullmatch(name):
+            raise ReadError(f"{cell.path}: '{name}' is not a Verilog identifier, "
+                            f"so no design can be written for {cell.name}")
+    try:
+        if cell.clock_gate:
+            return register_bank(cell, module)
+        if cell.ff is not None:
+            return flop(cell, module)
+        return latch(cell, module)
+    except Fallback as reason:
+        return instance(cell, module, str(reason))
+
+
+def truth_rows(expression):
+    """The pins besides IQ, and (levels, value at IQ=0, value at IQ=1) for every input row."""
+    pins = [name for name in expression.names if name not in STATE_NAMES]
+    rows = []
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        values = dict(zip(pins, levels))
+        rows.append((values, expression({**values, "IQ": 0, "IQ_N": 1}),
+                     expression({**values, "IQ": 1, "IQ_N": 0})))
+    return pins, rows
+
+
+def find_literal(pins, rows, skip=None):
+    for pin, level in itertools.product(pins, (1, 0)):
+        if pin != skip and all(low == high == int(values[pin] == level) for values, low, high in rows):
+            return pin, level
+    return None
+
+
+def literal(text):
+    """(pin, level) where the function is one pin or its complement, else None."""
+    return find_literal(*truth_rows(Expression(text)))
+
+
+def enable_form(text):
+    """Shannon expansion of a next state on IQ, looking for next = E ? data : IQ.
+
+    Returns (holds, enable, data): holds where the value depends on IQ, enable the (pin, level)
+    that loads, data the (pin, level) loaded, each None where no such literal exists.
+    """
+    pins, rows = truth_rows(Expression(text))
+    if all(low == high for _, low, high in rows):
+        return False, None, find_literal(pins, rows)
+    for pin, level in itertools.product(pins, (1, 0)):
+        kept = all((low, high) == (0, 1) for values, low, high in rows if values[pin] != level)
+        loaded = [row for row in rows if row[0][pin] == level]
+        if kept and all(low == high for _, low, high in loaded):
+            return True, (pin, level), find_literal(pins, loaded, skip=pin)
+    return True, None, None
+
+
+def verilog_literal(found):
+    pin, level = found
+    return pin if level else f"!{pin}"
+
+
+def verilog_expression(expression, state):
+    def walk(node, top=False):
+        kind = node[0]
+        if kind == "const":
+            return f"1'b{node[1]}"
+        if kind == "var":
+            return {"IQ": state, "IQ_N": f"~{state}"}.get(node[1], node[1])
+        if kind == "!":
+            return f"~{walk(node[1])}"
+        text = f"{walk(node[1])} {kind} {walk(node[2])}"
+        return text if top else f"({text})"
+    return walk(expression.tree, top=True)
+
+
+def fresh(name, taken):
+    while name in taken:
+        name += "_r"
+    return name
+
+
+def ports(inputs, outputs):
+    lines = [f"  input {pin}," for pin in inputs] + [f"  output {pin}," for pin in outputs]
+    lines[-1] = lines[-1].rstrip(",")
+    return lines
+
+
+def output_lines(cell, state):
+    lines = []
+    for pin, expression in cell.outputs.items():
+        if set(expression.names) - set(STATE_NAMES):
+            raise Fallback(f"the generator writes outputs of IQ alone, not {pin} = {expression.text}")
+        lines.append(f"  assign {pin} = {verilog_expression(expression, state)};")
+    return lines
+
+
+def flop(cell, module):
+    state = fresh("iq", set(cell.inputs) | set(cell.outputs))
+    group = cell.ff
+    clock = literal(group["clocked_on"])
+    if clock is None:
+        raise Fallback(f"the generator writes a clocked_on on one pin, not {group['clocked_on']}")
+    edges = [("posedge " if clock[1] else "negedge ") + clock[0]]
+
+    # clear ahead of preset, as Cell.forced orders them
+    branches = []
+    used = [clock[0]]
+    for key, value in (("clear", "1'b0"), ("preset", "1'b1")):
+        text = group.get(key)
+        if not text:
+            continue
+        found = literal(text)
+        if found is None:
+            raise Fallback(f"the generator writes a {key} on one pin, not {text}")
+        if found[0] in used:
+            raise Fallback(f"{key} {text} shares its pin with the clock or the other asynchronous input")
+        used.append(found[0])
+        edges.append(("posedge " if found[1] else "negedge ") + found[0])
+        branches.append((verilog_literal(found), value))
+
+    text = group["next_state"]
+    holds, enable, data = enable_form(text)
+    if holds and enable is None:
+        raise Fallback(f"no Yosys pass maps a flop whose next_state keeps IQ "
+                       f"other than through one enable pin: {text}")
+    if data is None:
+        raise Fallback(f"no Yosys pass maps a flop whose next_state is not one pin or its complement: {text}")
+    if enable:
+        branches.append((verilog_literal(enable), verilog_literal(data)))
+
+    body = [f"  always @({' or '.join(edges)})"]
+    for number, (condition, value) in enumerate(branches):
+        body += [f"    {'else if' if number else 'if'} ({condition})", f"      {state} <= {value};"]
+    if not enable:
+        if branches:
+            body += ["    else", f"      {state} <= {verilog_literal(data)};"]
+        else:
+            body += [f"    {state} <= {verilog_literal(data)};"]
+
+    lines = [f"module {module} ("] + ports(cell.inputs, cell.outputs) + [");", f"  reg {state};", ""]
+    lines += body + [""] + output_lines(cell, state) + ["endmodule"]
+    return Design(cell.name, module, text_of(cell, lines), ("dfflibmap",))
+
+
+def latch(cell, module):
+    state = fresh("iq", set(cell.inputs) | set(cell.outputs))
+    group = cell.latch
+    enable = literal(group["enable"])
+    if enable is None:
+        raise Fallback(f"the generator writes a latch enable on one pin, not {group['enable']}")
+    text = group["data_in"]
+    holds, _, data = enable_form(text)
+    if holds or data is None:
+        raise Fallback(f"no Yosys pass maps a latch whose data_in is not one pin or its complement: {text}")
+
+    lines = [f"module {module} ("] + ports(cell.inputs, cell.outputs) + [");", f"  reg {state};", ""]
+    lines += ["  always @*", f"    if ({verilog_literal(enable)})", f"      {state} = {verilog_literal(data)};", ""]
+    lines += output_lines(cell, state) + ["endmodule"]
+    return Design(cell.name, module, text_of(cell, lines), ("dfflibmap",), latch=state)
+
+
+def register_bank(cell, module):
+    gate = cell.clock_gate
+    integrated = gate["integrated"]
+    if "posedge" in integrated:
+        edge, leftover = "posedge", "$_DFF_P_"
+    elif "negedge" in integrated:
+        edge, leftover = "negedge", "$_DFF_N_"
+    else:
+        raise Fallback(f"integrated {integrated} names no clock edge for the register bank")
+
+    clock, enable = gate["clock"], gate["enable"]
+    data = fresh("D", {clock, enable})
+    state = fresh("Q", {clock, enable, data})
+    lines = [f"module {module} (",
+             f"  input {clock},",
+             f"  input {enable},",
+             f"  input [{BANK_WIDTH - 1}:0] {data},",
+             f"  output reg [{BANK_WIDTH - 1}:0] {state}",
+             ");",
+             f"  always @({edge} {clock})",
+             f"    if ({enable})",
+             f"      {state} <= {data};",
+             "endmodule"]
+    return Design(cell.name, module, text_of(cell, lines), ("clockgate", "dfflibmap"),
+                  leftover=(leftover,))
+
+
+def instance(cell, module, reason):
+    pins = [*cell.inputs, *cell.outputs]
+    name = fresh("storage", set(pins))
+    connections = [f"    .{pin}({pin})," for pin in pins]
+    connections[-1] = connections[-1].rstrip(",")
+    lines = [f"module {module} ("] + ports(cell.inputs, cell.outputs) + [");"]
+    lines += [f"  {cell.name} {name} ("] + connections + ["  );", "endmodule"]
+    return Design(cell.name, module, text_of(cell, lines), (), fallback=reason)
+
+
+def text_of(cell, lines):
+    return "\n".join([f"// {cell.name}, written from {cell.path.name}"] + lines) + "\n"
+
+
+# Yosys mapping
+
+def yosys_check(path, cells=None, directory=CELL_DIR):
+    """cells: the names whose designs are mapped; by default the library's own cells."""
+    path = Path(path)
+    directory = Path(directory)
+    names = library_cells(path)
+    if not directory.is_dir():
+        raise ReadError(f"{directory}: no such folder of cell descriptions")
+    try:
+        own = {name: design_for(describe(name, directory)) for name in names}
+        designs = [own[name] if name in own else design_for(describe(name, directory))
+                   for name in (cells or names)]
     except ReadError as error:
-        raise ReadError(f"{path}: {error}")
-    for cell, design in pairs:
+        raise ReadError(f"{path}: {error}") from None
+    for design in designs:
         if not design.passes and not design.fallback:
-            raise ReadError(f"{path}: no Yosys pass maps {cell} and DESIGNS lists no fallback for it")
-        source = DESIGN_DIR / f"{design.module}.v"
-        if not source.is_file():
-            raise ReadError(f"{path}: design file missing: {source}")
+            raise ReadError(f"{path}: no Yosys pass maps {design.cell} and its design gives no reason")
     tool = require_tool("yosys")
 
-    # library-wide rules from the table
-    alone = all(cell in DESIGNS and DESIGNS[cell].leftover for cell in cells)
-    gates = [cell for cell in cells if cell in DESIGNS and "clockgate" in DESIGNS[cell].passes]
+    # library-wide rules
+    alone = all(design.leftover for design in own.values())
+    gates = [name for name, design in own.items() if "clockgate" in design.passes]
 
     problems = []
     mapped = []
     warnings = []
-    for cell, design in pairs:
+    for design in designs:
         passes = design.passes
         allowed = ()
         if alone:
@@ -169,29 +368,30 @@ def yosys_check(path, modules=None):
             allowed = design.leftover
 
         # Other clock gates go to dont_use, or clockgate would always pick the same one.
-        others = [gate for gate in gates if gate != cell]
+        others = [gate for gate in gates if gate != design.cell]
         try:
-            types, lines = yosys_map(path, tool, design.module, passes, others)
+            types, lines = yosys_map(path, tool, design, passes, others)
         except ReadError as error:
             problems.append(str(error))
             continue
+        expected = f"Latch inferred for signal `\\{design.module}.\\{design.latch}'"
         warnings += [line.strip() for line in lines if YOSYS_WARNING.match(line)
-                     and not any(known.search(line) for known in EXPECTED_WARNINGS)]
+                     and not (design.latch and expected in line)]
 
         # storage left, library cells used
         left = {kind: count for kind, count in types.items() if is_storage(kind)}
         kept = {kind: count for kind, count in left.items() if kind in allowed}
         unmapped = {kind: count for kind, count in left.items() if kind not in allowed}
-        used = {kind: count for kind, count in types.items() if kind in cells}
+        used = {kind: count for kind, count in types.items() if kind in names}
         if unmapped:
             problems.append(f"{design.module} keeps unmapped {counted(unmapped)}")
         if not used:
             problems.append(f"{design.module} maps to no cell of the library")
-        if cell in cells and cell not in types:
-            problems.append(f"{design.module} does not use {cell}")
+        if design.cell in names and design.cell not in types:
+            problems.append(f"{design.module} does not use {design.cell}")
 
         notes = []
-        if not design.passes:
+        if design.fallback:
             notes.append(f"instantiated, {design.fallback}")
         if kept:
             notes.append(f"{' '.join(passes)} only, {counted(kept)} left: the library has no flop")
@@ -212,13 +412,16 @@ def counted(types):
     return ", ".join(f"{kind} x{count}" for kind, count in sorted(types.items()))
 
 
-def yosys_map(path, tool, module, passes, dont_use):
+def yosys_map(path, tool, design, passes, dont_use):
     """One design through Yosys; returns its cell counts by type and the log lines."""
+    module = design.module
     with tempfile.TemporaryDirectory(prefix="gileak_yosys_") as folder:
+        source = Path(folder) / f"{module}.v"
+        source.write_text(design.verilog)
         stat_path = Path(folder) / "stat.json"
         env = {
             "LIBERTY": str(path.resolve()),
-            "DESIGNS": str(DESIGN_DIR / f"{module}.v"),
+            "DESIGNS": str(source),
             "PASSES": " ".join(passes),
             "DONT_USE": " ".join(dont_use),
             "STAT_JSON": str(stat_path),
@@ -242,13 +445,15 @@ def yosys_map(path, tool, module, passes, dont_use):
     return by_module[module], lines
 
 
-CHECKS = {"sta": sta_check, "yosys": yosys_check}
+CHECKS = ("sta", "yosys")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gileak.reads")
-    parser.add_argument("check", choices=sorted(CHECKS))
+    parser.add_argument("check", choices=CHECKS)
     parser.add_argument("folder", help="folder searched for .lib files, merged and per cell")
+    parser.add_argument("--cells", default=str(CELL_DIR),
+                        help="folder of the cell descriptions the Yosys designs are written from")
     args = parser.parse_args(argv)
 
     try:
@@ -260,7 +465,10 @@ def main(argv=None):
     failed = 0
     for library in libraries:
         try:
-            summary = CHECKS[args.check](library)
+            if args.check == "sta":
+                summary = sta_check(library)
+            else:
+                summary = yosys_check(library, directory=args.cells)
         except ReadError as error:
             failed += 1
             print(f"{args.check} FAIL {error}")

@@ -130,7 +130,7 @@ def verify_errors(build, cell_names, corner_names):
     for corner in corner_names:
         for cell in cell_names:
             for row in _read_rows(Path(build) / "verify" / corner / f"{cell}.csv"):
-                if row["kind"] == "leakage" and row["subject"].endswith(" total"):
+                if row["kind"] == "leakage" and row["library"] == "cell" and row["subject"].endswith(" total"):
                     written, independent = float(row["liberty"]), float(row["independent"])
                     errors.append(100 * (written - independent) / independent)
     return errors
@@ -160,7 +160,8 @@ def histogram(values, path, title, label):
 def summary_table(build, cell_names, corner_names, left_out=()):
     """Worst independent-check error per cell and corner, and the kit median of each cell."""
     medians = {row["cell"]: row for row in _read_rows(Path(build) / "compare" / "cells.csv")}
-    header = ["Cell"] + [f"{corner} leakage / cap" for corner in corner_names] + ["kit median"]
+    header = ["Cell"] + [f"{corner} leakage / cap" for corner in corner_names] + ["kit median",
+                                                                                 "IQ=0 / IQ=1"]
     lines = []
     for cell in cell_names:
         row = [cell.split("__")[-1]]
@@ -173,6 +174,11 @@ def summary_table(build, cell_names, corner_names, left_out=()):
                 worst[figure["kind"]] = max(worst[figure["kind"]], abs(float(figure["error_pct"])))
             row.append(f"{worst['leakage']:.2f} % / {worst['capacitance']:.2f} %")
         median = medians.get(cell)
-        row.append("n/a" if median is None else f"{median['median_error_pct']} % ({median['result']})")
+        if median is None:
+            row += ["n/a", "n/a"]
+        else:
+            row.append(f"{median['median_error_pct']} % ({median['result']})")
+            row.append(" / ".join(f"{median[key]} %" if median[key] else "none"
+                                  for key in ("median_iq0_pct", "median_iq1_pct")))
         lines.append(row)
     return header, lines

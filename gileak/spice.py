@@ -172,10 +172,14 @@ def _run(job):
 
 
 def worker_count():
+    """One worker a core, or GILEAK_WORKERS: a whole number of at least 1."""
     requested = os.environ.get("GILEAK_WORKERS")
-    if requested:
-        return max(1, int(requested))
-    return os.cpu_count() or 1
+    if requested is None:
+        return os.cpu_count() or 1
+    if not (requested.isascii() and requested.isdigit()) or int(requested) < 1:
+        raise SimulationError(f"GILEAK_WORKERS '{requested}' is no worker count: "
+                              f"give a whole number of at least 1")
+    return int(requested)
 
 
 def run_jobs(jobs, kit, root="build/run", workers=None):

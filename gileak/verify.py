@@ -32,7 +32,6 @@ KITS = {
         "netlist": "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
     },
 }
-DEFAULT_PDK_ROOT = "/opt/pdk"
 CORNERS = ("tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80", "tt_150C_1v80")
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 POWER_PINS = ("VPWR", "VPB")
@@ -97,7 +96,10 @@ def kit_files(name, pdk_root=None):
     if name not in KITS:
         raise VerifyError(f"unknown kit '{name}' (known: {', '.join(sorted(KITS))})")
     spec = KITS[name]
-    root = Path(pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT) / spec["pdk"]
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise VerifyError("PDK_ROOT is not set, so the kit cannot be found")
+    root = Path(root) / spec["pdk"]
     paths = {}
     for key in ("models", "spinit", "netlist"):
         path = root / spec[key]
@@ -116,6 +118,8 @@ class Corner:
 
 
 def corner_from_name(name):
+    if name not in CORNERS:
+        raise VerifyError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
     match = re.fullmatch(r"([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)", name)
     if not match:
         raise VerifyError(f"corner name '{name}' does not read as PROCESS_TEMPC_VvVV")
@@ -262,7 +266,23 @@ def state_of(cell, when, where):
     return matches[0]
 
 
-def read_liberty(path, cell, corner):
+@dataclass
+class LibraryFile:
+    path: Path
+    group: object
+    power_scale: float
+    power_label: str
+    cap_scale: float
+    cap_label: str
+    thresholds: dict
+
+    @property
+    def cell_names(self):
+        return [str(_text(group.args[0])) if group.args else "" for group in self.group.get_groups("cell")]
+
+
+def read_library(path, corner):
+    """A written Liberty file with its units, read for the corner it must describe."""
     path = Path(path)
     if not path.is_file():
         raise VerifyError(f"Liberty file missing: {path}")
@@ -287,11 +307,19 @@ def read_liberty(path, cell, corner):
     if temperature != corner.temperature or voltage != corner.voltage:
         raise VerifyError(f"{where}: operating conditions {temperature:g} C {voltage:g} V "
                           f"disagree with the corner name {corner.name}")
+    return LibraryFile(path, library, power_scale, power_label, cap_scale, cap_label, thresholds)
 
+
+def read_liberty(path, cell, corner):
+    return read_cell(read_library(path, corner), cell, corner)
+
+
+def read_cell(library_file, cell, corner):
+    library, path = library_file.group, library_file.path
     found = [group for group in library.get_groups("cell")
              if [_text(arg) for arg in group.args] == [cell.name]]
     if len(found) != 1:
-        raise VerifyError(f"{where}: {len(found)} cell groups named {cell.name}, expected one")
+        raise VerifyError(f"{path}: {len(found)} cell groups named {cell.name}, expected one")
     group = found[0]
     where = f"{path} cell {cell.name}"
 
@@ -324,7 +352,8 @@ def read_liberty(path, cell, corner):
             raise VerifyError(f"{where}: {len(matches)} pin groups named {pin}, expected one")
         pins[pin] = {name: _number(matches[0], name, f"{where} pin {pin}") for name in PIN_ATTRIBUTES}
 
-    return LibertyCell(path, power_scale, power_label, cap_scale, cap_label, thresholds, leakage,
+    return LibertyCell(path, library_file.power_scale, library_file.power_label, library_file.cap_scale,
+                       library_file.cap_label, library_file.thresholds, leakage,
                        _number(group, "cell_leakage_power", where), pins, problems)
 
 
@@ -652,9 +681,10 @@ def worker_count(decks):
     """One worker a core at most; GILEAK_WORKERS may lower it."""
     limit = os.cpu_count() or 1
     requested = os.environ.get("GILEAK_WORKERS")
-    if requested:
-        if not requested.isdigit() or int(requested) < 1:
-            raise VerifyError(f"GILEAK_WORKERS '{requested}' is no worker count")
+    if requested is not None:
+        if not (requested.isascii() and requested.isdigit()) or int(requested) < 1:
+            raise VerifyError(f"GILEAK_WORKERS '{requested}' is no worker count: "
+                              f"give a whole number of at least 1")
         limit = min(limit, int(requested))
     return max(1, min(limit, decks))
 
@@ -781,6 +811,7 @@ class Figure:
     scale: float        # SI per library unit
     liberty: float      # library unit
     independent: float  # SI
+    library: str = "cell"   # the per-cell file, or "merged" for the corner's library of every cell
 
     @property
     def difference(self):
@@ -809,7 +840,8 @@ class Figure:
         return 100.0 * self.difference / abs(self.independent)
 
     def line(self):
-        return (f"{self.cell} {self.corner} {self.subject}: Liberty {self.liberty:.3g} {self.unit}, "
+        where = " (merged library)" if self.library == "merged" else ""
+        return (f"{self.cell} {self.corner}{where} {self.subject}: Liberty {self.liberty:.3g} {self.unit}, "
                 f"independent {self.independent / self.scale:.3g} {self.unit}, {self.error_pct:.1f} % off")
 
 
@@ -824,14 +856,15 @@ def worst(figures, by="share"):
     return found
 
 
-def figures_for(cell, corner, liberty, leakage, capacitance):
+def figures_for(cell, corner, liberty, leakage, capacitance, library="cell"):
     """Every written figure of one cell and corner beside its independent value."""
     figures = []
 
     def add(subject, kind, liberty_value, independent):
         unit, scale = ((liberty.power_label, liberty.power_scale) if kind == "leakage"
                        else (liberty.cap_label, liberty.cap_scale))
-        figures.append(Figure(cell.name, corner.name, subject, kind, unit, scale, liberty_value, independent))
+        figures.append(Figure(cell.name, corner.name, subject, kind, unit, scale, liberty_value, independent,
+                              library))
 
     totals = []
     for state in cell.states():
@@ -853,7 +886,7 @@ def figures_for(cell, corner, liberty, leakage, capacitance):
     return figures
 
 
-CSV_FIELDS = ["cell", "corner", "kind", "subject", "unit", "liberty", "independent", "error_pct",
+CSV_FIELDS = ["cell", "corner", "library", "kind", "subject", "unit", "liberty", "independent", "error_pct",
               "bound_share", "result"]
 
 
@@ -864,7 +897,7 @@ def write_csv(figures, path):
         writer = csv.writer(handle)
         writer.writerow(CSV_FIELDS)
         for figure in figures:
-            writer.writerow([figure.cell, figure.corner, figure.kind, figure.subject, figure.unit,
+            writer.writerow([figure.cell, figure.corner, figure.library, figure.kind, figure.subject, figure.unit,
                              f"{figure.liberty:.7g}", f"{figure.independent / figure.scale:.7g}",
                              f"{figure.error_pct:.4f}", f"{figure.share:.4f}",
                              "pass" if figure.passes else "off"])
@@ -885,19 +918,111 @@ def summary_line(cell, corner, figures):
 
 # the check
 
-def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None):
+def compare_results(build):
+    """{cell: pass or left out} from the library-wide table of the compare stage."""
+    path = Path(build) / "compare" / "cells.csv"
+    if not path.is_file():
+        return {}
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    found = {}
+    for row in rows:
+        if not row.get("cell") or row.get("result") not in ("pass", "left out"):
+            raise VerifyError(f"{path}: cannot read the row {row}")
+        found[row["cell"]] = row["result"]
+    return found
+
+
+def merged_path(build, corner):
+    return Path(build) / "lib" / f"{corner.name}.lib"
+
+
+def _same(written, reference):
+    return abs(written - reference) <= 1e-6 * max(abs(written), abs(reference))
+
+
+def merged_against_files(merged, cell_file, cell, corner):
+    """Problems where a merged cell's figures differ from its per-cell file, both in SI."""
+    problems = []
+    where = f"{cell.name} {corner.name} (merged library)"
+    for key, values in merged.leakage.items():
+        theirs = cell_file.leakage.get(key, [])
+        if len(values) != 1 or len(theirs) != 1:
+            continue
+        if not _same(values[0] * merged.power_scale, theirs[0] * cell_file.power_scale):
+            problems.append(f"{where} {key[1]} of state {key[0]}: {values[0] * merged.power_scale:.4g} W, "
+                            f"the per-cell file {theirs[0] * cell_file.power_scale:.4g} W")
+    if not _same(merged.cell_leakage * merged.power_scale, cell_file.cell_leakage * cell_file.power_scale):
+        problems.append(f"{where} cell_leakage_power differs from the per-cell file")
+    for pin, values in merged.pins.items():
+        for name, value in values.items():
+            if not _same(value * merged.cap_scale, cell_file.pins[pin][name] * cell_file.cap_scale):
+                problems.append(f"{where} {pin} {name}: {value * merged.cap_scale:.4g} F, "
+                                f"the per-cell file {cell_file.pins[pin][name] * cell_file.cap_scale:.4g} F")
+    return problems + merged.problems
+
+
+def merged_library(build, corner, chosen, left_out, directory):
+    """The merged library of a corner: which cells it holds, its units, and the cells of this run.
+
+    Returns ({cell name: LibertyCell} for the chosen cells it holds, problems)."""
+    path = merged_path(build, corner)
+    folder = Path(build) / "lib" / corner.name
+    files = {file.stem for file in folder.glob("*.lib")}
+    problems = []
+    if not path.is_file():
+        if files:
+            problems.append(f"{corner.name}: merged library {path} missing beside the per-cell files "
+                            f"of {', '.join(sorted(files))}")
+        return {}, problems
+    library = read_library(path, corner)
+    names = library.cell_names
+    for name in sorted(set(names)):
+        if names.count(name) > 1:
+            problems.append(f"{corner.name}: {path} holds {name} {names.count(name)} times")
+        if left_out.get(name) == "left out":
+            problems.append(f"{corner.name}: {path} holds {name}, which the compare table leaves out")
+    for name in sorted(set(names) - files):
+        problems.append(f"{corner.name}: {path} holds {name}, which has no per-cell file in {folder}")
+    for name in sorted(files - set(names)):
+        problems.append(f"{corner.name}: {path} lacks {name}, which has a per-cell file in {folder}")
+
+    held = {}
+    chosen_names = {cell.name for cell in chosen}
+    for name in sorted(set(names) & files):
+        if names.count(name) > 1:
+            continue
+        try:
+            cell = cells.load(name, directory)
+        except CellError as error:
+            problems.append(f"{corner.name}: {path} holds {name}: {error}")
+            continue
+        merged_cell = read_cell(library, cell, corner)
+        if name in chosen_names:
+            held[name] = merged_cell
+            continue
+        cell_file = read_liberty(folder / f"{name}.lib", cell, corner)
+        problems += merged_against_files(merged_cell, cell_file, cell, corner)
+    return held, problems
+
+
+def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, directory=cells.CELL_DIR):
     kit = kit_files(kit_name, pdk_root)
     out = out or sys.stdout
-    names = cell_names
+    left_out = compare_results(build)
+    names = list(dict.fromkeys(cells.load(name, directory).name for name in cell_names)) if cell_names \
+        else cells.available(directory)
+    # cells that miss the kit median are left out of every library, so nothing of theirs is written
+    for name in names:
+        if left_out.get(name) == "left out":
+            print(f"{name}: left out of the written libraries ({Path(build) / 'compare' / 'cells.csv'}), "
+                  f"not compared", file=out)
+    skipped = [name for name in names if left_out.get(name) == "left out"]
+    names = [name for name in names if name not in skipped]
     if not names:
-        # cells that miss the kit median are left out of every library, so nothing of theirs is written
-        left_out_path = Path(build) / "compare" / "left_out.txt"
-        left_out = set(left_out_path.read_text().split()) if left_out_path.is_file() else set()
-        names = [name for name in cells.available() if name not in left_out]
-        for name in sorted(left_out):
-            print(f"{name}: left out of the written libraries ({left_out_path}), not compared", file=out)
-    chosen = [cells.load(name) for name in names]
-    corners = [corner_from_name(name) for name in (corner_names or CORNERS)]
+        raise VerifyError(f"nothing to compare: {', '.join(skipped)} left out of the written libraries")
+    chosen = [cells.load(name, directory) for name in names]
+    corners = [corner_from_name(name) for name in dict.fromkeys(corner_names or CORNERS)]
     # one settle deck serves every corner, so they share the model section and the supply
     if len({(corner.process, corner.voltage) for corner in corners}) != 1:
         raise VerifyError("corners of more than one process or supply voltage: "
@@ -906,6 +1031,13 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None):
 
     libraries = {(cell.name, corner.name): read_liberty(liberty_path(build, corner, cell), cell, corner)
                  for cell in chosen for corner in corners}
+    merged, problems = {}, []
+    for corner in corners:
+        held, found = merged_library(build, corner, chosen, left_out, directory)
+        problems += found
+        for name, merged_cell in held.items():
+            merged[(name, corner.name)] = merged_cell
+            problems += merged_cell.problems
     subckts = {cell.name: read_subcircuit(kit.netlist, cell) for cell in chosen}
     plans = {cell.name: [(state, write_events(cell, state)) for state in cell.states()] for cell in chosen}
     run_root = Path(build) / "verify" / "run"
@@ -955,6 +1087,9 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None):
             capacitance = largest(cell, values[(cell.name, corner.name)])
             found = figures_for(cell, corner, libraries[(cell.name, corner.name)],
                                 leakage[cell.name][corner.name], capacitance)
+            if (cell.name, corner.name) in merged:
+                found += figures_for(cell, corner, merged[(cell.name, corner.name)],
+                                     leakage[cell.name][corner.name], capacitance, library="merged")
             write_csv(found, Path(build) / "verify" / corner.name / f"{cell.name}.csv")
             for figure in found:
                 if not figure.passes:
@@ -963,16 +1098,19 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None):
                 print(problem, file=out)
             print(summary_line(cell, corner, found), file=out)
             figures += found
-    return figures, [problem for library in libraries.values() for problem in library.problems]
+    for problem in problems:
+        print(problem, file=out)
+    return figures, [problem for library in libraries.values() for problem in library.problems] + problems
 
 
 def run(args):
-    figures, problems = check(args.kit, args.cells, args.corners, args.build)
+    figures, problems = check(args.kit, args.cells, args.corners, args.build,
+                              directory=getattr(args, "cell_dir", cells.CELL_DIR))
     misses = [figure for figure in figures if not figure.passes]
     if misses or problems:
         worst_line = f"; worst: {worst(misses).line()}" if misses else ""
         raise FiguresOff(f"{len(misses)} of {len(figures)} figures miss their bound and "
-                         f"{len(problems)} states are not written once{worst_line}")
+                         f"{len(problems)} problems in what is written{worst_line}")
     print(f"verify: {len(figures)} figures within their bounds")
 
 
@@ -981,6 +1119,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130_fd_sc_hd")
     parser.add_argument("--cell", action="append", dest="cells")
     parser.add_argument("--corner", action="append", dest="corners")
+    parser.add_argument("--cells", dest="cell_dir", default=str(cells.CELL_DIR))
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     start = time.time()

@@ -349,3 +349,37 @@ def test_library_missing_pin_capacitance_fails(tmp_path, kit, dlxtn):
     capacitance = {"D": CAPACITANCE["D"]}
     with pytest.raises(LibertyError, match="GATE_N"):
         written(tmp_path, kit, dlxtn, "tt_025C_1v80", capacitance=capacitance)
+
+
+@pytest.mark.parametrize("unit", ["1nw", "1.0.0nW", "0nW"])
+def test_writer_refuses_a_unit_its_reader_cannot_read(tmp_path, kit, dlxtn, unit):
+    header = dataclasses.replace(kit.header, units={**kit.header.units, "leakage_power_unit": unit})
+    with pytest.raises(LibertyError, match="leakage_power_unit"):
+        write_library(tmp_path / "x.lib", header, kit.corner("tt_025C_1v80"), LIBRARY,
+                      [(dlxtn, kit.area(dlxtn.name), leakage_rows(dlxtn), CAPACITANCE)])
+    assert not (tmp_path / "x.lib").exists()
+
+
+# A capacitor with a conductance beside it, on a ramp that began before the window opens and
+# sampled on a 10 ps grid: the window's start falls inside a step while the source carries a
+# current that changes along the step, so the charge depends on the current interpolated there.
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("start", [104e-12, 137e-12])
+def test_window_opens_under_edge_current(rising, start):
+    farads, siemens = 2e-15, 1.3e-5
+    time = numpy.arange(0.0, 500e-12, 10e-12)
+    begin, ramp = 55e-12, 300e-12
+    shape = numpy.clip((time - begin) / ramp, 0.0, 1.0)
+    slope = numpy.where((time > begin) & (time < begin + ramp), VDD / ramp, 0.0)
+    volts = VDD * shape if rising else VDD * (1 - shape)
+    current = -(farads * slope + siemens * volts) if rising else farads * slope - siemens * volts
+    assert abs(numpy.interp(start, time, current)) > 0
+
+    # hand calculation: C plus G times the mean voltage over the window, times its length, over the swing
+    at_start = VDD * (start - begin) / ramp if rising else VDD * (1 - (start - begin) / ramp)
+    target = 0.5 * VDD
+    crossing = begin + ramp * (target / VDD if rising else 1 - target / VDD)
+    expected = farads + siemens * (at_start + target) / 2 * (crossing - start) / (target - at_start)
+
+    found = window_capacitance(time, volts, current, start, VDD, 0.5, rising)
+    assert found == near(expected, rel=1e-9)

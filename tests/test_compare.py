@@ -2,6 +2,7 @@ import pytest
 
 from gileak import cells, compare
 from gileak.cells import Expression
+from standin import tables
 
 
 @pytest.fixture(scope="module")
@@ -100,3 +101,116 @@ def test_left_out_cell_must_be_listed(dlxtn):
     missed = [_result(dlxtn, [0.9] * 6)]
     assert compare.left_out_listed(missed, []) == [dlxtn.name]
     assert compare.left_out_listed(missed, [(f"own:cell:{dlxtn.name}", "kit median 90 %")]) == []
+
+
+# per stored value
+
+def test_median_per_stored_value_hand_calculation(dlxtn):
+    # dlxtn_1 states alternate IQ=0 and IQ=1 in the order cell.states() gives
+    errors = [0.10, -0.20, 0.30, 0.05, -0.40, 0.60]
+    result = _result(dlxtn, errors)
+    by_value = {0: [], 1: []}
+    for state, error in zip(dlxtn.states(), errors):
+        by_value[state.stored].append(abs(error))
+    for stored in (0, 1):
+        values = sorted(by_value[stored])
+        assert result.median_of(stored) == pytest.approx(values[len(values) // 2], rel=1e-6, abs=0)
+    assert result.median_of(0) != result.median_of(1)
+
+
+def test_median_per_stored_value_in_both_orders(dlxtn):
+    stored = [state.stored for state in dlxtn.states()]
+    low = [0.1 if value == 0 else 0.9 for value in stored]
+    high = [0.9 if value == 0 else 0.1 for value in stored]
+    assert _result(dlxtn, low).median_of(0) == pytest.approx(0.1)
+    assert _result(dlxtn, low).median_of(1) == pytest.approx(0.9)
+    assert _result(dlxtn, high).median_of(0) == pytest.approx(0.9)
+    assert _result(dlxtn, high).median_of(1) == pytest.approx(0.1)
+
+
+# library-wide tables
+
+def pending_list(tmp_path, *names):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"own:cell:{name}   left out\n" for name in names) or "own:part:x   not built yet\n")
+    return path
+
+
+def test_partial_run_keeps_the_other_verdicts(tmp_path, kit, dfrtp, dlxtn):
+    build = tmp_path / "build"
+    tables(build, kit, dfrtp, 0.9)
+    tables(build, kit, dlxtn, 0.1)
+    listed = pending_list(tmp_path, dfrtp.name)
+    described = [dfrtp.name, dlxtn.name]
+    compare.run(kit, [dfrtp, dlxtn], build, described, listed)
+    assert compare.current_verdict(build, dfrtp.name) == compare.LEFT_OUT
+
+    # a run on the passing cell alone must not forget the one that misses
+    compare.run(kit, [dlxtn], build, described, listed)
+    assert compare.current_verdict(build, dfrtp.name) == compare.LEFT_OUT
+    assert compare.current_verdict(build, dlxtn.name) == compare.PASS
+    assert set(compare.verdicts(build)) == set(described)
+    assert compare.passing(build, described) == [dlxtn.name]
+
+
+def test_class_reason_names_every_current_cell(tmp_path, kit, dfrtp, dlxtn):
+    build = tmp_path / "build"
+    tables(build, kit, dfrtp, 0.3)
+    tables(build, kit, dlxtn, 0.3)
+    described = [dfrtp.name, dlxtn.name]
+    compare.run(kit, [dfrtp, dlxtn], build, described, pending_list(tmp_path))
+    results, bound, reason, missed = compare.run(kit, [dlxtn], build, described, pending_list(tmp_path))
+    assert bound == compare.CLASS_BOUND and not missed
+    assert "dfrtp_1" in reason and "dlxtn_1" in reason
+    assert (build / "compare" / "reason.txt").read_text().strip() == reason
+
+
+def test_changed_table_drops_its_row(tmp_path, kit, dfrtp, dlxtn):
+    build = tmp_path / "build"
+    tables(build, kit, dfrtp, 0.1)
+    tables(build, kit, dlxtn, 0.1)
+    described = [dfrtp.name, dlxtn.name]
+    compare.run(kit, [dfrtp, dlxtn], build, described, pending_list(tmp_path))
+    tables(build, kit, dfrtp, 0.2)
+    with pytest.raises(compare.CompareError, match="not from the present"):
+        compare.current_verdict(build, dfrtp.name)
+    compare.run(kit, [dlxtn], build, described, pending_list(tmp_path))
+    with pytest.raises(compare.CompareError, match="no row"):
+        compare.current_verdict(build, dfrtp.name)
+
+
+def test_missed_cell_of_an_earlier_run_must_stay_listed(tmp_path, kit, dfrtp, dlxtn):
+    build = tmp_path / "build"
+    tables(build, kit, dfrtp, 0.9)
+    tables(build, kit, dlxtn, 0.1)
+    described = [dfrtp.name, dlxtn.name]
+    compare.run(kit, [dfrtp, dlxtn], build, described, pending_list(tmp_path, dfrtp.name))
+    with pytest.raises(compare.CompareError, match="not in .*dfrtp_1"):
+        compare.run(kit, [dlxtn], build, described, pending_list(tmp_path))
+
+
+def test_per_value_medians_in_the_table(tmp_path, kit, dlxtn):
+    build = tmp_path / "build"
+    tables(build, kit, dlxtn, 0.2)
+    compare.run(kit, [dlxtn], build, [dlxtn.name], pending_list(tmp_path))
+    row = compare.verdicts(build)[dlxtn.name]
+    assert row["median_iq0_pct"] == row["median_iq1_pct"] == row["median_error_pct"] == "20.0"
+
+
+@pytest.mark.parametrize("garble", ["columns", "count", "number", "orphan"])
+def test_garbled_stored_table_fails(tmp_path, kit, dlxtn, garble):
+    build = tmp_path / "build"
+    tables(build, kit, dlxtn, 0.2)
+    compare.run(kit, [dlxtn], build, [dlxtn.name], pending_list(tmp_path))
+    folder = build / "compare"
+    states = (folder / "states.csv").read_text().splitlines()
+    if garble == "columns":
+        (folder / "cells.csv").write_text("cell,result\nx,pass\n")
+    elif garble == "count":
+        (folder / "states.csv").write_text("\n".join(states[:-1]) + "\n")
+    elif garble == "number":
+        (folder / "states.csv").write_text("\n".join(states[:-1] + [states[-1].replace("e-", "x-", 1)]) + "\n")
+    else:
+        (folder / "states.csv").write_text("\n".join(states + [states[-1].replace(dlxtn.name, "other")]) + "\n")
+    with pytest.raises(compare.CompareError):
+        compare.stored_results(folder)

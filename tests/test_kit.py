@@ -66,16 +66,35 @@ def test_header_without_leakage_unit(tmp_path, header_text):
         read_header(path)
 
 
-def test_header_unit_with_unknown_prefix(tmp_path, header_text):
-    path = write_header(tmp_path / "h.lib", header_text, '"1nW"', '"1qW"')
-    with pytest.raises(KitError, match="unknown prefix"):
+@pytest.mark.parametrize("unit", ["1qW", "1nA", "1.0.0nW", "0nW", "1nw", "2nW", "1e-9W"])
+def test_header_unit_that_liberty_does_not_allow(tmp_path, header_text, unit):
+    path = write_header(tmp_path / "h.lib", header_text, '"1nW"', f'"{unit}"')
+    with pytest.raises(KitError, match="leakage_power_unit .* is not one of Liberty's values"):
         read_header(path)
 
 
-def test_header_unit_in_wrong_quantity(tmp_path, header_text):
-    path = write_header(tmp_path / "h.lib", header_text, '"1nW"', '"1nA"')
-    with pytest.raises(KitError, match="not in W"):
+@pytest.mark.parametrize("value", ["0", "-1", "x", "1.0.0"])
+def test_header_capacitive_unit_that_is_no_number(tmp_path, header_text, value):
+    path = write_header(tmp_path / "h.lib", header_text, 'capacitive_load_unit(1.0000000000, "pf")',
+                        f'capacitive_load_unit({value}, "pf")')
+    with pytest.raises(KitError, match="capacitive_load_unit value"):
         read_header(path)
+
+
+def test_every_liberty_unit_reads_back_in_verify():
+    # each unit the writer may write is one that the independent check reads
+    from gileak import verify
+    from gileak.kit import LIBERTY_UNITS, unit_scale
+    for text in LIBERTY_UNITS["leakage_power_unit"]:
+        assert verify.power_unit(text)[0] == pytest.approx(unit_scale("leakage_power_unit", text), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, text, scale", [("leakage_power_unit", "1nW", 1e-9), ("leakage_power_unit", "100uW", 1e-4),
+                                               ("time_unit", "10ps", 1e-11), ("current_unit", "1mA", 1e-3),
+                                               ("pulling_resistance_unit", "1kohm", 1e3), ("voltage_unit", "1V", 1.0)])
+def test_unit_scale_hand_calculation(name, text, scale):
+    from gileak.kit import unit_scale
+    assert unit_scale(name, text) == pytest.approx(scale, rel=1e-12, abs=0)
 
 
 def test_header_without_capacitive_unit(tmp_path, header_text):

@@ -100,3 +100,25 @@ def test_window_on_a_linear_capacitor(kit, tmp_path):
                                                  rising)
     for value in results.values():
         assert value == pytest.approx(farads, rel=0.005)
+
+
+# two cells in one call, the latch first, so that a row of one can never come from the other
+def test_two_cells_in_one_call(kit, dfrtp, baseline, tmp_path):
+    dlxtn = cells.load("dlxtn_1")
+    corner = kit.corner("tt_025C_1v80")
+    both = leak.measure(kit, [dlxtn, dfrtp], [corner], run_root=tmp_path)
+    assert [row["when"] for row in both[dlxtn.name][corner.name]] == [dlxtn.when(s) for s in dlxtn.states()]
+    assert all("GATE_N" in row and "CLK" not in row for row in both[dlxtn.name][corner.name])
+    assert _largest_shift(_powers(baseline, dfrtp, corner.name), _powers(both, dfrtp, corner.name)) < 0.001
+
+
+# edfxtp_1 needs the second abstol rung at -40 C; a coarser ladder must give the same figures
+def test_abstol_rungs_agree_where_the_first_fails(kit, tmp_path):
+    edfxtp = cells.load("edfxtp_1")
+    corner = kit.corner("tt_n40C_1v80")
+    fine = leak.measure(kit, [edfxtp], [corner], run_root=tmp_path / "fine")
+    rungs = {float(row["abstol_A"]) for row in fine[edfxtp.name][corner.name]}
+    assert 1e-17 in rungs
+    coarse = leak.measure(kit, [edfxtp], [corner], leak.Settings(abstol=1e-15), run_root=tmp_path / "coarse")
+    assert {float(row["abstol_A"]) for row in coarse[edfxtp.name][corner.name]} == {1e-15}
+    assert _largest_shift(_powers(fine, edfxtp, corner.name), _powers(coarse, edfxtp, corner.name)) < 0.005

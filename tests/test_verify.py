@@ -193,6 +193,14 @@ def test_garbled_liberty_fails(tmp_path, dlxtn, old, new):
         verify.check("sky130_fd_sc_hd", [dlxtn.name], [CORNER.name], tmp_path)
 
 
+def test_garbled_merged_library_fails(tmp_path, dlxtn):
+    text = liberty_text(dlxtn)
+    written(tmp_path, text, dlxtn)
+    (tmp_path / "lib" / f"{CORNER.name}.lib").write_text(text[: len(text) // 2])
+    with pytest.raises(VerifyError, match=f"{CORNER.name}.lib: cannot be parsed"):
+        verify.check("sky130_fd_sc_hd", [dlxtn.name], [CORNER.name], tmp_path)
+
+
 def test_empty_value_fails(tmp_path, dlxtn):
     text = liberty_text(dlxtn).replace("value : 0.004;", "value : ;", 1)
     with pytest.raises(VerifyError, match="is not a number"):
@@ -434,12 +442,37 @@ def test_garbled_worker_count_fails(monkeypatch):
 
 # against a library the flow wrote
 
+def sample_build(tmp_path, cell, merged_text=None):
+    """The committed sample as the per-cell file, and as the merged library unless given one."""
+    sample = (ROOT / "tests" / "cases" / f"{cell.name}__{CORNER.name}.lib").read_text()
+    written(tmp_path, sample, cell)
+    (tmp_path / "lib" / f"{CORNER.name}.lib").write_text(merged_text or sample)
+    return sample
+
+
 @pytest.mark.sim
 def test_dlxtn_matches_written_sample(tmp_path, dlxtn):
-    sample = ROOT / "tests" / "cases" / f"{dlxtn.name}__{CORNER.name}.lib"
-    written(tmp_path, sample.read_text(), dlxtn)
+    sample_build(tmp_path, dlxtn)
     assert verify.main(["--cell", "dlxtn_1", "--corner", CORNER.name, "--build", str(tmp_path)]) == 0
     with (tmp_path / "verify" / CORNER.name / f"{dlxtn.name}.csv").open(newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 3 * len(dlxtn.states()) + 1 + 3 * len(dlxtn.inputs)
+    per_library = 3 * len(dlxtn.states()) + 1 + 3 * len(dlxtn.inputs)
+    assert len(rows) == 2 * per_library
+    assert {row["library"] for row in rows} == {"cell", "merged"}
     assert {row["result"] for row in rows} == {"pass"}
+
+
+# A merged library whose unit was changed to 1uW once read without a fault; its figures are now
+# compared with the independent run like the per-cell file's.
+@pytest.mark.sim
+def test_merged_unit_slip_fails_on_its_values(tmp_path, dlxtn):
+    sample = (ROOT / "tests" / "cases" / f"{dlxtn.name}__{CORNER.name}.lib").read_text()
+    assert 'leakage_power_unit : "1nW";' in sample
+    sample_build(tmp_path, dlxtn, sample.replace('leakage_power_unit : "1nW";', 'leakage_power_unit : "1uW";'))
+    figures, problems = verify.check("sky130_fd_sc_hd", [dlxtn.name], [CORNER.name], tmp_path)
+    cell_file = [figure for figure in figures if figure.library == "cell"]
+    merged = [figure for figure in figures if figure.library == "merged" and figure.kind == "leakage"]
+    assert cell_file and all(figure.passes for figure in cell_file)
+    assert merged and not any(figure.passes for figure in merged)
+    assert all(figure.error_pct > 99000 for figure in merged)
+    assert verify.main(["--cell", "dlxtn_1", "--corner", CORNER.name, "--build", str(tmp_path)]) == 1

@@ -1,4 +1,4 @@
-# Yosys mapping of small designs onto one Liberty file
+# Yosys mapping of the designs gileak.reads writes from the cell descriptions, onto one Liberty file
 #   LIBERTY=... DESIGNS=<Verilog files, one a line> PASSES=<clockgate, dfflibmap, in order>
 #   DONT_USE=<cells clockgate must not pick> STAT_JSON=... yosys -c yosys/map_libs.tcl
 

@@ -1,0 +1,15 @@
+# inverted is the string "false", not a boolean.
+cell = "sky130_fd_sc_hd__dfrtp_1"
+inputs = ["CLK", "D", "RESET_B"]
+
+[outputs]
+Q = "IQ"
+
+[ff]
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RESET_B"
+
+[storage]
+net = "a_1283_21#"
+inverted = "false"

@@ -1,0 +1,15 @@
+# The storage net is the output port Q.
+cell = "sky130_fd_sc_hd__dfrtp_1"
+inputs = ["CLK", "D", "RESET_B"]
+
+[outputs]
+Q = "IQ"
+
+[ff]
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RESET_B"
+
+[storage]
+net = "Q"
+inverted = false

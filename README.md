@@ -28,12 +28,12 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | --- | --- | --- |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
-| `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell, the cells left out |
-| `gileak lib` | the tables above, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell and per stored value, the verdict of every compared cell |
+| `gileak lib` | the tables above, the compare verdicts, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` (every passing cell) |
 | `gileak report` | the tables above | `build/report/tables.rst` |
-| `gileak verify` | the written Liberty, the kit netlist (ngspice executable) | `build/verify/CORNER/CELL.csv`; fails on any figure off its bound |
+| `gileak verify` | every written Liberty file, the kit netlist (ngspice executable) | `build/verify/CORNER/CELL.csv`; fails on any figure off its bound |
 | `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
 
-Each stage takes `--cell NAME` and `--corner NAME` to run part of the library. `bin/gileak` runs the package from the checkout with the project's venv.
+Each stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
 
 The method is described in `doc/design.rst`, the figures of the last full run in `doc/results.rst`, and the review findings with the tests that cover them in `doc/design_review.rst`.
