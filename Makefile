@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-.PHONY: venv leak cap lib report verify sta yosys unit check signoff pending clean
+.PHONY: venv leak cap lib report verify sta yosys power unit check signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -44,6 +44,10 @@ sta: venv
 yosys: venv
 	$(PY) -m gileak.reads yosys $(BUILD)/lib
 
+# OpenSTA's report_power leakage of each cell against its leak table
+power: venv
+	$(PY) -m gileak.power --build $(BUILD)
+
 unit: venv
 	$(PY) -m pytest -q tests
 
@@ -59,6 +63,7 @@ check: venv
 	$(MAKE) verify
 	$(MAKE) sta
 	$(MAKE) yosys
+	$(MAKE) power
 	$(MAKE) pending
 	$(MAKE) signoff
 	$(MAKE) pending

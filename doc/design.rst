@@ -187,9 +187,33 @@ Liberty
 ``gileak lib`` writes ``build/lib/CORNER/CELL.lib`` with the library name ``CELL__CORNER`` and
 ``build/lib/CORNER.lib`` with every passing cell under the kit's name for that corner. Each cell has
 the four ``pg_pin`` groups, the ``ff`` or ``latch`` group on ``IQ`` and ``IQ_N``, ``function`` on
-each output, the three capacitance attributes on each input, and two ``leakage_power`` groups per
-state (``related_pg_pin`` VPWR and VPB) whose ``when`` covers every input and ``IQ``.
-``cell_leakage_power`` is the mean over states of the two together.
+each output and the three capacitance attributes on each input. Leakage is written twice per state:
+
+* one ``leakage_power`` group holding the state's total power (VPWR and VPB together) with
+  ``related_pg_pin : "VPWR"``, and
+* one ``leakage_current`` group with a ``pg_current`` for each of VPWR, VPB, VGND and VNB, in the
+  library's current unit and positive into the cell, so the four sum to zero within the balance
+  check.
+
+``cell_leakage_power`` is the mean of the state totals.
+
+The layout follows what OpenSTA does with it. OpenSTA 3.1 sums only the ``leakage_power`` groups
+whose ``related_pg_pin`` is the primary power pin. With one group per supply, a dfrtp_1 instance at
+tt_025C_1v80 with D and RESET_B low and a 10 ns clock reported 0.308 pW, because the VPB groups,
+which carry the GIDL of the pfet_01v8_hvt devices, were never counted. Its two states hold 16.58 and
+12.39 pW, and with the total under VPWR it reports 14.48 pW. The hd rows tie VPB to VPWR through
+the tap cells, so the total under VPWR is what a standby budget needs, and rail analysis still finds
+each supply's current in the ``leakage_current`` groups.
+
+The ``when`` of a state covers every input and, for a held state, the stored value. A stored value
+that the inputs force (reset asserted, latch open) is left out, so the group takes the whole share
+of its inputs whatever a reader makes of IQ. A held value is named through the output that shows it
+under those inputs (Q, Q_N, or GCLK while CLK is high) and through ``IQ`` only where no output
+does. We chose this by measurement. OpenSTA evaluates a ``when`` as a BDD and, at the node of the
+internal ``IQ``, returns the duty it propagated through the register without regard to polarity, so
+``IQ`` and ``!IQ`` could both take a share of one or of zero. With ``IQ`` in the held states the
+sdfxtp_2 instance with D, SCD and SCE low reported 35 % less at 25 C than its states weighted by
+the stored value that the clock writes. With Q it agrees.
 
 The merged library of a corner holds exactly the cells whose compare row is current and passes,
 each once, written from their present tables. A run on some cells or corners therefore writes
@@ -217,12 +241,12 @@ Independent check
 -----------------
 
 ``gileak verify`` reads every written Liberty file back with liberty-parser, applies its units, and
-compares every state's VPWR, VPB and total, ``cell_leakage_power`` and every pin's rise, fall and
-plain capacitance with an independent run. That run uses the ngspice executable instead of
+compares every state's total and its four ``pg_current`` values, ``cell_leakage_power`` and every
+pin's rise, fall and plain capacitance with an independent run. That run uses the ngspice executable instead of
 libngspice, writes each state by first storing the opposite value and then the intended one, and
 sets ``gmin=1e-17``, so a gmin bias in either run shows. It shares nothing with the primary
-measurement but the cell descriptions. Leakage must agree within 5 % or 1 pW, whichever is larger,
-and capacitance within 2 %. Each written group is compared by value, so a state written under the
+measurement but the cell descriptions. Leakage must agree within 5 % or 1 pW, whichever is larger
+(a current within 5 % or 1 pW over the supply voltage), and capacitance within 2 %. Each written group is compared by value, so a state written under the
 wrong ``when`` fails on its value, and a state that is missing or written twice is reported as well.
 
 The merged library of each corner is read too. The figures of each cell of the run are compared
@@ -262,14 +286,41 @@ project and each failing ``gileak verify`` on a value of its target:
 =======================  ==========================================================  ==============
 Fault                    Change                                                      Target
 =======================  ==========================================================  ==============
-inverted_state           dfrtp_1 ``CLK&D&RESET_B&IQ`` written under ``...&!IQ``      tt_025C_1v80
+inverted_state           dfrtp_1 ``CLK&D&RESET_B&Q`` written under ``...&!Q``        tt_025C_1v80
 leakage_1000x            every ``leakage_power`` value 1000 times too large          tt_025C_1v80
 doubled_length           X19 of dfrtp_1 (pfet_01v8_hvt, off when Q is 0) at 0.30 um   tt_150C_1v80
 swapped_capacitance      rise and fall capacitance of dfrtp_1 CLK swapped            tt_025C_1v80
 =======================  ==========================================================  ==============
 
 At 150 C X19 carries about 156 pA of the 520 pA that dfrtp_1 draws from VPWR in each state that
-stores 0, and the twin states of the inverted fault differ by 15 % on VPB at 25 C.
+stores 0, and the totals of the twin states of the inverted fault differ by 16 % at 25 C (20.57 and
+23.84 pW in the run of ``results.rst``).
+
+OpenSTA's leakage
+-----------------
+
+``make check`` holds OpenSTA's ``report_power`` to the leak tables (``python -m gileak.power``). For
+each written library, per cell and merged, each cell is placed alone in a design with a 10 ns clock
+on its clock or enable pin (duty 0.5), and ``report_power`` runs once for every static combination
+of the other inputs (``set_power_activity -activity 0 -duty 0`` or ``1``). The reported leakage
+must equal the duty-weighted sum of the table's state totals within 1 %.
+
+The weights follow OpenSTA's own rule, which ``sta::set_debug power 2`` prints for every group. An
+input term takes the pin's duty and terms multiply as if independent. An output term takes the duty
+that OpenSTA propagates to the output: through a register or latch the duty of ``next_state`` or
+``data_in``, and at a clock gate's GCLK the clock's duty times the enable's. An ``IQ`` term takes
+that propagated duty in either polarity. The share that no group takes, and any share taken twice,
+goes to ``cell_leakage_power`` with the opposite sign. The check computes the inputs' part of each
+weight itself and fails where a forced state's weight differs from it. It takes the stored value's
+part from the debug print, fails on a state that OpenSTA reads no group for or two groups for, and
+fails on any line of the report that it cannot read.
+
+Beside it, ``build/power/report_power.csv`` gives the sum weighted by the stored value that the
+cell's logic gives (what the next clock edge or the closing latch writes, either value where it
+holds its own). That figure is reported, not gated. It differs from OpenSTA's where OpenSTA's
+propagation does not follow the logic: at a clock gate, where GCLK is taken as independent of CLK
+and the test enable of sdlclkp_1 is not part of the gating, and at edfxtp_1 with DE low, where
+the stored value holds itself.
 
 Reads by OpenSTA and Yosys
 --------------------------

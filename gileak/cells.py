@@ -448,9 +448,27 @@ class Cell:
         return found
 
     def when(self, state):
+        """The state's condition over the inputs and the stored value.
+
+        A stored value that the inputs force is left out. A held one is named through an output
+        that shows it under these inputs (Q, Q_N, or GCLK while CLK is high), and through IQ only
+        where no output does, because OpenSTA weights an output by its own duty but gives the
+        internal IQ the same share in either polarity."""
         terms = [pin if state.inputs[pin] else f"!{pin}" for pin in self.inputs]
-        terms.append("IQ" if state.stored else "!IQ")
+        if self.forced(state.inputs) is None:
+            pin = self.showing(state.inputs)
+            level = self.output_levels(state)[pin] if pin else state.stored
+            name = pin or "IQ"
+            terms.append(name if level else f"!{name}")
         return "&".join(terms)
+
+    def showing(self, inputs):
+        """The first output whose level follows the stored value under these inputs, or None."""
+        for pin, expression in self.outputs.items():
+            levels = {expression(self._values(inputs, stored)) for stored in (0, 1)}
+            if len(levels) == 2:
+                return pin
+        return None
 
     def next_state(self, inputs, stored):
         """The value a clocked write or an open latch gives with these inputs."""

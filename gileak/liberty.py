@@ -6,6 +6,7 @@ from pathlib import Path
 from .kit import LIBERTY_UNITS, MODEL_MAX_TEMP, RETURNS, SUPPLIES, KitError, capacitive_scale, unit_scale
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+PG_PINS = ("VPWR", "VPB", "VGND", "VNB")
 BIAS_PINS = {"VPWR": "VPB", "VGND": "VNB"}
 EXTRAPOLATED_ATTRIBUTE = "gileak_models_extrapolated"
 
@@ -81,22 +82,29 @@ def cell_lines(cell, area, leakage_rows, capacitance, header):
         extra = sorted(set(rows) - set(states))
         raise LibertyError(f"{cell.name}: leakage rows do not match the states (missing {missing}, extra {extra})")
 
-    totals = []
-    groups = []
+    # One leakage_power group a state holds its total under the primary power pin, the one that
+    # OpenSTA sums; VPB follows VPWR through the tap cells of an hd row. The current of every
+    # pg_pin stands apart in a leakage_current group (positive into the cell).
+    current_scale = header.scale["current_unit"]
+    totals, powers, currents = [], [], []
     for when in states:
         row = rows[when]
-        total = 0.0
-        for pin in SUPPLIES:
-            watts = float(row[f"power_{pin}_W"])
-            total += watts
-            groups += [
-                "    leakage_power () {",
-                f'      when : "{when}";',
-                f'      related_pg_pin : "{pin}";',
-                f"      value : {_number(watts / power_scale)};",
-                "    }",
-            ]
+        total = sum(float(row[f"power_{pin}_W"]) for pin in SUPPLIES)
         totals.append(total)
+        powers += [
+            "    leakage_power () {",
+            f'      when : "{when}";',
+            '      related_pg_pin : "VPWR";',
+            f"      value : {_number(total / power_scale)};",
+            "    }",
+        ]
+        currents += ["    leakage_current () {", f'      when : "{when}";']
+        for pin in PG_PINS:
+            amps = -float(row[f"current_{pin}_A"])
+            currents += [f'      pg_current ("{pin}") {{', f"        value : {_number(amps / current_scale)};",
+                         "      }"]
+        currents.append("    }")
+    groups = powers + currents
     mean = sum(totals) / len(totals)
 
     lines = [

@@ -160,8 +160,8 @@ def histogram(values, path, title, label):
 def summary_table(build, cell_names, corner_names, left_out=()):
     """Worst independent-check error per cell and corner, and the kit median of each cell."""
     medians = {row["cell"]: row for row in _read_rows(Path(build) / "compare" / "cells.csv")}
-    header = ["Cell"] + [f"{corner} leakage / cap" for corner in corner_names] + ["kit median",
-                                                                                 "IQ=0 / IQ=1"]
+    header = ["Cell"] + [f"{corner} total / currents / cap" for corner in corner_names] + ["kit median",
+                                                                                          "IQ=0 / IQ=1"]
     lines = []
     for cell in cell_names:
         row = [cell.split("__")[-1]]
@@ -169,10 +169,12 @@ def summary_table(build, cell_names, corner_names, left_out=()):
             if cell in left_out:
                 row.append("not written")
                 continue
-            worst = {"leakage": 0.0, "capacitance": 0.0}
+            worst = {"leakage": 0.0, "current": 0.0, "capacitance": 0.0}
             for figure in _read_rows(Path(build) / "verify" / corner / f"{cell}.csv"):
+                if figure["kind"] not in worst:
+                    raise ReportError(f"{cell} {corner}: verify row of unknown kind '{figure['kind']}'")
                 worst[figure["kind"]] = max(worst[figure["kind"]], abs(float(figure["error_pct"])))
-            row.append(f"{worst['leakage']:.2f} % / {worst['capacitance']:.2f} %")
+            row.append(" / ".join(f"{worst[kind]:.2f} %" for kind in worst))
         median = medians.get(cell)
         if median is None:
             row += ["n/a", "n/a"]

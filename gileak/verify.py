@@ -35,6 +35,8 @@ KITS = {
 CORNERS = ("tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80", "tt_150C_1v80")
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 POWER_PINS = ("VPWR", "VPB")
+PRIMARY_POWER = "VPWR"
+RAILS = ("VPWR", "VPB", "VGND", "VNB")
 
 # bounds
 LEAKAGE_SHARE = 0.05
@@ -194,7 +196,21 @@ def power_unit(text):
     if not match or match.group(2) not in _PREFIX:
         raise VerifyError(f"leakage_power_unit '{text}' cannot be read")
     number = float(match.group(1))
+    if not number > 0:
+        raise VerifyError(f"leakage_power_unit '{text}' cannot be read")
     label = f"{match.group(2)}W" if number == 1 else f"x{text}"
+    return number * _PREFIX[match.group(2)], label
+
+
+def current_unit(text):
+    """'1mA' to (amperes per unit, label)."""
+    match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([a-zA-Z]?)A\s*", str(text))
+    if not match or match.group(2) not in _PREFIX:
+        raise VerifyError(f"current_unit '{text}' cannot be read")
+    number = float(match.group(1))
+    if not number > 0:
+        raise VerifyError(f"current_unit '{text}' cannot be read")
+    label = f"{match.group(2)}A" if number == 1 else f"x{text}"
     return number * _PREFIX[match.group(2)], label
 
 
@@ -236,9 +252,12 @@ class LibertyCell:
     cap_scale: float        # F per capacitive_load_unit
     cap_label: str
     thresholds: dict
-    leakage: dict           # (state key, pg pin): [values in the library's unit], one where well formed
+    leakage: dict           # state key: [totals in the library's unit], one where well formed
     cell_leakage: float
     pins: dict              # pin: {attribute: value in the library's unit}
+    current_scale: float = 1.0   # A per current_unit
+    current_label: str = "A"
+    currents: dict = field(default_factory=dict)   # (state key, pg pin): [values in the current unit]
     problems: list = field(default_factory=list)
 
 
@@ -255,6 +274,7 @@ def state_of(cell, when, where):
         matches = []
         for state in cell.states():
             values = dict(state.inputs, IQ=state.stored, IQ_N=1 - state.stored)
+            values.update(cell.output_levels(state))
             if expression(values):
                 matches.append(state)
     except CellError as error:
@@ -275,6 +295,8 @@ class LibraryFile:
     cap_scale: float
     cap_label: str
     thresholds: dict
+    current_scale: float
+    current_label: str
 
     @property
     def cell_names(self):
@@ -296,6 +318,7 @@ def read_library(path, corner):
 
     power_scale, power_label = power_unit(_single(library, "leakage_power_unit", where))
     cap_scale, cap_label = capacitance_unit(_single(library, "capacitive_load_unit", where))
+    current_scale, current_label = current_unit(_single(library, "current_unit", where))
     thresholds = {name: _number(library, name, where) for name in THRESHOLDS}
 
     conditions = [group for group in library.get_groups("operating_conditions")
@@ -307,7 +330,8 @@ def read_library(path, corner):
     if temperature != corner.temperature or voltage != corner.voltage:
         raise VerifyError(f"{where}: operating conditions {temperature:g} C {voltage:g} V "
                           f"disagree with the corner name {corner.name}")
-    return LibraryFile(path, library, power_scale, power_label, cap_scale, cap_label, thresholds)
+    return LibraryFile(path, library, power_scale, power_label, cap_scale, cap_label, thresholds,
+                       current_scale, current_label)
 
 
 def read_liberty(path, cell, corner):
@@ -323,27 +347,46 @@ def read_cell(library_file, cell, corner):
     group = found[0]
     where = f"{path} cell {cell.name}"
 
+    # one leakage_power group a state, its total under the primary power pin
     leakage = {}
     for entry in group.get_groups("leakage_power"):
         if not entry.get_attributes("when"):
             raise VerifyError(f"{where}: a leakage_power group has no when")
         when = str(_single(entry, "when", where))
         pg_pin = str(_single(entry, "related_pg_pin", f"{where} when {when}"))
-        if pg_pin not in POWER_PINS:
-            raise VerifyError(f"{where}: when '{when}' has related_pg_pin {pg_pin}, "
-                              f"expected one of {', '.join(POWER_PINS)}")
+        if pg_pin != PRIMARY_POWER:
+            raise VerifyError(f"{where}: when '{when}' has related_pg_pin {pg_pin}, expected {PRIMARY_POWER}, "
+                              f"the pin whose groups OpenSTA sums")
         state = state_of(cell, when, where)
-        leakage.setdefault((state.key, pg_pin), []).append(
-            _number(entry, "value", f"{where} when {when} {pg_pin}"))
+        leakage.setdefault(state.key, []).append(_number(entry, "value", f"{where} when {when}"))
+
+    # the current of every pg_pin, one leakage_current group a state
+    currents = {}
+    for entry in group.get_groups("leakage_current"):
+        if not entry.get_attributes("when"):
+            raise VerifyError(f"{where}: a leakage_current group has no when")
+        when = str(_single(entry, "when", where))
+        state = state_of(cell, when, where)
+        for current in entry.get_groups("pg_current"):
+            pin = str(_text(current.args[0])) if len(current.args) == 1 else ""
+            if pin not in RAILS:
+                raise VerifyError(f"{where}: when '{when}' has a pg_current of '{pin}', expected one of "
+                                  f"{', '.join(RAILS)}")
+            currents.setdefault((state.key, pin), []).append(
+                _number(current, "value", f"{where} when {when} pg_current {pin}"))
 
     # each written group is still compared by value; a missing or repeated state also fails
     problems = []
     for state in cell.states():
-        for pg_pin in POWER_PINS:
-            count = len(leakage.get((state.key, pg_pin), []))
+        count = len(leakage.get(state.key, []))
+        if count != 1:
+            problems.append(f"{cell.name} {corner.name}: {count} leakage_power groups for when "
+                            f"'{cell.when(state)}', expected one")
+        for pin in RAILS:
+            count = len(currents.get((state.key, pin), []))
             if count != 1:
-                problems.append(f"{cell.name} {corner.name}: {count} leakage_power groups for when "
-                                f"'{cell.when(state)}' related_pg_pin {pg_pin}, expected one")
+                problems.append(f"{cell.name} {corner.name}: {count} pg_current {pin} for when "
+                                f"'{cell.when(state)}', expected one")
 
     pins = {}
     for pin in cell.inputs:
@@ -354,7 +397,8 @@ def read_cell(library_file, cell, corner):
 
     return LibertyCell(path, library_file.power_scale, library_file.power_label, library_file.cap_scale,
                        library_file.cap_label, library_file.thresholds, leakage,
-                       _number(group, "cell_leakage_power", where), pins, problems)
+                       _number(group, "cell_leakage_power", where), pins, library_file.current_scale,
+                       library_file.current_label, currents, problems)
 
 
 def liberty_path(build, corner, cell):
@@ -711,10 +755,13 @@ def supply_power(current, volts):
 
 
 def state_power(vectors, k, vdd, where):
+    """Power of each supply and their total in W, and the current into the cell at each rail in A."""
     power = {}
-    for pin in POWER_PINS:
-        name = f"i(vrail_{pin.lower()}_s{k})"
-        power[pin] = supply_power(_last(vectors, name, where), vdd)
+    for pin in RAILS:
+        current = _last(vectors, f"i(vrail_{pin.lower()}_s{k})", where)
+        power[f"{pin} current"] = -current
+        if pin in POWER_PINS:
+            power[pin] = supply_power(current, vdd)
     power["total"] = power["VPWR"] + power["VPB"]
     return power
 
@@ -812,6 +859,7 @@ class Figure:
     liberty: float      # library unit
     independent: float  # SI
     library: str = "cell"   # the per-cell file, or "merged" for the corner's library of every cell
+    volts: float = 0.0      # the supply, which turns the leakage floor into a current floor
 
     @property
     def difference(self):
@@ -821,6 +869,9 @@ class Figure:
     def allowed(self):
         if self.kind == "leakage":
             return max(LEAKAGE_SHARE * abs(self.independent), LEAKAGE_FLOOR)
+        if self.kind == "current":
+            floor = LEAKAGE_FLOOR / self.volts if self.volts > 0 else math.inf
+            return max(LEAKAGE_SHARE * abs(self.independent), floor)
         return CAPACITANCE_SHARE * abs(self.independent)
 
     @property
@@ -859,23 +910,24 @@ def worst(figures, by="share"):
 def figures_for(cell, corner, liberty, leakage, capacitance, library="cell"):
     """Every written figure of one cell and corner beside its independent value."""
     figures = []
+    units = {"leakage": (liberty.power_label, liberty.power_scale),
+             "current": (liberty.current_label, liberty.current_scale),
+             "capacitance": (liberty.cap_label, liberty.cap_scale)}
 
     def add(subject, kind, liberty_value, independent):
-        unit, scale = ((liberty.power_label, liberty.power_scale) if kind == "leakage"
-                       else (liberty.cap_label, liberty.cap_scale))
+        unit, scale = units[kind]
         figures.append(Figure(cell.name, corner.name, subject, kind, unit, scale, liberty_value, independent,
-                              library))
+                              library, corner.voltage))
 
     totals = []
     for state in cell.states():
         when = cell.when(state)
         power = leakage[state.key]
-        groups = {pin: liberty.leakage.get((state.key, pin), []) for pin in POWER_PINS}
-        for pin in POWER_PINS:
-            for value in groups[pin]:
-                add(f"{when} {pin}", "leakage", value, power[pin])
-        if all(len(values) == 1 for values in groups.values()):
-            add(f"{when} total", "leakage", groups["VPWR"][0] + groups["VPB"][0], power["total"])
+        for value in liberty.leakage.get(state.key, []):
+            add(f"{when} total", "leakage", value, power["total"])
+        for pin in RAILS:
+            for value in liberty.currents.get((state.key, pin), []):
+                add(f"{when} {pin} current", "current", value, power[f"{pin} current"])
         totals.append(power["total"])
     add("cell_leakage_power", "leakage", liberty.cell_leakage, sum(totals) / len(totals))
     for pin in cell.inputs:
@@ -905,7 +957,7 @@ def write_csv(figures, path):
 
 def summary_line(cell, corner, figures):
     parts = []
-    for kind in ("leakage", "capacitance"):
+    for kind in ("leakage", "current", "capacitance"):
         chosen = [figure for figure in figures if figure.kind == kind]
         largest_error = worst(chosen, by="error_pct")
         nearest = worst(chosen)
@@ -950,8 +1002,16 @@ def merged_against_files(merged, cell_file, cell, corner):
         if len(values) != 1 or len(theirs) != 1:
             continue
         if not _same(values[0] * merged.power_scale, theirs[0] * cell_file.power_scale):
-            problems.append(f"{where} {key[1]} of state {key[0]}: {values[0] * merged.power_scale:.4g} W, "
+            problems.append(f"{where} total of state {key}: {values[0] * merged.power_scale:.4g} W, "
                             f"the per-cell file {theirs[0] * cell_file.power_scale:.4g} W")
+    for key, values in merged.currents.items():
+        theirs = cell_file.currents.get(key, [])
+        if len(values) != 1 or len(theirs) != 1:
+            continue
+        if not _same(values[0] * merged.current_scale, theirs[0] * cell_file.current_scale):
+            problems.append(f"{where} {key[1]} current of state {key[0]}: "
+                            f"{values[0] * merged.current_scale:.4g} A, the per-cell file "
+                            f"{theirs[0] * cell_file.current_scale:.4g} A")
     if not _same(merged.cell_leakage * merged.power_scale, cell_file.cell_leakage * cell_file.power_scale):
         problems.append(f"{where} cell_leakage_power differs from the per-cell file")
     for pin, values in merged.pins.items():

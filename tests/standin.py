@@ -12,9 +12,12 @@ def tables(build, kit, cell, error, corners=(CORNER,), gidl_share=0.95):
         rows = []
         for state in cell.states():
             total = (report.kit_value(cell, state, entries) or 10e-12) * (1 + error)
-            rows.append({"when": cell.when(state), "power_VPWR_W": f"{0.1 * total:.6e}",
+            amps = total / kit.header.nom_voltage
+            rows.append({"state": state.key, "when": cell.when(state), "power_VPWR_W": f"{0.1 * total:.6e}",
                          "power_VPB_W": f"{0.9 * total:.6e}", "power_total_W": f"{total:.6e}",
-                         "power_gidl_W": f"{gidl_share * total:.6e}"})
+                         "power_gidl_W": f"{gidl_share * total:.6e}", "current_VPWR_A": f"{-0.1 * amps:.6e}",
+                         "current_VPB_A": f"{-0.9 * amps:.6e}", "current_VGND_A": f"{0.8 * amps:.6e}",
+                         "current_VNB_A": f"{0.2 * amps:.6e}"})
         leak.write_csv(rows, build / "leak" / corner / f"{cell.name}.csv")
         edges = [{"pin": pin, "edge": edge, "capacitance_F": f"{farads:.6e}"}
                  for pin in cell.inputs for edge, farads in (("rise", 1.2e-15), ("fall", 1.0e-15))]

@@ -7,7 +7,6 @@ import pytest
 
 from gileak import cells, leak
 from gileak.cells import Cell, CellError, Expression, kit_problems, load_checked, shown
-from gileak.kit import Kit
 from gileak.stimulus import write_sequence
 
 ROOT = Path(__file__).parent.parent
@@ -26,21 +25,6 @@ def find_state(cell, stored, **inputs):
 def rising_edges(levels, pin):
     return [step for step in range(1, len(levels))
             if levels[step - 1][pin] == 0 and levels[step][pin] == 1]
-
-
-@pytest.fixture(scope="module")
-def dfrtp():
-    return cells.load("sky130_fd_sc_hd__dfrtp_1")
-
-
-@pytest.fixture(scope="module")
-def dlxtn():
-    return cells.load("sky130_fd_sc_hd__dlxtn_1")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 def faults_of(path):
@@ -325,8 +309,28 @@ def test_dlxtn_states(dlxtn):
 
 
 def test_when(dfrtp, dlxtn):
-    assert dfrtp.when(find_state(dfrtp, 1, CLK=0, D=1, RESET_B=1)) == "!CLK&D&RESET_B&IQ"
-    assert dlxtn.when(find_state(dlxtn, 0, D=1, GATE_N=1)) == "D&GATE_N&!IQ"
+    assert dfrtp.when(find_state(dfrtp, 1, CLK=0, D=1, RESET_B=1)) == "!CLK&D&RESET_B&Q"
+    assert dlxtn.when(find_state(dlxtn, 0, D=1, GATE_N=1)) == "D&GATE_N&!Q"
+
+
+def test_when_of_a_forced_state_leaves_out_the_stored_value(dfrtp, dlxtn):
+    assert dfrtp.when(find_state(dfrtp, 0, CLK=1, D=1, RESET_B=0)) == "CLK&D&!RESET_B"
+    assert dlxtn.when(find_state(dlxtn, 1, D=1, GATE_N=0)) == "D&!GATE_N"
+
+
+def test_when_names_the_output_that_shows_the_stored_value():
+    gate = cells.load("dlclkp_4")
+    # GCLK shows the latch while CLK is high; while CLK is low the open latch follows GATE
+    assert [gate.when(state) for state in gate.states()] == [
+        "!CLK&!GATE", "!CLK&GATE", "CLK&!GATE&!GCLK", "CLK&!GATE&GCLK", "CLK&GATE&!GCLK", "CLK&GATE&GCLK"]
+
+
+def test_when_falls_back_to_iq_where_no_output_shows_it():
+    cell = Cell(CASES / "desc_dfrbp_1.toml")
+    state = next(s for s in cell.states() if cell.forced(s.inputs) is None and s.stored == 1)
+    assert cell.when(state).endswith("&Q")
+    cell.outputs = {}
+    assert cell.when(state).endswith("&IQ")
 
 
 def test_edge_changes_output(dfrtp):

@@ -4,9 +4,9 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from gileak import cap, cells
+from gileak import cap
 from gileak.cap import CapacitanceError, ramp_time, threshold_fraction, window_capacitance
-from gileak.kit import Corner, Kit
+from gileak.kit import Corner
 from gileak.leak import StateError, check_levels, state_row
 from gileak.liberty import LibertyError, write_library
 from gileak.stimulus import Instance
@@ -18,21 +18,6 @@ CORNER = Corner("tt_025C_1v80", 25.0, VDD, "tt")
 def near(expected, rel=1e-6):
     """pytest.approx without its absolute tolerance of 1e-12, which would swallow femtofarads."""
     return pytest.approx(expected, rel=rel, abs=0)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def dfrtp():
-    return cells.load("sky130_fd_sc_hd__dfrtp_1")
-
-
-@pytest.fixture(scope="module")
-def dlxtn():
-    return cells.load("sky130_fd_sc_hd__dlxtn_1")
 
 
 def held_state(cell, stored):
@@ -278,11 +263,16 @@ CAPACITANCE = {"D": {"rise": 1.2e-15, "fall": 0.8e-15},
 
 
 def leakage_rows(cell):
-    """VPWR from 2.5 pW and VPB from 0.2 pW, rising by 1 pW and 0.2 pW a state."""
+    """VPWR from 2.5 pW and VPB from 0.2 pW, rising by 1 pW and 0.2 pW a state, at 1.8 V.
+
+    The branch currents follow ngspice's sign: a supply source that delivers current reads negative."""
     rows = []
     for k, state in enumerate(cell.states()):
-        rows.append({"when": cell.when(state), "power_VPWR_W": f"{(2.5 + k) * 1e-12:.6e}",
-                     "power_VPB_W": f"{0.2 * (k + 1) * 1e-12:.6e}"})
+        vpwr, vpb = (2.5 + k) * 1e-12, 0.2 * (k + 1) * 1e-12
+        rows.append({"when": cell.when(state), "power_VPWR_W": f"{vpwr:.6e}", "power_VPB_W": f"{vpb:.6e}",
+                     "current_VPWR_A": f"{-vpwr / VDD:.6e}", "current_VPB_A": f"{-vpb / VDD:.6e}",
+                     "current_VGND_A": f"{0.9 * (vpwr + vpb) / VDD:.6e}",
+                     "current_VNB_A": f"{0.1 * (vpwr + vpb) / VDD:.6e}"})
     return rows
 
 
@@ -303,18 +293,33 @@ def test_leakage_power_values(tmp_path, kit, dlxtn):
     text, library = written(tmp_path, kit, dlxtn, "tt_150C_1v80")
     cell = library.get_group("cell", dlxtn.name)
     groups = cell.get_groups("leakage_power")
-    values = {(plain(group["when"]), plain(group["related_pg_pin"])): group["value"] for group in groups}
+    values = {plain(group["when"]): group["value"] for group in groups}
     first = dlxtn.when(dlxtn.states()[0])
 
-    # hand calculation: 2.5e-12 W in 1 nW units
-    assert values[(first, "VPWR")] == near(0.0025)
-    assert values[(first, "VPB")] == near(0.0002)
-    assert len(groups) == 2 * len(dlxtn.states())
-    assert all("related_pg_pin" in group for group in groups)
-    assert set(values) == {(dlxtn.when(state), pin) for state in dlxtn.states() for pin in ("VPWR", "VPB")}
+    # hand calculation: 2.5e-12 W plus 0.2e-12 W in 1 nW units, under the primary power pin alone
+    assert values[first] == near(0.0027)
+    assert len(groups) == len(dlxtn.states())
+    assert {plain(group["related_pg_pin"]) for group in groups} == {"VPWR"}
+    assert set(values) == {dlxtn.when(state) for state in dlxtn.states()}
 
     # hand calculation: six states, mean of 2.5..7.5 pW plus mean of 0.2..1.2 pW
     assert cell["cell_leakage_power"] == near(0.0057)
+
+
+def test_leakage_current_values(tmp_path, kit, dlxtn):
+    text, library = written(tmp_path, kit, dlxtn, "tt_150C_1v80")
+    cell = library.get_group("cell", dlxtn.name)
+    groups = cell.get_groups("leakage_current")
+    assert [plain(group["when"]) for group in groups] == [dlxtn.when(state) for state in dlxtn.states()]
+    first = {plain(current.args[0]): current["value"] for current in groups[0].get_groups("pg_current")}
+
+    # hand calculation in 1 mA units, positive into the cell: 2.5 pW / 1.8 V = 1.3889 pA at VPWR,
+    # 0.2 pW / 1.8 V at VPB, and 0.9 and 0.1 of the 1.5 pA total out through VGND and VNB
+    assert first["VPWR"] == near(2.5e-12 / 1.8 / 1e-3)
+    assert first["VPB"] == near(0.2e-12 / 1.8 / 1e-3)
+    assert first["VGND"] == near(-0.9 * 2.7e-12 / 1.8 / 1e-3)
+    assert first["VNB"] == near(-0.1 * 2.7e-12 / 1.8 / 1e-3)
+    assert sum(first.values()) == pytest.approx(0.0, abs=1e-6 * first["VPWR"])
 
 
 def test_pin_capacitance(tmp_path, kit, dlxtn):

@@ -5,11 +5,6 @@ from gileak.cells import Expression
 from standin import tables
 
 
-@pytest.fixture(scope="module")
-def dlxtn():
-    return cells.load("dlxtn_1")
-
-
 def _rows(cell, totals, gidl_share=0.95):
     return [{"when": cell.when(state), "power_total_W": f"{total:.6e}",
              "power_gidl_W": f"{total * gidl_share:.6e}"}

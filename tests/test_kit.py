@@ -9,11 +9,6 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
 def header_text(kit):
     text = kit.header_path.read_text()
     return text[: re.search(r"^\s*cell\s*\(", text, re.M).start()]

@@ -80,7 +80,8 @@ def written(folder, names, library="yosys_cells__tt_025C_1v80", directory=YOSYS_
     for name in names:
         cell = cells.load(name, directory)
         rows = [{"when": cell.when(state), "power_VPWR_W": f"{(2 + number) * 1e-12:.6e}",
-                 "power_VPB_W": f"{(1 + number) * 1e-13:.6e}"}
+                 "power_VPB_W": f"{(1 + number) * 1e-13:.6e}", "current_VPWR_A": "-1e-12",
+                 "current_VPB_A": "-1e-13", "current_VGND_A": "1e-12", "current_VNB_A": "1e-13"}
                 for number, state in enumerate(cell.states())]
         capacitance = {pin: {"rise": 1.0e-15, "fall": 1.2e-15} for pin in cell.inputs}
         entries.append((cell, kit.area(cell.name), rows, capacitance))
@@ -348,7 +349,7 @@ def test_sta_syntax_error(tmp_path):
 @pytest.mark.sim
 def test_sta_when_with_unknown_pin(tmp_path):
     need("sta")
-    path = garble(tmp_path, 'when : "!D&!GATE_N&!IQ";', 'when : "!D&!GATE&!IQ";')
+    path = garble(tmp_path, 'when : "!D&!GATE_N";', 'when : "!D&!GATE";')
     with pytest.raises(ReadError, match=r"Warning 1130: .* line 61, when references unknown port GATE"):
         sta_check(path)
 

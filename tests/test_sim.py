@@ -3,19 +3,8 @@
 import pytest
 
 from gileak import cap, cells, leak, spice, stimulus
-from gileak.kit import Kit
 
 pytestmark = pytest.mark.sim
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def dfrtp():
-    return cells.load("dfrtp_1")
 
 
 def _powers(table, cell, corner):
@@ -40,7 +29,7 @@ def baseline(kit, dfrtp, tmp_path_factory):
 # reset held: the n-well carries the GIDL of the off pfets
 def test_reset_state_draws_from_the_nwell(baseline, dfrtp):
     powers = _powers(baseline, dfrtp, "tt_025C_1v80")
-    vpwr, vpb = powers["!CLK&!D&!RESET_B&!IQ"]
+    vpwr, vpb = powers["!CLK&!D&!RESET_B"]
     assert vpb > 0
     assert vpb > 10 * vpwr
 

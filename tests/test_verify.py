@@ -11,26 +11,26 @@ ROOT = Path(__file__).parent.parent
 CORNER = verify.corner_from_name("tt_025C_1v80")
 
 
-@pytest.fixture(scope="module")
-def dlxtn():
-    return cells.load("sky130_fd_sc_hd__dlxtn_1")
-
-
-def liberty_text(cell, power=0.004, farads=0.0012):
+def liberty_text(cell, power=0.004, farads=0.0012, amps=2e-9):
     """A written library of one cell at tt_025C_1v80, every figure the same."""
     lines = ['library ("gileak_verify_case") {',
              '  leakage_power_unit : "1nW";',
+             '  current_unit : "1mA";',
              '  capacitive_load_unit (1, "pf");']
     for name in verify.THRESHOLDS:
         lines.append(f"  {name} : {50 if name.startswith('input') else 20 if 'lower' in name else 80};")
     lines += ['  operating_conditions ("tt_025C_1v80") {',
               "    process : 1;", "    temperature : 25;", "    voltage : 1.8;", "  }",
               f'  cell ("{cell.name}") {{',
-              f"    cell_leakage_power : {2 * power};"]
+              f"    cell_leakage_power : {power};"]
     for state in cell.states():
-        for pg_pin in ("VPWR", "VPB"):
-            lines += ["    leakage_power () {", f'      when : "{cell.when(state)}";',
-                      f'      related_pg_pin : "{pg_pin}";', f"      value : {power};", "    }"]
+        lines += ["    leakage_power () {", f'      when : "{cell.when(state)}";',
+                  '      related_pg_pin : "VPWR";', f"      value : {power};", "    }"]
+    for state in cell.states():
+        lines += ["    leakage_current () {", f'      when : "{cell.when(state)}";']
+        for pin, sign in (("VPWR", 1), ("VPB", 1), ("VGND", -1), ("VNB", -1)):
+            lines += [f'      pg_current ("{pin}") {{', f"        value : {sign * amps};", "      }"]
+        lines.append("    }")
     for pin in cell.inputs:
         lines += [f'    pin ("{pin}") {{', "      direction : input;",
                   f"      capacitance : {farads};", f"      rise_capacitance : {farads};",
@@ -90,6 +90,28 @@ def test_capacitance_inside_two_percent_passes(liberty_ff):
 @pytest.mark.parametrize("liberty_ff", [1.5301, 1.4699])
 def test_capacitance_past_two_percent_fails(liberty_ff):
     assert not capacitance(liberty_ff * 1e-3, 1.5e-15).passes
+
+
+def current(liberty_pa, independent_pa):
+    return Figure("cell", CORNER.name, "state VGND current", "current", "mA", 1e-3, liberty_pa * 1e-9,
+                  independent_pa * 1e-12, "cell", 1.8)
+
+
+# 5 % of 40 pA is 2 pA, above the 1 pW / 1.8 V = 0.5556 pA floor; currents of either sign
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("liberty_pa, passes", [(41.99, True), (38.01, True), (42.01, False), (37.99, False)])
+def test_current_five_percent(sign, liberty_pa, passes):
+    assert current(sign * liberty_pa, sign * 40.0).passes == passes
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("liberty_pa, passes", [(4.555, True), (3.445, True), (4.557, False), (3.443, False)])
+def test_current_floor(sign, liberty_pa, passes):
+    assert current(sign * liberty_pa, sign * 4.0).passes == passes
+
+
+def test_current_of_the_wrong_sign_fails():
+    assert not current(-40.0, 40.0).passes
 
 
 def test_capacitance_has_no_floor():
@@ -165,13 +187,16 @@ def test_liberty_read_back(tmp_path, dlxtn):
     found = verify.read_liberty(written(tmp_path, liberty_text(dlxtn), dlxtn), dlxtn, CORNER)
     assert found.power_scale == 1e-9
     assert found.cap_scale == 1e-12
-    assert len(found.leakage) == 2 * len(dlxtn.states())
+    assert found.current_scale == 1e-3
+    assert len(found.leakage) == len(dlxtn.states())
+    assert len(found.currents) == 4 * len(dlxtn.states())
     assert found.pins["D"]["rise_capacitance"] == 0.0012
+    assert not found.problems
 
 
 def test_when_in_another_order_finds_its_state(dlxtn):
     state = verify.state_of(dlxtn, "IQ&GATE_N&D", "here")
-    assert dlxtn.when(state) == "D&GATE_N&IQ"
+    assert dlxtn.when(state) == "D&GATE_N&Q"
 
 
 def test_missing_liberty_fails(tmp_path, dlxtn):
@@ -181,7 +206,8 @@ def test_missing_liberty_fails(tmp_path, dlxtn):
 
 @pytest.mark.parametrize("old, new", [
     (None, None),
-    ('related_pg_pin : "VPB";', 'related_pg_pin : "VPB;'),
+    ('related_pg_pin : "VPWR";', 'related_pg_pin : "VPWR;'),
+    ('pg_current ("VGND") {', 'pg_current ("VGND" {'),
     ("value : 0.004;", "value 0.004;"),
     ("leakage_power () {", "leakage_power ( {"),
 ])
@@ -207,41 +233,58 @@ def test_empty_value_fails(tmp_path, dlxtn):
         verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
 
 
-def test_state_missing_from_liberty_fails(tmp_path, dlxtn):
+@pytest.mark.parametrize("group, message", [
+    ('    leakage_power () {\n      when : "D&GATE_N&Q";\n', "0 leakage_power groups for when 'D&GATE_N&Q'"),
+    ('    leakage_current () {\n      when : "D&GATE_N&Q";\n', "0 pg_current VPWR for when 'D&GATE_N&Q'"),
+])
+def test_state_missing_from_liberty_fails(tmp_path, dlxtn, group, message):
     text = liberty_text(dlxtn)
-    group = '    leakage_power () {\n      when : "D&GATE_N&IQ";\n      related_pg_pin : "VPB";\n'
     assert group in text
-    text = text.replace(group, group.replace("leakage_power", "gileak_dropped"))
+    text = text.replace(group, group.replace("leakage_", "gileak_dropped_"))
     library = verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
-    assert [p for p in library.problems if "0 leakage_power groups for when 'D&GATE_N&IQ' "
-            "related_pg_pin VPB" in p]
+    assert [p for p in library.problems if message in p]
+
+
+def test_pg_current_missing_fails(tmp_path, dlxtn):
+    text = liberty_text(dlxtn)
+    start = text.index('when : "D&GATE_N&Q";', text.index("leakage_current"))
+    index = text.index('pg_current ("VNB")', start)
+    text = text[:index] + text[index:].replace('pg_current ("VNB")', 'gileak_dropped ("VNB")', 1)
+    library = verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
+    assert library.problems == [f"{dlxtn.name} {CORNER.name}: 0 pg_current VNB for when 'D&GATE_N&Q', expected one"]
+
+
+def test_unknown_pg_current_pin_fails(tmp_path, dlxtn):
+    text = liberty_text(dlxtn).replace('pg_current ("VNB")', 'pg_current ("VDD")', 1)
+    with pytest.raises(VerifyError, match="pg_current of 'VDD'"):
+        verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
 
 
 def test_when_of_no_legal_state_fails(tmp_path, dlxtn):
     # an open latch holds its data, so D high with the latch open cannot store 0
-    text = liberty_text(dlxtn).replace('when : "D&!GATE_N&IQ"', 'when : "D&!GATE_N&!IQ"', 1)
+    text = liberty_text(dlxtn).replace('when : "D&!GATE_N"', 'when : "D&!GATE_N&!IQ"', 1)
     with pytest.raises(VerifyError, match="matches no legal state"):
         verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
 
 
 def test_when_of_several_states_fails(tmp_path, dlxtn):
-    text = liberty_text(dlxtn).replace('when : "D&GATE_N&IQ"', 'when : "D&GATE_N"', 1)
+    text = liberty_text(dlxtn).replace('when : "D&GATE_N&Q"', 'when : "D&GATE_N"', 1)
     with pytest.raises(VerifyError, match="matches 2 legal states"):
         verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
 
 
-def test_duplicate_when_and_pg_pin_fails(tmp_path, dlxtn):
-    text = liberty_text(dlxtn).replace('when : "D&GATE_N&!IQ"', 'when : "GATE_N&D&!IQ"', 1)
-    text = text.replace('when : "D&GATE_N&IQ"', 'when : "GATE_N&D&!IQ"')
+def test_duplicate_when_fails(tmp_path, dlxtn):
+    text = liberty_text(dlxtn).replace('when : "D&GATE_N&!Q"', 'when : "GATE_N&D&!Q"', 1)
+    text = text.replace('when : "D&GATE_N&Q"', 'when : "GATE_N&D&!Q"', 1)
     library = verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
-    assert len(library.leakage[(dlxtn.states()[-2].key, "VPWR")]) == 2
+    assert len(library.leakage[dlxtn.states()[-2].key]) == 2
     assert any("2 leakage_power groups" in problem for problem in library.problems)
     assert any("0 leakage_power groups" in problem for problem in library.problems)
 
 
-def test_unknown_pg_pin_fails(tmp_path, dlxtn):
-    text = liberty_text(dlxtn).replace('related_pg_pin : "VPB"', 'related_pg_pin : "VNB"', 1)
-    with pytest.raises(VerifyError, match="related_pg_pin VNB"):
+def test_total_under_another_pg_pin_fails(tmp_path, dlxtn):
+    text = liberty_text(dlxtn).replace('related_pg_pin : "VPWR"', 'related_pg_pin : "VPB"', 1)
+    with pytest.raises(VerifyError, match="related_pg_pin VPB, expected VPWR"):
         verify.read_liberty(written(tmp_path, text, dlxtn), dlxtn, CORNER)
 
 
@@ -456,7 +499,8 @@ def test_dlxtn_matches_written_sample(tmp_path, dlxtn):
     assert verify.main(["--cell", "dlxtn_1", "--corner", CORNER.name, "--build", str(tmp_path)]) == 0
     with (tmp_path / "verify" / CORNER.name / f"{dlxtn.name}.csv").open(newline="") as handle:
         rows = list(csv.DictReader(handle))
-    per_library = 3 * len(dlxtn.states()) + 1 + 3 * len(dlxtn.inputs)
+    # each state's total and four currents, cell_leakage_power, and three capacitances a pin
+    per_library = 5 * len(dlxtn.states()) + 1 + 3 * len(dlxtn.inputs)
     assert len(rows) == 2 * per_library
     assert {row["library"] for row in rows} == {"cell", "merged"}
     assert {row["result"] for row in rows} == {"pass"}

@@ -60,64 +60,124 @@ library ("sky130_fd_sc_hd__dlclkp_4__tt_025C_1v80") {
       data_in : "GATE";
     }
     leakage_power () {
-      when : "!CLK&!GATE&!IQ";
+      when : "!CLK&!GATE";
       related_pg_pin : "VPWR";
-      value : 0.0003200315;
+      value : 0.01649083;
     }
     leakage_power () {
-      when : "!CLK&!GATE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.0161708;
-    }
-    leakage_power () {
-      when : "!CLK&GATE&IQ";
+      when : "!CLK&GATE";
       related_pg_pin : "VPWR";
-      value : 0.0005538788;
+      value : 0.01822452;
     }
     leakage_power () {
-      when : "!CLK&GATE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01767064;
-    }
-    leakage_power () {
-      when : "CLK&!GATE&!IQ";
+      when : "CLK&!GATE&!GCLK";
       related_pg_pin : "VPWR";
-      value : 0.0004830901;
+      value : 0.01665417;
     }
     leakage_power () {
-      when : "CLK&!GATE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.01617108;
-    }
-    leakage_power () {
-      when : "CLK&!GATE&IQ";
+      when : "CLK&!GATE&GCLK";
       related_pg_pin : "VPWR";
-      value : 0.001215759;
+      value : 0.01349386;
     }
     leakage_power () {
-      when : "CLK&!GATE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.0122781;
-    }
-    leakage_power () {
-      when : "CLK&GATE&!IQ";
+      when : "CLK&GATE&!GCLK";
       related_pg_pin : "VPWR";
-      value : 0.0005320806;
+      value : 0.01670279;
     }
     leakage_power () {
-      when : "CLK&GATE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.01617071;
-    }
-    leakage_power () {
-      when : "CLK&GATE&IQ";
+      when : "CLK&GATE&GCLK";
       related_pg_pin : "VPWR";
-      value : 0.001211729;
+      value : 0.01349278;
     }
-    leakage_power () {
-      when : "CLK&GATE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01228105;
+    leakage_current () {
+      when : "!CLK&!GATE";
+      pg_current ("VPWR") {
+        value : 1.777953e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.983779e-09;
+      }
+      pg_current ("VGND") {
+        value : -9.074153e-09;
+      }
+      pg_current ("VNB") {
+        value : -8.725728e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&GATE";
+      pg_current ("VPWR") {
+        value : 3.077105e-10;
+      }
+      pg_current ("VPB") {
+        value : 9.817022e-09;
+      }
+      pg_current ("VGND") {
+        value : -1.007465e-08;
+      }
+      pg_current ("VNB") {
+        value : -5.012212e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!GATE&!GCLK";
+      pg_current ("VPWR") {
+        value : 2.683834e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.983932e-09;
+      }
+      pg_current ("VGND") {
+        value : -9.179911e-09;
+      }
+      pg_current ("VNB") {
+        value : -7.208491e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!GATE&GCLK";
+      pg_current ("VPWR") {
+        value : 6.754215e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.821169e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.436194e-09;
+      }
+      pg_current ("VNB") {
+        value : -6.044062e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&GATE&!GCLK";
+      pg_current ("VPWR") {
+        value : 2.956003e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.98373e-09;
+      }
+      pg_current ("VGND") {
+        value : -9.219069e-09;
+      }
+      pg_current ("VNB") {
+        value : -6.014577e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&GATE&GCLK";
+      pg_current ("VPWR") {
+        value : 6.731829e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.822806e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.435882e-09;
+      }
+      pg_current ("VNB") {
+        value : -6.044062e-11;
+      }
     }
     pin ("CLK") {
       direction : input;

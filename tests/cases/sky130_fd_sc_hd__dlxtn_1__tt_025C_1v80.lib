@@ -59,64 +59,124 @@ library ("sky130_fd_sc_hd__dlxtn_1__tt_025C_1v80") {
       data_in : "D";
     }
     leakage_power () {
-      when : "!D&!GATE_N&!IQ";
+      when : "!D&!GATE_N";
       related_pg_pin : "VPWR";
-      value : 0.0003932151;
+      value : 0.009914586;
     }
     leakage_power () {
-      when : "!D&!GATE_N&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.009521371;
-    }
-    leakage_power () {
-      when : "!D&GATE_N&!IQ";
+      when : "!D&GATE_N&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0003888733;
+      value : 0.009953497;
     }
     leakage_power () {
-      when : "!D&GATE_N&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.009564624;
-    }
-    leakage_power () {
-      when : "!D&GATE_N&IQ";
+      when : "!D&GATE_N&Q";
       related_pg_pin : "VPWR";
-      value : 0.0005715288;
+      value : 0.005875586;
     }
     leakage_power () {
-      when : "!D&GATE_N&IQ";
-      related_pg_pin : "VPB";
-      value : 0.005304057;
-    }
-    leakage_power () {
-      when : "D&!GATE_N&IQ";
+      when : "D&!GATE_N";
       related_pg_pin : "VPWR";
-      value : 0.000460822;
+      value : 0.008354145;
     }
     leakage_power () {
-      when : "D&!GATE_N&IQ";
-      related_pg_pin : "VPB";
-      value : 0.007893323;
-    }
-    leakage_power () {
-      when : "D&GATE_N&!IQ";
+      when : "D&GATE_N&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0003311679;
+      value : 0.01248174;
     }
     leakage_power () {
-      when : "D&GATE_N&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.01215057;
-    }
-    leakage_power () {
-      when : "D&GATE_N&IQ";
+      when : "D&GATE_N&Q";
       related_pg_pin : "VPWR";
-      value : 0.0004608142;
+      value : 0.008353775;
     }
-    leakage_power () {
-      when : "D&GATE_N&IQ";
-      related_pg_pin : "VPB";
-      value : 0.007892961;
+    leakage_current () {
+      when : "!D&!GATE_N";
+      pg_current ("VPWR") {
+        value : 2.184529e-10;
+      }
+      pg_current ("VPB") {
+        value : 5.289651e-09;
+      }
+      pg_current ("VGND") {
+        value : -5.478167e-09;
+      }
+      pg_current ("VNB") {
+        value : -3.013058e-11;
+      }
+    }
+    leakage_current () {
+      when : "!D&GATE_N&!Q";
+      pg_current ("VPWR") {
+        value : 2.160407e-10;
+      }
+      pg_current ("VPB") {
+        value : 5.31368e-09;
+      }
+      pg_current ("VGND") {
+        value : -5.499996e-09;
+      }
+      pg_current ("VNB") {
+        value : -3.013058e-11;
+      }
+    }
+    leakage_current () {
+      when : "!D&GATE_N&Q";
+      pg_current ("VPWR") {
+        value : 3.17516e-10;
+      }
+      pg_current ("VPB") {
+        value : 2.946698e-09;
+      }
+      pg_current ("VGND") {
+        value : -3.194656e-09;
+      }
+      pg_current ("VNB") {
+        value : -7.016935e-11;
+      }
+    }
+    leakage_current () {
+      when : "D&!GATE_N";
+      pg_current ("VPWR") {
+        value : 2.560122e-10;
+      }
+      pg_current ("VPB") {
+        value : 4.38518e-09;
+      }
+      pg_current ("VGND") {
+        value : -4.569459e-09;
+      }
+      pg_current ("VNB") {
+        value : -7.208492e-11;
+      }
+    }
+    leakage_current () {
+      when : "D&GATE_N&!Q";
+      pg_current ("VPWR") {
+        value : 1.839822e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.750316e-09;
+      }
+      pg_current ("VGND") {
+        value : -6.91427e-09;
+      }
+      pg_current ("VNB") {
+        value : -2.0107e-11;
+      }
+    }
+    leakage_current () {
+      when : "D&GATE_N&Q";
+      pg_current ("VPWR") {
+        value : 2.560079e-10;
+      }
+      pg_current ("VPB") {
+        value : 4.384978e-09;
+      }
+      pg_current ("VGND") {
+        value : -4.569459e-09;
+      }
+      pg_current ("VNB") {
+        value : -7.208491e-11;
+      }
     }
     pin ("D") {
       direction : input;

@@ -33,7 +33,7 @@ library ("sky130_fd_sc_hd__sdfxtp_2__tt_025C_1v80") {
   gileak_models_extrapolated : "false";
   cell ("sky130_fd_sc_hd__sdfxtp_2") {
     area : 27.5264;
-    cell_leakage_power : 0.01797675;
+    cell_leakage_power : 0.01797661;
     pg_pin ("VPWR") {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -59,324 +59,644 @@ library ("sky130_fd_sc_hd__sdfxtp_2__tt_025C_1v80") {
       next_state : "(D&!SCE) | (SCD&SCE)";
     }
     leakage_power () {
-      when : "!CLK&!D&!SCD&!SCE&!IQ";
+      when : "!CLK&!D&!SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.00059728;
+      value : 0.01956703;
     }
     leakage_power () {
-      when : "!CLK&!D&!SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.0189697;
-    }
-    leakage_power () {
-      when : "!CLK&!D&!SCD&!SCE&IQ";
+      when : "!CLK&!D&!SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009979533;
+      value : 0.01299492;
     }
     leakage_power () {
-      when : "!CLK&!D&!SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01199697;
-    }
-    leakage_power () {
-      when : "!CLK&!D&!SCD&SCE&!IQ";
+      when : "!CLK&!D&!SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0005572574;
+      value : 0.02211532;
     }
     leakage_power () {
-      when : "!CLK&!D&!SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02155798;
-    }
-    leakage_power () {
-      when : "!CLK&!D&!SCD&SCE&IQ";
+      when : "!CLK&!D&!SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009579166;
+      value : 0.01554322;
     }
     leakage_power () {
-      when : "!CLK&!D&!SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.0145853;
-    }
-    leakage_power () {
-      when : "!CLK&!D&SCD&!SCE&!IQ";
+      when : "!CLK&!D&SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006299461;
+      value : 0.01959909;
     }
     leakage_power () {
-      when : "!CLK&!D&SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.0189697;
-    }
-    leakage_power () {
-      when : "!CLK&!D&SCD&!SCE&IQ";
+      when : "!CLK&!D&SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.001030618;
+      value : 0.01302751;
     }
     leakage_power () {
-      when : "!CLK&!D&SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01199697;
-    }
-    leakage_power () {
-      when : "!CLK&!D&SCD&SCE&!IQ";
+      when : "!CLK&!D&SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006616161;
+      value : 0.01998331;
     }
     leakage_power () {
-      when : "!CLK&!D&SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.01932312;
-    }
-    leakage_power () {
-      when : "!CLK&!D&SCD&SCE&IQ";
+      when : "!CLK&!D&SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009075209;
+      value : 0.01325628;
     }
     leakage_power () {
-      when : "!CLK&!D&SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01235048;
-    }
-    leakage_power () {
-      when : "!CLK&D&!SCD&!SCE&!IQ";
+      when : "!CLK&D&!SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0007289684;
+      value : 0.02228962;
     }
     leakage_power () {
-      when : "!CLK&D&!SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02156244;
-    }
-    leakage_power () {
-      when : "!CLK&D&!SCD&!SCE&IQ";
+      when : "!CLK&D&!SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009748796;
+      value : 0.01556236;
     }
     leakage_power () {
-      when : "!CLK&D&!SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01458969;
-    }
-    leakage_power () {
-      when : "!CLK&D&!SCD&SCE&!IQ";
+      when : "!CLK&D&!SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006115998;
+      value : 0.02216959;
     }
     leakage_power () {
-      when : "!CLK&D&!SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02155803;
-    }
-    leakage_power () {
-      when : "!CLK&D&!SCD&SCE&IQ";
+      when : "!CLK&D&!SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.001012262;
+      value : 0.01559825;
     }
     leakage_power () {
-      when : "!CLK&D&!SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01458486;
-    }
-    leakage_power () {
-      when : "!CLK&D&SCD&!SCE&!IQ";
+      when : "!CLK&D&SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0007187399;
+      value : 0.0222884;
     }
     leakage_power () {
-      when : "!CLK&D&SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02156776;
-    }
-    leakage_power () {
-      when : "!CLK&D&SCD&!SCE&IQ";
+      when : "!CLK&D&SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.000964637;
+      value : 0.01556111;
     }
     leakage_power () {
-      when : "!CLK&D&SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01459485;
-    }
-    leakage_power () {
-      when : "!CLK&D&SCD&SCE&!IQ";
+      when : "!CLK&D&SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006541767;
+      value : 0.0223984;
     }
     leakage_power () {
-      when : "!CLK&D&SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02174293;
-    }
-    leakage_power () {
-      when : "!CLK&D&SCD&SCE&IQ";
+      when : "!CLK&D&SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009000855;
+      value : 0.01567173;
     }
     leakage_power () {
-      when : "!CLK&D&SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01477004;
-    }
-    leakage_power () {
-      when : "CLK&!D&!SCD&!SCE&!IQ";
+      when : "CLK&!D&!SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006470137;
+      value : 0.01539883;
     }
     leakage_power () {
-      when : "CLK&!D&!SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.01475267;
-    }
-    leakage_power () {
-      when : "CLK&!D&!SCD&!SCE&IQ";
+      when : "CLK&!D&!SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.001111328;
+      value : 0.01067424;
     }
     leakage_power () {
-      when : "CLK&!D&!SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.009563325;
-    }
-    leakage_power () {
-      when : "CLK&!D&!SCD&SCE&!IQ";
+      when : "CLK&!D&!SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.000606984;
+      value : 0.01794858;
     }
     leakage_power () {
-      when : "CLK&!D&!SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.0173411;
-    }
-    leakage_power () {
-      when : "CLK&!D&!SCD&SCE&IQ";
+      when : "CLK&!D&!SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.001071274;
+      value : 0.01322314;
     }
     leakage_power () {
-      when : "CLK&!D&!SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01215185;
-    }
-    leakage_power () {
-      when : "CLK&!D&SCD&!SCE&!IQ";
+      when : "CLK&!D&SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006796852;
+      value : 0.01543256;
     }
     leakage_power () {
-      when : "CLK&!D&SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.0147528;
-    }
-    leakage_power () {
-      when : "CLK&!D&SCD&!SCE&IQ";
+      when : "CLK&!D&SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.001143979;
+      value : 0.01070693;
     }
     leakage_power () {
-      when : "CLK&!D&SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.009562925;
-    }
-    leakage_power () {
-      when : "CLK&!D&SCD&SCE&!IQ";
+      when : "CLK&!D&SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0005482786;
+      value : 0.0223044;
     }
     leakage_power () {
-      when : "CLK&!D&SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02175642;
-    }
-    leakage_power () {
-      when : "CLK&!D&SCD&SCE&IQ";
+      when : "CLK&!D&SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0008577998;
+      value : 0.01742433;
     }
     leakage_power () {
-      when : "CLK&!D&SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01656657;
-    }
-    leakage_power () {
-      when : "CLK&D&!SCD&!SCE&!IQ";
+      when : "CLK&D&!SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006156279;
+      value : 0.02461105;
     }
     leakage_power () {
-      when : "CLK&D&!SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02399523;
-    }
-    leakage_power () {
-      when : "CLK&D&!SCD&!SCE&IQ";
+      when : "CLK&D&!SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009251584;
+      value : 0.01973159;
     }
     leakage_power () {
-      when : "CLK&D&!SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01880528;
-    }
-    leakage_power () {
-      when : "CLK&D&!SCD&SCE&!IQ";
+      when : "CLK&D&!SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006613272;
+      value : 0.01800137;
     }
     leakage_power () {
-      when : "CLK&D&!SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.01734185;
-    }
-    leakage_power () {
-      when : "CLK&D&!SCD&SCE&IQ";
+      when : "CLK&D&!SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.001125628;
+      value : 0.01327748;
     }
     leakage_power () {
-      when : "CLK&D&!SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01215185;
-    }
-    leakage_power () {
-      when : "CLK&D&SCD&!SCE&!IQ";
+      when : "CLK&D&SCD&!SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0006053798;
+      value : 0.02460788;
     }
     leakage_power () {
-      when : "CLK&D&SCD&!SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02400292;
-    }
-    leakage_power () {
-      when : "CLK&D&SCD&!SCE&IQ";
+      when : "CLK&D&SCD&!SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0009148791;
+      value : 0.01972754;
     }
     leakage_power () {
-      when : "CLK&D&SCD&!SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.01881373;
-    }
-    leakage_power () {
-      when : "CLK&D&SCD&SCE&!IQ";
+      when : "CLK&D&SCD&SCE&!Q";
       related_pg_pin : "VPWR";
-      value : 0.0005408416;
+      value : 0.02471828;
     }
     leakage_power () {
-      when : "CLK&D&SCD&SCE&!IQ";
-      related_pg_pin : "VPB";
-      value : 0.02417778;
-    }
-    leakage_power () {
-      when : "CLK&D&SCD&SCE&IQ";
+      when : "CLK&D&SCD&SCE&Q";
       related_pg_pin : "VPWR";
-      value : 0.0008503588;
+      value : 0.01983728;
     }
-    leakage_power () {
-      when : "CLK&D&SCD&SCE&IQ";
-      related_pg_pin : "VPB";
-      value : 0.0189879;
+    leakage_current () {
+      when : "!CLK&!D&!SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.318214e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.053875e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.076723e-08;
+      }
+      pg_current ("VNB") {
+        value : -1.028947e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&!SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.54415e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.664981e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.065756e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.530169e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&!SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.09577e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.197671e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.217325e-08;
+      }
+      pg_current ("VNB") {
+        value : -1.128547e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&!SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.321759e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.102942e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.471778e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.629769e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.499766e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.05384e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.079612e-08;
+      }
+      pg_current ("VNB") {
+        value : -9.215161e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.725672e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.664939e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.094646e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.422738e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.675688e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.073427e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.106231e-08;
+      }
+      pg_current ("VNB") {
+        value : -4.021894e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&!D&SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.041766e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.860422e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.274892e-09;
+      }
+      pg_current ("VNB") {
+        value : -9.028247e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&!SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 4.049859e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.197814e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.233305e-08;
+      }
+      pg_current ("VNB") {
+        value : -5.024254e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&!SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.416015e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.104156e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.545627e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.003061e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&!SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.397751e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.197666e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.21942e-08;
+      }
+      pg_current ("VNB") {
+        value : -1.220951e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&!SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.623748e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.103317e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.492727e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.722173e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.992874e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.198316e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.233155e-08;
+      }
+      pg_current ("VNB") {
+        value : -5.024254e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.358994e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.109159e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.544124e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.003061e-10;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.634289e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.208013e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.240316e-08;
+      }
+      pg_current ("VNB") {
+        value : -4.021896e-11;
+      }
+    }
+    leakage_current () {
+      when : "!CLK&D&SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.000427e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.20647e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.615737e-09;
+      }
+      pg_current ("VNB") {
+        value : -9.028249e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&!SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.59449e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.195458e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.443958e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.109321e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&!SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 6.173994e-10;
+      }
+      pg_current ("VPB") {
+        value : 5.312736e-09;
+      }
+      pg_current ("VGND") {
+        value : -5.79645e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.3309e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&!SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.372116e-10;
+      }
+      pg_current ("VPB") {
+        value : 9.634224e-09;
+      }
+      pg_current ("VGND") {
+        value : -9.84998e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.208921e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&!SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.951593e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.75103e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.202472e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.4305e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.775903e-10;
+      }
+      pg_current ("VPB") {
+        value : 8.196055e-09;
+      }
+      pg_current ("VGND") {
+        value : -8.472847e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.00189e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 6.355498e-10;
+      }
+      pg_current ("VPB") {
+        value : 5.312743e-09;
+      }
+      pg_current ("VGND") {
+        value : -5.82534e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.223469e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.045966e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.208674e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.233162e-08;
+      }
+      pg_current ("VNB") {
+        value : -6.01458e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&!D&SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 4.76552e-10;
+      }
+      pg_current ("VPB") {
+        value : 9.203631e-09;
+      }
+      pg_current ("VGND") {
+        value : -9.59818e-09;
+      }
+      pg_current ("VNB") {
+        value : -8.224507e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&!SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.420181e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.333079e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.360236e-08;
+      }
+      pg_current ("VNB") {
+        value : -7.016939e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&!SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.139621e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.044803e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.086892e-08;
+      }
+      pg_current ("VNB") {
+        value : -9.226788e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&!SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.674014e-10;
+      }
+      pg_current ("VPB") {
+        value : 9.633364e-09;
+      }
+      pg_current ("VGND") {
+        value : -9.870929e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.301325e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&!SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 6.253522e-10;
+      }
+      pg_current ("VPB") {
+        value : 6.75103e-09;
+      }
+      pg_current ("VGND") {
+        value : -7.223421e-09;
+      }
+      pg_current ("VNB") {
+        value : -1.522897e-10;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&SCD&!SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.363273e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.333472e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.360085e-08;
+      }
+      pg_current ("VNB") {
+        value : -7.016939e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&SCD&!SCE&Q";
+      pg_current ("VPWR") {
+        value : 5.0828e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.045147e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.086741e-08;
+      }
+      pg_current ("VNB") {
+        value : -9.226788e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&SCD&SCE&!Q";
+      pg_current ("VPWR") {
+        value : 3.004671e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.343191e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.367247e-08;
+      }
+      pg_current ("VNB") {
+        value : -6.014581e-11;
+      }
+    }
+    leakage_current () {
+      when : "CLK&D&SCD&SCE&Q";
+      pg_current ("VPWR") {
+        value : 4.724129e-10;
+      }
+      pg_current ("VPB") {
+        value : 1.05483e-08;
+      }
+      pg_current ("VGND") {
+        value : -1.093903e-08;
+      }
+      pg_current ("VNB") {
+        value : -8.22443e-11;
+      }
     }
     pin ("CLK") {
       direction : input;

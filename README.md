@@ -7,7 +7,7 @@ gileak characterises the standby leakage of sky130 flip-flops, latches and clock
 On a fresh machine with the `chip` tools (ngspice 45 with libngspice, OpenSTA, Yosys, the sky130A kit in `$PDK_ROOT`):
 
     make lib      # builds the venv, measures every cell at every corner, writes build/lib/
-    make check    # unit and simulation tests, the libraries, the OpenSTA and Yosys reads, signoff
+    make check    # unit and simulation tests, the libraries, the OpenSTA and Yosys reads, OpenSTA's leakage, signoff
 
 The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Python 3.12 or newer. `requirements.txt` pins every package the project imports.
 
@@ -16,7 +16,7 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | Tool | Used for |
 | --- | --- |
 | ngspice 45 and libngspice | every measurement (libngspice through InSpice, one worker process a core) |
-| OpenSTA (`sta`) | reads every written Liberty file; any warning fails |
+| OpenSTA (`sta`) | reads every written Liberty file, where any warning fails, and reports each cell's leakage, which must match the leak tables within 1 % |
 | Yosys | maps small designs with each written library |
 | `signoff` | the project's sign-off: `signoff run signoff/gileak.toml` |
 
@@ -33,6 +33,7 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak report` | the tables above | `build/report/tables.rst` |
 | `gileak verify` | every written Liberty file, the kit netlist (ngspice executable) | `build/verify/CORNER/CELL.csv`; fails on any figure off its bound |
 | `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
+| `python -m gileak.power` | every written Liberty file, the leak tables | `build/power/report_power.csv`: OpenSTA's leakage of each cell and input combination against the table; fails past 1 % |
 
 Each stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
 
