@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-.PHONY: venv leak cap lib report verify sta yosys power unit check signoff pending clean
+.PHONY: venv sweep leak cap lib report verify sta yosys power unit check signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -22,13 +22,16 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+sweep: venv
+	$(GILEAK) sweep --build $(BUILD)
+
 leak: venv
 	$(GILEAK) leak --build $(BUILD)
 
 cap: venv
 	$(GILEAK) cap --build $(BUILD)
 
-lib: leak cap
+lib: sweep leak cap
 	$(GILEAK) compare --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
 	$(GILEAK) report --build $(BUILD)

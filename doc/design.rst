@@ -165,6 +165,27 @@ Two transient details are worth knowing:
 * The capacitance transient (below) starts from an operating point with nodesets, so its deck uses
   ``abstol=1e-15``. The edge currents are near 10 uA, so this costs nothing in accuracy.
 
+Result cache
+------------
+
+Every libngspice job (one circuit load and the commands run on it) is cached in ``build/cache/``
+under the SHA-256 of all that decides its result: the deck text, the ordered commands with the
+abstol ladder and the kept vectors, the ngspice version banner, the kit's ``.spiceinit``, and the
+hash of every file that the deck reaches through ``.include`` and ``.lib``, followed to the end (195
+files for a cell deck, every section of a ``.lib`` file counted). A new temperature, a changed
+model file or a new gmin therefore never meets an old entry. A job is stored only after it has
+succeeded, through a temporary name. An entry that cannot be read (cut short, not an archive, or
+holding another key) is removed with a message and its job runs again. Each stage prints how many
+jobs it ran and how many it served from the cache.
+
+Each table that ``leak`` and ``cap`` write has a job record beside it (``CELL.jobs.json``: the
+stage, the corners of the run and the keys of its jobs). ``compare``, ``lib`` and ``report``
+recompute those keys before they read a table. The write job's key follows from the description
+and the kit, and the settle and edge jobs' keys from the write's result in the cache, because the
+write decides their nodesets. A table whose keys differ, or whose write is no longer in the cache,
+is refused with a message naming the stage to run again, so an interrupted ``leak`` or a changed
+description never reaches a library.
+
 Pin capacitance
 ---------------
 
@@ -213,7 +234,9 @@ does. We chose this by measurement. OpenSTA evaluates a ``when`` as a BDD and, a
 internal ``IQ``, returns the duty it propagated through the register without regard to polarity, so
 ``IQ`` and ``!IQ`` could both take a share of one or of zero. With ``IQ`` in the held states the
 sdfxtp_2 instance with D, SCD and SCE low reported 35 % less at 25 C than its states weighted by
-the stored value that the clock writes. With Q it agrees.
+the stored value that the clock writes, and with Q it agrees (scratch libraries of all six cells
+written from the tables of a ``make lib`` run at commit 8684d7e and read by ``python -m
+gileak.power``, not committed).
 
 The merged library of a corner holds exactly the cells whose compare row is current and passes,
 each once, written from their present tables. A run on some cells or corners therefore writes
@@ -333,6 +356,60 @@ which ``clockgate`` must map onto the gate. Where ``next_state`` is neither one 
 form, as in the scan flop sdfxtp_2, no Yosys pass maps onto the cell, so its design instantiates it
 and the check says why. A cell added by its description alone is therefore read and mapped like the
 shipped ones.
+
+Device sweeps
+-------------
+
+``gileak sweep`` measures the currents of the kit's transistors for the device fit. The flavours
+are nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_hvt and special_nfet_01v8. Each keeps every
+geometry that the described cells use (read from the kit netlist) and a length ladder (L 0.15,
+0.18, 0.25, 0.5 and 1.0 um at W 0.42 and 1.0 um), cut to the bins of its model cards. The bins
+are read by following ``.include`` and ``.lib`` from the kit's model library, and a bin is half
+open (lmin <= L < lmax, wmin <= W < wmax), because ngspice refuses special_nfet_01v8 at its exact
+upper edges. A requested geometry outside every bin is refused before anything runs, with its
+flavour, W and L. special_nfet_01v8 keeps only its cell geometry (W 0.36 um), so its length
+dependence is not swept.
+
+One deck a flavour holds one instance a geometry, since ``alter`` of L on a binned device fails.
+The instances share the gate, Vds and bulk sources, and each terminal of each instance has its own
+0 V source, so the four terminal currents of every device are read apart. W and L are written in
+um under the kit's ``scale=1.0u``. One job loads the deck once and steps it:
+
+==============  ============================================================================
+Axis            Values
+==============  ============================================================================
+Vgs             -0.4 to 1.8 V in 10 mV steps, one ``dc`` sweep
+Vds             0.01, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.8 V, by ``alter``
+Vsb             0, 0.1, 0.2, 0.4, 0.8, 1.2, 1.5, 1.8 V, by ``alter``
+Temperature     fit set -55, 0, 50, 100, 175 C and validation set -40, 25, 125, 150 C, by
+                ``option temp``; 150 and 175 C are marked extrapolated
+Off-gate slice  Vds 0, the gate 0 to 1.8 V past the source in the off direction, at every Vsb
+                and temperature, so that GIDL at the source edge is measured too
+==============  ============================================================================
+
+PFETs take the same magnitudes with every source negated, so both types are indexed by
+magnitudes. At every point the table holds the four terminal currents and the device's own
+``id``, ``igidl``, ``igisl``, ``ibd``, ``ibs`` and ``isub``. ``id`` is the channel current alone,
+and the drain terminal carries ``id`` + ``igidl`` + ``isub`` less ``ibd`` (ngspice reports the
+junction currents negative under reverse bias); ``isub`` is needed for the sum to hold within
+0.1 %. The nfet cards have agidl = 0 in every bin, so their GIDL is exactly zero. BSIM4 GIDL needs
+a diffusion-to-bulk voltage, so the off-gate slice carries it only at Vsb above 0.
+
+The table is ``build/devices/FLAVOUR.npz`` (axes, geometries, temperature sets, the array
+[geometry, temperature, Vsb, Vds, Vgs, quantity], the slice, the ngspice version and the key of the
+sweep job), and ``table.read(path, "fit")`` gives the fit set alone. ``build/devices/FLAVOUR.csv``
+and ``build/report/devices_FLAVOUR.rst`` give, per geometry and corner at Vsb 0:
+
+* the off current, ``|i_drain|`` at Vgs 0 and Vds 1.8 V;
+* the subthreshold swing at Vds 0.05 and 1.8 V, 100 mV over the decades of ``id`` between Vgs 0 and
+  0.1 V (refused where the threshold is not above 0.1 V);
+* DIBL in mV/V, the shift of the threshold between Vds 0.05 and 1.8 V over 1.75 V, with the
+  threshold at the first Vgs where ``id`` reaches 100 nA times W/L, interpolated in log ``id``;
+* GIDL, ``igidl`` at Vgs 0 and Vds 1.8 V.
+
+``build/report/devices_FLAVOUR.png`` draws Id-Vgs at Vds 0.05 and 1.8 V at each corner for one cell
+geometry, the channel current and the GIDL apart. Every ngspice process runs one thread
+(``set num_threads=1``): ngspice ignores ``OMP_NUM_THREADS`` and otherwise runs two.
 
 Running the stages
 ------------------

@@ -29,7 +29,9 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        diffusions.
      - high
      - Sweeps store the device's own id, igidl, igisl, ibd and ibs; GIDL is its own fitted part.
-     - Not built yet: the sweep, fit and estimator stand in ``signoff/pending``.
+     - The sweep stores the four terminal currents and id, igidl, igisl, ibd, ibs and isub at every
+       point (``tests/test_devices.py::test_missing_vector_is_an_error``). The fit and the
+       estimator are not built yet and stand in ``signoff/pending``.
    * - R3
      - special_nfet_01v8 has bins only for L 0.15 to 0.18 um and W 0.36 to 0.42 um, so the planned
        length ladder stops the sweep deck.
@@ -37,15 +39,19 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - The ladder is cut to each flavour's bin limits; the doubled-length fault targets nfet_01v8 or
        pfet_01v8_hvt.
      - The doubled-length fault (``tests/faults/doubled_length.patch``) doubles X19 of dfrtp_1, a
-       pfet_01v8_hvt, to 0.30 um, inside the bins. The sweep is not built yet and stands in
-       ``signoff/pending``.
+       pfet_01v8_hvt, to 0.30 um, inside the bins. The sweep reads each flavour's bins from the cards
+       and keeps only the ladder points inside them
+       (``tests/test_devices.py::test_plan_keeps_cell_geometries_and_ladder_inside_bins``), and the
+       clean-clone ``make check`` loads every flavour's deck.
    * - R4
      - A cache key without the commands issued after loading would serve the 0 C table from the
        -55 C entry.
      - high
      - The key holds the ordered commands since the load, the analysis, ``.spiceinit`` and the
        include closure.
-     - Not built yet: the cache comes with the device sweeps.
+     - ``tests/test_cache.py``: a 0 C job is never served from the -55 C entry, a changed include
+       misses, a failed run leaves no entry, a garbled entry runs again, and a leak or cap table
+       whose decks changed is refused.
    * - R5
      - gmin 1e-15 moves the VPWR current of dfrtp_1 with reset held by 18 % at -40 C.
      - medium
@@ -68,7 +74,8 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - Every leakage operating point is solved with abstol 1e-18 first, and with 1e-17 or 1e-16 only
        where ngspice would otherwise fall back to stepping (the ``abstol_A`` column names it).
      - ``tests/test_sim.py::test_smaller_tolerance_moves_no_figure`` (abstol case): a hundredfold smaller abstol moves
-       no figure of dfrtp_1 at -40 C by 0.5 %. The sweep part is not built yet.
+       no figure of dfrtp_1 at -40 C by 0.5 %. ``tests/test_devices.py::test_smaller_abstol_moves_no_entry``:
+       a hundredfold smaller abstol moves no sweep entry above 1e-16 A by 0.5 %.
    * - R8
      - Loading the models once per state and corner would break the CI budget on two cores.
      - medium
@@ -116,3 +123,41 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        same cells as the per-cell files, once each and none left out.
      - ``tests/test_verify.py::test_merged_unit_slip_fails_on_its_values`` (simulation) and the
        ``test_merged_*`` cases of ``tests/test_stages.py``.
+   * - D1
+     - ngspice's ``id`` is the channel current alone, so a target of ``id`` less GIDL and junction
+       is negative and no channel model could be fitted to it.
+     - high
+     - The channel part is fitted to ``id`` as ngspice reports it.
+     - ``tests/test_devices.py::test_terminal_currents_are_the_sum_of_the_parts``: at one point of
+       each flavour the drain and source terminals equal ``id`` with the GIDL, junction and
+       impact-ionisation parts within 0.1 %. The fit is not built yet.
+   * - D2
+     - GIDL at the source edge (``igisl``) carries most of a state's GIDL where the drain pin sits on
+       VPWR, and the sweep never took the gate past the source.
+     - high
+     - Devices are oriented by their terminal voltages, and the sweep adds a slice at Vds 0 with the
+       gate reversed to 1.8 V.
+     - The slice is in every device table (``tests/test_devices.py::test_deck_and_commands_of_a_pfet``,
+       ``test_table_point_against_the_ngspice_executable`` on ``igidl`` and ``igisl``). The edge law
+       and the estimator are not built yet.
+   * - D3
+     - special_nfet_01v8 refuses W 0.42 um and L 0.18 um, its exact upper edges, so an inclusive
+       bin rule voids its only deck.
+     - medium
+     - Bins are half open (lmin <= L < lmax, wmin <= W < wmax).
+     - ``tests/test_devices.py::test_geometry_outside_the_bins_is_refused`` and
+       ``test_geometry_inside_the_bins_is_kept`` (W 0.42 um refused, W 0.36 um kept).
+   * - D4
+     - GIDL edges carry 0.08 to 2.25 pA, so a gate of 5 % or 0.56 pA lets six edges 0.5 pA high
+       each pass; the nfet cards have agidl = 0 in every bin.
+     - medium
+     - The GIDL part is gated on 1 % or 0.01 pA, and is recorded as absent where the card has none.
+     - Not built yet: the fit stands in ``signoff/pending``. The sweep records the nfet flavours'
+       ``igidl`` as exactly zero.
+   * - D5
+     - A CI sample of the cell geometries at the four corners leaves the fit, which reads only the
+       fit-set temperatures, nothing to read.
+     - medium
+     - A sample is cut over geometries and flavours, never over temperatures.
+     - The clean-clone ``make check`` runs the whole sweep, every flavour at every temperature of
+       both sets; ``tests/test_devices.py::test_ci_sweep_holds_every_temperature_for_the_cell_geometries``.

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .leak import Settings, check_levels, held_nets, instances_for, write_job
+from .leak import (Settings, check_levels, confirm_keys, held_nets, instances_for, manifest, manifest_path,
+                   read_manifest, write_job)
 from .stimulus import Instance, instance_block, write_sequence
 
 # input edge between the slew thresholds, the same for every pin and cell
@@ -125,23 +126,36 @@ def unique_states(pairs):
     return list(found.values())
 
 
-def measure(kit, cells, corners, settings=None, run_root="build/run"):
-    """{cell name: {corner name: rows}}, one row per pin, state and edge."""
+def edge_jobs(kit, cell, pairs, written, corners, settings):
+    """One edge deck per pin, so that large cells spread over the workers."""
+    states = {state.key: k for k, state in enumerate(unique_states(pairs))}
+    jobs = []
+    for pin in cell.inputs:
+        chosen = [pair for pair in pairs if pair[0] == pin]
+        job, instances = edge_job(kit, cell, chosen, written, states, corners, settings)
+        job.name = f"{cell.name}.{pin}.cap"
+        jobs.append((chosen, job, instances))
+    return jobs
+
+
+def cap_write_job(kit, cell, pairs, settings):
+    return write_job(kit, cell, instances_for(cell, unique_states(pairs)), kit.header.nom_voltage, settings)
+
+
+def measure(kit, cells, corners, settings=None, run_root="build/run", manifests=None):
+    """{cell name: {corner name: rows}}, one row per pin, state and edge.
+
+    `manifests`, where given, receives for each cell the keys of the jobs that made its rows."""
     settings = settings or Settings()
     header = kit.header
     vdd = header.nom_voltage
     plans = {cell.name: plan(cell) for cell in cells}
-    writes = spice.run_jobs([write_job(kit, cell, instances_for(cell, unique_states(plans[cell.name])),
-                                       vdd, settings) for cell in cells], kit, run_root)
-    # one edge deck per cell and pin, so that large cells spread over the workers
+    writes = spice.run_jobs([cap_write_job(kit, cell, plans[cell.name], settings) for cell in cells],
+                            kit, run_root)
     jobs = []
     for cell, result in zip(cells, writes):
-        states = {state.key: k for k, state in enumerate(unique_states(plans[cell.name]))}
-        for pin in cell.inputs:
-            pairs = [pair for pair in plans[cell.name] if pair[0] == pin]
-            job, instances = edge_job(kit, cell, pairs, result.plots[0], states, corners, settings)
-            job.name = f"{cell.name}.{pin}.cap"
-            jobs.append((cell, pairs, job, instances))
+        jobs += [(cell, pairs, job, instances) for pairs, job, instances in
+                 edge_jobs(kit, cell, plans[cell.name], result.plots[0], corners, settings)]
     results = spice.run_jobs([job for cell, pairs, job, instances in jobs], kit, run_root)
 
     table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
@@ -163,7 +177,27 @@ def measure(kit, cells, corners, settings=None, run_root="build/run"):
                              "edge": "rise" if rising else "fall", "state": state.key,
                              "when": cell.when(state), "slew_s": f"{REFERENCE_SLEW:.4g}",
                              "capacitance_F": f"{farads:.6e}"})
+    if manifests is not None:
+        for cell, write in zip(cells, writes):
+            keys = [write.key] + [result.key for (owner, pairs, job, instances), result in zip(jobs, results)
+                                  if owner is cell]
+            manifests[cell.name] = manifest("cap", corners, keys)
     return table
+
+
+def confirm(kit, cell, build, corner_name):
+    """Refuses a capacitance table whose jobs would not be the same today."""
+    recorded = read_manifest(manifest_path(Path(build) / "cap", corner_name, cell), "cap")
+    corners = [kit.corner(name) for name in recorded["corners"]]
+    settings = Settings()
+    pairs = plan(cell)
+
+    def recompute(written):
+        return [spice.job_key(job, kit) for chosen, job, instances in
+                edge_jobs(kit, cell, pairs, written, corners, settings)]
+
+    confirm_keys(kit, cell, build, "cap", recorded, cap_write_job(kit, cell, pairs, settings), recompute)
+    return recorded
 
 
 def summary(rows):

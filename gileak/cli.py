@@ -6,6 +6,9 @@ import time
 from pathlib import Path
 
 from . import cap, cells, compare, leak, liberty, pending, report, spice, verify
+from .devices import FLAVOURS, DeviceError
+from .devices import report as device_report
+from .devices import sweep
 from .kit import Kit, KitError
 from .lock import BuildBusy, build_lock
 
@@ -37,11 +40,18 @@ def _select(args):
 
 def _measure(args, stage, module):
     kit, chosen, corners = _select(args)
-    table = module.measure(kit, chosen, corners, run_root=Path(args.build) / "run")
-    for cell_name, by_corner in table.items():
-        for corner_name, rows in by_corner.items():
-            module.write_csv(rows, Path(args.build) / stage / corner_name / f"{cell_name}.csv")
-    print(f"{stage}: {len(chosen)} cells at {len(corners)} corners")
+    manifests = {}
+    table = module.measure(kit, chosen, corners, run_root=Path(args.build) / "run", manifests=manifests)
+    for cell in chosen:
+        for corner_name, rows in table[cell.name].items():
+            folder = Path(args.build) / stage
+            module.write_csv(rows, folder / corner_name / f"{cell.name}.csv")
+            leak.write_manifest(manifests[cell.name], leak.manifest_path(folder, corner_name, cell))
+    print(f"{stage}: {len(chosen)} cells at {len(corners)} corners; {_tally()}")
+
+
+def _tally():
+    return f"{spice.TALLY['run']} jobs run, {spice.TALLY['cached']} served from the cache"
 
 
 def run_leak(args):
@@ -52,12 +62,24 @@ def run_cap(args):
     _measure(args, "cap", cap)
 
 
+def run_sweep(args):
+    kit = Kit(args.kit)
+    flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+    sweep.run(kit, flavours, args.build, Path(args.build) / "run", cell_dir=args.cell_dir)
+    for path in device_report.write(args.build, flavours):
+        print(f"sweep: {path}")
+    print(f"sweep: {len(flavours)} flavours; {_tally()}")
+
+
 def run_compare(args):
     kit, chosen, corners = _select(args)
     compare.run(kit, chosen, args.build, _described(args))
 
 
 def _entry(kit, cell, build, corner):
+    """A cell's Liberty entry at a corner, from tables whose jobs are confirmed to be today's."""
+    leak.confirm(kit, cell, build, corner.name)
+    cap.confirm(kit, cell, build, corner.name)
     rows = leak.read_csv(build / "leak" / corner.name / f"{cell.name}.csv")
     capacitance = cap.summary(cap.read_csv(build / "cap" / corner.name / f"{cell.name}.csv"))
     return cell, kit.area(cell.name), rows, capacitance
@@ -112,6 +134,9 @@ def run_report(args):
     shipped = kit.header_path
     parts = [f".. Written by gileak report from {args.build}/ ({report.run_label()}).", ""]
     for cell in chosen:
+        for corner in corners:
+            leak.confirm(kit, cell, args.build, corner.name)
+            cap.confirm(kit, cell, args.build, corner.name)
         parts += [cell.name, "-" * len(cell.name), "",
                   "Leakage power per state in pW, from VPWR and from VPB.", ""]
         parts += [report.rst_table(*report.leakage_table(kit, cell, args.build, corners, shipped)), ""]
@@ -146,18 +171,22 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-STAGES = {"leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib, "report": run_report,
-          "histograms": run_histograms, "verify": run_verify}
+STAGES = {"sweep": run_sweep, "leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib,
+          "report": run_report, "histograms": run_histograms, "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
           spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
-          verify.VerifyError, BuildBusy)
+          verify.VerifyError, BuildBusy, DeviceError)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gileak")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in STAGES:
-        _options(commands.add_parser(name))
+        stage = commands.add_parser(name)
+        _options(stage)
+        if name == "sweep":
+            stage.add_argument("--flavour", action="append", dest="flavours",
+                               help=f"device flavour; all of {', '.join(FLAVOURS)} when left out")
     args = parser.parse_args(argv)
     start = time.time()
     try:

@@ -258,6 +258,7 @@ def run(kit, cells, build, described, pending_path="signoff/pending"):
     fresh = {}
     for cell in cells:
         path = table_path(build, cell.name)
+        leak.confirm(kit, cell, build, KIT_CORNER)
         rows = leak.read_csv(path)
         fresh[cell.name] = cell_result(cell, rows, report.kit_leakage(kit.header_path, cell.name),
                                        table_hash(path))

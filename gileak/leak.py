@@ -1,7 +1,9 @@
 """Per-state leakage: a clocked write in a transient, then DC operating points at each corner."""
 
 import csv
+import json
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -161,25 +163,34 @@ def state_row(cell, corner, instance, vectors, vdd, abstol=spice.ABSTOL):
     return row
 
 
-def measure(kit, cells, corners, settings=None, states=None, run_root="build/run"):
-    """Rows of per-state leakage for each cell and corner: {cell name: {corner name: [rows]}}."""
+def settle_jobs(kit, cell, instances, written, corners, settings):
+    """Settle decks of at most SETTLE_STATES instances, so that large cells spread over the workers."""
+    vdd = corners[0].voltage
+    jobs = []
+    for first in range(0, len(instances), SETTLE_STATES):
+        chunk = instances[first:first + SETTLE_STATES]
+        job = settle_job(kit, cell, chunk, vdd, written, corners, settings)
+        job.name = f"{cell.name}.settle{first // SETTLE_STATES}"
+        jobs.append((chunk, job))
+    return jobs
+
+
+def measure(kit, cells, corners, settings=None, states=None, run_root="build/run", manifests=None):
+    """Rows of per-state leakage for each cell and corner: {cell name: {corner name: [rows]}}.
+
+    `manifests`, where given, receives for each cell the keys of the jobs that made its rows."""
     settings = settings or Settings()
     vdd = corners[0].voltage
     plans = {cell.name: instances_for(cell, states) for cell in cells}
     writes = spice.run_jobs([write_job(kit, cell, plans[cell.name], vdd, settings) for cell in cells],
                             kit, run_root)
-    # settle decks of at most SETTLE_STATES instances, so that large cells spread over the workers
     settles = []
     for cell, result in zip(cells, writes):
         written = result.plots[0]
         for instance in plans[cell.name]:
             check_levels(cell, instance, written, vdd, "after the write")
-        instances = plans[cell.name]
-        for first in range(0, len(instances), SETTLE_STATES):
-            chunk = instances[first:first + SETTLE_STATES]
-            job = settle_job(kit, cell, chunk, vdd, written, corners, settings)
-            job.name = f"{cell.name}.settle{first // SETTLE_STATES}"
-            settles.append((cell, chunk, job))
+        settles += [(cell, chunk, job) for chunk, job in
+                    settle_jobs(kit, cell, plans[cell.name], written, corners, settings)]
     results = spice.run_jobs([job for cell, chunk, job in settles], kit, run_root)
 
     table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
@@ -189,7 +200,84 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
                 row = state_row(cell, corner, instance, vectors, vdd, abstol)
                 row.update(device_split(kit.subckt(cell.name), instance, vectors, vdd))
                 table[cell.name][corner.name].append(row)
+    if manifests is not None:
+        for cell, write in zip(cells, writes):
+            keys = [write.key] + [result.key for (owner, chunk, job), result in zip(settles, results)
+                                  if owner is cell]
+            manifests[cell.name] = manifest("leak", corners, keys)
     return table
+
+
+def manifest(stage, corners, keys):
+    return {"stage": stage, "corners": [corner.name for corner in corners], "keys": keys}
+
+
+def confirm(kit, cell, build, corner_name):
+    """Refuses a leakage table whose jobs would not be the same today.
+
+    The write job's key is recomputed from the description and the kit, and the settle jobs'
+    keys from the write's result in the cache, which decides their nodesets."""
+    recorded = read_manifest(manifest_path(Path(build) / "leak", corner_name, cell), "leak")
+    corners = [kit.corner(name) for name in recorded["corners"]]
+    settings = Settings()
+    instances = instances_for(cell)
+    write = write_job(kit, cell, instances, corners[0].voltage, settings)
+
+    def recompute(written):
+        return [spice.job_key(job, kit) for chunk, job in
+                settle_jobs(kit, cell, instances, written, corners, settings)]
+
+    confirm_keys(kit, cell, build, "leak", recorded, write, recompute)
+    return recorded
+
+
+_confirmed = set()
+
+
+def confirm_keys(kit, cell, build, stage, recorded, write, recompute):
+    """Recomputes a table's job keys: the write's from its deck, the rest from the write's cached result."""
+    done = (stage, cell.name, str(Path(build).resolve()), json.dumps(recorded, sort_keys=True))
+    if done in _confirmed:
+        return
+    again = f"run gileak {stage} --cell {cell.name.split('__')[-1]} again"
+    key = spice.job_key(write, kit)
+    if key != recorded["keys"][0]:
+        raise StateError(f"the {stage} table of {cell.name} is stale, its write deck changed since: {again}")
+    written = spice.Cache(Path(build) / "cache").load(key)
+    if written is None:
+        raise StateError(f"the {stage} table of {cell.name} cannot be confirmed, its write run is not in "
+                         f"{Path(build) / 'cache'}: {again}")
+    if [key] + recompute(written.plots[0]) != recorded["keys"]:
+        raise StateError(f"the {stage} table of {cell.name} is stale, its decks changed since: {again}")
+    _confirmed.add(done)
+
+
+def manifest_path(folder, corner_name, cell):
+    return Path(folder) / corner_name / f"{cell.name}.jobs.json"
+
+
+def write_manifest(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    temporary.replace(path)
+
+
+def read_manifest(path, stage):
+    """The record of the jobs that made the table beside it."""
+    path = Path(path)
+    if not path.is_file():
+        raise StateError(f"no job record {path}: run gileak {stage} again")
+    try:
+        record = json.loads(path.read_text())
+        if record["stage"] != stage or not record["keys"] or not record["corners"]:
+            raise ValueError("incomplete")
+        if not all(isinstance(key, str) and len(key) == 64 for key in record["keys"]):
+            raise ValueError("a key is no SHA-256")
+    except (ValueError, KeyError, TypeError) as error:
+        raise StateError(f"{path} cannot be read ({error}): run gileak {stage} again") from None
+    return record
 
 
 def write_csv(rows, path):

@@ -1,10 +1,14 @@
 """ngspice through libngspice: one process, one run folder and one thread a worker."""
 
+import hashlib
+import json
 import logging
 import multiprocessing
 import os
 import re
 import string
+import sys
+import zipfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -64,6 +68,8 @@ class Result:
     commands: list
     log: str
     abstols: list = field(default_factory=list)  # the abstol each operating point converged with
+    key: str = ""         # the cache key of the job that made it
+    cached: bool = False  # served from build/cache rather than run
 
 
 class Engine:
@@ -160,6 +166,16 @@ class Engine:
 _engine = None
 
 
+# ngspice sets its OpenMP thread count at the first analysis from num_threads, 2 when unset, and
+# ignores OMP_NUM_THREADS, so every worker's init holds it to one thread.
+ONE_THREAD = "set num_threads=1\n"
+
+
+def worker_init(kit):
+    """The .spiceinit of every worker: the kit's, and one thread."""
+    return Path(kit.spinit).read_text() + ONE_THREAD
+
+
 def _start_worker(indices, root, spinit):
     global _engine
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -182,18 +198,154 @@ def worker_count():
     return int(requested)
 
 
-def run_jobs(jobs, kit, root="build/run", workers=None):
-    """Runs each job in a worker of its own; results come back in the jobs' order."""
+def run_jobs(jobs, kit, root="build/run", workers=None, cache=None):
+    """Runs each job in a worker of its own; results come back in the jobs' order.
+
+    A job whose key is in the cache (by default build/cache beside the run folder) is served from
+    it; every job that runs is stored there once it has succeeded."""
     if not jobs:
         return []
-    workers = min(workers or worker_count(), len(jobs))
-    context = multiprocessing.get_context("spawn")
-    indices = context.Queue()
-    for index in range(workers):
-        indices.put(index)
-    spinit = Path(kit.spinit).read_text()
     root = Path(root).resolve()
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context,
-                             initializer=_start_worker,
-                             initargs=(indices, str(root), spinit)) as pool:
-        return list(pool.map(_run, jobs))
+    store = Cache(cache or root.parent / "cache")
+    keys = [job_key(job, kit) for job in jobs]
+    results = [store.load(key) for key in keys]
+    pending = [k for k, result in enumerate(results) if result is None]
+    TALLY["cached"] += len(jobs) - len(pending)
+    TALLY["run"] += len(pending)
+    if pending:
+        workers = min(workers or worker_count(), len(pending))
+        context = multiprocessing.get_context("spawn")
+        indices = context.Queue()
+        for index in range(workers):
+            indices.put(index)
+        spinit = worker_init(kit)
+        with ProcessPoolExecutor(max_workers=workers, mp_context=context,
+                                 initializer=_start_worker,
+                                 initargs=(indices, str(root), spinit)) as pool:
+            for k, result in zip(pending, pool.map(_run, [jobs[k] for k in pending])):
+                result.key = keys[k]
+                store.save(result)
+                results[k] = result
+    for result, key in zip(results, keys):
+        result.key = key
+    return results
+
+
+# result cache
+
+# jobs served from the cache and jobs run, since the process started
+TALLY = {"cached": 0, "run": 0}
+
+_files = {}
+_version = None
+
+
+def _file_info(path):
+    """(SHA-256, files it names) of one file, read once while it is unchanged."""
+    stat = path.stat()
+    marker = (str(path), stat.st_mtime_ns, stat.st_size)
+    if marker not in _files:
+        data = path.read_bytes()
+        _files[marker] = (hashlib.sha256(data).hexdigest(), _included(data.decode(errors="replace")))
+    return _files[marker]
+
+
+def _included(text):
+    """Files named by .include FILE and .lib FILE SECTION; a .lib of one word opens a section."""
+    names = []
+    for line in text.splitlines():
+        words = line.replace('"', " ").split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword in (".include", ".inc") and len(words) >= 2:
+            names.append(words[1])
+        elif keyword == ".lib" and len(words) >= 3:
+            names.append(words[1])
+    return names
+
+
+def include_closure(text, folder):
+    """{path: SHA-256} of every file that `text` reaches through .include and .lib, followed to the end.
+
+    A .lib reference takes its whole file, every section of it, so a change anywhere misses."""
+    found = {}
+    waiting = [(Path(folder), name) for name in _included(text)]
+    while waiting:
+        folder, name = waiting.pop()
+        path = (folder / name).resolve()
+        if str(path) in found:
+            continue
+        if not path.is_file():
+            raise SimulationError(f"a deck includes {path}, which does not exist")
+        digest, names = _file_info(path)
+        found[str(path)] = digest
+        waiting += [(path.parent, included) for included in names]
+    return found
+
+
+def ngspice_version():
+    """The version banner of the libngspice that the workers load."""
+    global _version
+    if _version is None:
+        logging.getLogger("InSpice").setLevel(logging.CRITICAL)
+        from InSpice.Spice.NgSpice.Shared import NgSpiceShared
+        banner = NgSpiceShared.new_instance().exec_command("version -s")
+        lines = [line.strip("* ").strip() for line in banner.splitlines()]
+        _version = " | ".join(line for line in lines if line.startswith(("ngspice", "Creation")))
+        if "ngspice" not in _version:
+            raise SimulationError(f"cannot read the ngspice version from '{banner}'")
+    return _version
+
+
+def job_key(job, kit):
+    """SHA-256 of all that decides a job's result: deck, commands, simulator, init and includes."""
+    parts = {
+        "deck": job.deck,
+        "commands": list(job.commands),
+        "ladder": [f"{abstol:g}" for abstol in job.ladder],
+        "keep": sorted(name.lower() for name in job.keep),
+        "ngspice": ngspice_version(),
+        "spiceinit": worker_init(kit),
+        "includes": sorted(include_closure(job.deck, Path.cwd()).items()),
+    }
+    return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
+
+
+class Cache:
+    """One file a job result, named by its key; a failed run never reaches it."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.npz"
+
+    def load(self, key):
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            with numpy.load(path, allow_pickle=False) as data:
+                meta = json.loads(str(data["meta"]))
+                if meta["key"] != key:
+                    raise ValueError("entry holds another key")
+                plots = []
+                for number, names in enumerate(meta["plots"]):
+                    plots.append({name: numpy.array(data[f"plot{number}/{name}"]) for name in names})
+            return Result(meta["name"], plots, meta["commands"], meta["log"], meta["abstols"], key, True)
+        except (OSError, ValueError, KeyError, TypeError, zipfile.BadZipFile, EOFError) as error:
+            print(f"cache: entry {path} cannot be read ({error}), so its job runs again", file=sys.stderr)
+            path.unlink(missing_ok=True)
+            return None
+
+    def save(self, result):
+        path = self.path(result.key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        meta = {"key": result.key, "name": result.name, "commands": result.commands, "log": result.log,
+                "abstols": result.abstols, "plots": [list(plot) for plot in result.plots]}
+        arrays = {f"plot{number}/{name}": values for number, plot in enumerate(result.plots)
+                  for name, values in plot.items()}
+        temporary = path.with_name(f".{path.name}.{os.getpid()}.npz")
+        numpy.savez_compressed(temporary, meta=numpy.array(json.dumps(meta)), **arrays)
+        temporary.replace(path)

@@ -694,7 +694,8 @@ def run_deck(deck, kit, run_root):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     # ngspice reads .spiceinit from its working folder: the kit's hsa compatibility lives there
-    shutil.copyfile(kit.spinit, folder / ".spiceinit")
+    # ngspice ignores OMP_NUM_THREADS and runs two threads unless num_threads says otherwise
+    (folder / ".spiceinit").write_text(Path(kit.spinit).read_text() + "set num_threads=1\n")
     deck_path = folder / "deck.sp"
     deck_path.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")

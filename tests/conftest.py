@@ -17,3 +17,13 @@ def dfrtp():
 @pytest.fixture(scope="session")
 def dlxtn():
     return cells.load("sky130_fd_sc_hd__dlxtn_1")
+
+
+@pytest.fixture
+def unconfirmed(monkeypatch):
+    """Stand-in tables are written by the tests, not measured, so no job record confirms them."""
+    from gileak import cap, leak
+    confirmed = []
+    monkeypatch.setattr(leak, "confirm", lambda kit, cell, build, corner: confirmed.append(("leak", cell.name)))
+    monkeypatch.setattr(cap, "confirm", lambda kit, cell, build, corner: confirmed.append(("cap", cell.name)))
+    return confirmed

@@ -4,6 +4,8 @@ from gileak import cells, compare
 from gileak.cells import Expression
 from standin import tables
 
+pytestmark = pytest.mark.usefixtures("unconfirmed")
+
 
 def _rows(cell, totals, gidl_share=0.95):
     return [{"when": cell.when(state), "power_total_W": f"{total:.6e}",

@@ -16,6 +16,8 @@ from standin import tables
 ROOT = Path(__file__).parent.parent
 CORNER = "tt_025C_1v80"
 
+pytestmark = pytest.mark.usefixtures("unconfirmed")
+
 
 def compared(tmp_path, kit, errors, corners=(CORNER,)):
     """A build folder whose compare stage has run on the cells of `errors`."""
@@ -63,9 +65,10 @@ def test_lib_leaves_out_a_missed_cell_after_a_partial_compare(tmp_path, kit, dfr
     assert library_cells(build / "lib" / f"{CORNER}.lib") == [dlxtn.name]
 
 
-def test_merged_library_holds_each_passing_cell_once(tmp_path, kit, dfrtp, dlxtn):
+def test_merged_library_holds_each_passing_cell_once(tmp_path, kit, dfrtp, dlxtn, unconfirmed):
     build = compared(tmp_path, kit, {dfrtp: 0.1, dlxtn: 0.1})
     assert gileak(build, "lib", "--cell", "dlxtn_1", "--cell", "dlxtn_1", "--corner", CORNER) == 0
+    assert set(unconfirmed) == {(stage, cell.name) for stage in ("leak", "cap") for cell in (dfrtp, dlxtn)}
     merged = build / "lib" / f"{CORNER}.lib"
     assert library_cells(merged) == [dfrtp.name, dlxtn.name]
 

@@ -455,7 +455,7 @@ def test_stand_in_run_reads_its_raw(tmp_path, monkeypatch):
                                         "echo 'Doing analysis at TEMP = 25.000000 and TNOM = 27.000000'\n")
     vectors = verify.run_deck(stand_in_deck(), stand_in_kit(tmp_path), tmp_path / "run")[0]
     assert vectors["i(vrail_vpwr_s0)"][0] == -1e-12
-    assert (tmp_path / "run" / "stand_in.settle" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    assert (tmp_path / "run" / "stand_in.settle" / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"
 
 
 @pytest.mark.parametrize("script, message", [
