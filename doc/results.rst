@@ -86,6 +86,243 @@ from ``python -m gileak.power`` run on the libraries of the clean-clone ``make c
 8684d7e, the last in that layout. In the present layout the same design reports 14.484 pW and
 0.941 nW, as the table above shows.
 
+Device table
+------------
+
+The device tables come from the ``gileak sweep`` stage of the clean-clone ``make check`` at commit
+5d2839c on 2026-12-20 (8 cores shared with other work): five jobs, one model load each, 29 s for
+special_nfet_01v8 and 170 to 212 s for each of the others, 226 s for the stage. The tables below are copies of
+``build/report/devices_FLAVOUR.rst`` from that run, with every geometry of each flavour at the four
+corners. Ioff is the drain terminal current at Vgs 0, Vds 1.8 V and Vsb 0. SS is the subthreshold
+swing of id between Vgs 0 and 0.1 V at Vsb 0. Vth is the gate voltage at which id reaches 100 nA
+times W/L, interpolated in log id between the two table points around it, and DIBL is its shift from
+Vds 0.05 to 1.8 V over 1.75 V. GIDL is igidl at Vgs 0, Vds 1.8 V and Vsb 0. Voltages are magnitudes
+for both types. Temperatures above 125 C are extrapolated (marked *).
+
+sky130_fd_pr__nfet_01v8
+~~~~~~~~~~~~~~~~~~~~~~~
+
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+W (um)  L (um)  cell  T (C)  Ioff (A)    SS 0.05 V (mV/dec)  SS 1.8 V (mV/dec)  Vth 0.05 V (V)  Vth 1.8 V (V)  DIBL (mV/V)  GIDL (A)  
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+0.42    0.15    yes   -40    1.0051e-14  63.43               66.47              0.7590          0.6677         52.20        0.0000e+00
+0.42    0.15    yes   25     4.0213e-14  81.12               85.01              0.7012          0.6075         53.51        0.0000e+00
+0.42    0.15    yes   125    9.7205e-12  108.44              113.67             0.6264          0.5206         60.43        0.0000e+00
+0.42    0.15    yes   150 *  2.6874e-11  115.33              120.90             0.6090          0.4993         62.67        0.0000e+00
+0.64    0.15    yes   -40    1.0275e-14  66.19               69.23              0.7470          0.6549         52.59        0.0000e+00
+0.64    0.15    yes   25     1.1957e-13  84.66               88.55              0.6941          0.5984         54.72        0.0000e+00
+0.64    0.15    yes   125    2.4231e-11  113.21              118.44             0.6264          0.5168         62.66        0.0000e+00
+0.64    0.15    yes   150 *  6.2640e-11  120.41              125.99             0.6108          0.4968         65.12        0.0000e+00
+0.65    0.15    yes   -40    1.0287e-14  66.24               69.28              0.7465          0.6545         52.55        0.0000e+00
+0.65    0.15    yes   25     1.2319e-13  84.72               88.61              0.6938          0.5981         54.69        0.0000e+00
+0.65    0.15    yes   125    2.4800e-11  113.29              118.52             0.6263          0.5167         62.64        0.0000e+00
+0.65    0.15    yes   150 *  6.4005e-11  120.50              126.08             0.6107          0.4968         65.11        0.0000e+00
+1       0.15    no    -40    1.0606e-14  67.27               70.32              0.7431          0.6528         51.60        0.0000e+00
+1       0.15    no    25     2.1552e-13  86.04               89.94              0.6942          0.5995         54.08        0.0000e+00
+1       0.15    no    125    3.8810e-11  115.05              120.28             0.6320          0.5229         62.33        0.0000e+00
+1       0.15    no    150 *  9.7512e-11  122.37              127.94             0.6177          0.5042         64.86        0.0000e+00
+0.42    0.18    no    -40    1.0004e-14  54.06               55.71              0.7334          0.6568         43.79        0.0000e+00
+0.42    0.18    no    25     1.2820e-14  69.14               71.25              0.6744          0.5960         44.79        0.0000e+00
+0.42    0.18    no    125    1.5654e-12  92.44               95.28              0.5988          0.5168         46.89        0.0000e+00
+0.42    0.18    no    150 *  4.7423e-12  98.32               101.34             0.5821          0.4981         47.98        0.0000e+00
+1       0.18    no    -40    1.0009e-14  55.59               57.24              0.7373          0.6620         42.99        0.0000e+00
+1       0.18    no    25     1.9231e-14  71.10               73.21              0.6738          0.5981         43.26        0.0000e+00
+1       0.18    no    125    5.3340e-12  95.07               97.90              0.5926          0.5130         45.50        0.0000e+00
+1       0.18    no    150 *  1.6326e-11  101.12              104.14             0.5744          0.4927         46.66        0.0000e+00
+0.42    0.25    no    -40    1.0830e-14  68.45               69.35              0.6536          0.6006         30.26        0.0000e+00
+0.42    0.25    no    25     2.2373e-13  87.57               88.75              0.5996          0.5437         31.94        0.0000e+00
+0.42    0.25    no    125    3.2307e-11  117.41              119.13             0.5258          0.4611         36.95        0.0000e+00
+0.42    0.25    no    150 *  7.8219e-11  125.07              126.96             0.5083          0.4408         38.55        0.0000e+00
+1       0.25    no    -40    1.0061e-14  63.16               63.61              0.7061          0.6588         27.05        0.0000e+00
+1       0.25    no    25     4.0204e-14  80.78               81.36              0.6524          0.6040         27.61        0.0000e+00
+1       0.25    no    125    8.8591e-12  108.07              108.85             0.5832          0.5280         31.55        0.0000e+00
+1       0.25    no    150 *  2.4125e-11  114.98              115.81             0.5672          0.5095         32.97        0.0000e+00
+0.42    0.5     no    -40    1.0367e-14  71.79               71.81              0.6438          0.6211         12.93        0.0000e+00
+0.42    0.5     no    25     1.0569e-13  91.86               91.89              0.5917          0.5654         15.03        0.0000e+00
+0.42    0.5     no    125    1.4406e-11  123.36              123.45             0.5191          0.4839         20.11        0.0000e+00
+0.42    0.5     no    150 *  3.4769e-11  131.51              131.63             0.5019          0.4639         21.73        0.0000e+00
+1       0.5     no    -40    1.0384e-14  69.07               69.09              0.6502          0.6284         12.47        0.0000e+00
+1       0.5     no    25     1.1691e-13  88.37               88.39              0.6013          0.5761         14.38        0.0000e+00
+1       0.5     no    125    1.7357e-11  118.48              118.55             0.5352          0.5016         19.23        0.0000e+00
+1       0.5     no    150 *  4.2561e-11  126.20              126.29             0.5198          0.4834         20.77        0.0000e+00
+0.42    1       no    -40    1.0372e-14  70.29               70.29              0.6078          0.5859         12.54        0.0000e+00
+0.42    1       no    25     9.6770e-14  89.96               89.96              0.5560          0.5301         14.78        0.0000e+00
+0.42    1       no    125    1.2357e-11  120.97              120.97             0.4810          0.4454         20.34        0.0000e+00
+0.42    1       no    150 *  2.9788e-11  129.04              129.03             0.4627          0.4240         22.11        0.0000e+00
+1       1       no    -40    1.0072e-14  60.54               60.54              0.6169          0.5937         13.28        0.0000e+00
+1       1       no    25     3.8847e-14  77.46               77.46              0.5605          0.5351         14.49        0.0000e+00
+1       1       no    125    6.9108e-12  103.89              103.89             0.4875          0.4548         18.68        0.0000e+00
+1       1       no    150 *  1.8176e-11  110.67              110.67             0.4706          0.4354         20.11        0.0000e+00
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+
+sky130_fd_pr__pfet_01v8
+~~~~~~~~~~~~~~~~~~~~~~~
+
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+W (um)  L (um)  cell  T (C)  Ioff (A)    SS 0.05 V (mV/dec)  SS 1.8 V (mV/dec)  Vth 0.05 V (V)  Vth 1.8 V (V)  DIBL (mV/V)  GIDL (A)  
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+0.42    0.15    no    -40    1.1773e-12  69.97               71.40              0.8828          0.7778         60.05        1.1507e-12
+0.42    0.15    no    25     1.2633e-11  95.92               102.23             0.7446          0.6246         68.57        1.1507e-12
+0.42    0.15    no    125    2.7968e-09  156.91              170.53             0.5366          0.3899         83.83        1.1506e-12
+0.42    0.15    no    150 *  6.8952e-09  174.85              188.18             0.4860          0.3322         87.87        1.1506e-12
+1       0.15    no    -40    2.3274e-12  67.53               86.15              0.9189          0.6816         135.62       1.3464e-12
+1       0.15    no    25     2.8024e-10  92.70               138.77             0.7663          0.5200         140.73       1.3464e-12
+1       0.15    no    125    2.8720e-08  160.29              199.57             0.5390          0.2725         152.27       1.3464e-12
+1       0.15    no    150 *  6.5032e-08  180.39              207.84             0.4840          0.2113         155.84       1.3463e-12
+0.42    0.18    no    -40    2.8483e-12  65.17               65.86              0.9189          0.8280         51.92        2.8373e-12
+0.42    0.18    no    25     4.3703e-12  87.01               91.51              0.7815          0.6786         58.78        2.8373e-12
+0.42    0.18    no    125    8.0865e-10  140.42              154.33             0.5734          0.4473         72.01        2.8373e-12
+0.42    0.18    no    150 *  2.2503e-09  157.59              172.02             0.5224          0.3899         75.73        2.8373e-12
+1       0.18    no    -40    1.5463e-13  63.88               64.62              0.9482          0.8288         68.21        1.4317e-13
+1       0.18    no    25     3.0573e-12  83.96               89.71              0.8083          0.6782         74.33        1.4317e-13
+1       0.18    no    125    1.8311e-09  132.27              153.33             0.5962          0.4453         86.21        1.4317e-13
+1       0.18    no    150 *  5.2116e-09  148.74              171.24             0.5442          0.3875         89.56        1.4317e-13
+0.42    0.25    no    -40    2.8474e-12  64.83               64.91              0.9744          0.9169         32.85        2.8373e-12
+0.42    0.25    no    25     2.9441e-12  84.60               85.42              0.8350          0.7663         39.23        2.8373e-12
+0.42    0.25    no    125    1.2855e-10  128.93              133.51             0.6235          0.5332         51.59        2.8373e-12
+0.42    0.25    no    150 *  4.1904e-10  143.99              149.49             0.5717          0.4753         55.05        2.8373e-12
+1       0.25    no    -40    2.8464e-14  60.31               60.31              0.9828          0.9172         37.47        1.8462e-14
+1       0.25    no    25     3.1863e-14  77.21               77.22              0.8645          0.7853         45.23        1.8462e-14
+1       0.25    no    125    1.1897e-11  104.70              104.77             0.6818          0.5828         56.55        1.8462e-14
+1       0.25    no    150 *  5.0031e-11  112.37              112.48             0.6367          0.5336         58.95        1.8462e-14
+0.42    0.5     no    -40    4.1781e-13  61.25               61.25              1.0061          0.9818         13.85        4.0781e-13
+0.42    0.5     no    25     4.1795e-13  78.37               78.37              0.8845          0.8518         18.66        4.0781e-13
+0.42    0.5     no    125    1.0853e-12  105.65              105.68             0.6976          0.6503         27.02        4.0781e-13
+0.42    0.5     no    150 *  3.4107e-12  113.00              113.06             0.6518          0.6010         29.05        4.0781e-13
+1       0.5     no    -40    5.6380e-13  60.44               60.44              1.0481          1.0262         12.53        5.5380e-13
+1       0.5     no    25     5.6382e-13  77.30               77.30              0.9289          0.8990         17.07        5.5380e-13
+1       0.5     no    125    7.8853e-13  103.51              103.52             0.7477          0.7048         24.52        5.5380e-13
+1       0.5     no    150 *  1.7127e-12  110.26              110.28             0.7038          0.6577         26.30        5.5380e-13
+0.42    1       no    -40    9.0904e-13  58.61               58.61              1.0318          1.0172         8.35         8.9904e-13
+0.42    1       no    25     9.0906e-13  74.99               74.99              0.9160          0.8936         12.80        8.9904e-13
+0.42    1       no    125    1.0157e-12  100.97              100.98             0.7381          0.7005         21.49        8.9904e-13
+0.42    1       no    150 *  1.4186e-12  107.93              107.93             0.6944          0.6526         23.84        8.9904e-13
+1       1       no    -40    1.5637e-13  59.86               59.86              1.0742          1.0603         7.99         1.4637e-13
+1       1       no    25     1.5637e-13  76.55               76.55              0.9576          0.9352         12.79        1.4637e-13
+1       1       no    125    1.9568e-13  102.40              102.40             0.7844          0.7469         21.44        1.4637e-13
+1       1       no    150 *  3.6733e-13  109.00              109.00             0.7431          0.7017         23.64        1.4637e-13
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+
+sky130_fd_pr__nfet_01v8_lvt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+W (um)  L (um)  cell  T (C)  Ioff (A)    SS 0.05 V (mV/dec)  SS 1.8 V (mV/dec)  Vth 0.05 V (V)  Vth 1.8 V (V)  DIBL (mV/V)  GIDL (A)  
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+0.42    0.15    no    -40    1.3753e-14  72.22               72.41              0.6649          0.5829         46.83        0.0000e+00
+0.42    0.15    no    25     8.3979e-13  92.40               92.66              0.6178          0.5280         51.34        0.0000e+00
+0.42    0.15    no    125    1.0226e-10  124.01              124.65             0.5523          0.4471         60.12        0.0000e+00
+0.42    0.15    no    150 *  2.3590e-10  132.19              133.02             0.5372          0.4276         62.68        0.0000e+00
+1       0.15    no    -40    2.5504e-14  70.77               70.95              0.6599          0.5571         58.75        0.0000e+00
+1       0.15    no    25     2.9045e-12  90.53               90.81              0.6113          0.5026         62.14        0.0000e+00
+1       0.15    no    125    3.1215e-10  121.36              122.16             0.5444          0.4228         69.49        0.0000e+00
+1       0.15    no    150 *  7.0609e-10  129.27              130.32             0.5288          0.4034         71.69        0.0000e+00
+0.42    0.18    no    -40    1.1718e-14  66.58               66.70              0.6412          0.5606         46.03        0.0000e+00
+0.42    0.18    no    25     4.1276e-13  85.18               85.35              0.5945          0.5089         48.93        0.0000e+00
+0.42    0.18    no    125    5.3801e-11  114.15              114.58             0.5316          0.4338         55.87        0.0000e+00
+0.42    0.18    no    150 *  1.2664e-10  121.56              122.12             0.5171          0.4156         57.99        0.0000e+00
+1       0.18    no    -40    1.5443e-14  69.72               69.84              0.6459          0.5722         42.12        0.0000e+00
+1       0.18    no    25     1.2937e-12  89.20               89.37              0.5995          0.5190         46.00        0.0000e+00
+1       0.18    no    125    1.6777e-10  119.67              120.13             0.5353          0.4410         53.89        0.0000e+00
+1       0.18    no    150 *  3.9127e-10  127.54              128.14             0.5205          0.4221         56.21        0.0000e+00
+0.42    0.25    no    -40    1.1269e-14  62.95               63.00              0.5816          0.5342         27.10        0.0000e+00
+0.42    0.25    no    25     3.1969e-13  80.55               80.63              0.5329          0.4819         29.13        0.0000e+00
+0.42    0.25    no    125    4.3188e-11  108.18              108.36             0.4681          0.4071         34.86        0.0000e+00
+0.42    0.25    no    150 *  1.0265e-10  115.31              115.55             0.4531          0.3889         36.69        0.0000e+00
+1       0.25    no    -40    1.1439e-14  65.13               65.19              0.6065          0.5680         22.03        0.0000e+00
+1       0.25    no    25     4.2640e-13  83.33               83.40              0.5590          0.5158         24.69        0.0000e+00
+1       0.25    no    125    6.8489e-11  111.82              111.91             0.4930          0.4389         30.94        0.0000e+00
+1       0.25    no    150 *  1.6807e-10  119.16              119.26             0.4773          0.4198         32.82        0.0000e+00
+0.42    0.5     no    -40    1.1220e-14  58.70               58.71              0.5215          0.4904         17.78        0.0000e+00
+0.42    0.5     no    25     2.8356e-13  75.18               75.19              0.4694          0.4366         18.75        0.0000e+00
+0.42    0.5     no    125    3.5977e-11  101.38              101.41             0.4005          0.3608         22.68        0.0000e+00
+0.42    0.5     no    150 *  8.4846e-11  108.26              108.29             0.3844          0.3424         24.03        0.0000e+00
+1       0.5     no    -40    1.2847e-14  63.23               63.24              0.5447          0.5205         13.82        0.0000e+00
+1       0.5     no    25     6.1886e-13  80.95               80.96              0.4942          0.4672         15.44        0.0000e+00
+1       0.5     no    125    7.6707e-11  109.02              109.04             0.4258          0.3903         20.28        0.0000e+00
+1       0.5     no    150 *  1.7964e-10  116.37              116.38             0.4097          0.3715         21.84        0.0000e+00
+0.42    1       no    -40    1.0946e-14  56.74               56.74              0.4974          0.4690         16.21        0.0000e+00
+0.42    1       no    25     2.0879e-13  72.71               72.71              0.4435          0.4140         16.81        0.0000e+00
+0.42    1       no    125    2.4847e-11  98.35               98.36              0.3720          0.3373         19.85        0.0000e+00
+0.42    1       no    150 *  5.8138e-11  105.14              105.16             0.3553          0.3186         20.96        0.0000e+00
+1       1       no    -40    1.2382e-14  60.39               60.39              0.5140          0.4829         17.79        0.0000e+00
+1       1       no    25     5.0031e-13  77.34               77.34              0.4637          0.4304         19.04        0.0000e+00
+1       1       no    125    5.9524e-11  104.36              104.37             0.3944          0.3540         23.13        0.0000e+00
+1       1       no    150 *  1.3843e-10  111.49              111.50             0.3779          0.3351         24.47        0.0000e+00
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+
+sky130_fd_pr__pfet_01v8_hvt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+W (um)  L (um)  cell  T (C)  Ioff (A)    SS 0.05 V (mV/dec)  SS 1.8 V (mV/dec)  Vth 0.05 V (V)  Vth 1.8 V (V)  DIBL (mV/V)  GIDL (A)  
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+0.42    0.15    yes   -40    2.2586e-12  60.62               60.62              0.9840          0.9110         41.72        2.2486e-12
+0.42    0.15    yes   25     2.2610e-12  77.58               77.61              0.8697          0.7825         49.83        2.2486e-12
+0.42    0.15    yes   125    1.0270e-11  105.06              105.52             0.6975          0.5869         63.18        2.2486e-12
+0.42    0.15    yes   150 *  3.5650e-11  112.73              113.47             0.6557          0.5395         66.43        2.2486e-12
+0.64    0.15    yes   -40    1.4382e-12  60.62               60.62              0.9961          0.9027         53.36        1.4282e-12
+0.64    0.15    yes   25     1.4442e-12  77.58               77.61              0.8681          0.7588         62.44        1.4282e-12
+0.64    0.15    yes   125    3.0829e-11  105.52              106.12             0.6776          0.5431         76.88        1.4282e-12
+0.64    0.15    yes   150 *  1.3107e-10  113.69              114.69             0.6317          0.4910         80.40        1.4282e-12
+0.75    0.15    yes   -40    1.4584e-12  60.62               60.62              1.0079          0.9071         57.60        1.4484e-12
+0.75    0.15    yes   25     1.4641e-12  77.57               77.59              0.8777          0.7605         66.97        1.4484e-12
+0.75    0.15    yes   125    3.3434e-11  105.29              105.83             0.6843          0.5422         81.19        1.4484e-12
+0.75    0.15    yes   150 *  1.4577e-10  113.32              114.23             0.6377          0.4897         84.56        1.4484e-12
+0.84    0.15    yes   -40    1.4761e-12  60.62               60.62              1.0170          0.9118         60.08        1.4661e-12
+0.84    0.15    yes   25     1.4813e-12  77.56               77.58              0.8853          0.7635         69.61        1.4661e-12
+0.84    0.15    yes   125    3.4245e-11  105.14              105.62             0.6899          0.5435         83.66        1.4661e-12
+0.84    0.15    yes   150 *  1.5192e-10  113.06              113.90             0.6429          0.4907         86.96        1.4661e-12
+1       0.15    yes   -40    1.5091e-12  60.62               60.62              1.0307          0.9202         63.14        1.4991e-12
+1       0.15    yes   25     1.5137e-12  77.55               77.57              0.8971          0.7695         72.92        1.4991e-12
+1       0.15    yes   125    3.4646e-11  104.92              105.34             0.6990          0.5472         86.78        1.4991e-12
+1       0.15    yes   150 *  1.5760e-10  112.69              113.44             0.6514          0.4941         89.93        1.4991e-12
+0.42    0.18    no    -40    1.8089e-12  60.62               60.62              0.9884          0.9340         31.09        1.7989e-12
+0.42    0.18    no    25     1.8097e-12  77.56               77.57              0.8778          0.8105         38.49        1.7989e-12
+0.42    0.18    no    125    4.7502e-12  104.72              104.90             0.7164          0.6255         51.94        1.7989e-12
+0.42    0.18    no    150 *  1.4261e-11  112.17              112.46             0.6780          0.5809         55.51        1.7989e-12
+1       0.18    no    -40    3.3884e-13  59.47               59.47              1.0254          0.9515         42.20        3.2884e-13
+1       0.18    no    25     3.3967e-13  76.08               76.08              0.9104          0.8216         50.75        3.2884e-13
+1       0.18    no    125    5.2670e-12  102.47              102.48             0.7376          0.6265         63.47        3.2884e-13
+1       0.18    no    150 *  2.2987e-11  109.61              109.63             0.6956          0.5795         66.34        3.2884e-13
+0.42    0.25    no    -40    1.8089e-12  60.62               60.62              1.0274          0.9872         22.97        1.7989e-12
+0.42    0.25    no    25     1.8090e-12  77.54               77.54              0.9124          0.8611         29.31        1.7989e-12
+0.42    0.25    no    125    2.4575e-12  104.20              104.22             0.7443          0.6729         40.79        1.7989e-12
+0.42    0.25    no    150 *  4.8023e-12  111.29              111.32             0.7044          0.6277         43.82        1.7989e-12
+1       0.25    no    -40    3.0960e-14  64.42               64.42              1.0736          1.0183         31.56        2.0958e-14
+1       0.25    no    25     3.1030e-14  82.38               82.38              0.9584          0.8925         37.65        2.0958e-14
+1       0.25    no    125    5.1080e-13  110.16              110.17             0.7942          0.7145         45.58        2.0958e-14
+1       0.25    no    150 *  2.3141e-12  117.23              117.23             0.7559          0.6725         47.66        2.0958e-14
+0.42    0.5     no    -40    6.2451e-13  70.59               70.59              1.0801          1.0554         14.10        6.1451e-13
+0.42    0.5     no    25     6.2453e-13  90.28               90.28              0.9685          0.9368         18.09        6.1451e-13
+0.42    0.5     no    125    7.0949e-13  120.68              120.70             0.8140          0.7705         24.87        6.1451e-13
+0.42    0.5     no    150 *  9.9837e-13  128.38              128.40             0.7777          0.7308         26.75        6.1451e-13
+1       0.5     no    -40    2.9186e-13  61.28               61.28              1.1299          1.1064         13.44        2.8186e-13
+1       0.5     no    25     2.9186e-13  78.37               78.37              1.0105          0.9792         17.87        2.8186e-13
+1       0.5     no    125    3.1543e-13  104.72              104.73             0.8383          0.7935         25.62        2.8186e-13
+1       0.5     no    150 *  4.2999e-13  111.37              111.38             0.7974          0.7490         27.64        2.8186e-13
+0.42    1       no    -40    6.8237e-13  66.56               66.56              1.0965          1.0822         8.12         6.7237e-13
+0.42    1       no    25     6.8237e-13  85.12               85.12              0.9900          0.9691         11.96        6.7237e-13
+0.42    1       no    125    6.9187e-13  113.74              113.74             0.8406          0.8088         18.17        6.7237e-13
+0.42    1       no    150 *  7.2753e-13  120.95              120.95             0.8058          0.7710         19.89        6.7237e-13
+1       1       no    -40    7.5363e-13  60.51               60.51              1.1405          1.1262         8.22         7.4362e-13
+1       1       no    25     7.5363e-13  77.38               77.38              1.0318          1.0102         12.33        7.4362e-13
+1       1       no    125    7.5673e-13  103.36              103.36             0.8740          0.8406         19.12        7.4362e-13
+1       1       no    150 *  7.7195e-13  109.89              109.89             0.8368          0.8002         20.93        7.4362e-13
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+
+sky130_fd_pr__special_nfet_01v8
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+W (um)  L (um)  cell  T (C)  Ioff (A)    SS 0.05 V (mV/dec)  SS 1.8 V (mV/dec)  Vth 0.05 V (V)  Vth 1.8 V (V)  DIBL (mV/V)  GIDL (A)  
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+0.36    0.15    yes   -40    1.0071e-14  61.76               64.80              0.7277          0.6379         51.31        0.0000e+00
+0.36    0.15    yes   25     5.0637e-14  78.99               82.88              0.6672          0.5759         52.18        0.0000e+00
+0.36    0.15    yes   125    1.2834e-11  105.62              110.85             0.5885          0.4861         58.49        0.0000e+00
+0.36    0.15    yes   150 *  3.5391e-11  112.35              117.92             0.5701          0.4641         60.60        0.0000e+00
+======  ======  ====  =====  ==========  ==================  =================  ==============  =============  ===========  ==========
+
 Per-state leakage and pin capacitance
 -------------------------------------
 

@@ -167,5 +167,5 @@ def test_cached_result_equals_the_run(measured, kit):
     cached = spice.Cache(build / "cache").load(recorded["keys"][1])
     rows = leak.read_csv(build / "leak" / corner.name / f"{cell.name}.csv")
     first = rows[0]
-    assert float(cached.plots[0]["vvpwr_0#branch"][0]) == pytest.approx(float(first["current_VPWR_A"]), rel=1e-6)
+    assert float(cached.plots[0]["vvpwr_0#branch"][0]) == pytest.approx(float(first["current_VPWR_A"]), rel=1e-6, abs=0)
     assert numpy.isfinite(cached.plots[0]["vvpb_0#branch"]).all()

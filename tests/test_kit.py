@@ -81,7 +81,7 @@ def test_every_liberty_unit_reads_back_in_verify():
     from gileak import verify
     from gileak.kit import LIBERTY_UNITS, unit_scale
     for text in LIBERTY_UNITS["leakage_power_unit"]:
-        assert verify.power_unit(text)[0] == pytest.approx(unit_scale("leakage_power_unit", text), rel=1e-12)
+        assert verify.power_unit(text)[0] == pytest.approx(unit_scale("leakage_power_unit", text), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("name, text, scale", [("leakage_power_unit", "1nW", 1e-9), ("leakage_power_unit", "100uW", 1e-4),

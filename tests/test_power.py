@@ -54,7 +54,7 @@ def reset_held(dfrtp):
 def test_report_read(reset_held):
     report = power.parse_report(reset_held)
     entry = report[("power_dfrtp_1", "!D&!RESET_B")]
-    assert entry["total"] == pytest.approx(4e-12, rel=1e-6)
+    assert entry["total"] == pytest.approx(4e-12, rel=1e-6, abs=0)
     assert [group[2] for group in entry["groups"]][:2] == ["!CLK*!D*!RESET_B", "!CLK*!D*RESET_B*!Q"]
 
 
@@ -83,7 +83,7 @@ def test_expected_leakage_hand_calculation(dfrtp, reset_held):
     # the states with CLK low and high, D and RESET_B low, are the first and the seventh: 1 and 7 pW
     keys = [state.key for state in dfrtp.states()]
     assert keys.index("000_0") == 0 and keys.index("100_0") == 6
-    assert found == pytest.approx(0.5 * 1e-12 + 0.5 * 7e-12, rel=1e-9)
+    assert found == pytest.approx(0.5 * 1e-12 + 0.5 * 7e-12, rel=1e-9, abs=0)
     assert shares == "forced"
 
 
@@ -97,7 +97,7 @@ def test_unclaimed_share_goes_to_the_mean(dfrtp):
     held = 0.25 * totals["011_1"] + 0.25 * totals["111_1"]
     mean = sum(totals.values()) / len(totals)
     assert (keys.index("011_1"), keys.index("111_1")) == (5, 11)
-    assert found == pytest.approx(held + 0.5 * mean, rel=1e-9)
+    assert found == pytest.approx(held + 0.5 * mean, rel=1e-9, abs=0)
     assert shares == "IQ 0.5, !IQ 0"
 
 
@@ -118,7 +118,7 @@ def test_state_that_opensta_does_not_read_fails(dfrtp, reset_held):
 def test_logic_weighting_hand_calculation(dfrtp):
     totals = {state.key: 1e-12 * (k + 1) for k, state in enumerate(dfrtp.states())}
     # D high, RESET_B high: the clock writes 1, so the states that store 1 at CLK low and high
-    assert power.logic_leakage(dfrtp, {"D": 1, "RESET_B": 1}, totals) == pytest.approx(0.5 * 6e-12 + 0.5 * 12e-12)
+    assert power.logic_leakage(dfrtp, {"D": 1, "RESET_B": 1}, totals) == pytest.approx(0.5 * 6e-12 + 0.5 * 12e-12, abs=0)
 
 
 # against OpenSTA
@@ -131,7 +131,7 @@ def test_written_sample_passes(tmp_path):
     assert all(result.passes for result in results)
     reset = next(result for result in results if result.levels == "!D&!RESET_B")
     # the two reset states at CLK low and high, half the time each
-    assert reset.reported == pytest.approx(reset.expected, rel=1e-4)
+    assert reset.reported == pytest.approx(reset.expected, rel=1e-4, abs=0)
 
 
 @pytest.mark.sim
@@ -163,7 +163,7 @@ def test_unit_slip_fails(tmp_path):
     assert 'leakage_power_unit : "1nW";' in text
     build, path = build_with(tmp_path, text.replace('leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";'))
     results = power.check_library(path, build)
-    assert all(result.reported == pytest.approx(result.expected / 1000, rel=0.01) for result in results)
+    assert all(result.reported == pytest.approx(result.expected / 1000, rel=0.01, abs=0) for result in results)
     assert not any(result.passes for result in results)
 
 

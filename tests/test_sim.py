@@ -88,7 +88,7 @@ def test_window_on_a_linear_capacitor(kit, tmp_path):
                                                  cap.EDGE_START, vdd, cap.threshold_fraction(kit.header, rising),
                                                  rising)
     for value in results.values():
-        assert value == pytest.approx(farads, rel=0.005)
+        assert value == pytest.approx(farads, rel=0.005, abs=0)
 
 
 # two cells in one call, the latch first, so that a row of one can never come from the other

@@ -160,19 +160,19 @@ def test_supply_current_to_liberty_units():
     assert watts == pytest.approx(1.8e-12, rel=1e-12, abs=0)
     scale, label = verify.power_unit("1nW")
     assert (scale, label) == (1e-9, "nW")
-    assert watts / scale == pytest.approx(0.0018, rel=1e-12)
+    assert watts / scale == pytest.approx(0.0018, rel=1e-12, abs=0)
     figure = leakage(0.0018, watts)
     assert figure.error_pct == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("text, scale", [("1nW", 1e-9), ("1pW", 1e-12), ("10uW", 1e-5)])
 def test_power_unit(text, scale):
-    assert verify.power_unit(text)[0] == pytest.approx(scale, rel=1e-12)
+    assert verify.power_unit(text)[0] == pytest.approx(scale, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("value, scale", [([1, "pf"], 1e-12), ([1, "ff"], 1e-15), ([10, "ff"], 1e-14)])
 def test_capacitance_unit(value, scale):
-    assert verify.capacitance_unit(value)[0] == pytest.approx(scale, rel=1e-12)
+    assert verify.capacitance_unit(value)[0] == pytest.approx(scale, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1nA", "nW", "1 xW", ""])

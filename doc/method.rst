@@ -1,0 +1,304 @@
+Method
+======
+
+The channel part of the device fit follows Chapter 2 of *An Improved Subthreshold Region Model for
+Short Channel MOSFETs* (S. B. Thakare, M.Tech. thesis, Indian Institute of Technology Kanpur,
+1998), called the thesis below. ``gileak/devices/thesis.py`` holds the model as functions of numpy
+arrays in SI units (V, A, m, m^-3, K). Bias and temperature broadcast against each other, so one
+call of ``channel_current`` serves a whole device table and an lmfit residual can call it directly.
+Before using any step of the chapter we derived it again from the thesis's own assumptions. Our
+copy of the thesis has lost equations 2.23 to 2.25 (the fudge-factor law, the closed form of the
+minimum-potential point and the coupling capacitances that use it), so this page writes those
+derivations out.
+
+A pfet is computed with the same equations on the magnitudes of its voltages and current, as the
+device table stores them.
+
+Channel current
+---------------
+
+The current is eq. 2.41 of Section 2.7, limited by the saturation term of eqs. 2.40 and 2.42::
+
+    Isub   = (W / Leff) mu Vt^2 sqrt(2 q eps_si Nsub (2 phiF + Vsb)) / (2 psi0)
+             * (1 - exp(-Vds / Vt)) * exp((Vgs - VTs) / (eta Vt))
+    Ilimit = Isub at Vgs = VTs
+    Id     = Isub Ilimit / (Isub + Ilimit)
+
+The fitting factor M of eq. 2.41 only ever multiplies the mobility, so the two form one parameter.
+At Vds = 0 both Isub and Ilimit vanish, and the current is set to exactly zero instead of 0/0.
+
+The threshold is eq. 2.3 with the DIBL parameter of eq. 2.8, and psi0 of eq. 2.28 uses the
+long-channel threshold of eq. 2.21 with the depletion depth of eq. 2.18::
+
+    VTs   = VFB + 2 phiF + gamma sqrt(2 phiF + Vsb) - Gamma (2 phiF + Vsb) - sigma Vds
+    sigma = s sqrt(2 phiF + Vsb) - S (2 phiF + Vsb)
+    Xdep  = sqrt(2 eps_si (2 phiF + Vsb) / (q Nsub))
+    Vth0  = VFB + q Nsub Xdep Tox / eps_ox + 2 phiF
+    psi0  = Vgs - Vth0 + 2 phiF + Vsb
+
+The text of eq. 2.3 in our copy reads gamma sqrt(2 phiF + Vsb - Gamma (2 phiF + Vsb)). Eq. 2.4
+only follows from the BSIM form above, with the Gamma term outside the root, so we use that form.
+
+Temperature enters in four places, so that one parameter set per geometry covers every
+temperature:
+
+================================  ==========================================================
+Quantity                          Law
+================================  ==========================================================
+Thermal voltage                   Vt = kT / q
+Intrinsic density                 ni = 1.45e16 m^-3 (T / 300.15)^1.5
+                                  exp(Eg(300.15) / 2Vt(300.15) - Eg(T) / 2Vt(T)),
+                                  Eg = 1.16 - 7.02e-4 T^2 / (T + 1108) eV, the law of BSIM4
+Bulk potential                    phiF = Vt ln(Nsub / ni)
+Flat-band voltage                 VFB + threshold_tc (T / Tnom - 1), Tnom = 298.15 K
+Mobility                          mu (T / Tnom)^BEX
+================================  ==========================================================
+
+The kit's cards are BSIM4 version 4.5, whose temperature update computes ni and the surface
+potential at TNOM only. The kit's slope factor therefore does not move with temperature. From the
+device table of nfet_01v8 (W 0.42 um, L 0.15 um, Vds 0.05 V, Vsb 0, at 1 pA, from a ``make lib`` run
+of commit 5d2839c) we read 1.375, 1.373
+and 1.372 at -55, 25 and 175 C. The thesis's phiF(T) moves the classical ideality factor instead.
+With gamma 0.5 and Nsub 1.7e23 m^-3, eta - 1 grows from 0.296 at -55 C to 0.368 at 175 C.
+
+Ideality forms
+--------------
+
+The fit carries four forms of the ideality factor eta. Each is the classical factor of Section
+2.2.1 times a DIBL multiplier:
+
+==========  ====================================  ======================================================
+Form        Source in the thesis                  eta
+==========  ====================================  ======================================================
+classical   Section 2.2.1, eq. 2.5                1 + gamma / (2 sqrt(1.5 phiF + Vsb)) - Gamma
+coupling    Sections 2.2.2 and 2.2.3, eq. 2.16    classical (1 + 2.7 sigma)
+improved    Section 2.2.4, eq. 2.26               classical (1 + 4 (1 - xo / Leff) sigma)
+capacitive  derived below from eqs. 2.6, 2.7,     classical (1 + (2/3) sigma Leff^2 / (xo (Leff - xo)))
+            2.10 and 2.12
+==========  ====================================  ======================================================
+
+The classical factor is the derivative of eq. 2.3 with respect to the surface potential, taken at
+1.5 phiF + Vsb, the middle of the subthreshold region where eq. 2.9 is expanded. This step holds
+as written (eqs. 2.4 and 2.5).
+
+Coupling capacitances
+~~~~~~~~~~~~~~~~~~~~~
+
+The source and drain couple to the channel through (eqs. 2.6 and 2.7)::
+
+    CSC = eps_si k / xo
+    CDC = eps_si k / (Leff - xo)
+
+Eq. 2.10, before its approximation, gives the slope, and eq. 2.12 gives the DIBL parameter::
+
+    eta   = 1 + (CB + CSC + CDC) / Cox
+    sigma = CDC / (CB + Cox)
+
+The thesis extracts sigma from threshold shifts between Vds 0.1 V and 3.0 V (eq. 3.1), where eq. 2.13
+places the minimum at xo = Leff / 3. That fixes the unknown coupling constant::
+
+    eps_si k = (2/3) sigma Leff (CB + Cox)
+
+and with CSC + CDC = eps_si k Leff / (xo (Leff - xo)) the slope at any bias becomes::
+
+    eta = (1 + CB / Cox) (1 + (2/3) sigma Leff^2 / (xo (Leff - xo)))
+
+This is the capacitive form. At Vds = 0 the minimum sits at the middle of the channel and the
+multiplier is 1 + (8/3) sigma, which is eq. 2.16. The thesis prints 8/3 as 2.7, 1.25 % high on the
+sigma term. The coupling form keeps the printed 2.7.
+
+Eq. 2.26 can be reproduced only by mixing two bias points. If the xo of eq. 2.13 is taken at the
+applied bias while the capacitances of the slope stay at their Vds = 0 values of eq. 2.11, then
+CDC(0) = 2 (1 - xo / Leff) sigma (CB + Cox) and::
+
+    eta = (1 + CB / Cox) (1 + 4 (1 - xo / Leff) sigma)
+
+Sigma is then the coupling at the bias, which contradicts its extraction at large Vds, and the
+slope still uses the capacitances of Vds = 0. The two forms part where it matters most:
+
+==============  ==================  ==================
+Form            Multiplier - 1      Multiplier - 1
+                at xo = Leff / 3    at xo = Leff / 2
+==============  ==================  ==================
+coupling        2.70 sigma          2.70 sigma
+improved        2.67 sigma          2.00 sigma
+capacitive      3.00 sigma          2.67 sigma
+==============  ==================  ==================
+
+Eq. 2.26 reproduces the number of eq. 2.16 at xo = Leff / 3, but eq. 2.16 was derived at Vds = 0,
+where xo = Leff / 2. As Vds falls to zero, eq. 2.26 gives 0.67 sigma less than eq. 2.16 at the very
+bias where eq. 2.16 was derived. The fit carries both forms and lets the kit's data choose.
+
+Minimum-potential point
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Eq. 2.19 gives the surface potential along the channel. We raise both of its ends by Vsb and count
+psiL from the body, so that with A = Vbi + Vsb + Vds - psiL and B = Vbi + Vsb - psiL::
+
+    psi(x) = psiL + (A sinh(x / l) + B sinh((Leff - x) / l)) / sinh(Leff / l)
+
+Setting dpsi/dx to zero gives A cosh(xo / l) = B cosh((Leff - xo) / l), which has two equal closed
+forms::
+
+    tanh(xo / l) = (B cosh(Leff / l) - A) / (B sinh(Leff / l))
+    xo = (l / 2) (Leff / l + ln((B - A exp(-Leff / l)) / (A - B exp(-Leff / l))))
+
+The code uses the second. The first needs tanh(xo / l) close to 1 for a long channel, and in
+double precision tanh rounds to exactly 1 once its argument passes about 19. The nfet_01v8 ladder
+reaches Leff / l = 32 at L 1 um. At Vds = 0 both give xo = Leff / 2, in line with eq. 2.11.
+
+The inputs are the thesis's own, with one choice of ours:
+
+* l is eq. 2.22, sqrt(eps_si Tox Xdep / (eps_ox etaf)), with Xdep of eq. 2.18 at the applied Vsb.
+  Section 3.1.2 takes Vsb = 0 for Xdep, but only for curves drawn at Vsb = 0.
+* Vbi is eq. 2.17, Vt ln(Nsub ND / ni^2), with ND from the card (nsd, 1e20 cm^-3).
+* psiL of eq. 2.20 depends on Vgs. We take it at 1.5 phiF + Vsb, the middle of the subthreshold
+  region, so that xo and eta do not depend on Vgs and the current stays exponential in Vgs. The
+  thesis does not say at which gate voltage its xo curves were drawn.
+
+The minimum lies inside the channel for 0 <= Vds < B (cosh(Leff / l) - 1). With the nfet_01v8 card
+(Ndep 1.7e17 cm^-3, toxe 4.148 nm, nsd 1e20 cm^-3), etaf = 1 and 300.15 K we get phiF = 0.421 V,
+Vbi = 1.007 V and l = 31.6 nm at Vsb = 0 (42.0 nm at Vsb = 1.8 V). The table gives xo / Leff:
+
+=========  ========  ========  ==========  ==========  ==========
+L (um)     Vsb (V)   Vds 0     Vds 0.1 V   Vds 0.8 V   Vds 1.8 V
+=========  ========  ========  ==========  ==========  ==========
+0.15       0         0.500     0.475       0.377       0.310
+0.15       1.8       0.500     0.465       0.329       0.230
+0.5        0         0.500     0.493       0.464       0.445
+1.0        0         0.500     0.496       0.482       0.472
+=========  ========  ========  ==========  ==========  ==========
+
+Section 3.1.2 finds xo / Leff above 1/3 in every case for its devices. For the kit's shortest
+device at large Vds and Vsb, the closed form goes below 1/3, so that statement does not carry over.
+
+Fudge factor
+~~~~~~~~~~~~
+
+Section 3.1.2 models the fudge factor of eq. 2.22 as an exponentially decreasing function of Vsb,
+with a length-dependent etaf0 (1.09 to 2.92 in Table 3.2) and a coefficient k' near 0.75 V^-1 for
+every length::
+
+    etaf = etaf0 exp(-k' Vsb)
+
+The law itself (eq. 2.23) is lost, and we take this plain exponential. Section 4.2 says that etaf
+tends to 1 for long channels, which this law meets through etaf0 at Vsb = 0. A law that decays
+towards 1 instead, 1 + (etaf0 - 1) exp(-k' Vsb), would fit the words as well.
+
+With k' = 0.75 V^-1 the characteristic length grows quickly with Vsb. For the nfet_01v8 card at
+L 0.15 um, etaf0 = 1 and Vsb = 1.8 V, l grows from 42.0 to 82.5 nm, and the minimum reaches the
+source at Vds = 0.81 V, well inside the sweep. A fit that starts from the thesis's k' therefore
+starts outside the domain of xo at high Vds and Vsb.
+
+Domain
+------
+
+The functions raise ``thesis.DomainError`` (a ``DeviceError``) when an input lies outside the
+range where its formula means anything. The message names the condition, the count of failing
+points and the first failing value, for example
+``xo outside 0 < xo < Leff: 2 of 3 points, first at 0``.
+
+=====================================  ===================================================
+Condition                              Where
+=====================================  ===================================================
+T > 0                                  thermal voltage, ni
+Nsub > ni, Nsub ND > ni^2              phiF, Vbi
+1.5 phiF + Vsb > 0                     classical eta
+2 phiF + Vsb > 0                       sigma, Xdep, VTs
+etaf0, Tox, Xdep, etaf > 0             l
+Vds >= 0                               xo, Isub
+B > 0 (a barrier at the source)        xo
+0 < xo < Leff                          xo, improved and capacitive forms
+psi0 > 0                               eq. 2.28
+eta > 0, W > 0, Leff > 0               Isub
+=====================================  ===================================================
+
+The psi0 condition deserves a note. Eq. 2.28 lowers psi0 by a full volt for each volt of gate,
+where the surface potential in subthreshold moves by only 1/eta. It reaches zero at
+Vgs = Vth0 - 2 phiF - Vsb, which lies inside the off region (Vgs down to -0.4 V) whenever
+Vth0 > 2 phiF + Vsb - 0.4 V. For the kit's thresholds this is the normal case, so eq. 2.41 as
+written cannot cover the whole off region. ``surface_potential`` raises there. A fit that needs the
+whole region must replace psi0, and the natural choice is the thesis's own expansion point,
+1.5 phiF + Vsb.
+
+Parameters
+----------
+
+``channel_current(form, parameters, vgs, vds, vsb, temperature, width, length)`` and
+``ideality(form, parameters, vds, vsb, length, temperature)`` take the parameters as a mapping,
+so an lmfit residual passes ``params.valuesdict()``. Fixed values such as Tox sit in the same
+mapping with ``vary=False``.
+
+====================  ==========  =========  ==============================================
+Name                  Symbol      Unit       Role
+====================  ==========  =========  ==============================================
+vfb                   VFB         V          flat-band voltage at Tnom, eqs. 2.3 and 2.21
+threshold_tc          (none)      V          flat-band shift per T / Tnom - 1
+nsub                  Nsub        m^-3       substrate doping
+gamma                 gamma       V^0.5      body effect, eqs. 2.3 and 2.5
+nonuniform            Gamma       (none)     non-uniform doping, eqs. 2.3 and 2.5
+dibl_root             s           V^-0.5     eq. 2.8
+dibl_linear           S           V^-1       eq. 2.8
+mobility              M mu        m^2/Vs     at Tnom, eq. 2.41
+mobility_exponent     BEX         (none)     mobility temperature exponent
+tox                   Tox         m          oxide thickness, from the card
+ndiff                 ND          m^-3       source and drain doping, eq. 2.17
+fudge                 etaf0       (none)     fudge factor at Vsb = 0
+fudge_slope           k'          V^-1       fudge factor decay with Vsb
+====================  ==========  =========  ==============================================
+
+The classical and coupling forms need neither ndiff nor the fudge factor.
+
+Parts outside the thesis
+------------------------
+
+GIDL and the junction floor are the project's addition to the thesis, in
+``gileak/devices/gidl.py``. Both follow the kit's own cards, which are BSIM4 version 4.5, and both
+were checked against the device tables of the same run.
+
+GIDL at the drain edge is the BSIM4v5 law, with no temperature term and the width WeffCJ (the
+drawn width, since dwj defaults to dwc = 0)::
+
+    T1    = (Vds - Vgs - egidl) / (3 toxe)
+    Igidl = agidl WeffCJ T1 exp(-bgidl / T1) Vdb^3 / (cgidl + Vdb^3),   Vdb = Vds + Vsb
+
+It is zero where T1 <= 0 or Vdb <= 0. The size terms of agidl, bgidl, cgidl and egidl bin with
+binunit 2, so they divide by metres. At the source edge T1 reduces to (-Vgs - egidl) / (3 toxe) with
+Vsb as the cube voltage, so GISL does not depend on Vds. The table's ``igisl`` on the off-gate slice
+matches this to 3e-8 relative. The fitted edge law has this form with factors on agidl, bgidl and
+cgidl and a shift on egidl, fitted per geometry to ``igidl`` at the fit-set temperatures, and
+applied at each edge with that edge's voltages. For pfet_01v8_hvt W 0.42 um, L 0.15 um at 25 C,
+|Vds| 1.8 V and Vgs 0 the law gives 2.2486 pA, as ngspice does. The nfet cards have agidl = 0 in
+every bin, so their GIDL is recorded as absent and never fitted.
+
+A junction of zero area, as every diffusion of the plain hd netlist is, has the saturation floor of
+1e-14 A, independent of temperature, and the diode law of diomod 1 (``ibd`` -1.00018e-14 A at a
+1.8 V reverse bias, gmin included, against the table within 1.5e-7 relative).
+
+State of the fit
+----------------
+
+The fit stage, its form choice and its gate are not built yet. A fit of the four forms to the
+channel current of nfet_01v8 and pfet_01v8_hvt (W 0.42 um, L 0.15 um) over the fit-set
+temperatures (lmfit, fixed starting values, at most 3000 evaluations, run on the device tables of
+the same run and not committed) gave these shares of the off-region points within 5 % or 0.56 pA
+at the hot corners. Every form passed at -40 and 25 C, where every off-region current is below
+11.2 pA and the floor decides.
+
+================================  ==================  ==================
+Form                              125 C               150 C
+================================  ==================  ==================
+nfet_01v8, capacitive, thesis     99.96 %             98.93 %
+nfet_01v8, capacitive, additions  100 %               100 %
+pfet_01v8_hvt, coupling, thesis   100 %               99.01 %
+pfet_01v8_hvt, any, additions     99.89 to 99.92 %    98.67 to 98.89 %
+================================  ==================  ==================
+
+The additions are six: slope body terms free of the threshold's gamma and Gamma, phiF and Vbi held
+at TNOM, an EKV-type joining of the regions in place of the Ilimit term, eta times (1 + etaD Vds),
+an output factor 1 + a (1 + b Vsb) Vds / Vt, and a DIBL term quadratic in Vds. With them the
+nfet_01v8 fit passes the off-region gate at every corner, and removing any one of them fails it at
+150 C. pfet_01v8_hvt still misses at 150 C, by a curvature in Vgs within each curve and a Vsb and
+temperature structure in the prefactor that the thesis's terms do not follow. psi0 of eq. 2.28
+reaches zero inside the off region for the kit's thresholds, so these fits held psi0 at 1.5 phiF +
+Vsb.

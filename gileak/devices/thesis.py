@@ -1,0 +1,308 @@
+"""Subthreshold channel current of the 1998 short-channel thesis, in SI units (V, A, m, m^-3, K)."""
+
+from collections.abc import Mapping
+from types import SimpleNamespace
+
+import numpy
+
+from . import DeviceError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+VACUUM = 8.8541878128e-12
+SILICON = 11.7 * VACUUM
+OXIDE = 3.9 * VACUUM
+KELVIN = 273.15
+
+# reference of the threshold temperature coefficient and the mobility exponent
+NOMINAL = 298.15
+
+# ni law of BSIM4 (ngspice b4temp.c and b4v5temp.c): 1.45e10 cm^-3 at 300.15 K, band gap
+# 1.16 - 7.02e-4 T^2 / (T + 1108) eV
+NI_REFERENCE = 1.45e16
+NI_KELVIN = 300.15
+
+FORMS = ("classical", "coupling", "improved", "capacitive")
+
+# Eq. 2.16 prints 2.7. Its own derivation gives 8/3, and we keep the printed value so that the
+# coupling form is the thesis's form.
+COUPLING = 2.7
+
+PARAMETERS = ("vfb", "threshold_tc", "nsub", "gamma", "nonuniform", "dibl_root", "dibl_linear",
+              "mobility", "mobility_exponent", "tox")
+POINT_PARAMETERS = ("ndiff", "fudge", "fudge_slope")
+
+
+class DomainError(DeviceError):
+    pass
+
+
+def _require(ok, message, values):
+    ok = numpy.asarray(ok)
+    if ok.all():
+        return
+    bad = numpy.broadcast_to(numpy.asarray(values, dtype=float), ok.shape)[~ok]
+    raise DomainError(f"{message}: {bad.size} of {ok.size} points, first at {bad[0]:.6g}")
+
+
+def _positive(name, value):
+    _require(numpy.asarray(value, dtype=float) > 0, f"{name} must be positive", value)
+
+
+# temperature
+
+def kelvin(celsius):
+    return numpy.asarray(celsius, dtype=float) + KELVIN
+
+
+def thermal_voltage(temperature):
+    """kT/q in V, temperature in K."""
+    _positive("temperature", temperature)
+    return BOLTZMANN * numpy.asarray(temperature, dtype=float) / CHARGE
+
+
+def band_gap(temperature):
+    temperature = numpy.asarray(temperature, dtype=float)
+    _positive("temperature", temperature)
+    return 1.16 - 7.02e-4 * temperature ** 2 / (temperature + 1108.0)
+
+
+def intrinsic_density(temperature):
+    """ni in m^-3."""
+    temperature = numpy.asarray(temperature, dtype=float)
+    exponent = (band_gap(NI_KELVIN) / (2 * thermal_voltage(NI_KELVIN))
+                - band_gap(temperature) / (2 * thermal_voltage(temperature)))
+    return NI_REFERENCE * (temperature / NI_KELVIN) ** 1.5 * numpy.exp(exponent)
+
+
+def fermi_potential(nsub, temperature):
+    """phiF = Vt ln(Nsub / ni) in V."""
+    ni = intrinsic_density(temperature)
+    _require(numpy.asarray(nsub, dtype=float) > ni, "substrate doping must exceed ni", nsub)
+    return thermal_voltage(temperature) * numpy.log(nsub / ni)
+
+
+def built_in_potential(nsub, ndiff, temperature):
+    """Eq. 2.17, Vt ln(Nsub ND / ni^2) in V."""
+    _positive("diffusion doping", ndiff)
+    ni = intrinsic_density(temperature)
+    _require(numpy.asarray(nsub, dtype=float) * ndiff > ni ** 2, "Nsub ND must exceed ni^2", nsub)
+    return thermal_voltage(temperature) * numpy.log(nsub * ndiff / ni ** 2)
+
+
+# depletion and coupling
+
+def depletion_depth(nsub, phi_f, vsb):
+    """Eq. 2.18, in m."""
+    _positive("substrate doping", nsub)
+    band = 2 * numpy.asarray(phi_f, dtype=float) + vsb
+    _require(band > 0, "2 phiF + Vsb under the square root must be positive", band)
+    return numpy.sqrt(2 * SILICON * band / (CHARGE * nsub))
+
+
+def fudge_factor(fudge, fudge_slope, vsb):
+    """Section 3.1.2, etaf = etaf0 exp(-k' Vsb)."""
+    _positive("fudge factor etaf0", fudge)
+    return fudge * numpy.exp(-fudge_slope * numpy.asarray(vsb, dtype=float))
+
+
+def characteristic_length(tox, depletion, fudge):
+    """Eq. 2.22, in m."""
+    _positive("oxide thickness", tox)
+    _positive("depletion depth", depletion)
+    _positive("fudge factor", fudge)
+    return numpy.sqrt(SILICON * tox * depletion / (OXIDE * fudge))
+
+
+def dibl(dibl_root, dibl_linear, phi_f, vsb):
+    """Eq. 2.8, sigma = s sqrt(2 phiF + Vsb) - S (2 phiF + Vsb)."""
+    band = 2 * numpy.asarray(phi_f, dtype=float) + vsb
+    _require(band > 0, "2 phiF + Vsb under the square root must be positive", band)
+    return dibl_root * numpy.sqrt(band) - dibl_linear * band
+
+
+# minimum-potential point
+
+def _barriers(vbi, vds, vsb, psi_long):
+    vds = numpy.asarray(vds, dtype=float)
+    _require(vds >= 0, "Vds must not be negative", vds)
+    source = numpy.asarray(vbi, dtype=float) + vsb - psi_long
+    _require(source > 0, "no barrier at the source (psiL reaches Vbi + Vsb)", source)
+    return source + vds, source
+
+
+def channel_potential(x, length, characteristic, vbi, vds, vsb, psi_long):
+    """Eq. 2.19 with both ends raised by Vsb, surface potential against the body in V."""
+    drain, source = _barriers(vbi, vds, vsb, psi_long)
+    ratio = numpy.asarray(length, dtype=float) / characteristic
+    return psi_long + (drain * numpy.sinh(x / characteristic)
+                       + source * numpy.sinh((length - x) / characteristic)) / numpy.sinh(ratio)
+
+
+def minimum_point(length, characteristic, vbi, vds, vsb, psi_long):
+    """xo in m, where eq. 2.19 has zero slope.
+
+    The tanh form of the derivation rounds to 1 in double precision once L/l passes about 19, so
+    we use the equal form xo = (l/2) (L/l + ln((B - A e^-L/l) / (A - B e^-L/l))).
+    """
+    _positive("channel length", length)
+    _positive("characteristic length", characteristic)
+    drain, source = _barriers(vbi, vds, vsb, psi_long)
+    decay = numpy.exp(-numpy.asarray(length, dtype=float) / characteristic)
+    inner = (source - drain * decay) / (drain - source * decay)
+    _require(inner > 0, "no stationary point of eq. 2.19 (Vds too large for the barrier)", vds)
+    xo = characteristic / 2 * (length / characteristic + numpy.log(inner))
+    _require((xo > 0) & (xo < length), "xo outside 0 < xo < Leff", xo)
+    return xo
+
+
+def long_channel_potential(phi_f, vsb):
+    """psiL of eq. 2.19 taken at the middle of the subthreshold region, 1.5 phiF + Vsb in V."""
+    return 1.5 * numpy.asarray(phi_f, dtype=float) + vsb
+
+
+# ideality forms
+
+def classical_ideality(gamma, nonuniform, phi_f, vsb):
+    """Eq. 2.5."""
+    band = 1.5 * numpy.asarray(phi_f, dtype=float) + vsb
+    _require(band > 0, "1.5 phiF + Vsb under the square root must be positive", band)
+    return 1 + gamma / (2 * numpy.sqrt(band)) - nonuniform
+
+
+def _inside(xo, length):
+    xo = numpy.asarray(xo, dtype=float)
+    _require((xo > 0) & (xo < length), "xo outside 0 < xo < Leff", xo)
+    return xo
+
+
+def coupling_multiplier(sigma):
+    """Eq. 2.16, 1 + 2.7 sigma."""
+    return 1 + COUPLING * numpy.asarray(sigma, dtype=float)
+
+
+def improved_multiplier(sigma, xo, length):
+    """Eq. 2.26, 1 + 4 (1 - xo / Leff) sigma."""
+    xo = _inside(xo, length)
+    return 1 + 4 * (1 - xo / length) * sigma
+
+
+def capacitive_multiplier(sigma, xo, length):
+    """Recomputed from eqs. 2.6, 2.7, 2.10 and 2.12, 1 + (2/3) sigma Leff^2 / (xo (Leff - xo))."""
+    xo = _inside(xo, length)
+    return 1 + 2 / 3 * sigma * length ** 2 / (xo * (length - xo))
+
+
+def _values(parameters, form):
+    if form not in FORMS:
+        raise DeviceError(f"unknown ideality form '{form}' (known: {', '.join(FORMS)})")
+    if not isinstance(parameters, Mapping):
+        raise DeviceError(f"parameters must be a mapping of names to values, not {type(parameters).__name__}")
+    names = PARAMETERS + (POINT_PARAMETERS if form in ("improved", "capacitive") else ())
+    missing = [name for name in names if name not in parameters]
+    if missing:
+        raise DeviceError(f"{form} form: no parameter {', '.join(missing)}")
+    values = {}
+    for name in names:
+        value = numpy.asarray(parameters[name], dtype=float)
+        _require(numpy.isfinite(value), f"parameter {name} must be finite", value)
+        values[name] = value
+    return SimpleNamespace(**values)
+
+
+def _ideality(form, p, phi_f, vds, vsb, length, temperature):
+    classical = classical_ideality(p.gamma, p.nonuniform, phi_f, vsb)
+    if form == "classical":
+        return classical
+    sigma = dibl(p.dibl_root, p.dibl_linear, phi_f, vsb)
+    if form == "coupling":
+        return classical * coupling_multiplier(sigma)
+
+    depletion = depletion_depth(p.nsub, phi_f, vsb)
+    characteristic = characteristic_length(p.tox, depletion, fudge_factor(p.fudge, p.fudge_slope, vsb))
+    vbi = built_in_potential(p.nsub, p.ndiff, temperature)
+    xo = minimum_point(length, characteristic, vbi, vds, vsb, long_channel_potential(phi_f, vsb))
+    if form == "improved":
+        return classical * improved_multiplier(sigma, xo, length)
+    return classical * capacitive_multiplier(sigma, xo, length)
+
+
+def ideality(form, parameters, vds, vsb, length, temperature):
+    """eta of one form at Vds and Vsb in V, Leff in m and temperature in K."""
+    p = _values(parameters, form)
+    _positive("channel length", length)
+    phi_f = fermi_potential(p.nsub, temperature)
+    return _ideality(form, p, phi_f, vds, vsb, length, temperature)
+
+
+# current
+
+def threshold(vfb, phi_f, gamma, nonuniform, sigma, vsb, vds):
+    """Eq. 2.3, VTs in V."""
+    band = 2 * numpy.asarray(phi_f, dtype=float) + vsb
+    _require(band > 0, "2 phiF + Vsb under the square root must be positive", band)
+    return vfb + 2 * phi_f + gamma * numpy.sqrt(band) - nonuniform * band - sigma * vds
+
+
+def long_threshold(vfb, nsub, phi_f, vsb, tox):
+    """Eq. 2.21 with the depletion depth of eq. 2.18, Vth0 in V."""
+    depletion = depletion_depth(nsub, phi_f, vsb)
+    return vfb + CHARGE * nsub * depletion * tox / OXIDE + 2 * phi_f
+
+
+def surface_potential(vgs, vth0, phi_f, vsb):
+    """Eq. 2.28, psi0 = Vgs - Vth0 + 2 phiF + Vsb in V."""
+    psi0 = vgs - vth0 + 2 * numpy.asarray(phi_f, dtype=float) + vsb
+    _require(psi0 > 0, "psi0 of eq. 2.28 must be positive (gate too far below Vth0)", psi0)
+    return psi0
+
+
+def subthreshold_current(width, length, mobility, temperature, nsub, phi_f, vsb, psi0, vds, vgs,
+                         vts, eta):
+    """Eq. 2.41 in A, with M folded into the mobility (m^2/Vs)."""
+    _positive("channel width", width)
+    _positive("channel length", length)
+    _positive("ideality factor", eta)
+    vds = numpy.asarray(vds, dtype=float)
+    _require(vds >= 0, "Vds must not be negative", vds)
+    vt = thermal_voltage(temperature)
+    band = 2 * numpy.asarray(phi_f, dtype=float) + vsb
+    _require(band > 0, "2 phiF + Vsb under the square root must be positive", band)
+    depletion_charge = numpy.sqrt(2 * CHARGE * SILICON * nsub * band)
+    return (width / length * mobility * vt ** 2 * depletion_charge / (2 * psi0)
+            * -numpy.expm1(-vds / vt) * numpy.exp((vgs - vts) / (eta * vt)))
+
+
+def saturated(isub, ilimit):
+    """Eq. 2.40, Isub Ilimit / (Isub + Ilimit), zero where both are zero (Vds = 0)."""
+    isub = numpy.asarray(isub, dtype=float)
+    ilimit = numpy.asarray(ilimit, dtype=float)
+    _require((isub >= 0) & (ilimit >= 0), "currents must not be negative", numpy.minimum(isub, ilimit))
+    total = isub + ilimit
+    return numpy.where(total > 0, isub * ilimit / numpy.where(total > 0, total, 1.0), 0.0)
+
+
+def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length):
+    """Channel current magnitude in A, eqs. 2.40 to 2.42.
+
+    Bias in V (magnitudes for a pfet), temperature in K, width and Leff in m. The flat-band
+    voltage moves by threshold_tc (T / NOMINAL - 1) and the mobility by (T / NOMINAL)^mobility_exponent.
+    """
+    p = _values(parameters, form)
+    _positive("channel length", length)
+    temperature = numpy.asarray(temperature, dtype=float)
+    phi_f = fermi_potential(p.nsub, temperature)
+    eta = _ideality(form, p, phi_f, vds, vsb, length, temperature)
+
+    vfb = p.vfb + p.threshold_tc * (temperature / NOMINAL - 1)
+    sigma = dibl(p.dibl_root, p.dibl_linear, phi_f, vsb)
+    vts = threshold(vfb, phi_f, p.gamma, p.nonuniform, sigma, vsb, vds)
+    vth0 = long_threshold(vfb, p.nsub, phi_f, vsb, p.tox)
+    mobility = p.mobility * (temperature / NOMINAL) ** p.mobility_exponent
+
+    def current(gate):
+        psi0 = surface_potential(gate, vth0, phi_f, vsb)
+        return subthreshold_current(width, length, mobility, temperature, p.nsub, phi_f, vsb, psi0, vds,
+                                    gate, vts, eta)
+
+    return saturated(current(numpy.asarray(vgs, dtype=float)), current(vts))

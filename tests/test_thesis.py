@@ -1,0 +1,226 @@
+"""The subthreshold model of the 1998 short-channel thesis against its own formulas and a search."""
+
+import math
+
+import numpy
+import pytest
+from scipy.optimize import minimize_scalar
+
+from gileak.devices import DeviceError, thesis
+
+EPS_SI = 11.7 * 8.8541878128e-12
+EPS_OX = 3.9 * 8.8541878128e-12
+Q = 1.602176634e-19
+VT_REFERENCE = 1.380649e-23 * 300.15 / Q
+
+PARAMETERS = {
+    "vfb": -0.45, "threshold_tc": -0.3, "nsub": 1e23, "gamma": 0.6, "nonuniform": 0.02,
+    "dibl_root": 0.08, "dibl_linear": 0.01, "mobility": 0.03, "mobility_exponent": -1.5,
+    "tox": 4e-9, "ndiff": 1e26, "fudge": 1.5, "fudge_slope": 0.75,
+}
+LENGTH = 0.15e-6
+
+
+def _phi_f():
+    # ni is 1.45e16 m^-3 at 300.15 K by construction of the law
+    return VT_REFERENCE * math.log(1e23 / 1.45e16)
+
+
+def _xo_tanh(length, l, vbi, vds, vsb, psi_long):
+    drain = vbi + vds + vsb - psi_long
+    source = vbi + vsb - psi_long
+    r = length / l
+    return l * math.atanh((source * math.cosh(r) - drain) / (source * math.sinh(r)))
+
+
+# temperature
+
+def test_intrinsic_density_and_fermi_potential():
+    # Eg(400) = 1.16 - 7.02e-4 * 400^2 / 1508, Eg(300.15) = 1.16 - 7.02e-4 * 300.15^2 / 1408.15
+    vt400 = 1.380649e-23 * 400 / Q
+    eg400 = 1.16 - 7.02e-4 * 400 ** 2 / 1508
+    eg300 = 1.16 - 7.02e-4 * 300.15 ** 2 / 1408.15
+    ni400 = 1.45e16 * (400 / 300.15) ** 1.5 * math.exp(eg300 / (2 * VT_REFERENCE) - eg400 / (2 * vt400))
+    assert thesis.intrinsic_density(400.0) == pytest.approx(ni400, rel=1e-12, abs=0)
+    assert thesis.fermi_potential(1e23, 300.15) == pytest.approx(_phi_f(), rel=1e-12, abs=0)
+    assert thesis.fermi_potential(1e23, 400.0) == pytest.approx(vt400 * math.log(1e23 / ni400), rel=1e-12, abs=0)
+    assert thesis.kelvin(25) == 298.15
+
+
+# ideality forms
+
+@pytest.mark.parametrize("form, fraction, per_sigma", [
+    ("coupling", 1 / 3, 2.7), ("coupling", 1 / 2, 2.7),
+    ("improved", 1 / 3, 8 / 3), ("improved", 1 / 2, 2.0),
+    ("capacitive", 1 / 3, 3.0), ("capacitive", 1 / 2, 8 / 3)])
+def test_dibl_multiplier_at_a_third_and_a_half(form, fraction, per_sigma):
+    if form == "coupling":
+        multiplier = thesis.coupling_multiplier(0.1)
+    else:
+        multiplier = getattr(thesis, f"{form}_multiplier")(0.1, fraction * LENGTH, LENGTH)
+    assert multiplier == pytest.approx(1 + 0.1 * per_sigma, rel=1e-12)
+
+
+def test_ideality_forms_against_their_formulas():
+    vds, vsb = 0.8, 0.2
+    phi_f = _phi_f()
+    classical = 1 + 0.6 / (2 * math.sqrt(1.5 * phi_f + vsb)) - 0.02
+    sigma = 0.08 * math.sqrt(2 * phi_f + vsb) - 0.01 * (2 * phi_f + vsb)
+    depletion = math.sqrt(2 * EPS_SI * (2 * phi_f + vsb) / (Q * 1e23))
+    l = math.sqrt(EPS_SI * 4e-9 * depletion / (EPS_OX * 1.5 * math.exp(-0.75 * vsb)))
+    vbi = VT_REFERENCE * math.log(1e23 * 1e26 / 1.45e16 ** 2)
+    xo = _xo_tanh(LENGTH, l, vbi, vds, vsb, 1.5 * phi_f + vsb)
+    expected = {
+        "classical": classical,
+        "coupling": classical * (1 + 2.7 * sigma),
+        "improved": classical * (1 + 4 * (1 - xo / LENGTH) * sigma),
+        "capacitive": classical * (1 + 2 / 3 * sigma * LENGTH ** 2 / (xo * (LENGTH - xo))),
+    }
+    assert 0.3 < xo / LENGTH < 0.45 and 0.05 < sigma < 0.1
+    for form, value in expected.items():
+        assert thesis.ideality(form, PARAMETERS, vds, vsb, LENGTH, 300.15) == pytest.approx(value, rel=1e-9), form
+    # swapped bias moves every form by far more than the tolerance
+    for form, value in expected.items():
+        assert thesis.ideality(form, PARAMETERS, vsb, vds, LENGTH, 300.15) != pytest.approx(value, rel=1e-3), form
+
+
+# minimum-potential point
+
+@pytest.mark.parametrize("length", [0.15e-6, 0.5e-6])
+def test_minimum_point_against_a_search(length):
+    l, vbi, vds, vsb, psi_long = 30e-9, 1.0, 1.2, 0.4, 0.95
+    drain, source = vbi + vds + vsb - psi_long, vbi + vsb - psi_long
+
+    # eq. 2.19 less its constant psiL, so the search resolves the flat middle of a long channel
+    def excess(x):
+        return (drain * math.sinh(x / l) + source * math.sinh((length - x) / l)) / math.sinh(length / l)
+
+    found = minimize_scalar(excess, bounds=(0, length), method="bounded", options={"xatol": 1e-9 * length})
+    xo = thesis.minimum_point(length, l, vbi, vds, vsb, psi_long)
+    assert found.success
+    assert xo == pytest.approx(found.x, abs=1e-6 * length)
+    assert xo == pytest.approx(_xo_tanh(length, l, vbi, vds, vsb, psi_long), rel=1e-9, abs=0)
+    assert thesis.channel_potential(xo, length, l, vbi, vds, vsb, psi_long) == pytest.approx(
+        psi_long + excess(xo), rel=1e-12)
+
+
+def test_minimum_point_is_the_middle_at_zero_drain_voltage():
+    assert thesis.minimum_point(LENGTH, 30e-9, 1.0, 0.0, 0.0, 0.6) == pytest.approx(LENGTH / 2, rel=1e-12, abs=0)
+
+
+def test_minimum_point_of_a_long_channel_stays_finite():
+    # L/l = 40, where tanh(L/l) rounds to 1 and the tanh form gives no answer
+    xo = thesis.minimum_point(1.2e-6, 30e-9, 1.0, 1.8, 0.0, 0.6)
+    assert xo == pytest.approx(15e-9 * (40 + math.log(0.4 / 2.2)), rel=1e-9, abs=0)
+
+
+# current
+
+@pytest.mark.parametrize("vgs, vds, saturation", [(-0.1, 0.02, False), (0.8, 1.8, True)],
+                         ids=["small Vds, deep off", "large Vds, near threshold"])
+def test_current_against_a_second_computation(vgs, vds, saturation):
+    vsb, temperature, width = 0.2, 300.15, 0.42e-6
+    vt = VT_REFERENCE
+    phi_f = _phi_f()
+    vfb = -0.45 - 0.3 * (300.15 / 298.15 - 1)
+    sigma = 0.08 * math.sqrt(2 * phi_f + vsb) - 0.01 * (2 * phi_f + vsb)
+    eta = 1 + 0.6 / (2 * math.sqrt(1.5 * phi_f + vsb)) - 0.02
+    vts = vfb + 2 * phi_f + 0.6 * math.sqrt(2 * phi_f + vsb) - 0.02 * (2 * phi_f + vsb) - sigma * vds
+    depletion = math.sqrt(2 * EPS_SI * (2 * phi_f + vsb) / (Q * 1e23))
+    vth0 = vfb + Q * 1e23 * depletion * 4e-9 / EPS_OX + 2 * phi_f
+    mobility = 0.03 * (300.15 / 298.15) ** -1.5
+    charge = math.sqrt(2 * Q * EPS_SI * 1e23 * (2 * phi_f + vsb))
+
+    def isub(gate):
+        psi0 = gate - vth0 + 2 * phi_f + vsb
+        return (width / LENGTH * mobility * vt ** 2 * charge / (2 * psi0) * (1 - math.exp(-vds / vt))
+                * math.exp((gate - vts) / (eta * vt)))
+
+    below, limit = isub(vgs), isub(vts)
+    expected = below * limit / (below + limit)
+    assert (below / expected - 1 > 0.05) is saturation
+    assert (1 - math.exp(-vds / vt) < 0.6) is not saturation
+    current = thesis.channel_current("classical", PARAMETERS, vgs, vds, vsb, temperature, width, LENGTH)
+    assert current == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_current_is_zero_at_zero_drain_voltage():
+    currents = thesis.channel_current("improved", PARAMETERS, numpy.array([-0.2, 0.3]), 0.0, 0.0, 300.0,
+                                      0.42e-6, LENGTH)
+    assert numpy.array_equal(currents, [0.0, 0.0])
+
+
+def test_current_broadcasts_over_bias_and_temperature():
+    temperatures = thesis.kelvin(numpy.array([-55.0, 50.0, 175.0]))[:, None, None]
+    vds = numpy.array([0.1, 1.8])[:, None]
+    vgs = numpy.linspace(-0.4, 0.3, 5)
+    currents = thesis.channel_current("capacitive", PARAMETERS, vgs, vds, 0.4, temperatures, 0.42e-6, LENGTH)
+    single = thesis.channel_current("capacitive", PARAMETERS, vgs[3], 1.8, 0.4, temperatures[2, 0, 0],
+                                    0.42e-6, LENGTH)
+    assert currents.shape == (3, 2, 5)
+    assert currents[2, 1, 3] == pytest.approx(single, rel=1e-12, abs=0)
+    assert numpy.all(numpy.diff(currents, axis=0) > 0) and numpy.all(numpy.diff(currents, axis=2) > 0)
+
+
+# domains
+
+def _at_the_source():
+    # drain voltage that moves the minimum onto the source, B (cosh(L/l) - 1)
+    return 0.4 * (math.cosh(LENGTH / 30e-9) - 1)
+
+
+def _no_stationary_point():
+    # drain voltage past which eq. 2.19 has no zero slope at any x, B (e^(L/l) - 1)
+    return 0.4 * math.expm1(LENGTH / 30e-9)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: thesis.improved_multiplier(0.1, LENGTH, LENGTH), "xo outside 0 < xo < Leff"),
+    (lambda: thesis.capacitive_multiplier(0.1, 0.0, LENGTH), "xo outside 0 < xo < Leff"),
+    (lambda: thesis.minimum_point(LENGTH, 30e-9, 1.0, _at_the_source() * 1.001, 0.0, 0.6), "xo outside"),
+    (lambda: thesis.minimum_point(LENGTH, 30e-9, 1.0, _no_stationary_point() * 1.001, 0.0, 0.6),
+     "no stationary point"),
+    (lambda: thesis.minimum_point(LENGTH, 30e-9, 1.0, 0.5, 0.0, 1.0), "no barrier at the source"),
+    (lambda: thesis.minimum_point(LENGTH, 30e-9, 1.0, -0.01, 0.0, 0.6), "Vds must not be negative"),
+    (lambda: thesis.classical_ideality(0.6, 0.0, 0.4, -0.6001), "1.5 phiF \\+ Vsb"),
+    (lambda: thesis.dibl(0.08, 0.01, 0.4, -0.8), "2 phiF \\+ Vsb"),
+    (lambda: thesis.surface_potential(-0.4, 0.5, 0.4, 0.0), "psi0 of eq. 2.28"),
+    (lambda: thesis.fermi_potential(1.4e16, 300.15), "substrate doping must exceed ni"),
+    (lambda: thesis.thermal_voltage(0.0), "temperature must be positive"),
+    (lambda: thesis.characteristic_length(4e-9, 80e-9, 0.0), "fudge factor must be positive"),
+    (lambda: thesis.channel_current("classical", PARAMETERS, 0.0, -0.1, 0.0, 300.0, 0.42e-6, LENGTH),
+     "Vds must not be negative"),
+], ids=["xo at Leff", "xo at 0", "minimum past the source", "Vds past the barrier", "psiL above Vbi", "negative Vds", "classical root",
+        "sigma root", "psi0", "doping below ni", "zero kelvin", "zero fudge", "negative Vds in the current"])
+def test_outside_the_domain_fails(call, message):
+    with pytest.raises(thesis.DomainError, match=message):
+        call()
+
+
+def test_just_inside_the_limits_passes():
+    assert thesis.improved_multiplier(0.1, LENGTH * (1 - 1e-9), LENGTH) > 1
+    assert thesis.capacitive_multiplier(0.1, LENGTH * 1e-9, LENGTH) > 1
+    assert 0 < thesis.minimum_point(LENGTH, 30e-9, 1.0, _at_the_source() * 0.999, 0.0, 0.6) < 1e-9
+    assert thesis.surface_potential(-0.299, 0.5, 0.4, 0.0) > 0
+
+
+def test_domain_error_names_the_count_and_first_point():
+    with pytest.raises(thesis.DomainError, match=r"xo outside 0 < xo < Leff: 2 of 3 points, first at 0\b"):
+        thesis.improved_multiplier(0.1, numpy.array([0.0, 0.05e-6, LENGTH]), LENGTH)
+
+
+@pytest.mark.parametrize("parameters, form, message", [
+    ({name: value for name, value in PARAMETERS.items() if name != "fudge"}, "improved",
+     "improved form: no parameter fudge"),
+    ({**PARAMETERS, "gamma": float("nan")}, "classical", "parameter gamma must be finite"),
+    (PARAMETERS, "kang", "unknown ideality form 'kang'"),
+    ([0.6, 0.02], "classical", "parameters must be a mapping"),
+], ids=["missing", "not a number", "unknown form", "not a mapping"])
+def test_missing_or_garbled_parameters_fail(parameters, form, message):
+    with pytest.raises(DeviceError, match=message):
+        thesis.channel_current(form, parameters, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH)
+
+
+def test_classical_form_needs_no_fudge_factor():
+    kept = {name: value for name, value in PARAMETERS.items() if name not in thesis.POINT_PARAMETERS}
+    assert thesis.channel_current("classical", kept, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH) > 0
