@@ -8,6 +8,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/gileak.toml
 
 export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
 CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80

@@ -278,27 +278,33 @@ A junction of zero area, as every diffusion of the plain hd netlist is, has the 
 State of the fit
 ----------------
 
-The fit stage, its form choice and its gate are not built yet. A fit of the four forms to the
-channel current of nfet_01v8 and pfet_01v8_hvt (W 0.42 um, L 0.15 um) over the fit-set
-temperatures (lmfit, fixed starting values, at most 3000 evaluations, run on the device tables of
-the same run and not committed) gave these shares of the off-region points within 5 % or 0.56 pA
-at the hot corners. Every form passed at -40 and 25 C, where every off-region current is below
-11.2 pA and the floor decides.
+``gileak/devices/fit.py`` holds the fit, and ``make lib`` does not run it yet, because it misses its
+gate at the hot corners. It fits the channel current of each flavour to ``id`` in log space over the
+fit-set temperatures (Vgs -0.4 to 0.6 V on a 0.05 V grid and at 0.8 and 1.0 V, every Vds and Vsb,
+points above 1e-16 A), with lmfit, fixed starting values and at most 3000 evaluations. Each of the
+four forms is fitted on one geometry a flavour and scored by leaving one fit temperature out, and
+the best is fitted to every geometry. The GIDL part is the edge law above. Every form carries seven
+options beyond the thesis: slope body terms free of the threshold's gamma and Gamma, phiF and Vbi
+held at TNOM, an EKV-type joining of the regions in place of the Ilimit term, eta times (1 + etaD
+Vds), an output factor 1 + a (1 + b Vsb) Vds / Vt, a DIBL term quadratic in Vds, and psi0 held at
+1.5 phiF + Vsb, since psi0 of eq. 2.28 reaches zero inside the off region for the kit's thresholds.
 
-================================  ==================  ==================
-Form                              125 C               150 C
-================================  ==================  ==================
-nfet_01v8, capacitive, thesis     99.96 %             98.93 %
-nfet_01v8, capacitive, additions  100 %               100 %
-pfet_01v8_hvt, coupling, thesis   100 %               99.01 %
-pfet_01v8_hvt, any, additions     99.89 to 99.92 %    98.67 to 98.89 %
-================================  ==================  ==================
+Run on the device tables of a ``make lib`` run of commit 5d2839c (scratch output, not committed),
+it took 6.3 CPU-minutes for 184 fits. The table gives the worst off-region error of the channel part
+over all geometries, as a share of its bound (5 % or 0.56 pA); above 1 misses.
 
-The additions are six: slope body terms free of the threshold's gamma and Gamma, phiF and Vbi held
-at TNOM, an EKV-type joining of the regions in place of the Ilimit term, eta times (1 + etaD Vds),
-an output factor 1 + a (1 + b Vsb) Vds / Vt, and a DIBL term quadratic in Vds. With them the
-nfet_01v8 fit passes the off-region gate at every corner, and removing any one of them fails it at
-150 C. pfet_01v8_hvt still misses at 150 C, by a curvature in Vgs within each curve and a Vsb and
-temperature structure in the prefactor that the thesis's terms do not follow. psi0 of eq. 2.28
-reaches zero inside the off region for the kit's thresholds, so these fits held psi0 at 1.5 phiF +
-Vsb.
+==================  ===========  ======  ======  ======  ======  ==================
+Flavour             Form chosen  -40 C   25 C    125 C   150 C   GIDL, worst share
+==================  ===========  ======  ======  ======  ======  ==================
+nfet_01v8           capacitive   0.000   0.011   1.19    2.11    absent from card
+pfet_01v8           classical    0.86    12.5    12.0    16.8    0.010
+nfet_01v8_lvt       classical    0.005   0.67    3.32    4.09    absent from card
+pfet_01v8_hvt       coupling     0.000   0.001   5.26    5.45    below 0.001
+special_nfet_01v8   capacitive   0.000   0.002   1.03    1.09    absent from card
+==================  ===========  ======  ======  ======  ======  ==================
+
+The cells' nfet_01v8 geometry (W 0.42 um, L 0.15 um) passes at every corner (0.51 and 0.89 at 125
+and 150 C), and the GIDL part passes everywhere. Nearly every worst point lies at Vgs 0 and mostly
+at Vds 1.8 V, where the model is 10 to 25 % low, and pfet_01v8 is not followed at all (rms of the
+log error 0.65). The model needs more work in the region where subthreshold meets moderate
+inversion before the stage can join ``make lib``.

@@ -548,3 +548,18 @@ def test_ci_sweep_holds_every_temperature_for_the_cell_geometries(kit, records):
         flavour = model.replace("sky130_fd_pr__", "")
         planned = {(round(g.w, 6), round(g.l, 6)) for g in geometry.plan(kit, records[flavour]) if g.cell}
         assert planned == geometries, flavour
+
+
+# a table is confirmed by the key of the sweep job that the plan of today would run
+def test_table_of_todays_sweep_is_confirmed_and_another_is_stale(kit, records, tmp_path):
+    flavour = records["special_nfet_01v8"]
+    plan = geometry.plan(kit, flavour)
+    today = spice.job_key(sweep.job(kit, flavour, plan, sweep.Axes())[0], kit)
+    data = replace(synthetic(), flavour="special_nfet_01v8", job_key=today)
+    path = tmp_path / "devices" / "special_nfet_01v8.npz"
+    table.write(data, path)
+    assert table.read(path).job_key == today
+    assert sweep.confirm(kit, "special_nfet_01v8", tmp_path).job_key == today
+    table.write(replace(data, job_key="0" * 64), path)
+    with pytest.raises(DeviceError, match="stale"):
+        sweep.confirm(kit, "special_nfet_01v8", tmp_path)

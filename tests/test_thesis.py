@@ -224,3 +224,98 @@ def test_missing_or_garbled_parameters_fail(parameters, form, message):
 def test_classical_form_needs_no_fudge_factor():
     kept = {name: value for name, value in PARAMETERS.items() if name not in thesis.POINT_PARAMETERS}
     assert thesis.channel_current("classical", kept, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH) > 0
+
+
+# additions outside the thesis
+
+ADDED = {**PARAMETERS, "vfb": -1.0, "slope_gamma": 0.9, "slope_nonuniform": -0.05, "slope_drain": 0.2,
+         "output": 0.01, "output_body": 0.5, "dibl_square": 0.03}
+
+
+def _ni(temperature):
+    vt = 1.380649e-23 * temperature / Q
+    gap = 1.16 - 7.02e-4 * temperature ** 2 / (temperature + 1108)
+    gap_reference = 1.16 - 7.02e-4 * 300.15 ** 2 / (300.15 + 1108)
+    return 1.45e16 * (temperature / 300.15) ** 1.5 * math.exp(gap_reference / (2 * VT_REFERENCE) - gap / (2 * vt))
+
+
+def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
+    """The classical form with the named additions, written out; mutation breaks one addition's formula."""
+    p = ADDED
+    width = 0.42e-6
+    vt = 1.380649e-23 * temperature / Q
+    frozen = "nominal_potentials" in additions and mutation != "nominal_potentials"
+    potential_temperature = 298.15 if frozen else temperature
+    phi_f = 1.380649e-23 * potential_temperature / Q * math.log(p["nsub"] / _ni(potential_temperature))
+    gamma, nonuniform = p["gamma"], p["nonuniform"]
+    if "slope_body" in additions:
+        gamma, nonuniform = p["slope_gamma"], p["slope_nonuniform"]
+        if mutation == "slope_body":
+            gamma, nonuniform = nonuniform, gamma
+    eta = 1 + gamma / (2 * math.sqrt(1.5 * phi_f + vsb)) - nonuniform
+    if "drain_slope" in additions:
+        eta *= 1 + (2 if mutation == "drain_slope" else 1) * p["slope_drain"] * vds
+    vfb = p["vfb"] + p["threshold_tc"] * (temperature / 298.15 - 1)
+    band = 2 * phi_f + vsb
+    sigma = p["dibl_root"] * math.sqrt(band) - p["dibl_linear"] * band
+    vts = vfb + 2 * phi_f + p["gamma"] * math.sqrt(band) - p["nonuniform"] * band - sigma * vds
+    if "dibl_square" in additions:
+        vts -= (2 if mutation == "dibl_square" else 1) * p["dibl_square"] * vds ** 2
+    depletion = math.sqrt(2 * EPS_SI * band / (Q * p["nsub"]))
+    vth0 = vfb + Q * p["nsub"] * depletion * p["tox"] / EPS_OX + 2 * phi_f
+    mobility = p["mobility"] * (temperature / 298.15) ** p["mobility_exponent"]
+
+    def prefactor(gate):
+        if "held_potential" in additions:
+            psi0 = (1.5 * phi_f + vsb) * (2 if mutation == "held_potential" else 1)
+        else:
+            psi0 = gate - vth0 + 2 * phi_f + vsb
+        return width / LENGTH * mobility * vt ** 2 * math.sqrt(2 * Q * EPS_SI * p["nsub"] * band) / (2 * psi0)
+
+    if "joining" in additions:
+        half = 1 if mutation == "joining" else 2
+        u = (vgs - vts) / (eta * vt)
+        forward = math.log1p(math.exp(u / half))
+        reverse = math.log1p(math.exp((u - vds / vt) / half))
+        current = prefactor(vgs) * (forward ** 2 - reverse ** 2)
+    else:
+        drain = 1 - math.exp(-vds / vt)
+        below = prefactor(vgs) * drain * math.exp((vgs - vts) / (eta * vt))
+        limit = prefactor(vts) * drain
+        current = below * limit / (below + limit)
+    if "output" in additions:
+        first, second = (vds, vsb) if mutation == "output" else (vsb, vds)
+        current *= 1 + p["output"] * (1 + p["output_body"] * first) * second / vt
+    return current
+
+
+@pytest.mark.parametrize("addition", list(thesis.ADDITIONS))
+def test_each_addition_at_one_point_against_its_formula(addition):
+    # near threshold, so that the joining and the limit term part; psi0 of eq. 2.28 stays positive there
+    vgs, vds, vsb, temperature = 0.35, 0.4, 1.2, 400.0
+    additions = (addition,)
+    expected = _added_current(vgs, vds, vsb, temperature, additions)
+    current = thesis.channel_current("classical", ADDED, vgs, vds, vsb, temperature, 0.42e-6, LENGTH, additions)
+    assert current == pytest.approx(expected, rel=1e-9, abs=0)
+    # a factor of 2 or swapped arguments in the addition, or its absence, moves the current by more than 1 %
+    assert current != pytest.approx(_added_current(vgs, vds, vsb, temperature, additions, addition), rel=1e-2, abs=0)
+    assert current != pytest.approx(_added_current(vgs, vds, vsb, temperature, ()), rel=1e-2, abs=0)
+
+
+def test_all_additions_together_and_in_the_off_region():
+    additions = tuple(thesis.ADDITIONS)
+    for vgs, vds, vsb, temperature in ((0.35, 0.4, 1.2, 400.0), (-0.4, 1.8, 0.0, 218.15), (0.0, 0.01, 1.8, 448.15)):
+        expected = _added_current(vgs, vds, vsb, temperature, additions)
+        current = thesis.channel_current("classical", ADDED, vgs, vds, vsb, temperature, 0.42e-6, LENGTH, additions)
+        assert current == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_joining_is_zero_at_zero_drain_voltage_and_needs_its_parameters():
+    currents = thesis.channel_current("coupling", ADDED, numpy.array([-0.2, 1.0]), 0.0, 0.0, 300.0, 0.42e-6, LENGTH,
+                                      ("joining", "held_potential"))
+    assert numpy.array_equal(currents, [0.0, 0.0])
+    with pytest.raises(DeviceError, match="classical form: no parameter output_body"):
+        thesis.channel_current("classical", {**PARAMETERS, "output": 0.1}, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH,
+                               ("output",))
+    with pytest.raises(DeviceError, match="unknown addition 'ekv'"):
+        thesis.channel_current("classical", ADDED, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH, ("ekv",))

@@ -167,7 +167,7 @@ def read(path, temperature_set=None):
         extrapolated=values["extrapolated"].astype(bool), vsb=values["vsb"], vds=values["vds"],
         vgs=values["vgs"], off_gate=values["off_gate"], currents=values["currents"], slice=values["slice"],
         ngspice=str(values["ngspice"]), gmin=float(values["gmin"]), abstol=float(values["abstol"]),
-        quantities=quantities, sign_convention=str(values["sign_convention"]))
+        quantities=quantities, sign_convention=str(values["sign_convention"]), job_key=str(values["job_key"]))
     if temperature_set is None:
         return table
     if temperature_set not in (FIT, VALIDATION):

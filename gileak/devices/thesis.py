@@ -32,6 +32,18 @@ PARAMETERS = ("vfb", "threshold_tc", "nsub", "gamma", "nonuniform", "dibl_root",
               "mobility", "mobility_exponent", "tox")
 POINT_PARAMETERS = ("ndiff", "fudge", "fudge_slope")
 
+# Additions outside the thesis that the device fit needs, each with the parameters it brings. held_potential
+# replaces psi0 of eq. 2.28 by 1.5 phiF + Vsb, the others are described in channel_current.
+ADDITIONS = {
+    "slope_body": ("slope_gamma", "slope_nonuniform"),
+    "nominal_potentials": (),
+    "joining": (),
+    "drain_slope": ("slope_drain",),
+    "output": ("output", "output_body"),
+    "dibl_square": ("dibl_square",),
+    "held_potential": (),
+}
+
 
 class DomainError(DeviceError):
     pass
@@ -193,12 +205,16 @@ def capacitive_multiplier(sigma, xo, length):
     return 1 + 2 / 3 * sigma * length ** 2 / (xo * (length - xo))
 
 
-def _values(parameters, form):
+def _values(parameters, form, additions=()):
     if form not in FORMS:
         raise DeviceError(f"unknown ideality form '{form}' (known: {', '.join(FORMS)})")
     if not isinstance(parameters, Mapping):
         raise DeviceError(f"parameters must be a mapping of names to values, not {type(parameters).__name__}")
+    unknown = [name for name in additions if name not in ADDITIONS]
+    if unknown:
+        raise DeviceError(f"unknown addition '{unknown[0]}' (known: {', '.join(ADDITIONS)})")
     names = PARAMETERS + (POINT_PARAMETERS if form in ("improved", "capacitive") else ())
+    names += tuple(name for addition in additions for name in ADDITIONS[addition])
     missing = [name for name in names if name not in parameters]
     if missing:
         raise DeviceError(f"{form} form: no parameter {', '.join(missing)}")
@@ -210,8 +226,11 @@ def _values(parameters, form):
     return SimpleNamespace(**values)
 
 
-def _ideality(form, p, phi_f, vds, vsb, length, temperature):
-    classical = classical_ideality(p.gamma, p.nonuniform, phi_f, vsb)
+def _ideality(form, p, phi_f, vds, vsb, length, temperature, slope_body=False):
+    if slope_body:
+        classical = classical_ideality(p.slope_gamma, p.slope_nonuniform, phi_f, vsb)
+    else:
+        classical = classical_ideality(p.gamma, p.nonuniform, phi_f, vsb)
     if form == "classical":
         return classical
     sigma = dibl(p.dibl_root, p.dibl_linear, phi_f, vsb)
@@ -282,27 +301,72 @@ def saturated(isub, ilimit):
     return numpy.where(total > 0, isub * ilimit / numpy.where(total > 0, total, 1.0), 0.0)
 
 
-def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length):
+def joined_current(prefactor, vgs, vts, eta, vds, temperature):
+    """EKV-type joining of the regions, prefactor (F^2 - R^2) in A.
+
+    F = ln(1 + exp(u / 2)) and R = ln(1 + exp((u - Vds / Vt) / 2)) with u = (Vgs - VTs) / (eta Vt). Below
+    threshold this is prefactor exp(u) (1 - exp(-Vds / Vt)), the Isub of eq. 2.41 with the prefactor of its
+    psi0, and it is exactly zero at Vds = 0."""
+    vds = numpy.asarray(vds, dtype=float)
+    _require(vds >= 0, "Vds must not be negative", vds)
+    _positive("ideality factor", eta)
+    vt = thermal_voltage(temperature)
+    u = (vgs - vts) / (eta * vt)
+    forward = numpy.logaddexp(0, u / 2)
+    reverse = numpy.logaddexp(0, (u - vds / vt) / 2)
+    return prefactor * (forward - reverse) * (forward + reverse)
+
+
+def output_factor(output, output_body, vds, vsb, temperature):
+    """1 + a (1 + b Vsb) Vds / Vt."""
+    return 1 + output * (1 + output_body * numpy.asarray(vsb, dtype=float)) * vds / thermal_voltage(temperature)
+
+
+def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length, additions=()):
     """Channel current magnitude in A, eqs. 2.40 to 2.42.
 
     Bias in V (magnitudes for a pfet), temperature in K, width and Leff in m. The flat-band
     voltage moves by threshold_tc (T / NOMINAL - 1) and the mobility by (T / NOMINAL)^mobility_exponent.
+
+    additions names options outside the thesis (see ADDITIONS). slope_body takes the body terms of
+    eq. 2.5 from slope_gamma and slope_nonuniform instead of the threshold's gamma and Gamma.
+    nominal_potentials holds phiF and Vbi at NOMINAL, as the kit's BSIM4 cards do, while Vt, the
+    flat-band voltage and the mobility still follow the temperature. joining replaces the Ilimit term
+    of eq. 2.40 by joined_current. drain_slope multiplies eta by 1 + slope_drain Vds, dibl_square
+    lowers VTs by dibl_square Vds^2, and output multiplies the current by output_factor.
     """
-    p = _values(parameters, form)
+    p = _values(parameters, form, additions)
     _positive("channel length", length)
     temperature = numpy.asarray(temperature, dtype=float)
-    phi_f = fermi_potential(p.nsub, temperature)
-    eta = _ideality(form, p, phi_f, vds, vsb, length, temperature)
+    potential_temperature = numpy.full(temperature.shape, NOMINAL) if "nominal_potentials" in additions \
+        else temperature
+    phi_f = fermi_potential(p.nsub, potential_temperature)
+    eta = _ideality(form, p, phi_f, vds, vsb, length, potential_temperature, "slope_body" in additions)
+    if "drain_slope" in additions:
+        eta = eta * (1 + p.slope_drain * numpy.asarray(vds, dtype=float))
 
     vfb = p.vfb + p.threshold_tc * (temperature / NOMINAL - 1)
     sigma = dibl(p.dibl_root, p.dibl_linear, phi_f, vsb)
     vts = threshold(vfb, phi_f, p.gamma, p.nonuniform, sigma, vsb, vds)
+    if "dibl_square" in additions:
+        vts = vts - p.dibl_square * numpy.asarray(vds, dtype=float) ** 2
     vth0 = long_threshold(vfb, p.nsub, phi_f, vsb, p.tox)
     mobility = p.mobility * (temperature / NOMINAL) ** p.mobility_exponent
+    factor = output_factor(p.output, p.output_body, vds, vsb, temperature) if "output" in additions else 1.0
 
-    def current(gate):
-        psi0 = surface_potential(gate, vth0, phi_f, vsb)
-        return subthreshold_current(width, length, mobility, temperature, p.nsub, phi_f, vsb, psi0, vds,
-                                    gate, vts, eta)
+    def psi0(gate):
+        if "held_potential" in additions:
+            return long_channel_potential(phi_f, vsb)
+        return surface_potential(gate, vth0, phi_f, vsb)
 
-    return saturated(current(numpy.asarray(vgs, dtype=float)), current(vts))
+    # eq. 2.41 with psi0 taken at one gate voltage and the exponent at another
+    def current(gate, drain, potential_gate):
+        return subthreshold_current(width, length, mobility, temperature, p.nsub, phi_f, vsb, psi0(potential_gate),
+                                    drain, gate, vts, eta)
+
+    vgs = numpy.asarray(vgs, dtype=float)
+    if "joining" in additions:
+        # the prefactor of eq. 2.41 alone: its drain term at Vds -> infinity and its exponent at VTs
+        prefactor = current(vts, numpy.inf, vgs)
+        return factor * joined_current(prefactor, vgs, vts, eta, vds, temperature)
+    return factor * saturated(current(vgs, vds, vgs), current(vts, vds, vts))

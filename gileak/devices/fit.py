@@ -1,0 +1,591 @@
+"""Device fit: the channel current of each flavour on the thesis's forms, the GIDL law, and their gate."""
+
+import json
+import math
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import lmfit
+import numpy
+
+from ..report import rst_table
+from . import FLAVOURS, DeviceError, gidl, sweep, thesis
+from .table import FIT, VALIDATION
+
+# every addition of thesis.py, psi0 held at 1.5 phiF + Vsb among them
+ADDITIONS = tuple(thesis.ADDITIONS)
+
+# regions of the main array, Vgs in V
+VALIDATED = (-0.4, 0.6)
+OFF_REGION = (-0.4, 0.0)
+
+# The fit takes the validated range on a 0.05 V grid, every fifth point of the table's 0.01 V sweep,
+# and two gate voltages above threshold for the joining term. With 1.2, 1.5 and 1.8 V as well, strong
+# inversion, which the thesis does not model, pulled the fit of nfet_01v8 W 0.42 um, L 0.15 um past the
+# gate at 125 and 150 C.
+FIT_GATE_STEP = 0.05
+ABOVE_THRESHOLD = (0.8, 1.0)
+FLOOR = 1e-16                   # A, smallest id the fit takes, where its log still means anything
+
+# gate of the channel part
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND = 0.56e-12       # A
+
+EVALUATIONS = 3000
+
+# residual of a point where the trial parameters leave the model's domain
+PENALTY = 50.0
+
+# the cells' own geometry, where a flavour has it
+COMPARED = (0.42, 0.15)
+
+GIDL_PARTS = ("igidl", "igisl")
+
+
+# points and parameters
+
+@dataclass(frozen=True)
+class Device:
+    """Fixed values of one geometry from the flavour's card, in m and m^-3."""
+    w: float                # um, drawn
+    l: float                # um, drawn
+    width: float            # Weff
+    length: float           # Leff
+    tox: float
+    ndiff: float
+
+    def label(self):
+        return f"W {self.w:g} um, L {self.l:g} um"
+
+
+def devices(cards, data):
+    """The Device of each geometry of the table, in table order."""
+    found = []
+    for w, l in zip(data.w_um, data.l_um):
+        card = cards.at(float(w), float(l))
+        tox = cards.raw(float(w), float(l), "toxe", 30e-10)
+        ndiff = cards.raw(float(w), float(l), "nsd", 1e20) * 1e6
+        found.append(Device(float(w), float(l), card.weff, card.leff, tox, ndiff))
+    return found
+
+
+def _between(values, low, high):
+    return (values >= low - 1e-9) & (values <= high + 1e-9)
+
+
+def fit_gates(vgs):
+    """Indices of the Vgs axis that the channel fit takes."""
+    steps = vgs / FIT_GATE_STEP
+    on_grid = numpy.isclose(steps, numpy.round(steps), rtol=0, atol=1e-6) & _between(vgs, *VALIDATED)
+    above = numpy.zeros(len(vgs), dtype=bool)
+    for gate in ABOVE_THRESHOLD:
+        found = numpy.flatnonzero(numpy.isclose(vgs, gate, rtol=0, atol=1e-9))
+        if len(found) != 1:
+            raise DeviceError(f"the device table has no Vgs {gate:g} V, which the channel fit needs")
+        above[found] = True
+    return numpy.flatnonzero(on_grid | above)
+
+
+def region_gates(vgs):
+    return numpy.flatnonzero(_between(vgs, *VALIDATED))
+
+
+@dataclass(frozen=True)
+class Points:
+    """Bias, temperature and id of one geometry, flattened."""
+    celsius: numpy.ndarray
+    vsb: numpy.ndarray
+    vds: numpy.ndarray
+    vgs: numpy.ndarray
+    measured: numpy.ndarray
+
+    def where(self, keep):
+        return Points(*(getattr(self, name)[keep] for name in ("celsius", "vsb", "vds", "vgs", "measured")))
+
+
+def points(data, index, gates):
+    celsius, vsb, vds, vgs = numpy.meshgrid(data.temperature_c, data.vsb, data.vds, data.vgs[gates], indexing="ij")
+    measured = data.currents[index][:, :, :, gates, data.quantity("id")]
+    return Points(celsius.ravel(), vsb.ravel(), vds.ravel(), vgs.ravel(), measured.ravel())
+
+
+def parameters(form, device, polarity):
+    """Fixed starting values and bounds of one form's parameters."""
+    p = lmfit.Parameters()
+    p.add("vfb", -0.5 if polarity > 0 else -0.25, min=-3, max=2)
+    p.add("threshold_tc", -0.3, min=-2, max=1)
+    p.add("log_nsub", 23.23, min=21.5, max=24.5)
+    p.add("gamma", 0.3, min=0, max=3)
+    p.add("nonuniform", 0.0, min=-0.5, max=0.5)
+    p.add("dibl_root", 0.05, min=0, max=1)
+    p.add("dibl_linear", 0.0, min=-0.5, max=0.5)
+    p.add("log_mobility", -1.5, min=-5, max=1)
+    p.add("mobility_exponent", -1.5, min=-4, max=2)
+    p.add("tox", device.tox, vary=False)
+    p.add("ndiff", device.ndiff, vary=False)
+    if form in ("improved", "capacitive"):
+        p.add("fudge", 1.0, min=0.05, max=20)
+        p.add("fudge_slope", 0.0, min=-3, max=3)
+    p.add("slope_gamma", 0.3, min=-3, max=3)
+    p.add("slope_nonuniform", 0.0, min=-1, max=1)
+    p.add("slope_drain", 0.0, min=-1, max=1)
+    p.add("dibl_square", 0.0, min=-0.5, max=0.5)
+    p.add("output", 0.0, min=0, max=2)
+    p.add("output_body", 0.0, min=-0.5, max=5)
+    return p
+
+
+def model_values(p):
+    """The model's parameters from the fit's, whose doping and mobility are decades."""
+    values = {name: float(value) for name, value in p.valuesdict().items()}
+    values["nsub"] = 10 ** values.pop("log_nsub")
+    values["mobility"] = 10 ** values.pop("log_mobility")
+    return values
+
+
+def current(form, values, device, at):
+    return thesis.channel_current(form, values, at.vgs, at.vds, at.vsb, thesis.kelvin(at.celsius), device.width,
+                                  device.length, ADDITIONS)
+
+
+# channel fit
+
+@dataclass
+class ChannelFit:
+    flavour: str
+    device: Device
+    form: str
+    values: dict
+    evaluations: int
+    points: int
+    temperatures: tuple     # C
+    rms_log: float          # of ln(model / table) on the fit points
+    worst_log: float
+
+    def summary(self):
+        return {"w_um": self.device.w, "l_um": self.device.l, "form": self.form, "parameters": self.values,
+                "evaluations": self.evaluations, "points": self.points, "temperatures_c": list(self.temperatures),
+                "rms_ln_error": self.rms_log, "worst_ln_error": self.worst_log,
+                "weff_m": self.device.width, "leff_m": self.device.length}
+
+
+def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS):
+    """One form fitted in log space to the points of `at` above FLOOR."""
+    at = at.where(at.measured > FLOOR)
+    if not at.measured.size:
+        raise DeviceError(f"{flavour} {device.label()}: no channel current above {FLOOR:g} A to fit")
+    log_measured = numpy.log(at.measured)
+    penalty = numpy.full(log_measured.shape, PENALTY)
+
+    def residual(p):
+        try:
+            model = current(form, model_values(p), device, at)
+        except thesis.DomainError:
+            return penalty
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            error = numpy.log(model) - log_measured
+        return numpy.where(numpy.isfinite(error), error, PENALTY)
+
+    result = lmfit.minimize(residual, parameters(form, device, polarity), method="least_squares",
+                            max_nfev=evaluations, x_scale="jac")
+    if not result.success:
+        raise DeviceError(f"{flavour} {device.label()}: the channel fit of the {form} form did not converge "
+                          f"within {evaluations} evaluations ({result.message})")
+    values = model_values(result.params)
+    try:
+        error = numpy.log(current(form, values, device, at)) - log_measured
+    except thesis.DomainError as problem:
+        raise DeviceError(f"{flavour} {device.label()}: the fitted {form} form leaves its domain on its own "
+                          f"fit points: {problem}") from None
+    return ChannelFit(flavour, device, form, values, int(result.nfev), int(at.measured.size),
+                      tuple(float(t) for t in numpy.unique(at.celsius)),
+                      float(numpy.sqrt(numpy.mean(error ** 2))), float(numpy.max(numpy.abs(error))))
+
+
+# form choice
+
+@dataclass
+class Choice:
+    device: Device
+    form: str
+    fits: dict              # form: ChannelFit on every fit temperature
+    scores: dict            # form: {left-out temperature: rms ln error there}
+    count: int              # fits made
+
+    def mean(self, form):
+        return float(numpy.mean(list(self.scores[form].values())))
+
+    def summary(self):
+        return {"w_um": self.device.w, "l_um": self.device.l, "chosen": self.form,
+                "score": "rms of ln error at the left-out fit temperature, mean over the five folds",
+                "forms": {form: {**self.fits[form].summary(),
+                                 "left_out": {f"{t:g}": s for t, s in self.scores[form].items()},
+                                 "mean_score": self.mean(form)} for form in self.fits}}
+
+
+def compared_geometry(data):
+    """The cells' W 0.42 um, L 0.15 um where the flavour has it, else its first geometry."""
+    found = numpy.flatnonzero(numpy.isclose(data.w_um, COMPARED[0], rtol=0, atol=1e-9)
+                              & numpy.isclose(data.l_um, COMPARED[1], rtol=0, atol=1e-9))
+    return int(found[0]) if len(found) else 0
+
+
+def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS):
+    """Each form fitted to one geometry, and the form of smallest mean leave-one-out score.
+
+    Only the fit set is read: each fit temperature in turn is left out, the form fitted on the other
+    four and scored on it."""
+    data = data.only(FIT)
+    at = points(data, index, fit_gates(data.vgs))
+    temperatures = [float(t) for t in data.temperature_c]
+    fits, scores, count = {}, {}, 0
+    for form in forms:
+        fits[form] = fit_channel(data.flavour, data.polarity, form, device, at, evaluations)
+        count += 1
+        scores[form] = {}
+        for left in temperatures:
+            trained = fit_channel(data.flavour, data.polarity, form, device, at.where(at.celsius != left),
+                                  evaluations)
+            count += 1
+            scored = at.where((at.celsius == left) & (at.measured > FLOOR))
+            try:
+                error = numpy.log(current(form, trained.values, device, scored)) - numpy.log(scored.measured)
+                scores[form][left] = float(numpy.sqrt(numpy.mean(error ** 2)))
+            except thesis.DomainError:
+                scores[form][left] = math.inf
+    means = {form: float(numpy.mean(list(scores[form].values()))) for form in forms}
+    chosen = min(forms, key=lambda form: means[form])
+    if not math.isfinite(means[chosen]):
+        raise DeviceError(f"{data.flavour} {device.label()}: every form leaves its domain at a left-out temperature")
+    return Choice(device, chosen, fits, scores, count)
+
+
+def fit_flavour(data, flavour_devices, forms=thesis.FORMS, evaluations=EVALUATIONS):
+    """The form choice and the chosen form's fit to every geometry, from the fit set alone."""
+    data = data.only(FIT)
+    compared = compared_geometry(data)
+    choice = choose_form(data, flavour_devices[compared], compared, forms, evaluations)
+    gates = fit_gates(data.vgs)
+    fits, count = [], choice.count
+    for index, device in enumerate(flavour_devices):
+        if index == compared:
+            fits.append(choice.fits[choice.form])
+            continue
+        fits.append(fit_channel(data.flavour, data.polarity, choice.form, device, points(data, index, gates),
+                                evaluations))
+        count += 1
+    return choice, fits, count
+
+
+# gate
+
+@dataclass(frozen=True)
+class Verdict:
+    """Worst off-region point of one part, geometry and validation temperature."""
+    flavour: str
+    w: float
+    l: float
+    temperature: float
+    part: str           # channel or gidl
+    quantity: str       # id, igidl or igisl
+    vsb: float
+    vds: float
+    vgs: float
+    fitted: float       # A
+    measured: float     # A
+    bound: float        # A
+
+    @property
+    def ratio(self):
+        return abs(self.fitted - self.measured) / self.bound
+
+    @property
+    def passed(self):
+        return self.ratio <= 1
+
+    def describe(self):
+        state = "passed" if self.passed else "missed"
+        return (f"{self.flavour} W {self.w:g} um, L {self.l:g} um at {self.temperature:g} C, {self.part} {state}: "
+                f"{self.quantity} at Vsb {self.vsb:g} V, Vds {self.vds:g} V, Vgs {self.vgs:g} V, fitted "
+                f"{self.fitted:.5g} A, table {self.measured:.5g} A, {self.ratio:.3g} times the bound")
+
+
+def channel_bound(measured):
+    return numpy.maximum(RELATIVE_BOUND * numpy.abs(measured), ABSOLUTE_BOUND)
+
+
+def channel_verdicts(data, fitted):
+    """One Verdict a geometry and validation temperature over the off region of id.
+
+    fitted holds the model's id at [geometry, temperature, Vsb, Vds, Vgs of region_gates] of the
+    validation set."""
+    data = data.only(VALIDATION)
+    gates = region_gates(data.vgs)
+    if fitted.shape != data.currents.shape[:4] + (len(gates),):
+        raise DeviceError(f"{data.flavour}: fitted currents {fitted.shape} do not match the table")
+    off = numpy.flatnonzero(_between(data.vgs[gates], *OFF_REGION))
+    vsb, vds, vgs = numpy.meshgrid(data.vsb, data.vds, data.vgs[gates][off], indexing="ij")
+    verdicts = []
+    for index, (w, l) in enumerate(zip(data.w_um, data.l_um)):
+        for t, temperature in enumerate(data.temperature_c):
+            measured = data.currents[index, t][:, :, gates[off], data.quantity("id")]
+            model = fitted[index, t][:, :, off]
+            ratios = numpy.abs(model - measured) / channel_bound(measured)
+            k = numpy.unravel_index(int(numpy.argmax(ratios)), ratios.shape)
+            verdicts.append(Verdict(data.flavour, float(w), float(l), float(temperature), "channel", "id",
+                                    float(vsb[k]), float(vds[k]), float(vgs[k]), float(model[k]),
+                                    float(measured[k]), float(channel_bound(measured[k]))))
+    return verdicts
+
+
+def gidl_verdicts(fitted, data):
+    """gidl.gate's worst point of both edges, one Verdict a geometry and validation temperature."""
+    verdicts = []
+    for found in gidl.gate(fitted, data):
+        worst = found.worst
+        verdicts.append(Verdict(found.flavour, found.w, found.l, found.temperature, "gidl", worst.quantity,
+                                worst.vsb, worst.vds, worst.vgs, worst.law, worst.table, worst.bound))
+    return verdicts
+
+
+def predict(data, fits):
+    """The fitted id at every validation point of the region, [geometry, temperature, Vsb, Vds, Vgs]."""
+    data = data.only(VALIDATION)
+    gates = region_gates(data.vgs)
+    celsius, vsb, vds, vgs = numpy.meshgrid(data.temperature_c, data.vsb, data.vds, data.vgs[gates], indexing="ij")
+    at = Points(celsius, vsb, vds, vgs, None)
+    fitted = []
+    for fit in fits:
+        try:
+            fitted.append(current(fit.form, fit.values, fit.device, at))
+        except thesis.DomainError as problem:
+            raise DeviceError(f"{data.flavour} {fit.device.label()}: the fitted {fit.form} form leaves its domain "
+                              f"at a validation point: {problem}") from None
+    return numpy.array(fitted)
+
+
+# outputs
+
+def _replace(path, write):
+    """Writes through a temporary name and a rename."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.stem}.{os.getpid()}.tmp{path.suffix}")
+    write(temporary)
+    os.replace(temporary, path)
+    return path
+
+
+@dataclass
+class Part:
+    """Validation points of one quantity, flattened, with the region each lies in."""
+    quantity: str
+    geometry: numpy.ndarray
+    celsius: numpy.ndarray
+    vsb: numpy.ndarray
+    vds: numpy.ndarray
+    vgs: numpy.ndarray
+    measured: numpy.ndarray
+    fitted: numpy.ndarray
+    bound: numpy.ndarray
+    gated: numpy.ndarray
+
+    @property
+    def share(self):
+        return (self.fitted - self.measured) / self.bound
+
+
+def _grid(data, fitted, quantity, gates, bound):
+    g, t, s, d, v = numpy.meshgrid(numpy.arange(len(data.w_um)), data.temperature_c, data.vsb, data.vds,
+                                   data.vgs[gates], indexing="ij")
+    measured = data.currents[..., data.quantity(quantity)][..., gates]
+    return Part(quantity, g.ravel(), t.ravel(), s.ravel(), d.ravel(), v.ravel(), measured.ravel(),
+                fitted.ravel(), bound(measured).ravel(), _between(v, *OFF_REGION).ravel())
+
+
+def validation_parts(data, fitted, gidl_fit):
+    """id and igidl on the main array and igisl on the off-gate slice, as the gates judge them."""
+    data = data.only(VALIDATION)
+    gates = region_gates(data.vgs)
+    parts = [_grid(data, fitted, "id", gates, channel_bound)]
+    if gidl_fit.absent:
+        return parts
+    vsb, vds, vgs = numpy.meshgrid(data.vsb, data.vds, data.vgs[gates], indexing="ij")
+    drain = numpy.array([gidl_fit.law(float(w), float(l)).drain(vgs, vds, vsb) for w, l in zip(data.w_um, data.l_um)])
+    drain = numpy.broadcast_to(drain[:, None], data.currents.shape[:4] + (len(gates),))
+    parts.append(_grid(data, drain, "igidl", gates, gidl.allowed))
+
+    g, t, s, o = numpy.meshgrid(numpy.arange(len(data.w_um)), data.temperature_c, data.vsb, data.off_gate,
+                                indexing="ij")
+    slice_vsb, slice_gate = numpy.meshgrid(data.vsb, data.off_gate, indexing="ij")
+    source = numpy.array([gidl_fit.law(float(w), float(l)).source(-slice_gate, 0.0, slice_vsb)
+                          for w, l in zip(data.w_um, data.l_um)])
+    source = numpy.broadcast_to(source[:, None], data.slice.shape[:4])
+    measured = data.slice[..., data.quantity("igisl")]
+    parts.append(Part("igisl", g.ravel(), t.ravel(), s.ravel(), numpy.zeros(o.size), -o.ravel(), measured.ravel(),
+                      source.ravel(), gidl.allowed(measured).ravel(), numpy.ones(o.size, dtype=bool)))
+    return parts
+
+
+def write_csv(data, parts, path):
+    header = "geometry,temperature_c,vsb_V,vds_V,vgs_V,part,measured_A,fitted_A,error_A,bound_A,result"
+    labels = numpy.array([f"W {w:g} um L {l:g} um" for w, l in zip(data.w_um, data.l_um)])
+
+    def write(temporary):
+        with open(temporary, "w") as handle:
+            handle.write(header + "\n")
+            for part in parts:
+                error = part.fitted - part.measured
+                result = numpy.where(~part.gated, "not gated",
+                                     numpy.where(numpy.abs(error) <= part.bound, "pass", "miss"))
+                names = labels[part.geometry]
+                handle.writelines(
+                    f"{names[k]},{part.celsius[k]:g},{part.vsb[k]:g},{part.vds[k]:g},{part.vgs[k]:.9g},"
+                    f"{part.quantity},{part.measured[k]:.6e},{part.fitted[k]:.6e},{error[k]:.6e},"
+                    f"{part.bound[k]:.6e},{result[k]}\n" for k in range(part.measured.size))
+
+    return _replace(path, write)
+
+
+def statistics(data, parts):
+    """Worst and median |error| over its bound, per geometry, temperature, quantity and region."""
+    rows = []
+    for index, (w, l) in enumerate(zip(data.w_um, data.l_um)):
+        for temperature in numpy.unique(parts[0].celsius):
+            for part in parts:
+                at = (part.geometry == index) & (part.celsius == temperature)
+                share = numpy.abs(part.share[at])
+                gated, reported = share[part.gated[at]], share[~part.gated[at]]
+                rows.append({"w_um": float(w), "l_um": float(l), "temperature_c": float(temperature),
+                             "quantity": part.quantity,
+                             "off_worst": float(gated.max()) if gated.size else None,
+                             "off_median": float(numpy.median(gated)) if gated.size else None,
+                             "on_worst": float(reported.max()) if reported.size else None,
+                             "on_median": float(numpy.median(reported)) if reported.size else None})
+    return rows
+
+
+def _number(value):
+    return "-" if value is None else f"{value:.3g}"
+
+
+def rst(data, form, rows):
+    title = f"{data.model}, channel form {form}"
+    text = (f"Worst and median |fitted - table| over the bound at the validation temperatures. The bound is "
+            f"{RELATIVE_BOUND:.0%} or {ABSOLUTE_BOUND * 1e12:g} pA for id and {gidl.RELATIVE_BOUND:.0%} or "
+            f"{gidl.ABSOLUTE_BOUND * 1e12:g} pA for igidl and igisl, whichever is larger. The off region "
+            f"(Vgs {OFF_REGION[0]:g} to {OFF_REGION[1]:g} V, igisl on the off-gate slice) is gated, the "
+            f"conducting region (to Vgs {VALIDATED[1]:g} V) is reported only.")
+    header = ("W (um)", "L (um)", "T (C)", "part", "off worst", "off median", "on worst", "on median")
+    lines = [[f"{row['w_um']:g}", f"{row['l_um']:g}", f"{row['temperature_c']:g}", row["quantity"],
+              _number(row["off_worst"]), _number(row["off_median"]), _number(row["on_worst"]),
+              _number(row["on_median"])] for row in rows]
+    return "\n".join([title, "-" * len(title), "", text, "", rst_table(header, lines), ""])
+
+
+def figure(data, parts, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure_, panels = pyplot.subplots(1, len(parts), figsize=(4.6 * len(parts), 3.8), squeeze=False)
+    for panel, part in zip(panels[0], parts):
+        share = numpy.clip(part.share, -5, 5)
+        bins = numpy.linspace(-5, 5, 101)
+        panel.hist(share[part.gated], bins=bins, color="tab:blue", alpha=0.7, label="off region, gated")
+        if (~part.gated).any():
+            panel.hist(share[~part.gated], bins=bins, color="tab:orange", alpha=0.5, label="conducting, reported")
+        panel.axvline(-1, color="black", linewidth=0.8)
+        panel.axvline(1, color="black", linewidth=0.8)
+        panel.set_yscale("log")
+        panel.set_title(part.quantity)
+        panel.set_xlabel("(fitted - table) / bound, clipped at 5")
+        panel.legend(fontsize=7)
+    panels[0][0].set_ylabel("points")
+    corners = ", ".join(f"{t:g}" for t in data.temperatures(VALIDATION))
+    figure_.suptitle(f"{data.model}: validation residuals at {corners} C")
+    figure_.tight_layout()
+
+    def write(temporary):
+        figure_.savefig(temporary, dpi=100)
+
+    try:
+        return _replace(path, write)
+    finally:
+        pyplot.close(figure_)
+
+
+# stage
+
+@dataclass
+class Outcome:
+    flavour: str
+    form: str
+    fits: int
+    cpu: float              # s
+    verdicts: list
+    paths: list = field(default_factory=list)
+
+    @property
+    def misses(self):
+        return [verdict for verdict in self.verdicts if not verdict.passed]
+
+
+def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
+    build = Path(build)
+    data = sweep.confirm(kit, flavour, build)
+    cards = gidl.read(kit, flavour)
+    flavour_devices = devices(cards, data)
+    compared = flavour_devices[compared_geometry(data)]
+    print(f"fit: {flavour} started, {len(flavour_devices)} geometries, forms compared on {compared.label()}",
+          flush=True)
+    start, cpu = time.monotonic(), time.process_time()
+
+    choice, fits, count = fit_flavour(data, flavour_devices, evaluations=evaluations)
+    gidl_fit = gidl.fit(data, cards, gidl_evaluations)
+    count += sum(not law.absent for law in gidl_fit.laws)
+    fitted = predict(data, fits)
+    verdicts = channel_verdicts(data, fitted) + gidl_verdicts(gidl_fit, data)
+    parts = validation_parts(data, fitted, gidl_fit)
+    rows = statistics(data.only(VALIDATION), parts)
+
+    record = {
+        "flavour": flavour, "model": data.model, "ngspice": data.ngspice, "job_key": data.job_key,
+        "fit_temperatures_c": data.temperatures(FIT), "additions": list(ADDITIONS),
+        "fit_points": (f"id above {FLOOR:g} A at Vgs {VALIDATED[0]:g} to {VALIDATED[1]:g} V in steps of "
+                       f"{FIT_GATE_STEP:g} V and at {', '.join(f'{g:g}' for g in ABOVE_THRESHOLD)} V, every Vds "
+                       f"and Vsb"),
+        "evaluation_limit": evaluations, "form": choice.form, "comparison": choice.summary(),
+        "geometries": [fit.summary() for fit in fits],
+        "gidl": {"absent": gidl_fit.absent,
+                 "laws": [{"w_um": law.w, "l_um": law.l, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
+                           "cgidl": law.edge.cgidl, "egidl": law.edge.egidl, "evaluations": law.evaluations,
+                           "worst_over_bound": law.worst} for law in gidl_fit.laws]},
+        "gate": [{"w_um": v.w, "l_um": v.l, "temperature_c": v.temperature, "part": v.part,
+                  "passed": v.passed, "worst_over_bound": v.ratio, "point": v.describe()} for v in verdicts],
+        "validation": rows,
+    }
+    paths = [_replace(build / "fit" / f"{flavour}.json",
+                      lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n")),
+             write_csv(data, parts, build / "fit" / f"{flavour}_validation.csv"),
+             figure(data, parts, build / "report" / f"fit_errors_{flavour}.png"),
+             _replace(build / "report" / f"fit_{flavour}.rst",
+                      lambda temporary: temporary.write_text(rst(data, choice.form, rows)))]
+
+    outcome = Outcome(flavour, choice.form, count, time.process_time() - cpu, verdicts, paths)
+    print(f"fit: {flavour} done, {count} fits, {outcome.cpu:.1f} CPU-s, {time.monotonic() - start:.1f} s, form "
+          f"{choice.form}, {len(outcome.misses)} of {len(verdicts)} verdicts missed, {paths[0]}", flush=True)
+    return outcome
+
+
+def run(kit, flavours=FLAVOURS, build="build", evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
+    """Fits, validates and gates each flavour, and returns {flavour: Outcome}.
+
+    A miss does not stop the stage: each Outcome lists its misses for the caller to hold against the
+    pending list."""
+    flavours = list(dict.fromkeys(flavours))
+    if not flavours:
+        raise DeviceError("no device flavour named")
+    return {flavour: fit_one(kit, flavour, build, evaluations, gidl_evaluations) for flavour in flavours}

@@ -1,0 +1,215 @@
+"""Device fit stage: channel fit, form choice and the gate, on tables made from the model itself."""
+
+from dataclasses import replace
+
+import numpy
+import pytest
+
+from gileak.devices import DeviceError, fit, gidl, model_name, thesis
+from gileak.devices.table import FIT, QUANTITIES, VALIDATION, DeviceTable
+
+FLAVOUR = "nfet_01v8"
+DEVICE = fit.Device(0.42, 0.15, 0.42e-6, 0.15e-6, 4.148e-9, 1e26)
+TRUE = {"vfb": -0.55, "threshold_tc": -0.25, "nsub": 10 ** 23.3, "gamma": 0.35, "nonuniform": 0.01,
+        "dibl_root": 0.06, "dibl_linear": 0.0, "mobility": 10 ** -1.4, "mobility_exponent": -1.4,
+        "tox": DEVICE.tox, "ndiff": DEVICE.ndiff, "slope_gamma": 0.35, "slope_nonuniform": 0.02,
+        "slope_drain": 0.02, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2}
+TEMPERATURES = numpy.array([-55.0, -40.0, 0.0, 25.0, 50.0, 100.0, 125.0, 150.0, 175.0])
+SETS = numpy.array([FIT, VALIDATION, FIT, VALIDATION, FIT, FIT, VALIDATION, VALIDATION, FIT])
+EDGE = gidl.Edge(agidl=3.658e-9, bgidl=1e9, cgidl=300, egidl=0.1, toxe=4.23e-9, width=0.42e-6)
+
+
+def _table(flavour=FLAVOUR, polarity=1):
+    """One geometry whose id is the classical form with every addition, and whose GIDL follows EDGE."""
+    vgs = numpy.round(numpy.concatenate([numpy.arange(-0.4, 0.6001, 0.05), fit.ABOVE_THRESHOLD]), 9)
+    vds = numpy.array([0.05, 0.4, 1.8])
+    vsb = numpy.array([0.0, 0.8, 1.8])
+    off = numpy.array([0.0, 0.9, 1.8])
+    currents = numpy.zeros((1, len(TEMPERATURES), len(vsb), len(vds), len(vgs), len(QUANTITIES)))
+    slices = numpy.zeros((1, len(TEMPERATURES), len(vsb), len(off), len(QUANTITIES)))
+    t, s, d, g = numpy.meshgrid(TEMPERATURES, vsb, vds, vgs, indexing="ij")
+    currents[0, ..., QUANTITIES.index("id")] = thesis.channel_current(
+        "classical", TRUE, g, d, s, thesis.kelvin(t), DEVICE.width, DEVICE.length, fit.ADDITIONS)
+    if polarity < 0:
+        currents[0, ..., QUANTITIES.index("igidl")] = EDGE.drain(g, d, s)
+        currents[0, ..., QUANTITIES.index("igisl")] = EDGE.source(g, d, s)
+        s, o = numpy.meshgrid(vsb, off, indexing="ij")
+        slices[0, ..., QUANTITIES.index("igisl")] = EDGE.source(-o, 0, s)
+    return DeviceTable(flavour=flavour, model=model_name(flavour), polarity=polarity, w_um=numpy.array([0.42]),
+                       l_um=numpy.array([0.15]), cell=numpy.array([True]), temperature_c=TEMPERATURES,
+                       temperature_set=SETS, extrapolated=TEMPERATURES > 125, vsb=vsb, vds=vds, vgs=vgs,
+                       off_gate=off, currents=currents, slice=slices, ngspice="ngspice-45", gmin=1e-18,
+                       abstol=1e-18)
+
+
+def _measured(data):
+    """id of the validation set over the validated gates, the shape that channel_verdicts takes."""
+    data = data.only(VALIDATION)
+    return data.currents[..., fit.region_gates(data.vgs), data.quantity("id")].copy()
+
+
+def _place(data, vsb, vds, vgs, temperature=125.0):
+    data = data.only(VALIDATION)
+    gates = fit.region_gates(data.vgs)
+    return (0, data.index("temperature_c", temperature), data.index("vsb", vsb), data.index("vds", vds),
+            int(numpy.flatnonzero(numpy.isclose(data.vgs[gates], vgs, rtol=0, atol=1e-9))[0]))
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    """The classical form on the exact table, on the same table with its validation rows scaled by 7, and on
+    the fit set alone."""
+    data = _table()
+    moved = _table()
+    moved.currents[:, SETS == VALIDATION] *= 7
+    return {name: fit.fit_flavour(table, [DEVICE], forms=("classical", "coupling"))
+            for name, table in (("exact", data), ("moved", moved), ("fit set", data.only(FIT)))}
+
+
+# channel gate
+
+@pytest.mark.parametrize("current, excess, passed", [
+    (100e-12, 1.05 * (1 + 1e-6), False), (100e-12, 1.05 * (1 - 1e-6), True),
+    (1e-12, None, False), (1e-12, None, True)],
+    ids=["past the bound", "inside the bound", "past the floor", "inside the floor"])
+def test_channel_gate_at_its_bound_and_floor(current, excess, passed):
+    data = _table()
+    place = _place(data, 0.8, 0.4, -0.2)
+    validation = data.only(VALIDATION)
+    validation.currents[place[:4] + (fit.region_gates(validation.vgs)[place[4]], validation.quantity("id"))] = current
+    model = _measured(validation)
+    if excess is None:
+        model[place] = current + fit.ABSOLUTE_BOUND * (1 - 1e-6 if passed else 1 + 1e-6)
+    else:
+        model[place] = current * excess
+    verdicts = fit.channel_verdicts(validation, model)
+    at = [verdict for verdict in verdicts if verdict.temperature == 125.0][0]
+    assert at.passed is passed
+    assert (at.vsb, at.vds, at.vgs) == (0.8, 0.4, -0.2)
+    assert at.measured == pytest.approx(current, rel=1e-12, abs=0)
+    assert all(verdict.passed for verdict in verdicts if verdict.temperature != 125.0)
+
+
+def test_a_point_just_outside_the_off_region_is_not_judged():
+    data = _table()
+    model = _measured(data)
+    model[_place(data, 0.0, 1.8, 0.05)] *= 10
+    assert all(verdict.passed for verdict in fit.channel_verdicts(data, model))
+    model[_place(data, 0.0, 1.8, 0.0)] *= 10
+    assert not all(verdict.passed for verdict in fit.channel_verdicts(data, model))
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 3.0), (3.0, 2.0)])
+def test_channel_gate_picks_the_larger_of_unequal_errors(first, second):
+    data = _table()
+    model = _measured(data)
+    for vgs, times in ((-0.3, first), (-0.1, second)):
+        place = _place(data, 1.8, 1.8, vgs)
+        bound = fit.channel_bound(model[place])
+        model[place] += times * bound
+    at = [verdict for verdict in fit.channel_verdicts(data, model) if verdict.temperature == 125.0][0]
+    assert at.ratio == pytest.approx(3.0, rel=1e-9)
+    assert at.vgs == (-0.3 if first > second else -0.1)
+
+
+def test_fitted_currents_of_the_wrong_shape_fail():
+    data = _table()
+    with pytest.raises(DeviceError, match="do not match the table"):
+        fit.channel_verdicts(data, _measured(data)[..., :-1])
+
+
+# GIDL gate
+
+def _gidl(data, quantity, select, value):
+    """The table with one validation point of igidl (main array) or igisl (slice) replaced."""
+    data = replace(data, currents=data.currents.copy(), slice=data.slice.copy())
+    t = data.index("temperature_c", 125.0)
+    if quantity == "igidl":
+        gates = numpy.flatnonzero((data.vgs >= -0.4 - 1e-9) & (data.vgs <= 1e-9))
+        block = data.currents[0, t][:, :, gates, data.quantity("igidl")]
+        k = numpy.unravel_index(select(block), block.shape)
+        data.currents[0, t, k[0], k[1], gates[k[2]], data.quantity("igidl")] = value(block[k])
+    else:
+        block = data.slice[0, t][:, :, data.quantity("igisl")]
+        k = numpy.unravel_index(select(block), block.shape)
+        data.slice[0, t, k[0], k[1], data.quantity("igisl")] = value(block[k])
+    return data
+
+
+@pytest.mark.parametrize("quantity", ["igidl", "igisl"])
+@pytest.mark.parametrize("kind, past", [("bound", True), ("bound", False), ("floor", True), ("floor", False)])
+def test_gidl_gate_at_its_bound_and_floor(quantity, kind, past):
+    law = gidl.Law("pfet_01v8_hvt", 0.42, 0.15, EDGE, EDGE, 0, 0, (), 0.0)
+    fitted = gidl.Fit("pfet_01v8_hvt", False, (law,))
+    data = _table("pfet_01v8_hvt", -1)
+    factor = 1 + 1e-6 if past else 1 - 1e-6
+    if kind == "bound":
+        # the largest law current, far above 1 pA, and a table value 1 % of itself below the law
+        data = _gidl(data, quantity, lambda block: int(numpy.argmax(block)),
+                     lambda law_value: law_value / (1 + gidl.RELATIVE_BOUND * factor))
+        assert data.slice.max() > 1e-12 or quantity == "igidl"
+    else:
+        # a point where the law gives 0, and a table value at the floor
+        data = _gidl(data, quantity, lambda block: int(numpy.argmin(block)),
+                     lambda law_value: law_value + gidl.ABSOLUTE_BOUND * factor)
+    verdicts = fit.gidl_verdicts(fitted, data)
+    at = [verdict for verdict in verdicts if verdict.temperature == 125.0][0]
+    assert at.passed is not past
+    assert at.quantity == quantity and at.part == "gidl"
+    assert all(verdict.passed for verdict in verdicts if verdict.temperature != 125.0)
+
+
+# fit
+
+def test_an_exact_table_is_fitted_and_passes_the_gate(fitted):
+    choice, fits, count = fitted["exact"]
+    assert count == 12
+    assert choice.fits["classical"].rms_log < 1e-3
+    data = _table()
+    verdicts = fit.channel_verdicts(data, fit.predict(data, fits))
+    assert len(verdicts) == 4 and all(verdict.passed for verdict in verdicts)
+    assert max(verdict.ratio for verdict in verdicts) < 0.1
+
+
+def test_the_fit_reads_no_validation_temperature(fitted):
+    for name in ("moved", "fit set"):
+        choice, fits, count = fitted[name]
+        assert fits[0].values == fitted["exact"][1][0].values, name
+        assert fits[0].temperatures == (-55.0, 0.0, 50.0, 100.0, 175.0)
+
+
+def test_the_form_choice_uses_only_fit_temperatures(fitted):
+    exact = fitted["exact"][0]
+    for form in ("classical", "coupling"):
+        assert list(exact.scores[form]) == [-55.0, 0.0, 50.0, 100.0, 175.0]
+    for name in ("moved", "fit set"):
+        assert fitted[name][0].scores == exact.scores, name
+        assert fitted[name][0].form == exact.form
+    assert exact.form == min(("classical", "coupling"), key=exact.mean)
+
+
+def test_a_fit_that_does_not_converge_is_an_error():
+    data = _table().only(FIT)
+    at = fit.points(data, 0, fit.fit_gates(data.vgs))
+    with pytest.raises(DeviceError, match=r"nfet_01v8 W 0\.42 um, L 0\.15 um: the channel fit of the classical "
+                                          r"form did not converge within 5 evaluations"):
+        fit.fit_channel(FLAVOUR, 1, "classical", DEVICE, at, evaluations=5)
+
+
+def test_a_table_without_the_gates_above_threshold_fails():
+    vgs = _table().vgs
+    last = fit.ABOVE_THRESHOLD[-1]
+    with pytest.raises(DeviceError, match=f"no Vgs {last:g} V"):
+        fit.fit_gates(vgs[~numpy.isclose(vgs, last, rtol=0, atol=1e-9)])
+
+
+# tables
+
+def test_a_missing_or_garbled_table_fails(kit, tmp_path):
+    with pytest.raises(DeviceError, match="device table missing"):
+        fit.run(kit, [FLAVOUR], tmp_path)
+    (tmp_path / "devices").mkdir()
+    (tmp_path / "devices" / f"{FLAVOUR}.npz").write_bytes(b"not a table")
+    with pytest.raises(DeviceError, match="cannot be read"):
+        fit.run(kit, [FLAVOUR], tmp_path)
+    assert not (tmp_path / "fit").exists()
