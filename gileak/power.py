@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import cells
 from .cells import CellError, Expression
-from .reads import ROOT, ReadError, library_cells, require_tool, run
+from .reads import ROOT, ReadError, find_libraries, library_cells, require_tool, run
 
 SCRIPT = ROOT / "sta" / "power.tcl"
 CLOCK_DUTY = 0.5
@@ -334,9 +334,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.build) / "lib"
-    libraries = sorted(folder.rglob("*.lib")) if folder.is_dir() else []
-    if not libraries:
-        print(f"power FAIL {folder}: no .lib file")
+    try:
+        libraries = find_libraries(folder)
+    except ReadError as error:
+        print(f"power FAIL {error}")
         return 1
     results, failed = [], 0
     for library in libraries:

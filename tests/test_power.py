@@ -187,5 +187,11 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_empty_build_fails(tmp_path, capsys):
+    (tmp_path / "lib").mkdir()
     assert power.main(["--build", str(tmp_path)]) == 1
     assert "no .lib file" in capsys.readouterr().out
+
+
+def test_build_without_libraries_fails(tmp_path, capsys):
+    assert power.main(["--build", str(tmp_path)]) == 1
+    assert "no such folder" in capsys.readouterr().out
