@@ -14,7 +14,7 @@ export TMPDIR ?= /tmp
 CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-.PHONY: venv sweep leak cap lib report verify sta yosys power unit check signoff pending clean
+.PHONY: venv sweep fit leak cap lib report verify sta yosys power unit check signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -26,13 +26,16 @@ $(VENV)/.installed: requirements.txt
 sweep: venv
 	$(GILEAK) sweep --build $(BUILD)
 
+fit: sweep
+	$(GILEAK) fit --build $(BUILD)
+
 leak: venv
 	$(GILEAK) leak --build $(BUILD)
 
 cap: venv
 	$(GILEAK) cap --build $(BUILD)
 
-lib: sweep leak cap
+lib: fit leak cap
 	$(GILEAK) compare --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
 	$(GILEAK) report --build $(BUILD)

@@ -130,7 +130,7 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - The channel part is fitted to ``id`` as ngspice reports it.
      - ``tests/test_devices.py::test_terminal_currents_are_the_sum_of_the_parts``: at one point of
        each flavour the drain and source terminals equal ``id`` with the GIDL, junction and
-       impact-ionisation parts within 0.1 %. The fit is not built yet.
+       impact-ionisation parts within 0.1 %. ``gileak fit`` fits ``id`` as the table holds it.
    * - D2
      - GIDL at the source edge (``igisl``) carries most of a state's GIDL where the drain pin sits on
        VPWR, and the sweep never took the gate past the source.
@@ -152,8 +152,10 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        each pass; the nfet cards have agidl = 0 in every bin.
      - medium
      - The GIDL part is gated on 1 % or 0.01 pA, and is recorded as absent where the card has none.
-     - Not built yet: the fit stands in ``signoff/pending``. The sweep records the nfet flavours'
-       ``igidl`` as exactly zero.
+     - ``tests/test_fit.py::test_gidl_gate_at_its_bound_and_floor`` (both edges, just past and just
+       inside the bound and the floor). ``gileak fit`` records GIDL as absent for the three nfet
+       flavours and gates the two pfet flavours' edge law on 1 % or 0.01 pA: worst 0.01 times the
+       bound (pfet_01v8 at 150 C) in the run of ``doc/method.rst`` (State of the fit).
    * - D5
      - A CI sample of the cell geometries at the four corners leaves the fit, which reads only the
        fit-set temperatures, nothing to read.
@@ -161,3 +163,16 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - A sample is cut over geometries and flavours, never over temperatures.
      - The clean-clone ``make check`` runs the whole sweep, every flavour at every temperature of
        both sets; ``tests/test_devices.py::test_ci_sweep_holds_every_temperature_for_the_cell_geometries``.
+   * - D6
+     - A thesis-form fit of 14 to 18 parameters missed 5 % over Vgs -0.4 to 0.6 V by 3 to 5 times at
+       the corner temperatures, worst at Vgs 0.5 to 0.6 V, so a point-by-point gate over the
+       conducting region cannot be met.
+     - high
+     - The point-by-point gate covers the off region (Vgs -0.4 to 0 V); the conducting region is
+       reported and judged through the estimator's state gate.
+     - ``tests/test_fit.py::test_a_point_just_outside_the_off_region_is_not_judged``. Our own fit
+       (``doc/method.rst``, State of the fit) confirms the finding: with ten additions and the off
+       region leading the residual, the cells' nfet_01v8 geometry (W 0.42 um, L 0.15 um) meets the
+       off-region gate at every corner (worst 0.48 times the bound at 150 C) while its conducting
+       region is off by up to 2.53 times the bound (12.7 %) at -40 C and 2.14 times (10.7 %) at 150 C,
+       with medians of 0.26 times or less. The estimator's gate is not built yet.

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import cap, cells, compare, leak, liberty, pending, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
-from .devices import sweep
+from .devices import fit, sweep
 from .kit import Kit, KitError
 from .lock import BuildBusy, build_lock
 
@@ -69,6 +69,25 @@ def run_sweep(args):
     for path in device_report.write(args.build, flavours):
         print(f"sweep: {path}")
     print(f"sweep: {len(flavours)} flavours; {_tally()}")
+
+
+def run_fit(args):
+    kit = Kit(args.kit)
+    flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+    outcomes = fit.run(kit, flavours, args.build)
+    for key, reason in fit.missed_geometries(outcomes).items():
+        print(f"fit: {key}  {reason}")
+    path = Path(args.build) / "report" / "fit_summary.rst"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(fit.summary_rst(args.build, flavours, report.run_label()))
+    print(f"fit: {path}")
+    problems = fit.check_pending(outcomes, pending.read(args.pending))
+    if problems:
+        raise DeviceError(f"the fit's misses and {args.pending} disagree:\n  " + "\n  ".join(problems))
+    misses = sum(len(outcome.misses) for outcome in outcomes.values())
+    cpu = sum(outcome.cpu for outcome in outcomes.values())
+    print(f"fit: {len(flavours)} flavours, {sum(o.fits for o in outcomes.values())} fits, {cpu / 60:.1f} CPU-min, "
+          f"{misses} missed verdicts, each geometry listed in {args.pending}")
 
 
 def run_compare(args):
@@ -171,7 +190,7 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-STAGES = {"sweep": run_sweep, "leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib,
+STAGES = {"sweep": run_sweep, "fit": run_fit, "leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib,
           "report": run_report, "histograms": run_histograms, "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
           spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
@@ -184,7 +203,9 @@ def main(argv=None):
     for name in STAGES:
         stage = commands.add_parser(name)
         _options(stage)
-        if name == "sweep":
+        if name == "fit":
+            stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
+        if name in ("sweep", "fit"):
             stage.add_argument("--flavour", action="append", dest="flavours",
                                help=f"device flavour; all of {', '.join(FLAVOURS)} when left out")
     args = parser.parse_args(argv)

@@ -13,7 +13,8 @@ DEVICE = fit.Device(0.42, 0.15, 0.42e-6, 0.15e-6, 4.148e-9, 1e26)
 TRUE = {"vfb": -0.55, "threshold_tc": -0.25, "nsub": 10 ** 23.3, "gamma": 0.35, "nonuniform": 0.01,
         "dibl_root": 0.06, "dibl_linear": 0.0, "mobility": 10 ** -1.4, "mobility_exponent": -1.4,
         "tox": DEVICE.tox, "ndiff": DEVICE.ndiff, "slope_gamma": 0.35, "slope_nonuniform": 0.02,
-        "slope_drain": 0.02, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2}
+        "slope_drain": 0.02, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2, "threshold_tc_body": 0.03,
+        "abulk": 1.2, "smoothing": 0.01, "theta_linear": 0.5, "theta_square": 0.5}
 TEMPERATURES = numpy.array([-55.0, -40.0, 0.0, 25.0, 50.0, 100.0, 125.0, 150.0, 175.0])
 SETS = numpy.array([FIT, VALIDATION, FIT, VALIDATION, FIT, FIT, VALIDATION, VALIDATION, FIT])
 EDGE = gidl.Edge(agidl=3.658e-9, bgidl=1e9, cgidl=300, egidl=0.1, toxe=4.23e-9, width=0.42e-6)
@@ -196,11 +197,82 @@ def test_a_fit_that_does_not_converge_is_an_error():
         fit.fit_channel(FLAVOUR, 1, "classical", DEVICE, at, evaluations=5)
 
 
-def test_a_table_without_the_gates_above_threshold_fails():
-    vgs = _table().vgs
-    last = fit.ABOVE_THRESHOLD[-1]
-    with pytest.raises(DeviceError, match=f"no Vgs {last:g} V"):
-        fit.fit_gates(vgs[~numpy.isclose(vgs, last, rtol=0, atol=1e-9)])
+def test_a_table_without_a_gate_above_threshold_that_the_fit_takes_fails(monkeypatch):
+    monkeypatch.setattr(fit, "ABOVE_THRESHOLD", (0.8,))
+    vgs = numpy.round(numpy.arange(-0.4, 0.6001, 0.05), 9)
+    with pytest.raises(DeviceError, match="no Vgs 0.8 V"):
+        fit.fit_gates(vgs)
+    assert len(fit.fit_gates(numpy.append(vgs, 0.8))) == len(vgs) + 1
+
+
+def test_residual_of_an_off_and_a_conducting_point_by_hand():
+    celsius, vsb, vds = numpy.array([175.0, 125.0, 125.0]), numpy.array([0.0, 0.8, 0.0]), numpy.array([1.8, 0.4, 0.05])
+    vgs = numpy.array([0.0, -0.2, 0.3])
+    model = fit.current("classical", TRUE, DEVICE, fit.Points(celsius, vsb, vds, vgs, None))
+    # an off point above the floor's scale, one under it, and a conducting point
+    measured = numpy.array([model[0] / 1.03, model[1] - 1e-13, model[2] * 1.2])
+    assert measured[0] > 11.2e-12 > measured[1]
+    got = fit.residuals("classical", TRUE, DEVICE, fit.Points(celsius, vsb, vds, vgs, measured))
+    assert got[0] == pytest.approx(fit.OFF_WEIGHT * 0.03, rel=1e-9)
+    assert got[1] == pytest.approx(fit.OFF_WEIGHT * 1e-13 / (fit.ABSOLUTE_BOUND / fit.RELATIVE_BOUND), rel=1e-9)
+    assert got[2] == pytest.approx(-numpy.log(1.2), rel=1e-9)
+
+
+def test_off_share_is_the_worst_off_point_over_its_bound():
+    celsius, vsb, vds = numpy.full(4, 150.0), numpy.zeros(4), numpy.full(4, 1.8)
+    vgs = numpy.array([-0.3, -0.1, 0.0, 0.2])
+    model = fit.current("classical", TRUE, DEVICE, fit.Points(celsius, vsb, vds, vgs, None))
+    for first, second in ((1.5, 2.5), (2.5, 1.5)):
+        measured = model.copy()
+        measured[1] = model[1] - first * fit.channel_bound(model[1])
+        measured[2] = model[2] / (1 + second * fit.RELATIVE_BOUND)
+        measured[3] = model[3] * 10      # conducting: not judged
+        share = fit.off_share("classical", TRUE, DEVICE, fit.Points(celsius, vsb, vds, vgs, measured))
+        expected = max(first * fit.channel_bound(model[1]) / fit.channel_bound(measured[1]),
+                       second * fit.RELATIVE_BOUND * measured[2] / fit.channel_bound(measured[2]))
+        assert share == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_form_that_does_not_converge_is_named_and_not_chosen(monkeypatch):
+    real = fit.fit_channel
+
+    def failing(flavour, polarity, form, *args, **kwargs):
+        if form == "classical":
+            raise fit.ConvergenceError(f"{flavour}: the classical form did not converge")
+        return real(flavour, polarity, form, *args, **kwargs)
+
+    monkeypatch.setattr(fit, "fit_channel", failing)
+    choice = fit.choose_form(_table(), DEVICE, 0, forms=("classical", "coupling"))
+    assert choice.form == "coupling"
+    assert "did not converge" in choice.failed["classical"]
+    assert "classical" not in choice.fits and "classical" not in choice.scores
+    assert choice.summary()["not_converged"] == {"classical": "nfet_01v8: the classical form did not converge"}
+    monkeypatch.setattr(fit, "fit_channel", lambda *args, **kwargs: (_ for _ in ()).throw(
+        fit.ConvergenceError("nothing converged")))
+    with pytest.raises(DeviceError, match="no form to choose \\(nothing converged; nothing converged\\)"):
+        fit.choose_form(_table(), DEVICE, 0, forms=("classical", "coupling"))
+
+
+def test_a_geometry_whose_warm_start_fails_is_fitted_from_the_fixed_values(monkeypatch):
+    real = fit.fit_channel
+    starts = []
+
+    def warm_fails(flavour, polarity, form, device, at, evaluations=fit.EVALUATIONS, start=None):
+        starts.append((device.w, start is None))
+        if device.w == 0.5 and start is not None:
+            raise fit.ConvergenceError("warm start")
+        return real(flavour, polarity, form, device, at, evaluations, start)
+
+    monkeypatch.setattr(fit, "fit_channel", warm_fails)
+    data = _table()
+    two = replace(data, w_um=numpy.array([0.42, 0.5]), l_um=numpy.array([0.15, 0.15]), cell=numpy.array([True, True]),
+                  currents=numpy.concatenate([data.currents, data.currents]),
+                  slice=numpy.concatenate([data.slice, data.slice]))
+    other = replace(DEVICE, w=0.5)
+    choice, fits, count = fit.fit_flavour(two, [DEVICE, other], forms=("classical",))
+    assert [fit_.device.w for fit_ in fits] == [0.42, 0.5]
+    assert starts[-2:] == [(0.5, False), (0.5, True)]
+    assert count == 6 + 2
 
 
 # tables
@@ -213,3 +285,50 @@ def test_a_missing_or_garbled_table_fails(kit, tmp_path):
     with pytest.raises(DeviceError, match="cannot be read"):
         fit.run(kit, [FLAVOUR], tmp_path)
     assert not (tmp_path / "fit").exists()
+
+
+# pending list
+
+def _outcome(flavour, *misses):
+    verdicts = [fit.Verdict(flavour, w, l, t, "channel", "id", 0.0, 1.8, 0.0, 1e-11 * (1 + share * 0.05), 1e-11,
+                            0.05e-11) for w, l, t, share in misses]
+    verdicts.append(fit.Verdict(flavour, 1.0, 1.0, 125.0, "channel", "id", 0.0, 1.8, 0.0, 1e-11, 1e-11, 0.05e-11))
+    return fit.Outcome(flavour, "capacitive", 1, 0.0, verdicts)
+
+
+def test_each_missed_geometry_needs_its_row_and_a_row_without_a_miss_must_go():
+    outcomes = {"pfet_01v8_hvt": _outcome("pfet_01v8_hvt", (0.64, 0.15, 150.0, 1.3), (0.64, 0.15, 125.0, 1.1))}
+    rows = fit.missed_geometries(outcomes)
+    assert list(rows) == ["own:fit:pfet_01v8_hvt:W0.64_L0.15"]
+    reason = rows["own:fit:pfet_01v8_hvt:W0.64_L0.15"]
+    assert reason.index("1.1 times its bound at 125 C") < reason.index("1.3 times its bound at 150 C")
+    assert "fitted 10.65 pA, table 10 pA" in reason
+    assert fit.check_pending(outcomes, [("own:fit:pfet_01v8_hvt:W0.64_L0.15", reason)]) == []
+    missing = fit.check_pending(outcomes, [("own:cell:x", "y")])
+    assert len(missing) == 1 and "own:fit:pfet_01v8_hvt:W0.64_L0.15 misses and is not in the pending list" in missing[0]
+    stale = fit.check_pending(outcomes, [("own:fit:pfet_01v8_hvt:W0.64_L0.15", reason),
+                                         ("own:fit:pfet_01v8_hvt:W1_L1", "old")])
+    assert stale == ["own:fit:pfet_01v8_hvt:W1_L1 stands in the pending list but nothing under it misses: "
+                     "remove the row"]
+    # a row of a flavour that this run did not fit stays
+    assert fit.check_pending(outcomes, [("own:fit:pfet_01v8_hvt:W0.64_L0.15", reason),
+                                        ("own:fit:nfet_01v8_lvt:W1_L1", "other run")]) == []
+
+
+def test_a_verdict_just_inside_its_bound_needs_no_row():
+    outcomes = {"nfet_01v8": _outcome("nfet_01v8", (0.42, 0.15, 150.0, 1 - 1e-9))}
+    assert fit.missed_geometries(outcomes) == {}
+    outcomes = {"nfet_01v8": _outcome("nfet_01v8", (0.42, 0.15, 150.0, 1 + 1e-9))}
+    assert list(fit.missed_geometries(outcomes)) == ["own:fit:nfet_01v8:W0.42_L0.15"]
+
+
+def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch):
+    from gileak import cli
+    monkeypatch.setattr(fit, "run", lambda kit, flavours, build: {"nfet_01v8": _outcome("nfet_01v8")})
+    garbled = tmp_path / "pending"
+    garbled.write_text("no-colon-here\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(garbled)]) == 1
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(tmp_path / "absent")]) == 1
+    listed = tmp_path / "listed"
+    listed.write_text("own:cell:x  y\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 0

@@ -229,7 +229,8 @@ def test_classical_form_needs_no_fudge_factor():
 # additions outside the thesis
 
 ADDED = {**PARAMETERS, "vfb": -1.0, "slope_gamma": 0.9, "slope_nonuniform": -0.05, "slope_drain": 0.2,
-         "output": 0.01, "output_body": 0.5, "dibl_square": 0.03}
+         "output": 0.01, "output_body": 0.5, "dibl_square": 0.03, "threshold_tc_body": 0.15, "abulk": 1.3,
+         "smoothing": 0.02, "theta_linear": 2.0, "theta_square": 5.0}
 
 
 def _ni(temperature):
@@ -255,7 +256,10 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
     eta = 1 + gamma / (2 * math.sqrt(1.5 * phi_f + vsb)) - nonuniform
     if "drain_slope" in additions:
         eta *= 1 + (2 if mutation == "drain_slope" else 1) * p["slope_drain"] * vds
-    vfb = p["vfb"] + p["threshold_tc"] * (temperature / 298.15 - 1)
+    threshold_tc = p["threshold_tc"]
+    if "threshold_body_tc" in additions:
+        threshold_tc += p["threshold_tc_body"] * (vds if mutation == "threshold_body_tc" else vsb)
+    vfb = p["vfb"] + threshold_tc * (temperature / 298.15 - 1)
     band = 2 * phi_f + vsb
     sigma = p["dibl_root"] * math.sqrt(band) - p["dibl_linear"] * band
     vts = vfb + 2 * phi_f + p["gamma"] * math.sqrt(band) - p["nonuniform"] * band - sigma * vds
@@ -272,19 +276,33 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
             psi0 = gate - vth0 + 2 * phi_f + vsb
         return width / LENGTH * mobility * vt ** 2 * math.sqrt(2 * Q * EPS_SI * p["nsub"] * band) / (2 * psi0)
 
+    vdseff = None
     if "joining" in additions:
         half = 1 if mutation == "joining" else 2
         u = (vgs - vts) / (eta * vt)
         forward = math.log1p(math.exp(u / half))
         reverse = math.log1p(math.exp((u - vds / vt) / half))
         current = prefactor(vgs) * (forward ** 2 - reverse ** 2)
+        if "drain_saturation" in additions:
+            # BSIM4's smoothed Vdseff below Vdsat = 2 Vt / Abulk, and x (2 - x) with x = Abulk Vdseff / (2 Vt)
+            vdsat = (1 if mutation == "drain_saturation" else 2) * vt / p["abulk"]
+            gap = vdsat - vds - p["smoothing"]
+            vdseff = vdsat - (gap + math.sqrt(gap ** 2 + 4 * p["smoothing"] * vdsat)) / 2
+            x = p["abulk"] * vdseff / (2 * vt)
+            current = prefactor(vgs) * forward ** 2 * x * (2 - x)
+        if "degradation" in additions:
+            first, second = ((p["theta_square"], p["theta_linear"]) if mutation == "degradation"
+                             else (p["theta_linear"], p["theta_square"]))
+            overdrive = 2 * eta * vt * forward
+            current /= 1 + first * overdrive + second * overdrive ** 2
     else:
         drain = 1 - math.exp(-vds / vt)
         below = prefactor(vgs) * drain * math.exp((vgs - vts) / (eta * vt))
         limit = prefactor(vts) * drain
         current = below * limit / (below + limit)
     if "output" in additions:
-        first, second = (vds, vsb) if mutation == "output" else (vsb, vds)
+        beyond = vds if vdseff is None else vds - vdseff
+        first, second = (beyond, vsb) if mutation == "output" else (vsb, beyond)
         current *= 1 + p["output"] * (1 + p["output_body"] * first) * second / vt
     return current
 
@@ -293,13 +311,45 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
 def test_each_addition_at_one_point_against_its_formula(addition):
     # near threshold, so that the joining and the limit term part; psi0 of eq. 2.28 stays positive there
     vgs, vds, vsb, temperature = 0.35, 0.4, 1.2, 400.0
-    additions = (addition,)
+    base = ("joining",) if addition in thesis.NEEDS_JOINING else ()
+    additions = base + (addition,)
+    if addition == "drain_saturation":
+        # where the saturation factor still differs from 1 - exp(-Vds / Vt)
+        vds = 0.05
     expected = _added_current(vgs, vds, vsb, temperature, additions)
     current = thesis.channel_current("classical", ADDED, vgs, vds, vsb, temperature, 0.42e-6, LENGTH, additions)
     assert current == pytest.approx(expected, rel=1e-9, abs=0)
     # a factor of 2 or swapped arguments in the addition, or its absence, moves the current by more than 1 %
     assert current != pytest.approx(_added_current(vgs, vds, vsb, temperature, additions, addition), rel=1e-2, abs=0)
-    assert current != pytest.approx(_added_current(vgs, vds, vsb, temperature, ()), rel=1e-2, abs=0)
+    assert current != pytest.approx(_added_current(vgs, vds, vsb, temperature, base), rel=1e-2, abs=0)
+
+
+def test_drain_saturation_and_output_together_against_their_formulas():
+    additions = ("joining", "drain_saturation", "output")
+    for vds in (0.01, 0.05, 0.2, 1.8):
+        expected = _added_current(-0.1, vds, 0.4, 420.0, additions)
+        current = thesis.channel_current("classical", ADDED, -0.1, vds, 0.4, 420.0, 0.42e-6, LENGTH, additions)
+        assert current == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_effective_drain_runs_from_zero_to_its_saturation_voltage():
+    vt = thesis.thermal_voltage(300.0)
+    values = thesis.effective_drain(numpy.array([0.0, 1e-6, 0.1, 10.0]), 300.0, 1.25, 0.01)
+    assert values[0] == pytest.approx(0.0, abs=1e-15)
+    # slope at 0 by hand: Vdsat / (Vdsat + d)
+    vdsat = 2 * vt / 1.25
+    assert values[1] / 1e-6 == pytest.approx(vdsat / (vdsat + 0.01), rel=1e-3)
+    assert numpy.all(numpy.diff(values) > 0)
+    # far past Vdsat by hand: Vdsat (1 - d / (Vds - Vdsat + d)) to first order
+    assert values[-1] == pytest.approx(vdsat * (1 - 0.01 / (10.0 - vdsat + 0.01)), rel=1e-6)
+    x = 1 - 0.01 / (10.0 - vdsat + 0.01)
+    assert thesis.drain_saturation(10.0, 300.0, 1.25, 0.01) == pytest.approx(x * (2 - x), rel=1e-9)
+
+
+def test_additions_on_the_joined_current_need_the_joining():
+    for addition in thesis.NEEDS_JOINING:
+        with pytest.raises(DeviceError, match=f"the {addition} addition acts on the joined current"):
+            thesis.channel_current("classical", ADDED, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH, (addition,))
 
 
 def test_all_additions_together_and_in_the_off_region():

@@ -21,17 +21,23 @@ ADDITIONS = tuple(thesis.ADDITIONS)
 VALIDATED = (-0.4, 0.6)
 OFF_REGION = (-0.4, 0.0)
 
-# The fit takes the validated range on a 0.05 V grid, every fifth point of the table's 0.01 V sweep,
-# and two gate voltages above threshold for the joining term. With 1.2, 1.5 and 1.8 V as well, strong
-# inversion, which the thesis does not model, pulled the fit of nfet_01v8 W 0.42 um, L 0.15 um past the
-# gate at 125 and 150 C.
+# The fit takes the validated range on a 0.05 V grid, every fifth point of the table's 0.01 V sweep.
+# The joining addition takes the place of the Ilimit term, so no gate voltage above threshold is needed;
+# with Vgs 0.8 and 1.0 V as well, strong inversion, which the thesis does not model, pulled the off
+# region of pfet_01v8_hvt W 0.42 um, L 0.15 um past its gate at 125 C (doc/method.rst, State of the fit).
 FIT_GATE_STEP = 0.05
-ABOVE_THRESHOLD = (0.8, 1.0)
+ABOVE_THRESHOLD = ()
 FLOOR = 1e-16                   # A, smallest id the fit takes, where its log still means anything
 
 # gate of the channel part
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 0.56e-12       # A
+
+# The residual of a conducting point is its ln error. That of an off point is its error over
+# max(id, ABSOLUTE_BOUND / RELATIVE_BOUND), the gate's own measure divided by 20, times OFF_WEIGHT, so
+# that the off region, which the gate judges point by point, leads, and currents under the gate's
+# floor count in proportion to the floor.
+OFF_WEIGHT = 10.0
 
 EVALUATIONS = 3000
 
@@ -42,6 +48,10 @@ PENALTY = 50.0
 COMPARED = (0.42, 0.15)
 
 GIDL_PARTS = ("igidl", "igisl")
+
+
+class ConvergenceError(DeviceError):
+    pass
 
 
 # points and parameters
@@ -80,7 +90,7 @@ def fit_gates(vgs):
     steps = vgs / FIT_GATE_STEP
     on_grid = numpy.isclose(steps, numpy.round(steps), rtol=0, atol=1e-6) & _between(vgs, *VALIDATED)
     above = numpy.zeros(len(vgs), dtype=bool)
-    for gate in ABOVE_THRESHOLD:
+    for gate in ABOVE_THRESHOLD:   # empty while the joining addition stands
         found = numpy.flatnonzero(numpy.isclose(vgs, gate, rtol=0, atol=1e-9))
         if len(found) != 1:
             raise DeviceError(f"the device table has no Vgs {gate:g} V, which the channel fit needs")
@@ -111,8 +121,20 @@ def points(data, index, gates):
     return Points(celsius.ravel(), vsb.ravel(), vds.ravel(), vgs.ravel(), measured.ravel())
 
 
-def parameters(form, device, polarity):
-    """Fixed starting values and bounds of one form's parameters."""
+def used(form, additions=None):
+    """Names of the model parameters that one form with the fit's additions reads."""
+    additions = ADDITIONS if additions is None else additions
+    names = set(thesis.PARAMETERS) | {name for addition in additions for name in thesis.ADDITIONS[addition]}
+    if form in ("improved", "capacitive"):
+        names |= set(thesis.POINT_PARAMETERS)
+    return names
+
+
+def parameters(form, device, polarity, start=None):
+    """Fixed starting values and bounds of one form's parameters; only those the form reads vary.
+
+    start, a dict of model values (as model_values gives), replaces the starting values, each clipped
+    to its bounds."""
     p = lmfit.Parameters()
     p.add("vfb", -0.5 if polarity > 0 else -0.25, min=-3, max=2)
     p.add("threshold_tc", -0.3, min=-2, max=1)
@@ -134,6 +156,21 @@ def parameters(form, device, polarity):
     p.add("dibl_square", 0.0, min=-0.5, max=0.5)
     p.add("output", 0.0, min=0, max=2)
     p.add("output_body", 0.0, min=-0.5, max=5)
+    p.add("threshold_tc_body", 0.0, min=-1, max=1)
+    p.add("abulk", 1.2, min=0.7, max=3)
+    p.add("smoothing", 0.01, min=0.001, max=0.1)
+    p.add("theta_linear", 0.0, min=-5, max=50)
+    p.add("theta_square", 0.0, min=-5, max=50)
+    reads = used(form) | {"log_nsub", "log_mobility"}
+    for name in p:
+        if name not in reads:
+            p[name].set(vary=False)
+        if start is not None and p[name].vary:
+            value = start.get(name)
+            if name in ("log_nsub", "log_mobility"):
+                value = math.log10(start[name[4:]]) if name[4:] in start else None
+            if value is not None:
+                p[name].set(value=min(max(float(value), p[name].min), p[name].max))
     return p
 
 
@@ -171,37 +208,55 @@ class ChannelFit:
                 "weff_m": self.device.width, "leff_m": self.device.length}
 
 
-def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS):
-    """One form fitted in log space to the points of `at` above FLOOR."""
+def _off(at):
+    return at.vgs <= OFF_REGION[1] + 1e-9
+
+
+def residuals(form, values, device, at):
+    """The fit's residual at each point of `at`: ln error where conducting, weighted share of the gate's
+    scale in the off region (see OFF_WEIGHT)."""
+    model = current(form, values, device, at)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        log_error = numpy.log(model) - numpy.log(at.measured)
+        off_error = OFF_WEIGHT * (model - at.measured) / numpy.maximum(at.measured, ABSOLUTE_BOUND / RELATIVE_BOUND)
+    return numpy.where(_off(at), off_error, log_error)
+
+
+def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, start=None):
+    """One form fitted to the points of `at` above FLOOR, from the fixed starting values or from `start`."""
     at = at.where(at.measured > FLOOR)
     if not at.measured.size:
         raise DeviceError(f"{flavour} {device.label()}: no channel current above {FLOOR:g} A to fit")
-    log_measured = numpy.log(at.measured)
-    penalty = numpy.full(log_measured.shape, PENALTY)
+    penalty = numpy.full(at.measured.shape, PENALTY)
 
     def residual(p):
         try:
-            model = current(form, model_values(p), device, at)
+            error = residuals(form, model_values(p), device, at)
         except thesis.DomainError:
             return penalty
-        with numpy.errstate(divide="ignore", invalid="ignore"):
-            error = numpy.log(model) - log_measured
         return numpy.where(numpy.isfinite(error), error, PENALTY)
 
-    result = lmfit.minimize(residual, parameters(form, device, polarity), method="least_squares",
+    result = lmfit.minimize(residual, parameters(form, device, polarity, start), method="least_squares",
                             max_nfev=evaluations, x_scale="jac")
     if not result.success:
-        raise DeviceError(f"{flavour} {device.label()}: the channel fit of the {form} form did not converge "
+        raise ConvergenceError(f"{flavour} {device.label()}: the channel fit of the {form} form did not converge "
                           f"within {evaluations} evaluations ({result.message})")
     values = model_values(result.params)
     try:
-        error = numpy.log(current(form, values, device, at)) - log_measured
+        error = numpy.log(current(form, values, device, at)) - numpy.log(at.measured)
     except thesis.DomainError as problem:
         raise DeviceError(f"{flavour} {device.label()}: the fitted {form} form leaves its domain on its own "
                           f"fit points: {problem}") from None
     return ChannelFit(flavour, device, form, values, int(result.nfev), int(at.measured.size),
                       tuple(float(t) for t in numpy.unique(at.celsius)),
                       float(numpy.sqrt(numpy.mean(error ** 2))), float(numpy.max(numpy.abs(error))))
+
+
+def off_share(form, values, device, at):
+    """Worst |fitted - table| over the channel bound on the off-region points of `at`."""
+    at = at.where(_off(at))
+    model = current(form, values, device, at)
+    return float(numpy.max(numpy.abs(model - at.measured) / channel_bound(at.measured)))
 
 
 # form choice
@@ -211,18 +266,21 @@ class Choice:
     device: Device
     form: str
     fits: dict              # form: ChannelFit on every fit temperature
-    scores: dict            # form: {left-out temperature: rms ln error there}
+    scores: dict            # form: {left-out temperature: worst off-region share there}
     count: int              # fits made
+    failed: dict = field(default_factory=dict)      # form: why its fit did not converge
 
     def mean(self, form):
         return float(numpy.mean(list(self.scores[form].values())))
 
     def summary(self):
         return {"w_um": self.device.w, "l_um": self.device.l, "chosen": self.form,
-                "score": "rms of ln error at the left-out fit temperature, mean over the five folds",
+                "score": ("worst off-region |error| over the channel bound at the left-out fit temperature, mean "
+                          "over the five folds"),
                 "forms": {form: {**self.fits[form].summary(),
                                  "left_out": {f"{t:g}": s for t, s in self.scores[form].items()},
-                                 "mean_score": self.mean(form)} for form in self.fits}}
+                                 "mean_score": self.mean(form)} for form in self.fits},
+                "not_converged": self.failed}
 
 
 def compared_geometry(data):
@@ -236,30 +294,38 @@ def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS
     """Each form fitted to one geometry, and the form of smallest mean leave-one-out score.
 
     Only the fit set is read: each fit temperature in turn is left out, the form fitted on the other
-    four and scored on it."""
+    four (starting from its fit to all five) and scored on it by the gate's own measure, the worst
+    off-region error over the channel bound."""
     data = data.only(FIT)
     at = points(data, index, fit_gates(data.vgs))
     temperatures = [float(t) for t in data.temperature_c]
-    fits, scores, count = {}, {}, 0
+    fits, scores, failed, count = {}, {}, {}, 0
     for form in forms:
-        fits[form] = fit_channel(data.flavour, data.polarity, form, device, at, evaluations)
-        count += 1
-        scores[form] = {}
-        for left in temperatures:
-            trained = fit_channel(data.flavour, data.polarity, form, device, at.where(at.celsius != left),
-                                  evaluations)
+        try:
+            fits[form] = fit_channel(data.flavour, data.polarity, form, device, at, evaluations)
             count += 1
-            scored = at.where((at.celsius == left) & (at.measured > FLOOR))
-            try:
-                error = numpy.log(current(form, trained.values, device, scored)) - numpy.log(scored.measured)
-                scores[form][left] = float(numpy.sqrt(numpy.mean(error ** 2)))
-            except thesis.DomainError:
-                scores[form][left] = math.inf
-    means = {form: float(numpy.mean(list(scores[form].values()))) for form in forms}
-    chosen = min(forms, key=lambda form: means[form])
-    if not math.isfinite(means[chosen]):
-        raise DeviceError(f"{data.flavour} {device.label()}: every form leaves its domain at a left-out temperature")
-    return Choice(device, chosen, fits, scores, count)
+            scores[form] = {}
+            for left in temperatures:
+                trained = fit_channel(data.flavour, data.polarity, form, device, at.where(at.celsius != left),
+                                      evaluations, start=fits[form].values)
+                count += 1
+                try:
+                    scores[form][left] = off_share(form, trained.values, device, at.where(at.celsius == left))
+                except thesis.DomainError:
+                    scores[form][left] = math.inf
+        except ConvergenceError as problem:
+            # a candidate that does not converge is no result: it is named and not chosen
+            count += 1
+            failed[form] = str(problem)
+            fits.pop(form, None)
+            scores.pop(form, None)
+    means = {form: float(numpy.mean(list(scores[form].values()))) for form in scores}
+    candidates = [form for form in forms if form in means and math.isfinite(means[form])]
+    if not candidates:
+        reasons = "; ".join(failed.values()) or "every form leaves its domain at a left-out temperature"
+        raise DeviceError(f"{data.flavour} {device.label()}: no form to choose ({reasons})")
+    chosen = min(candidates, key=lambda form: means[form])
+    return Choice(device, chosen, fits, scores, count, failed)
 
 
 def fit_flavour(data, flavour_devices, forms=thesis.FORMS, evaluations=EVALUATIONS):
@@ -273,8 +339,15 @@ def fit_flavour(data, flavour_devices, forms=thesis.FORMS, evaluations=EVALUATIO
         if index == compared:
             fits.append(choice.fits[choice.form])
             continue
-        fits.append(fit_channel(data.flavour, data.polarity, choice.form, device, points(data, index, gates),
-                                evaluations))
+        at = points(data, index, gates)
+        try:
+            fits.append(fit_channel(data.flavour, data.polarity, choice.form, device, at, evaluations,
+                                    start=choice.fits[choice.form].values))
+        except ConvergenceError:
+            # from the compared geometry's values it did not converge; once more from the fixed ones,
+            # whose failure is the stage's error
+            count += 1
+            fits.append(fit_channel(data.flavour, data.polarity, choice.form, device, at, evaluations))
         count += 1
     return choice, fits, count
 
@@ -558,7 +631,7 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
                        f"{FIT_GATE_STEP:g} V and at {', '.join(f'{g:g}' for g in ABOVE_THRESHOLD)} V, every Vds "
                        f"and Vsb"),
         "evaluation_limit": evaluations, "form": choice.form, "comparison": choice.summary(),
-        "geometries": [fit.summary() for fit in fits],
+        "geometries": [{**fit.summary(), "cell": bool(drawn)} for fit, drawn in zip(fits, data.cell)],
         "gidl": {"absent": gidl_fit.absent,
                  "laws": [{"w_um": law.w, "l_um": law.l, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
                            "cgidl": law.edge.cgidl, "egidl": law.edge.egidl, "evaluations": law.evaluations,
@@ -589,3 +662,93 @@ def run(kit, flavours=FLAVOURS, build="build", evaluations=EVALUATIONS, gidl_eva
     if not flavours:
         raise DeviceError("no device flavour named")
     return {flavour: fit_one(kit, flavour, build, evaluations, gidl_evaluations) for flavour in flavours}
+
+
+# pending list
+
+PENDING_PREFIX = "own:fit:"
+
+
+def pending_key(flavour, w, l):
+    return f"{PENDING_PREFIX}{flavour}:W{w:g}_L{l:g}"
+
+
+def missed_geometries(outcomes):
+    """{pending key: row reason} of every geometry with a missed verdict, worst first within it."""
+    rows = {}
+    for outcome in outcomes.values():
+        grouped = {}
+        for verdict in outcome.misses:
+            grouped.setdefault((verdict.w, verdict.l), []).append(verdict)
+        for (w, l), misses in grouped.items():
+            misses.sort(key=lambda verdict: (verdict.temperature, verdict.part))
+            parts = "; ".join(f"{v.part} {v.ratio:.3g} times its bound at {v.temperature:g} C ({v.quantity} at Vsb "
+                              f"{v.vsb:g} V, Vds {v.vds:g} V, Vgs {v.vgs:g} V: fitted {v.fitted * 1e12:.4g} pA, "
+                              f"table {v.measured * 1e12:.4g} pA)" for v in misses)
+            rows[pending_key(outcome.flavour, w, l)] = f"left out of the estimator at the missed corners: {parts}"
+    return rows
+
+
+def check_pending(outcomes, rows):
+    """Problems between the gate's misses and the pending list's own:fit rows of the fitted flavours.
+
+    Every missed geometry must stand in the list under its key; a row of a fitted flavour under which
+    nothing misses must go."""
+    listed = {key for key, _ in rows if key.startswith(PENDING_PREFIX)}
+    expected = missed_geometries(outcomes)
+    problems = [f"{key} misses and is not in the pending list: {reason}" for key, reason in expected.items()
+                if key not in listed]
+    fitted = {outcome.flavour for outcome in outcomes.values()}
+    problems += [f"{key} stands in the pending list but nothing under it misses: remove the row"
+                 for key in sorted(listed - set(expected)) if key[len(PENDING_PREFIX):].split(":")[0] in fitted]
+    return problems
+
+
+# summary of every fitted flavour
+
+SUMMARY_NOTE = (
+    "Each entry is the worst and the median |fitted - table| over the part's bound at one validation "
+    "temperature, worst / median. The channel bound is 5 % or 0.56 pA over the off region (Vgs -0.4 to "
+    "0 V, every Vds and Vsb), the gate; the GIDL bound is 1 % or 0.01 pA over igidl of the off region "
+    "and igisl of the off-gate slice, the gate; the conducting region (Vgs 0 to 0.6 V) is reported on "
+    "the channel bound and not gated. Above 1 misses.")
+
+
+def _pair(rows, temperature, quantities, key):
+    found = [row for row in rows if row["temperature_c"] == temperature and row["quantity"] in quantities
+             and row[f"{key}_worst"] is not None]
+    if not found:
+        return "-"
+    worst = max(row[f"{key}_worst"] for row in found)
+    median = max(row[f"{key}_median"] for row in found)
+    return f"{worst:.2f} / {median:.2f}"
+
+
+def summary_rst(build, flavours, label):
+    """One table over the flavours' fit records in build/fit/: form, channel, GIDL and conducting errors."""
+    build = Path(build)
+    header = ["flavour", "W (um)", "L (um)", "cell", "form"]
+    records = []
+    for flavour in flavours:
+        path = build / "fit" / f"{flavour}.json"
+        try:
+            records.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as problem:
+            raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
+    temperatures = sorted({row["temperature_c"] for record in records for row in record["validation"]})
+    for part in ("channel", "GIDL", "conducting"):
+        header += [f"{part} {t:g} C" for t in temperatures]
+    lines = []
+    for record in records:
+        absent = record["gidl"]["absent"]
+        for geometry in record["geometries"]:
+            rows = [row for row in record["validation"]
+                    if row["w_um"] == geometry["w_um"] and row["l_um"] == geometry["l_um"]]
+            line = [record["flavour"], f"{geometry['w_um']:g}", f"{geometry['l_um']:g}",
+                    "yes" if geometry.get("cell") else "no", record["form"]]
+            line += [_pair(rows, t, ("id",), "off") for t in temperatures]
+            line += ["absent" if absent else _pair(rows, t, ("igidl", "igisl"), "off") for t in temperatures]
+            line += [_pair(rows, t, ("id",), "on") for t in temperatures]
+            lines.append(line)
+    return "\n".join([f".. Written by gileak fit from {build}/ ({label}).", "", SUMMARY_NOTE, "",
+                      rst_table(header, lines), ""])

@@ -42,7 +42,12 @@ ADDITIONS = {
     "output": ("output", "output_body"),
     "dibl_square": ("dibl_square",),
     "held_potential": (),
+    "threshold_body_tc": ("threshold_tc_body",),
+    "drain_saturation": ("abulk", "smoothing"),
+    "degradation": ("theta_linear", "theta_square"),
 }
+
+NEEDS_JOINING = ("drain_saturation", "degradation")
 
 
 class DomainError(DeviceError):
@@ -213,6 +218,9 @@ def _values(parameters, form, additions=()):
     unknown = [name for name in additions if name not in ADDITIONS]
     if unknown:
         raise DeviceError(f"unknown addition '{unknown[0]}' (known: {', '.join(ADDITIONS)})")
+    lone = [name for name in additions if name in NEEDS_JOINING and "joining" not in additions]
+    if lone:
+        raise DeviceError(f"the {lone[0]} addition acts on the joined current and needs the joining addition")
     names = PARAMETERS + (POINT_PARAMETERS if form in ("improved", "capacitive") else ())
     names += tuple(name for addition in additions for name in ADDITIONS[addition])
     missing = [name for name in names if name not in parameters]
@@ -322,6 +330,28 @@ def output_factor(output, output_body, vds, vsb, temperature):
     return 1 + output * (1 + output_body * numpy.asarray(vsb, dtype=float)) * vds / thermal_voltage(temperature)
 
 
+def effective_drain(vds, temperature, abulk, smoothing):
+    """BSIM4's smoothed drain voltage below its subthreshold saturation voltage 2 Vt / Abulk, in V.
+
+    Vdseff = Vdsat - (Vdsat - Vds - d + sqrt((Vdsat - Vds - d)^2 + 4 d Vdsat)) / 2, which is 0 at Vds 0 and
+    tends to Vdsat from below (BSIM4 manual, section 3.7)."""
+    _positive("Abulk", abulk)
+    _positive("smoothing voltage", smoothing)
+    vds = numpy.asarray(vds, dtype=float)
+    _require(vds >= 0, "Vds must not be negative", vds)
+    vdsat = 2 * thermal_voltage(temperature) / abulk
+    gap = vdsat - vds - smoothing
+    return vdsat - 0.5 * (gap + numpy.sqrt(gap * gap + 4 * smoothing * vdsat))
+
+
+def drain_saturation(vds, temperature, abulk, smoothing):
+    """x (2 - x) with x = Abulk Vdseff / (2 Vt): BSIM4's subthreshold drain factor, 0 at Vds 0 and 1 past Vdsat.
+
+    It takes the place of (1 - exp(-Vds / Vt)) of eq. 2.41."""
+    x = abulk * effective_drain(vds, temperature, abulk, smoothing) / (2 * thermal_voltage(temperature))
+    return x * (2 - x)
+
+
 def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length, additions=()):
     """Channel current magnitude in A, eqs. 2.40 to 2.42.
 
@@ -334,6 +364,11 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     flat-band voltage and the mobility still follow the temperature. joining replaces the Ilimit term
     of eq. 2.40 by joined_current. drain_slope multiplies eta by 1 + slope_drain Vds, dibl_square
     lowers VTs by dibl_square Vds^2, and output multiplies the current by output_factor.
+    threshold_body_tc adds threshold_tc_body Vsb to the threshold temperature coefficient (BSIM4's kt2).
+    drain_saturation replaces the drain factor of the joined current by drain_saturation and takes the
+    output factor over Vds - Vdseff. degradation divides the joined current by 1 + theta_linear Vov +
+    theta_square Vov^2, Vov = 2 eta Vt ln(1 + exp(u / 2)) being the joining's gate overdrive, which is 0
+    below threshold and Vgs - VTs above it. The last two need joining.
     """
     p = _values(parameters, form, additions)
     _positive("channel length", length)
@@ -345,14 +380,20 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     if "drain_slope" in additions:
         eta = eta * (1 + p.slope_drain * numpy.asarray(vds, dtype=float))
 
-    vfb = p.vfb + p.threshold_tc * (temperature / NOMINAL - 1)
+    threshold_tc = p.threshold_tc
+    if "threshold_body_tc" in additions:
+        threshold_tc = threshold_tc + p.threshold_tc_body * numpy.asarray(vsb, dtype=float)
+    vfb = p.vfb + threshold_tc * (temperature / NOMINAL - 1)
     sigma = dibl(p.dibl_root, p.dibl_linear, phi_f, vsb)
     vts = threshold(vfb, phi_f, p.gamma, p.nonuniform, sigma, vsb, vds)
     if "dibl_square" in additions:
         vts = vts - p.dibl_square * numpy.asarray(vds, dtype=float) ** 2
     vth0 = long_threshold(vfb, p.nsub, phi_f, vsb, p.tox)
     mobility = p.mobility * (temperature / NOMINAL) ** p.mobility_exponent
-    factor = output_factor(p.output, p.output_body, vds, vsb, temperature) if "output" in additions else 1.0
+    beyond = vds
+    if "drain_saturation" in additions:
+        beyond = numpy.asarray(vds, dtype=float) - effective_drain(vds, temperature, p.abulk, p.smoothing)
+    factor = output_factor(p.output, p.output_body, beyond, vsb, temperature) if "output" in additions else 1.0
 
     def psi0(gate):
         if "held_potential" in additions:
@@ -368,5 +409,17 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     if "joining" in additions:
         # the prefactor of eq. 2.41 alone: its drain term at Vds -> infinity and its exponent at VTs
         prefactor = current(vts, numpy.inf, vgs)
-        return factor * joined_current(prefactor, vgs, vts, eta, vds, temperature)
+        if "drain_saturation" in additions:
+            vt = thermal_voltage(temperature)
+            forward = numpy.logaddexp(0, (vgs - vts) / (2 * eta * vt))
+            joined = prefactor * forward ** 2 * drain_saturation(vds, temperature, p.abulk, p.smoothing)
+        else:
+            forward = None
+            joined = joined_current(prefactor, vgs, vts, eta, vds, temperature)
+        if "degradation" in additions:
+            if forward is None:
+                forward = numpy.logaddexp(0, (vgs - vts) / (2 * eta * thermal_voltage(temperature)))
+            overdrive = 2 * eta * thermal_voltage(temperature) * forward
+            joined = joined / (1 + p.theta_linear * overdrive + p.theta_square * overdrive ** 2)
+        return factor * joined
     return factor * saturated(current(vgs, vds, vgs), current(vts, vds, vts))
