@@ -322,13 +322,25 @@ def test_a_verdict_just_inside_its_bound_needs_no_row():
     assert list(fit.missed_geometries(outcomes)) == ["own:fit:nfet_01v8:W0.42_L0.15"]
 
 
-def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch):
+def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys):
     from gileak import cli
     monkeypatch.setattr(fit, "run", lambda kit, flavours, build: {"nfet_01v8": _outcome("nfet_01v8")})
+    monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
     garbled = tmp_path / "pending"
     garbled.write_text("no-colon-here\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(garbled)]) == 1
+    assert "a row is a key and its reason" in capsys.readouterr().err
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(tmp_path / "absent")]) == 1
+    assert "pending list missing" in capsys.readouterr().err
     listed = tmp_path / "listed"
     listed.write_text("own:cell:x  y\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 0
+    assert (tmp_path / "report" / "fit_summary.rst").read_text() == "summary\n"
+    listed.write_text("own:fit:nfet_01v8:W1_L1  old\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 1
+    assert "own:fit:nfet_01v8:W1_L1 stands in the pending list but nothing under it misses" in capsys.readouterr().err
+
+
+def test_the_summary_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(DeviceError, match="fit record .*nfet_01v8.json cannot be read"):
+        fit.summary_rst(tmp_path, ["nfet_01v8"], "label")
