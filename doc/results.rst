@@ -535,3 +535,65 @@ CLK   2.391 / 2.056             2.447 / 2.139             2.513 / 2.289         
 GATE  1.169 / 1.014             1.211 / 1.046             1.251 / 1.100             1.260 / 1.112           
 SCE   1.189 / 1.019             1.223 / 1.051             1.255 / 1.119             1.262 / 1.138           
 ====  ========================  ========================  ========================  ========================
+
+Device fit
+----------
+
+The fit's errors at the four corner temperatures, per flavour and geometry, from ``bin/gileak fit``
+at commit f6c45d4 (``doc/method.rst``, State of the fit). The table is ``build/report/fit_summary.rst``
+of that run, copied here; ``cell`` tells whether a cell draws the geometry.
+
+.. Written by gileak fit from build/ (commit f6c45d4, 2026-12-20).
+
+Each entry is the worst and the median |fitted - table| over the part's bound at one validation temperature, worst / median. The channel bound is 5 % or 0.56 pA over the off region (Vgs -0.4 to 0 V, every Vds and Vsb), the gate; the GIDL bound is 1 % or 0.01 pA over igidl of the off region and igisl of the off-gate slice, the gate; the conducting region (Vgs 0 to 0.6 V) is reported on the channel bound and not gated. Above 1 misses.
+
+=================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
+flavour            W (um)  L (um)  cell  form        channel -40 C  channel 25 C  channel 125 C  channel 150 C  GIDL -40 C   GIDL 25 C    GIDL 125 C   GIDL 150 C   conducting -40 C  conducting 25 C  conducting 125 C  conducting 150 C
+=================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
+nfet_01v8          0.42    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.38 / 0.00    0.48 / 0.00    absent       absent       absent       absent       2.53 / 0.00       1.84 / 0.01      1.99 / 0.21       2.14 / 0.26     
+nfet_01v8          0.64    0.15    yes   capacitive  0.00 / 0.00    0.01 / 0.00   0.48 / 0.00    0.55 / 0.00    absent       absent       absent       absent       3.25 / 0.00       2.05 / 0.04      2.27 / 0.19       2.38 / 0.23     
+nfet_01v8          0.65    0.15    yes   capacitive  0.00 / 0.00    0.01 / 0.00   0.48 / 0.00    0.54 / 0.00    absent       absent       absent       absent       3.26 / 0.00       2.06 / 0.04      2.28 / 0.19       2.38 / 0.22     
+nfet_01v8          1       0.15    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.46 / 0.00    0.56 / 0.00    absent       absent       absent       absent       3.38 / 0.00       2.31 / 0.07      2.37 / 0.18       2.47 / 0.21     
+nfet_01v8          0.42    0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.06 / 0.00    0.22 / 0.00    absent       absent       absent       absent       10.26 / 0.00      3.22 / 0.01      2.34 / 0.18       3.50 / 0.24     
+nfet_01v8          1       0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.14 / 0.00    0.33 / 0.00    absent       absent       absent       absent       8.06 / 0.00       3.02 / 0.02      2.33 / 0.30       3.46 / 0.32     
+nfet_01v8          0.42    0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.48 / 0.00    0.60 / 0.00    absent       absent       absent       absent       2.44 / 0.00       1.49 / 0.05      6.62 / 0.22       8.68 / 0.26     
+nfet_01v8          1       0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.17 / 0.00    0.56 / 0.00    absent       absent       absent       absent       3.71 / 0.00       1.18 / 0.02      2.26 / 0.23       3.48 / 0.28     
+nfet_01v8          0.42    0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.50 / 0.00    0.61 / 0.00    absent       absent       absent       absent       1.63 / 0.00       2.33 / 0.02      7.89 / 0.19       9.95 / 0.28     
+nfet_01v8          1       0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.56 / 0.00    0.61 / 0.00    absent       absent       absent       absent       2.03 / 0.00       1.64 / 0.03      6.26 / 0.19       8.29 / 0.25     
+nfet_01v8          0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.56 / 0.00    0.63 / 0.00    absent       absent       absent       absent       1.32 / 0.00       3.31 / 0.03      10.30 / 0.15      11.89 / 0.20    
+nfet_01v8          1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.11 / 0.00    0.41 / 0.00    absent       absent       absent       absent       7.00 / 0.00       3.75 / 0.03      10.29 / 0.28      13.06 / 0.30    
+pfet_01v8          0.42    0.15    no    classical   0.01 / 0.00    1.01 / 0.00   3.19 / 0.15    2.54 / 0.16    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  57.62 / 0.93      7.69 / 2.08      27.26 / 3.51      34.08 / 3.80    
+pfet_01v8          1       0.15    no    classical   0.12 / 0.00    3.73 / 0.00   3.64 / 0.23    3.01 / 0.44    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00  90.23 / 1.62      16.61 / 3.88     33.51 / 2.85      48.24 / 2.98    
+pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.53 / 0.00   2.42 / 0.02    2.05 / 0.07    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  54.32 / 0.03      7.22 / 1.38      22.28 / 3.17      28.40 / 3.38    
+pfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.89 / 0.00   2.41 / 0.02    1.92 / 0.05    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  60.58 / 0.02      8.57 / 1.45      19.48 / 3.02      26.52 / 3.15    
+pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.04 / 0.00   2.61 / 0.00    2.09 / 0.03    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.10 / 0.00      8.52 / 0.53      12.73 / 2.78      16.94 / 2.61    
+pfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.85 / 0.00    0.69 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  16.66 / 0.00      6.08 / 0.01      4.73 / 0.77       5.42 / 0.90     
+pfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.04 / 0.00    0.20 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.62 / 0.00       5.84 / 0.00      4.58 / 0.15       5.10 / 0.32     
+pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.09 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.39 / 0.00       2.81 / 0.00      1.65 / 0.03       2.65 / 0.09     
+pfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.14 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.58 / 0.00       4.96 / 0.00      2.66 / 0.04       3.17 / 0.15     
+pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       1.69 / 0.00      1.17 / 0.01       1.81 / 0.03     
+nfet_01v8_lvt      0.42    0.15    no    capacitive  0.00 / 0.00    0.11 / 0.00   0.77 / 0.01    1.14 / 0.02    absent       absent       absent       absent       3.77 / 0.04       5.11 / 0.32      7.28 / 0.74       9.02 / 0.83     
+nfet_01v8_lvt      1       0.15    no    capacitive  0.00 / 0.00    0.30 / 0.00   1.18 / 0.01    1.30 / 0.03    absent       absent       absent       absent       4.54 / 0.08       4.14 / 0.37      7.49 / 0.72       9.39 / 0.79     
+nfet_01v8_lvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.04 / 0.00   0.24 / 0.00    0.34 / 0.00    absent       absent       absent       absent       4.96 / 0.02       2.82 / 0.15      6.72 / 0.38       8.25 / 0.45     
+nfet_01v8_lvt      1       0.18    no    capacitive  0.00 / 0.00    0.11 / 0.00   0.46 / 0.01    0.53 / 0.01    absent       absent       absent       absent       2.07 / 0.04       3.13 / 0.25      7.13 / 0.53       8.55 / 0.62     
+nfet_01v8_lvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.02 / 0.00   0.26 / 0.00    0.38 / 0.00    absent       absent       absent       absent       6.87 / 0.03       5.44 / 0.19      11.74 / 0.36      13.38 / 0.41    
+nfet_01v8_lvt      1       0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.45 / 0.00    0.56 / 0.00    absent       absent       absent       absent       3.77 / 0.02       3.95 / 0.15      9.70 / 0.34       11.12 / 0.39    
+nfet_01v8_lvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.03 / 0.00   0.62 / 0.00    0.96 / 0.00    absent       absent       absent       absent       9.13 / 0.05       11.37 / 0.36     18.26 / 0.55      19.00 / 0.52    
+nfet_01v8_lvt      1       0.5     no    capacitive  0.00 / 0.00    0.03 / 0.00   0.36 / 0.00    0.43 / 0.00    absent       absent       absent       absent       8.27 / 0.07       10.01 / 0.18     17.96 / 0.33      19.37 / 0.39    
+nfet_01v8_lvt      0.42    1       no    capacitive  0.00 / 0.00    0.02 / 0.00   0.76 / 0.00    1.33 / 0.00    absent       absent       absent       absent       9.84 / 0.06       13.82 / 0.49     20.22 / 0.67      20.66 / 0.56    
+nfet_01v8_lvt      1       1       no    capacitive  0.00 / 0.00    0.03 / 0.00   0.75 / 0.00    0.79 / 0.00    absent       absent       absent       absent       9.85 / 0.05       13.03 / 0.21     19.24 / 0.36      19.49 / 0.40    
+pfet_01v8_hvt      0.42    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.45 / 0.00    0.56 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  14.62 / 0.00      7.33 / 0.01      6.79 / 0.74       8.23 / 0.89     
+pfet_01v8_hvt      0.64    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   1.01 / 0.00    0.79 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  13.62 / 0.00      7.38 / 0.02      7.05 / 0.95       8.92 / 1.08     
+pfet_01v8_hvt      0.75    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.96 / 0.00    0.75 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  11.36 / 0.00      7.35 / 0.02      6.60 / 0.88       8.25 / 1.02     
+pfet_01v8_hvt      0.84    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.91 / 0.00    0.71 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.73 / 0.00       7.27 / 0.01      6.32 / 0.83       7.82 / 0.98     
+pfet_01v8_hvt      1       0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.84 / 0.00    0.65 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  7.48 / 0.00       7.08 / 0.01      5.96 / 0.76       7.24 / 0.89     
+pfet_01v8_hvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.04 / 0.00    0.16 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.24 / 0.00       6.89 / 0.00      6.36 / 0.50       7.42 / 0.68     
+pfet_01v8_hvt      1       0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.19 / 0.00    0.34 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  7.16 / 0.00       6.56 / 0.00      4.76 / 0.53       4.85 / 0.69     
+pfet_01v8_hvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.14 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  3.46 / 0.00       5.45 / 0.00      4.08 / 0.17       5.03 / 0.33     
+pfet_01v8_hvt      1       0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.06 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.23 / 0.00       0.95 / 0.00      1.02 / 0.03       1.59 / 0.08     
+pfet_01v8_hvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.04 / 0.00       0.45 / 0.00      0.56 / 0.01       0.63 / 0.02     
+pfet_01v8_hvt      1       0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.39 / 0.00      0.51 / 0.00       0.52 / 0.01     
+pfet_01v8_hvt      0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.29 / 0.00      0.51 / 0.00       0.65 / 0.00     
+pfet_01v8_hvt      1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.12 / 0.00      0.53 / 0.00       0.60 / 0.00     
+special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.48 / 0.00    absent       absent       absent       absent       4.14 / 0.00       1.90 / 0.02      2.24 / 0.25       2.41 / 0.29     
+=================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================

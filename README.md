@@ -26,6 +26,8 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 
 | Command | Reads | Writes |
 | --- | --- | --- |
+| `gileak sweep` | kit models, the cells' device geometries | `build/devices/FLAVOUR.npz`: currents of each flavour over geometry, temperature and bias |
+| `gileak fit` | the fit-set temperatures of `build/devices/`, `signoff/pending` | `build/fit/FLAVOUR.json` and `_validation.csv`, `build/report/fit_errors_FLAVOUR.png` and `fit_summary.rst`; fails when a geometry that misses the gate at a corner temperature is not listed in `signoff/pending` |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
 | `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell and per stored value, the verdict of every compared cell |
@@ -35,6 +37,6 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
 | `python -m gileak.power` | every written Liberty file, the leak tables | `build/power/report_power.csv`: OpenSTA's leakage of each cell and input combination against the table; fails past 1 % |
 
-Each stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
+Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library (`sweep` and `fit` take `--flavour NAME`), and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
 
 The method is described in `doc/design.rst`, the figures of the last full run in `doc/results.rst`, and the review findings with the tests that cover them in `doc/design_review.rst`.
