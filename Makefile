@@ -37,6 +37,7 @@ cap: venv
 
 lib: fit leak cap
 	$(GILEAK) compare --build $(BUILD)
+	$(GILEAK) estimate --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
 	$(GILEAK) report --build $(BUILD)
 

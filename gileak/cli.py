@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cap, cells, compare, leak, liberty, pending, report, spice, verify
+from . import cap, cells, compare, estimate, leak, liberty, pending, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
 from .devices import fit, sweep
@@ -88,6 +88,20 @@ def run_fit(args):
     cpu = sum(outcome.cpu for outcome in outcomes.values())
     print(f"fit: {len(flavours)} flavours, {sum(o.fits for o in outcomes.values())} fits, {cpu / 60:.1f} CPU-min, "
           f"{misses} missed verdicts, each geometry listed in {args.pending}")
+
+
+def run_estimate(args):
+    kit, chosen, corners = _select(args)
+    outcomes = estimate.run(kit, chosen, corners, args.build)
+    for key, reason in estimate.missed(outcomes).items():
+        print(f"estimate: {key}  {reason}")
+    problems = estimate.check_pending(outcomes, pending.read(args.pending))
+    if problems:
+        raise estimate.EstimateError(f"the estimator's misses and {args.pending} disagree:\n  "
+                                     + "\n  ".join(problems))
+    passed = sum(1 for outcome in outcomes if outcome.passed)
+    print(f"estimate: {passed} of {len(outcomes)} cells and corners within 5 % or 1 pW on every state, the rest "
+          f"listed in {args.pending}")
 
 
 def run_compare(args):
@@ -190,11 +204,11 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-STAGES = {"sweep": run_sweep, "fit": run_fit, "leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib,
+STAGES = {"sweep": run_sweep, "fit": run_fit, "estimate": run_estimate, "leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib,
           "report": run_report, "histograms": run_histograms, "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
           spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
-          verify.VerifyError, BuildBusy, DeviceError)
+          verify.VerifyError, BuildBusy, DeviceError, estimate.EstimateError)
 
 
 def main(argv=None):
@@ -203,7 +217,7 @@ def main(argv=None):
     for name in STAGES:
         stage = commands.add_parser(name)
         _options(stage)
-        if name == "fit":
+        if name in ("fit", "estimate"):
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
         if name in ("sweep", "fit"):
             stage.add_argument("--flavour", action="append", dest="flavours",

@@ -1,0 +1,621 @@
+"""Stack estimator: each state's leakage from the fitted device model, solved on the kit netlist.
+
+Node levels come from a switch-level evaluation of the transistor netlist with the inputs and the
+stored value given. Every net that no source drives is then solved by Kirchhoff's current law with
+the fitted model of every device (channel, GIDL at each edge with that edge's own voltages, and the
+junction floor), by Newton's method from those levels, so that a node reached only through an nfet
+passing a high sits where its devices put it, never at the rail.
+"""
+
+import csv
+import json
+import math
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import leak, stimulus
+from .devices import FLAVOURS, DeviceError, gidl, model_name, thesis
+from .kit import RETURNS, SUPPLIES
+
+PARTS = ("channel", "gidl", "gisl", "junction", "gate")
+
+# the fitted region's top: a conducting device is taken at this Vgs at most
+GATE_TOP = 0.6              # V
+
+# Newton's method, limits by count
+ITERATIONS = 200
+STEP = 0.2                  # V, largest change of a node in one step
+PERTURB = 1e-6              # V, finite-difference step of each terminal
+RELATIVE_RESIDUAL = 1e-7    # of the sum of |currents| at a node
+ABSOLUTE_RESIDUAL = 1e-22   # A
+CONVERGED_STEP = 1e-9       # V
+
+# the gate against the leak stage's operating points
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND = 1e-12      # W
+
+GATE_REASON = ("the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the "
+               "gate part is zero")
+
+
+class EstimateError(Exception):
+    pass
+
+
+# fitted models
+
+@dataclass
+class Geometry:
+    w: float                # um
+    l: float                # um
+    values: dict            # fitted channel parameters
+    width: float            # Weff, m
+    length: float           # Leff, m
+    passed: dict            # validation temperature in C: True where the fit's gate passed there
+    edge: object            # fitted gidl.Edge, or None where the card has no GIDL
+    card: object            # gidl.Card of the kit's card, for the junction law
+
+
+@dataclass
+class Model:
+    flavour: str
+    polarity: int           # +1 nfet, -1 pfet
+    form: str
+    additions: tuple
+    geometries: dict        # (w, l) rounded to 1e-6 um: Geometry
+
+    def at(self, w, l):
+        key = (round(w, 6), round(l, 6))
+        if key not in self.geometries:
+            raise EstimateError(f"{self.flavour}: the fit holds no geometry W {w:g} um, L {l:g} um")
+        return self.geometries[key]
+
+
+def flavour_of(model):
+    for flavour in FLAVOURS:
+        if model == model_name(flavour):
+            return flavour
+    raise EstimateError(f"device model {model} is no swept flavour (known: {', '.join(FLAVOURS)})")
+
+
+def read_model(kit, flavour, folder):
+    """The fit record of one flavour from folder/FLAVOUR.json, with the kit's cards for the junctions."""
+    path = Path(folder) / f"{flavour}.json"
+    try:
+        record = json.loads(path.read_text())
+        form = record["form"]
+        additions = tuple(record["additions"])
+        unknown = [name for name in additions if name not in thesis.ADDITIONS]
+        if form not in thesis.FORMS or unknown:
+            raise ValueError(f"form {form} or additions {unknown} unknown")
+        passed = {}
+        for verdict in record["gate"]:
+            key = (round(float(verdict["w_um"]), 6), round(float(verdict["l_um"]), 6))
+            temperatures = passed.setdefault(key, {})
+            t = float(verdict["temperature_c"])
+            temperatures[t] = temperatures.get(t, True) and bool(verdict["passed"])
+        laws = {(round(float(law["w_um"]), 6), round(float(law["l_um"]), 6)): law
+                for law in record["gidl"]["laws"]}
+        absent = bool(record["gidl"]["absent"])
+        polarity = -1 if flavour.startswith("pfet") else 1
+        cards = gidl.read(kit, flavour)
+        geometries = {}
+        for item in record["geometries"]:
+            w, l = float(item["w_um"]), float(item["l_um"])
+            key = (round(w, 6), round(l, 6))
+            edge = None
+            if not absent:
+                law = laws[key]
+                edge = gidl.Edge(float(law["agidl"]), float(law["bgidl"]), float(law["cgidl"]),
+                                 float(law["egidl"]), float(law["toxe"]), float(law["width"]))
+            geometries[key] = Geometry(w, l, {name: float(value) for name, value in item["parameters"].items()},
+                                       float(item["weff_m"]), float(item["leff_m"]), passed.get(key, {}), edge,
+                                       cards.at(w, l))
+    except FileNotFoundError:
+        raise EstimateError(f"fit record missing: {path} (run gileak fit)") from None
+    except (OSError, ValueError, KeyError, TypeError) as problem:
+        raise EstimateError(f"fit record {path} cannot be read: {problem!r}") from None
+    return Model(flavour, polarity, form, additions, geometries)
+
+
+# the netlist
+
+@dataclass
+class Device:
+    name: str
+    flavour: str
+    drain: str              # the netlist's pin order; orientation follows the voltages
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+
+
+def devices(subckt):
+    found = []
+    for item in subckt.devices:
+        nets = item["nets"]
+        if len(nets) != 4:
+            raise EstimateError(f"{subckt.name} {item['name']}: a transistor has four nets, not {len(nets)}")
+        try:
+            w, l = float(item["w"]), float(item["l"])
+        except (TypeError, ValueError, KeyError):
+            raise EstimateError(f"{subckt.name} {item['name']}: no numeric W and L") from None
+        found.append(Device(item["name"], flavour_of(item["model"]), *nets, w, l))
+    if not found:
+        raise EstimateError(f"{subckt.name}: no transistor")
+    return found
+
+
+# switch level
+
+SWITCH_ITERATIONS = 100
+
+
+def _groups(transistors, levels, nets):
+    """Nets joined by conducting devices: an nfet with its gate at 1, a pfet with its gate at 0."""
+    parent = {net: net for net in nets}
+
+    def root(net):
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in transistors:
+        gate = levels.get(device.gate)
+        if gate == (1 if "nfet" in device.flavour else 0):
+            parent[root(device.drain)] = root(device.source)
+    groups = {}
+    for net in sorted(nets):
+        groups.setdefault(root(net), []).append(net)
+    return list(groups.values())
+
+
+def switch_step(transistors, driven, previous):
+    """Levels after one input vector: a group takes the level of its driven nets, keeps its charge
+    where none drives it and its nets agree, and is unknown (None) otherwise."""
+    nets = {net for device in transistors for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets |= set(driven)
+    levels = dict(previous)
+    levels.update(driven)
+    for _ in range(SWITCH_ITERATIONS):
+        settled = dict(levels)
+        for members in _groups(transistors, levels, nets):
+            drives = {driven[net] for net in members if net in driven}
+            if len(drives) > 1:
+                raise EstimateError(f"nets {', '.join(members)} are driven to both levels")
+            if drives:
+                level = drives.pop()
+            else:
+                held = {previous.get(net) for net in members}
+                level = held.pop() if len(held) == 1 else None
+            for net in members:
+                if net not in driven:
+                    settled[net] = level
+        if settled == levels:
+            return levels
+        levels = settled
+    raise EstimateError(f"the switch-level evaluation did not settle within {SWITCH_ITERATIONS} passes")
+
+
+def switch_levels(transistors, sequence, supplies):
+    """Levels of every net after the input vectors of `sequence`, each held until it settles."""
+    levels = {}
+    for inputs in sequence:
+        levels = switch_step(transistors, {**supplies, **inputs}, levels)
+    return levels
+
+
+# device currents
+
+def _frame(polarity, *voltages):
+    return [polarity * numpy.asarray(v, dtype=float) for v in voltages]
+
+
+def channel(model, geometry, va, vb, vg, vbulk, temperature):
+    """Channel current in A from terminal a to terminal b, oriented by the terminal voltages."""
+    xa, xb, xg, xbulk = _frame(model.polarity, va, vb, vg, vbulk)
+    low = numpy.minimum(xa, xb)
+    vds = numpy.abs(xa - xb)
+    vgs = numpy.minimum(xg - low, GATE_TOP)
+    vsb = low - xbulk
+    magnitude = thesis.channel_current(model.form, geometry.values, vgs, vds, vsb, thesis.kelvin(temperature),
+                                       geometry.width, geometry.length, model.additions)
+    return model.polarity * numpy.where(xa >= xb, 1.0, -1.0) * magnitude
+
+
+def edge_gidl(model, geometry, vx, vg, vbulk):
+    """GIDL of one diffusion edge in A, from that diffusion into the bulk (negative for a pfet)."""
+    if geometry.edge is None:
+        return numpy.zeros(numpy.broadcast(vx, vg, vbulk).shape)
+    xx, xg, xbulk = _frame(model.polarity, vx, vg, vbulk)
+    return model.polarity * geometry.edge.current(xx - xg, xx - xbulk)
+
+
+def edge_junction(model, geometry, vx, vbulk, temperature, side):
+    """Junction current in A from the bulk into one diffusion."""
+    xx, xbulk = _frame(model.polarity, vx, vbulk)
+    return model.polarity * gidl.junction(geometry.card, xbulk - xx, temperature, side)
+
+
+# the solve
+
+@dataclass
+class Solution:
+    voltages: dict          # net: V
+    levels: dict            # net: switch level
+    iterations: int
+    devices: list           # per device: {part: current in A}, see device_currents
+    supplies: dict          # supply pin: current drawn from it in A
+
+
+def _terminal_currents(models, transistors, voltages, temperature):
+    """Per device: channel from drain pin to source pin, GIDL from each diffusion into the bulk, and
+    junction from the bulk into each diffusion."""
+    rows = []
+    for device in transistors:
+        model = models[device.flavour]
+        geometry = model.at(device.w, device.l)
+        vd, vg, vs, vb = (voltages[net] for net in (device.drain, device.gate, device.source, device.bulk))
+        rows.append({
+            "channel": float(channel(model, geometry, vd, vs, vg, vb, temperature)),
+            "gidl_drain": float(edge_gidl(model, geometry, vd, vg, vb)),
+            "gidl_source": float(edge_gidl(model, geometry, vs, vg, vb)),
+            "junction_drain": float(edge_junction(model, geometry, vd, vb, temperature, "drain")),
+            "junction_source": float(edge_junction(model, geometry, vs, vb, temperature, "source")),
+        })
+    return rows
+
+
+def _kcl(transistors, rows, unknown):
+    """Current into each unknown net, and the sum of the magnitudes that meet there."""
+    into = dict.fromkeys(unknown, 0.0)
+    scale = dict.fromkeys(unknown, 0.0)
+    for device, row in zip(transistors, rows):
+        flows = ((device.drain, -row["channel"] - row["gidl_drain"] + row["junction_drain"]),
+                 (device.source, row["channel"] - row["gidl_source"] + row["junction_source"]))
+        for net, current in flows:
+            if net in into:
+                into[net] += current
+                scale[net] += abs(row["channel"]) + abs(row["gidl_drain"]) + abs(row["gidl_source"]) \
+                    + abs(row["junction_drain"]) + abs(row["junction_source"])
+    return numpy.array([into[net] for net in unknown]), numpy.array([scale[net] for net in unknown])
+
+
+def solve(models, transistors, fixed, start, temperature, vdd, iterations=ITERATIONS):
+    """Newton's method on every net that `fixed` does not hold, from the voltages of `start`."""
+    voltages = {net: float(value) for net, value in start.items()}
+    voltages.update({net: float(value) for net, value in fixed.items()})
+    unknown = sorted(net for net in voltages if net not in fixed)
+    if not unknown:
+        return voltages, 0
+    low, high = -0.5 * vdd, 1.5 * vdd
+    for count in range(1, iterations + 1):
+        rows = _terminal_currents(models, transistors, voltages, temperature)
+        residual, scale = _kcl(transistors, rows, unknown)
+        jacobian = numpy.zeros((len(unknown), len(unknown)))
+        for k, net in enumerate(unknown):
+            moved = dict(voltages)
+            moved[net] += PERTURB
+            touching = [i for i, device in enumerate(transistors)
+                        if net in (device.drain, device.source, device.gate)]
+            shifted = list(rows)
+            for i, row in zip(touching, _terminal_currents(models, [transistors[i] for i in touching], moved,
+                                                             temperature)):
+                shifted[i] = row
+            jacobian[:, k] = (_kcl(transistors, shifted, unknown)[0] - residual) / PERTURB
+        try:
+            step = numpy.linalg.solve(jacobian, -residual)
+        except numpy.linalg.LinAlgError:
+            step = numpy.linalg.lstsq(jacobian, -residual, rcond=None)[0]
+        largest = float(numpy.max(numpy.abs(step)))
+        if largest > STEP:
+            step *= STEP / largest
+        for net, change in zip(unknown, step):
+            voltages[net] = min(max(voltages[net] + float(change), low), high)
+        # a residual that a change of CONVERGED_STEP at the node would cancel is rounding, not imbalance
+        settled = numpy.all(numpy.abs(residual) <= RELATIVE_RESIDUAL * scale + ABSOLUTE_RESIDUAL
+                            + numpy.abs(numpy.diag(jacobian)) * CONVERGED_STEP)
+        if settled and largest <= CONVERGED_STEP:
+            return voltages, count
+    worst = unknown[int(numpy.argmax(numpy.abs(residual) / (scale + ABSOLUTE_RESIDUAL)))]
+    raise EstimateError(f"no solution within {iterations} Newton steps (worst net {worst}, "
+                        f"{float(numpy.max(numpy.abs(residual))):.3g} A unbalanced)")
+
+
+def device_parts(models, transistors, voltages, temperature):
+    """Each device's parts in A (magnitudes), with the edge the GIDL sits on by terminal voltage.
+
+    GIDL sits at the drain edge, GISL at the source edge, where drain and source are taken by
+    the terminal voltages (for an nfet the higher diffusion is the drain, for a pfet the lower)."""
+    rows = _terminal_currents(models, transistors, voltages, temperature)
+    parts = []
+    for device, row in zip(transistors, rows):
+        model = models[device.flavour]
+        vd, vs = voltages[device.drain], voltages[device.source]
+        pins_are_frame = model.polarity * vd >= model.polarity * vs
+        drain_edge, source_edge = ("gidl_drain", "gidl_source") if pins_are_frame else ("gidl_source", "gidl_drain")
+        parts.append({"device": device.name, "flavour": device.flavour, "w_um": device.w, "l_um": device.l,
+                      "channel": abs(row["channel"]), "gidl": abs(row[drain_edge]), "gisl": abs(row[source_edge]),
+                      "junction": abs(row["junction_drain"]) + abs(row["junction_source"]), "gate": 0.0,
+                      "signed": row})
+    return parts
+
+
+def supply_currents(transistors, parts, supplies):
+    """Current drawn from each supply net, from the device currents at its terminals."""
+    drawn = dict.fromkeys(supplies, 0.0)
+    for device, part in zip(transistors, parts):
+        row = part["signed"]
+        leaving = {device.drain: 0.0, device.source: 0.0}
+        # current leaving each supply net into the device
+        leaving[device.drain] = leaving.get(device.drain, 0.0) + row["channel"] + row["gidl_drain"] \
+            - row["junction_drain"]
+        leaving[device.source] = leaving.get(device.source, 0.0) - row["channel"] + row["gidl_source"] \
+            - row["junction_source"]
+        if device.drain == device.source:
+            leaving[device.drain] = row["gidl_drain"] + row["gidl_source"] - row["junction_drain"] \
+                - row["junction_source"]
+        for net, current in leaving.items():
+            if net in drawn:
+                drawn[net] += current
+        if device.bulk in drawn:
+            drawn[device.bulk] += -row["gidl_drain"] - row["gidl_source"] + row["junction_drain"] \
+                + row["junction_source"]
+    return drawn
+
+
+# one cell
+
+def rails(cell, state, vdd):
+    fixed = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    fixed.update({pin: vdd * state.inputs[pin] for pin in cell.inputs})
+    return fixed
+
+
+def levels_of(transistors, cell, state):
+    """Switch levels after the cell's write sequence for the state, checked on its storage net and outputs."""
+    supplies = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+    levels = switch_levels(transistors, stimulus.write_sequence(cell, state), supplies)
+    expected = {cell.storage_net: cell.storage_level(state), **cell.output_levels(state)}
+    wrong = {net: levels.get(net) for net, level in expected.items() if levels.get(net) != level}
+    if wrong:
+        raise EstimateError(f"{cell.name} {cell.when(state)}: the switch-level write leaves "
+                            + ", ".join(f"{net} at {level}" for net, level in wrong.items())
+                            + f" (expected {', '.join(f'{net} {expected[net]}' for net in wrong)})")
+    return levels
+
+
+def estimate_state(models, transistors, cell, state, temperature, vdd):
+    """The solved state: node voltages, per-device parts and the supply currents."""
+    levels = levels_of(transistors, cell, state)
+    fixed = rails(cell, state, vdd)
+    start = {net: (vdd / 2 if level is None else vdd * level) for net, level in levels.items() if net not in fixed}
+    voltages, count = solve(models, transistors, fixed, start, temperature, vdd)
+    parts = device_parts(models, transistors, voltages, temperature)
+    drawn = supply_currents(transistors, parts, SUPPLIES + RETURNS)
+    return Solution(voltages, levels, count, parts, drawn)
+
+
+def split(transistors, parts, drawn, vdd):
+    """Power of each supply and of each part within it, in W.
+
+    VPB carries the bulk currents of the devices on it (GIDL, GISL and junction). VPWR carries the
+    rest; its junction and GIDL parts are those of the devices whose bulk is not on VPB, and its
+    channel part is what remains."""
+    power = {"VPWR": vdd * drawn["VPWR"], "VPB": vdd * drawn["VPB"]}
+    on_well = [part for device, part in zip(transistors, parts) if device.bulk == "VPB"]
+    others = [part for device, part in zip(transistors, parts) if device.bulk != "VPB"]
+    shares = {"VPB": {name: vdd * sum(part[name] for part in on_well) for name in ("gidl", "gisl", "junction")},
+              "VPWR": {name: vdd * sum(part[name] for part in others) for name in ("gidl", "gisl", "junction")}}
+    shares["VPB"]["channel"] = power["VPB"] - sum(shares["VPB"].values())
+    shares["VPWR"]["channel"] = power["VPWR"] - sum(shares["VPWR"].values())
+    for supply in shares:
+        shares[supply]["gate"] = 0.0
+    return power, shares
+
+
+@dataclass
+class Row:
+    cell: str
+    corner: str
+    state: str
+    when: str
+    power: dict             # supply: W
+    shares: dict            # supply: {part: W}
+    measured: dict          # supply and "total": W, from the leak stage
+    seconds: float
+    iterations: int
+
+    @property
+    def total(self):
+        return self.power["VPWR"] + self.power["VPB"]
+
+    def errors(self):
+        """{figure: (estimate, measured, |error| over its bound)}."""
+        found = {}
+        for name, estimate in (("total", self.total), ("VPWR", self.power["VPWR"]), ("VPB", self.power["VPB"])):
+            measured = self.measured[name]
+            bound = max(RELATIVE_BOUND * abs(measured), ABSOLUTE_BOUND)
+            found[name] = (estimate, measured, abs(estimate - measured) / bound)
+        return found
+
+
+def unfit(models, transistors, temperature):
+    """Geometries of the cell whose fit misses its gate at this temperature, or has no verdict there."""
+    found = []
+    for device in transistors:
+        geometry = models[device.flavour].at(device.w, device.l)
+        if not geometry.passed.get(float(temperature), False):
+            label = f"{device.flavour} W {device.w:g} um, L {device.l:g} um"
+            if label not in found:
+                found.append(label)
+    return found
+
+
+@dataclass
+class CellOutcome:
+    cell: str
+    corner: str
+    rows: list = field(default_factory=list)
+    skipped: list = field(default_factory=list)     # geometries that the fit left out at this corner
+
+    def worst(self):
+        """(figure, state, estimate, measured, share) of the largest error over its bound."""
+        best = None
+        for row in self.rows:
+            for name, (estimate, measured, share) in row.errors().items():
+                if best is None or share > best[4]:
+                    best = (name, row.when, estimate, measured, share)
+        return best
+
+    @property
+    def passed(self):
+        return not self.skipped and self.rows and self.worst()[4] <= 1
+
+
+def estimate_cell(kit, cell, corner, models, build):
+    subckt = kit.subckt(cell.name)
+    transistors = devices(subckt)
+    outcome = CellOutcome(cell.name, corner.name)
+    outcome.skipped = unfit(models, transistors, corner.temperature)
+    if outcome.skipped:
+        return outcome
+    measured = {row["state"]: row for row in leak.read_csv(Path(build) / "leak" / corner.name / f"{cell.name}.csv")}
+    for state in cell.states():
+        if state.key not in measured:
+            raise EstimateError(f"{cell.name} at {corner.name}: the leakage table has no state {state.key}")
+        start = time.process_time()
+        solution = estimate_state(models, transistors, cell, state, corner.temperature, corner.voltage)
+        seconds = time.process_time() - start
+        power, shares = split(transistors, solution.devices, solution.supplies, corner.voltage)
+        row = measured[state.key]
+        try:
+            figures = {"VPWR": float(row["power_VPWR_W"]), "VPB": float(row["power_VPB_W"]),
+                       "total": float(row["power_total_W"])}
+        except (KeyError, ValueError) as problem:
+            raise EstimateError(f"{cell.name} at {corner.name}: garbled leakage row {state.key}: {problem!r}") \
+                from None
+        outcome.rows.append(Row(cell.name, corner.name, state.key, cell.when(state), power, shares, figures,
+                                seconds, solution.iterations))
+    return outcome
+
+
+def write_csv(outcome, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header = ["state", "when", "estimate_VPWR_W", "estimate_VPB_W", "estimate_total_W", "leak_VPWR_W",
+              "leak_VPB_W", "leak_total_W"]
+    header += [f"{supply}_{part}_W" for supply in ("VPWR", "VPB") for part in PARTS]
+    header += ["newton_steps", "cpu_s"]
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    with temporary.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in outcome.rows:
+            writer.writerow([row.state, row.when, f"{row.power['VPWR']:.6e}", f"{row.power['VPB']:.6e}",
+                             f"{row.total:.6e}", f"{row.measured['VPWR']:.6e}", f"{row.measured['VPB']:.6e}",
+                             f"{row.measured['total']:.6e}"]
+                            + [f"{row.shares[supply][part]:.6e}" for supply in ("VPWR", "VPB") for part in PARTS]
+                            + [row.iterations, f"{row.seconds:.4f}"])
+    os.replace(temporary, path)
+    return path
+
+
+# pending list
+
+PENDING_PREFIX = "own:estimate:"
+
+
+def pending_key(cell, corner):
+    return f"{PENDING_PREFIX}{cell}:{corner}"
+
+
+def missed(outcomes):
+    rows = {}
+    for outcome in outcomes:
+        if outcome.passed:
+            continue
+        if outcome.skipped:
+            reason = (f"not estimated: the fit misses its gate at this corner for {'; '.join(outcome.skipped)} "
+                      f"(own:fit rows)")
+        else:
+            name, when, estimate, measured, share = outcome.worst()
+            reason = (f"estimate misses: {name} of {when} {estimate * 1e12:.4g} pW against the leak stage's "
+                      f"{measured * 1e12:.4g} pW, {share:.3g} times its bound (5 % or 1 pW)")
+        rows[pending_key(outcome.cell, outcome.corner)] = reason
+    return rows
+
+
+def check_pending(outcomes, rows):
+    listed = {key for key, _ in rows if key.startswith(PENDING_PREFIX)}
+    expected = missed(outcomes)
+    problems = [f"{key} misses and is not in the pending list: {reason}" for key, reason in expected.items()
+                if key not in listed]
+    run = {pending_key(outcome.cell, outcome.corner) for outcome in outcomes}
+    problems += [f"{key} stands in the pending list but passes: remove the row"
+                 for key in sorted(listed & run - set(expected))]
+    return problems
+
+
+def run(kit, cells, corners, build):
+    build = Path(build)
+    flavours = sorted({device.flavour for cell in cells for device in devices(kit.subckt(cell.name))})
+    models = {flavour: read_model(kit, flavour, build / "fit") for flavour in flavours}
+    outcomes = []
+    for cell in cells:
+        for corner in corners:
+            leak.confirm(kit, cell, build, corner.name)
+            outcome = estimate_cell(kit, cell, corner, models, build)
+            outcomes.append(outcome)
+            if outcome.rows:
+                write_csv(outcome, build / "estimate" / corner.name / f"{cell.name}.csv")
+            state = "left out" if outcome.skipped else ("passed" if outcome.passed else "missed")
+            worst = outcome.worst()
+            detail = (f"worst {worst[0]} {worst[4]:.3g} times its bound at {worst[1]}" if worst
+                      else f"fit misses for {'; '.join(outcome.skipped)}")
+            cpu = sum(row.seconds for row in outcome.rows)
+            print(f"estimate: {cell.name} at {corner.name} {state}, {len(outcome.rows)} states, {detail}, "
+                  f"{cpu:.2f} CPU-s", flush=True)
+    return outcomes
+
+
+# test records
+
+def trim(source, target, flavours):
+    """Copies the parts of fit records that the estimator reads, for the tests' committed inputs."""
+    target = Path(target)
+    target.mkdir(parents=True, exist_ok=True)
+    written = []
+    for flavour in flavours:
+        record = json.loads((Path(source) / f"{flavour}.json").read_text())
+        kept = {key: record[key] for key in ("flavour", "model", "ngspice", "job_key", "form", "additions",
+                                             "fit_temperatures_c")}
+        kept["note"] = (f"Written by python -m gileak.estimate trim from {source}/{flavour}.json: the parts the "
+                        f"estimator reads, a test input, not a result")
+        kept["geometries"] = [{key: item[key] for key in ("w_um", "l_um", "parameters", "weff_m", "leff_m", "cell")}
+                              for item in record["geometries"]]
+        kept["gidl"] = {"absent": record["gidl"]["absent"],
+                        "laws": [{key: law[key] for key in ("w_um", "l_um", "agidl", "bgidl", "cgidl", "egidl",
+                                                            "toxe", "width")} for law in record["gidl"]["laws"]]}
+        kept["gate"] = [{key: verdict[key] for key in ("w_um", "l_um", "temperature_c", "part", "passed",
+                                                       "worst_over_bound")} for verdict in record["gate"]]
+        path = target / f"{flavour}.json"
+        path.write_text(json.dumps(kept, indent=1) + "\n")
+        written.append(path)
+    return written
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) < 5 or sys.argv[1] != "trim":
+        print("usage: python -m gileak.estimate trim SOURCE_FOLDER TARGET_FOLDER FLAVOUR...", file=sys.stderr)
+        sys.exit(2)
+    for written in trim(sys.argv[2], sys.argv[3], sys.argv[4:]):
+        print(written)

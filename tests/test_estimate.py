@@ -1,0 +1,247 @@
+"""Stack estimator: switch levels, device orientation, the solve, the gate and its pending rows.
+
+The fit records in tests/cases/fit are written by ``python -m gileak.estimate trim`` from a fit run
+(their note says which); the simulation tests hold the estimator to fresh ngspice runs."""
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from gileak import estimate, leak, spice
+
+FITS = Path(__file__).parent / "cases" / "fit"
+VDD = 1.8
+
+
+def _nfet(name, drain, gate, source, w=0.42, l=0.15):
+    return estimate.Device(name, "nfet_01v8", drain, gate, source, "VNB", w, l)
+
+
+def _pfet(name, drain, gate, source, w=0.42, l=0.15):
+    return estimate.Device(name, "pfet_01v8_hvt", drain, gate, source, "VPB", w, l)
+
+
+SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+
+
+@pytest.fixture(scope="module")
+def models(kit):
+    return {flavour: estimate.read_model(kit, flavour, FITS) for flavour in ("nfet_01v8", "pfet_01v8_hvt")}
+
+
+# switch level
+
+def test_an_inverter_and_a_floating_net_at_switch_level():
+    inverter = [_pfet("P", "Y", "A", "VPWR"), _nfet("N", "Y", "A", "VGND"),
+                _nfet("OFF1", "VPWR", "VGND", "F"), _nfet("OFF2", "F", "VGND", "VGND")]
+    for a, y in ((1, 0), (0, 1)):
+        levels = estimate.switch_step(inverter, {**SUPPLIES, "A": a}, {})
+        assert levels["Y"] == y
+        assert levels["F"] is None
+
+
+def test_a_pass_gate_keeps_its_charge_when_it_opens():
+    gate = [_nfet("T", "D", "G", "S")]
+    sequence = [{"D": 1, "G": 1}, {"D": 0, "G": 0}]
+    assert estimate.switch_levels(gate, sequence, SUPPLIES)["S"] == 1
+    assert estimate.switch_levels(gate, [{"D": 0, "G": 1}, {"D": 1, "G": 0}], SUPPLIES)["S"] == 0
+
+
+def test_a_net_driven_to_both_levels_fails():
+    fight = [_pfet("P", "Y", "A", "VPWR"), _nfet("N", "Y", "B", "VGND")]
+    with pytest.raises(estimate.EstimateError, match="driven to both levels"):
+        estimate.switch_step(fight, {**SUPPLIES, "A": 0, "B": 1}, {})
+
+
+@pytest.mark.sim
+def test_switch_levels_of_every_state_against_the_leak_stage(kit, dlxtn, tmp_path):
+    """Output and storage levels of every state of dlxtn_1 against the leak stage's settled voltages.
+
+    The leak stage keeps only these two nets of each state, so the other nets are not compared."""
+    corner = kit.corner("tt_025C_1v80")
+    transistors = estimate.devices(kit.subckt(dlxtn.name))
+    rows = {row["state"]: row for row in leak.measure(kit, [dlxtn], [corner], run_root=tmp_path)[dlxtn.name][corner.name]}
+    assert len(rows) == len(dlxtn.states())
+    for state in dlxtn.states():
+        levels = estimate.levels_of(transistors, dlxtn, state)
+        row = rows[state.key]
+        assert abs(float(row["v_storage_net"]) - VDD * levels[dlxtn.storage_net]) < 0.1 * VDD
+        assert abs(float(row["v_Q"]) - VDD * levels["Q"]) < 0.1 * VDD
+
+
+# devices
+
+def test_channel_current_follows_the_terminal_voltages_not_the_pin_order(models):
+    nfet, pfet = models["nfet_01v8"], models["pfet_01v8_hvt"]
+    n, p = nfet.at(0.42, 0.15), pfet.at(0.42, 0.15)
+    forward = float(estimate.channel(nfet, n, 1.8, 0.0, 0.0, 0.0, 150.0))
+    assert forward > 0
+    assert float(estimate.channel(nfet, n, 0.0, 1.8, 0.0, 0.0, 150.0)) == pytest.approx(-forward, rel=1e-12)
+    # a pfet with its gate at the high diffusion carries current from the high pin to the low one
+    down = float(estimate.channel(pfet, p, 1.8, 0.0, 1.8, 1.8, 150.0))
+    assert down > 0
+    assert float(estimate.channel(pfet, p, 0.0, 1.8, 1.8, 1.8, 150.0)) == pytest.approx(-down, rel=1e-12)
+    assert float(estimate.channel(nfet, n, 0.7, 0.7, 0.0, 0.0, 150.0)) == 0.0
+
+
+def test_gidl_sits_at_the_edge_its_voltages_turn_on(models):
+    """A pfet with its drain pin on VPWR and its source pin low: GIDL at the source pin's edge only."""
+    pfet = models["pfet_01v8_hvt"]
+    geometry = pfet.at(0.42, 0.15)
+    on_vpwr = float(estimate.edge_gidl(pfet, geometry, 1.8, 1.8, 1.8))
+    low = float(estimate.edge_gidl(pfet, geometry, 0.0, 1.8, 1.8))
+    assert on_vpwr == 0.0
+    # by hand: the edge law of the record at the gate-to-diffusion and bulk-to-diffusion magnitudes
+    edge = geometry.edge
+    assert low == pytest.approx(-float(edge.current(1.8, 1.8)), rel=1e-12)
+    assert -low == pytest.approx(2.2486e-12, rel=0.01)
+
+
+# the solve
+
+@pytest.mark.sim
+def test_series_stack_against_a_fresh_ngspice_deck(kit, models, tmp_path):
+    """S1: two nfet_01v8 (W 0.42 um, L 0.15 um) in series at 150 C, upper gate high, lower gate low."""
+    stack = [_nfet("XU", "top", "high", "mid"), _nfet("XL", "mid", "low", "VGND")]
+    fixed = {"top": VDD, "high": VDD, "low": 0.0, "VGND": 0.0, "VNB": 0.0}
+    voltages, steps = estimate.solve(models, stack, fixed, {"mid": VDD}, 150.0, VDD)
+    rows = estimate._terminal_currents(models, stack, voltages, 150.0)
+    deck = (f'* S1\n.lib "{kit.models}" {kit.section}\n{spice.options_line()}\n.option scale=1.0u\n.temp 150\n'
+            "vtop top 0 1.8\nvhigh high 0 1.8\n"
+            "xu top high mid 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            "xl mid 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            ".control\nop\nprint v(mid) @m.xu.msky130_fd_pr__nfet_01v8[id]\n.endc\n.end\n")
+    (tmp_path / "s1.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(Path(kit.spinit).read_text() + "set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "s1.sp"], cwd=tmp_path, capture_output=True, text=True)
+    middle = float(re.search(r"v\(mid\) = (\S+)", done.stdout).group(1))
+    channel = float(re.search(r"\[id\] = (\S+)", done.stdout).group(1))
+    assert middle == pytest.approx(1.493, abs=0.001)
+    assert voltages["mid"] == pytest.approx(middle, abs=0.005)
+    assert rows[0]["channel"] == pytest.approx(channel, rel=0.05)
+    # the rail assumption, the lower device at the full supply, is 26 % higher than ngspice
+    at_rail = float(estimate.channel(models["nfet_01v8"], models["nfet_01v8"].at(0.42, 0.15), VDD, 0.0, 0.0, 0.0,
+                                     150.0))
+    assert at_rail > 1.2 * channel
+
+
+@pytest.mark.sim
+def test_reset_state_vpb_and_parts_against_the_leak_stage(kit, dfrtp, models, tmp_path):
+    """D2: dfrtp_1 !CLK&!D&RESET_B&!IQ at 25 C, whose VPB is mostly source-edge GIDL."""
+    models = dict(models, special_nfet_01v8=estimate.read_model(kit, "special_nfet_01v8", FITS))
+    corner = kit.corner("tt_025C_1v80")
+    state = [s for s in dfrtp.states() if s.inputs == {"CLK": 0, "D": 0, "RESET_B": 1} and s.stored == 0][0]
+    row = leak.measure(kit, [dfrtp], [corner], states=[state], run_root=tmp_path)[dfrtp.name][corner.name][0]
+    transistors = estimate.devices(kit.subckt(dfrtp.name))
+    solution = estimate.estimate_state(models, transistors, dfrtp, state, corner.temperature, VDD)
+    power, shares = estimate.split(transistors, solution.devices, solution.supplies, VDD)
+    measured = float(row["power_VPB_W"])
+    assert measured == pytest.approx(16.28e-12, rel=0.01)
+    assert abs(power["VPB"] - measured) < 1e-12
+    # the parts against a hand sum of the settle's own per-device currents
+    gidl = VDD * sum(part["gidl"] + part["gisl"] for part in solution.devices)
+    junction = VDD * sum(part["junction"] for part in solution.devices)
+    assert gidl == pytest.approx(float(row["power_gidl_W"]), rel=0.02)
+    assert junction == pytest.approx(float(row["power_junction_W"]), rel=0.02)
+    # X25 has its gate high and both diffusions low, so both its edges carry GIDL; X1, X19 and X20 have
+    # their drain pin on VPWR, and their GIDL sits at the low diffusion, the drain by voltage
+    parts = {part["device"]: part for part in solution.devices}
+    assert parts["X25"]["gidl"] == pytest.approx(2.249e-12, rel=0.01)
+    assert parts["X25"]["gisl"] == pytest.approx(2.249e-12, rel=0.01)
+    assert sum(part["gidl"] + part["gisl"] for part in solution.devices) == pytest.approx(8.97e-12, rel=0.01)
+
+
+# the gate
+
+def _row(vpwr, vpb, measured_vpwr, measured_vpb):
+    return estimate.Row("c", "k", "s", "w", {"VPWR": vpwr, "VPB": vpb}, {}, {
+        "VPWR": measured_vpwr, "VPB": measured_vpb, "total": measured_vpwr + measured_vpb}, 0.0, 1)
+
+
+@pytest.mark.parametrize("factor, passed", [(1.05 * (1 + 1e-6), False), (1.05 * (1 - 1e-6), True)])
+def test_gate_just_past_and_inside_five_percent(factor, passed):
+    row = _row(100e-12 * factor, 50e-12, 100e-12, 50e-12)
+    assert (row.errors()["VPWR"][2] <= 1) is passed
+
+
+@pytest.mark.parametrize("excess, passed", [(1e-12 * (1 + 1e-6), False), (1e-12 * (1 - 1e-6), True)])
+def test_gate_just_past_and_inside_one_picowatt(excess, passed):
+    row = _row(2e-12, 3e-12 + excess, 2e-12, 3e-12)
+    assert (row.errors()["VPB"][2] <= 1) is passed
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.5), (1.5, 1.2)])
+def test_the_worst_of_unequal_errors_in_both_orders(first, second):
+    outcome = estimate.CellOutcome("c", "k", rows=[_row(100e-12 * first, 0.0, 100e-12, 0.0),
+                                                   _row(100e-12 * second, 0.0, 100e-12, 0.0)])
+    outcome.rows[1].when = "second"
+    name, when, estimate_, measured, share = outcome.worst()
+    assert share == pytest.approx(max(first, second) * 100 / 5 - 100 / 5, rel=1e-9)
+    assert when == ("second" if second > first else "w")
+    assert not outcome.passed
+
+
+def test_missing_and_garbled_fit_records_fail(kit, tmp_path):
+    with pytest.raises(estimate.EstimateError, match="fit record missing"):
+        estimate.read_model(kit, "nfet_01v8", tmp_path)
+    (tmp_path / "nfet_01v8.json").write_text("{not json")
+    with pytest.raises(estimate.EstimateError, match="cannot be read"):
+        estimate.read_model(kit, "nfet_01v8", tmp_path)
+    record = json.loads((FITS / "nfet_01v8.json").read_text())
+    record["form"] = "nokit"
+    (tmp_path / "nfet_01v8.json").write_text(json.dumps(record))
+    with pytest.raises(estimate.EstimateError, match="cannot be read"):
+        estimate.read_model(kit, "nfet_01v8", tmp_path)
+
+
+def test_a_geometry_the_fit_left_out_is_named(models):
+    with pytest.raises(estimate.EstimateError, match="no geometry W 0.5 um, L 0.15 um"):
+        models["nfet_01v8"].at(0.5, 0.15)
+    geometry = models["pfet_01v8_hvt"].at(0.42, 0.15)
+    geometry_passed = dict(geometry.passed)
+    try:
+        geometry.passed[125.0] = False
+        assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 125.0) == ["pfet_01v8_hvt W 0.42 um, L 0.15 um"]
+        assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 150.0) == []
+        # no verdict at a temperature is no pass
+        assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 100.0) == ["pfet_01v8_hvt W 0.42 um, L 0.15 um"]
+    finally:
+        geometry.passed.clear()
+        geometry.passed.update(geometry_passed)
+
+
+def test_a_garbled_netlist_device_fails():
+    class Subckt:
+        name = "cell"
+        devices = [{"name": "X0", "nets": ["A", "B", "C"], "model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15}]
+
+    with pytest.raises(estimate.EstimateError, match="X0: a transistor has four nets, not 3"):
+        estimate.devices(Subckt)
+    Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "sky130_fd_pr__nokit", "w": 1, "l": 1}]
+    with pytest.raises(estimate.EstimateError, match="no swept flavour"):
+        estimate.devices(Subckt)
+    Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "sky130_fd_pr__nfet_01v8", "w": "x",
+                       "l": 1}]
+    with pytest.raises(estimate.EstimateError, match="no numeric W and L"):
+        estimate.devices(Subckt)
+
+
+def test_each_miss_needs_its_row_and_a_passing_row_must_go():
+    missed = estimate.CellOutcome("c", "k", rows=[_row(110e-12, 0.0, 100e-12, 0.0)])
+    skipped = estimate.CellOutcome("d", "k", skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
+    passing = estimate.CellOutcome("e", "k", rows=[_row(100e-12, 0.0, 100e-12, 0.0)])
+    rows = estimate.missed([missed, skipped, passing])
+    assert list(rows) == ["own:estimate:c:k", "own:estimate:d:k"]
+    assert "2 times its bound" in rows["own:estimate:c:k"]
+    assert "pfet_01v8_hvt W 0.64 um" in rows["own:estimate:d:k"]
+    listed = [(key, reason) for key, reason in rows.items()]
+    assert estimate.check_pending([missed, skipped, passing], listed) == []
+    problems = estimate.check_pending([missed, skipped, passing], listed[:1] + [("own:estimate:e:k", "old")])
+    assert any("own:estimate:d:k misses and is not in the pending list" in p for p in problems)
+    assert any("own:estimate:e:k stands in the pending list but passes" in p for p in problems)
+    # a row of a cell this run did not estimate stays
+    assert estimate.check_pending([passing], [("own:estimate:z:k", "other run")]) == []
