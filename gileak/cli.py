@@ -93,6 +93,8 @@ def run_fit(args):
 def run_estimate(args):
     kit, chosen, corners = _select(args)
     outcomes = estimate.run(kit, chosen, corners, args.build)
+    for path in estimate.report(outcomes, Path(args.build) / "report", report.run_label()):
+        print(f"estimate: {path}")
     for key, reason in estimate.missed(outcomes).items():
         print(f"estimate: {key}  {reason}")
     problems = estimate.check_pending(outcomes, pending.read(args.pending))

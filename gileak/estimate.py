@@ -423,6 +423,7 @@ def split(transistors, parts, drawn, vdd):
 
 @dataclass
 class Row:
+    """One state's estimate beside the leak stage's figures."""
     cell: str
     corner: str
     state: str
@@ -432,6 +433,7 @@ class Row:
     measured: dict          # supply and "total": W, from the leak stage
     seconds: float
     iterations: int
+    parts_measured: dict = field(default_factory=dict)  # gidl and junction W, the settle's own device sums
 
     @property
     def total(self):
@@ -502,8 +504,12 @@ def estimate_cell(kit, cell, corner, models, build):
         except (KeyError, ValueError) as problem:
             raise EstimateError(f"{cell.name} at {corner.name}: garbled leakage row {state.key}: {problem!r}") \
                 from None
+        parts_measured = {}
+        for part, column in (("gidl", "power_gidl_W"), ("junction", "power_junction_W")):
+            if column in row:
+                parts_measured[part] = float(row[column])
         outcome.rows.append(Row(cell.name, corner.name, state.key, cell.when(state), power, shares, figures,
-                                seconds, solution.iterations))
+                                seconds, solution.iterations, parts_measured))
     return outcome
 
 
@@ -526,6 +532,71 @@ def write_csv(outcome, path):
                             + [row.iterations, f"{row.seconds:.4f}"])
     os.replace(temporary, path)
     return path
+
+
+# report
+
+def report(outcomes, folder, label):
+    """build/report/estimate.rst and estimate_errors.png: worst errors, part shares and time per state."""
+    from .report import rst_table
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = ("cell", "corner", "states", "total worst (%)", "VPWR worst (%)", "VPB worst (%)", "over bound",
+              "channel (%)", "GIDL and GISL (%)", "junction (%)", "gate", "GIDL vs settle (%)",
+              "junction vs settle (%)", "CPU per state (ms)")
+    lines, errors = [], {"total": [], "VPWR": [], "VPB": []}
+    for outcome in outcomes:
+        name = outcome.cell.split("__")[-1]
+        if not outcome.rows:
+            lines.append([name, outcome.corner, "0", "-", "-", "-", "left out", "-", "-", "-", "-", "-", "-", "-"])
+            continue
+        worst = {key: 0.0 for key in errors}
+        for row in outcome.rows:
+            for key, (estimate_, measured, share) in row.errors().items():
+                percent = 100 * (estimate_ - measured) / measured if measured else math.inf
+                errors[key].append(percent)
+                worst[key] = max(worst[key], abs(percent))
+        total = sum(row.total for row in outcome.rows)
+        part = {key: sum(sum(row.shares[supply][name_] for supply in ("VPWR", "VPB") for name_ in names)
+                         for row in outcome.rows) / total * 100
+                for key, names in (("channel", ("channel",)), ("gidl", ("gidl", "gisl")), ("junction", ("junction",)))}
+        settle = {}
+        for key, names in (("gidl", ("gidl", "gisl")), ("junction", ("junction",))):
+            found = [(sum(row.shares[supply][n] for supply in ("VPWR", "VPB") for n in names), row.parts_measured[key])
+                     for row in outcome.rows if key in row.parts_measured]
+            settle[key] = (f"{max(abs(100 * (a - b) / b) for a, b in found if b > 0):.2f}"
+                           if any(b > 0 for a, b in found) else "-")
+        cpu = 1000 * sum(row.seconds for row in outcome.rows) / len(outcome.rows)
+        lines.append([name, outcome.corner, str(len(outcome.rows)), f"{worst['total']:.2f}", f"{worst['VPWR']:.2f}",
+                      f"{worst['VPB']:.2f}", f"{outcome.worst()[4]:.3f}", f"{part['channel']:.1f}",
+                      f"{part['gidl']:.1f}", f"{part['junction']:.1f}", "0", settle["gidl"], settle["junction"],
+                      f"{cpu:.0f}"])
+    note = (f".. Written by gileak estimate ({label}).\n\nPer cell and corner: the worst error of the estimate "
+            f"against the leak stage's operating point over the states, on the total and on each supply, in % "
+            f"and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in "
+            f"the summed total; the largest difference of the GIDL and junction parts from the sums of the "
+            f"settle's own per-device currents (igidl, igisl, ibd, ibs); and the estimator's CPU time per "
+            f"state. The gate part is zero: {GATE_REASON}. Left out: the fit misses its gate at that corner for a "
+            f"geometry of the cell.\n")
+    (folder / "estimate.rst").write_text(note + "\n" + rst_table(header, lines) + "\n")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, panels = pyplot.subplots(1, 3, figsize=(12, 3.6))
+    for panel, (key, values) in zip(panels, errors.items()):
+        values = numpy.clip([v for v in values if math.isfinite(v)], -10, 10)
+        panel.hist(values, bins=numpy.linspace(-10, 10, 81), color="tab:blue")
+        panel.axvline(-5, color="black", linewidth=0.8)
+        panel.axvline(5, color="black", linewidth=0.8)
+        panel.set_title(f"{key}, {len(values)} states")
+        panel.set_xlabel("estimate - leak stage (%), clipped at 10")
+    panels[0].set_ylabel("states")
+    figure.suptitle(f"Stack estimator against the leak stage ({label})")
+    figure.tight_layout()
+    figure.savefig(folder / "estimate_errors.png", dpi=100)
+    pyplot.close(figure)
+    return folder / "estimate.rst", folder / "estimate_errors.png"
 
 
 # pending list
