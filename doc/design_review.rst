@@ -91,8 +91,13 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - high
      - Such nodes are solved with the conducting device's fitted model, and the Vsb sweep reaches
        1.8 V. The rule is in ``design.rst``.
-     - Not built yet: ``own:part:estimator:series-stack`` in ``signoff/pending``. The figures come
-       from a two-device ngspice deck on the kit's tt models.
+     - ``tests/test_estimate.py::test_series_stack_against_a_fresh_ngspice_deck``: a fresh ngspice
+       deck of the two devices gives 1.4929 V and 21.31 pA; the estimator, which solves every net
+       that no source holds with every device's fitted model, gives 1.4924 V and 21.74 pA (2.0 %
+       high), and the lower device at the full supply carries more than 1.2 times ngspice's
+       current. The device sweep's Vsb axis reaches 1.8 V. In the whole library at 150 C the
+       estimator's worst state is 3.17 % off the leak stage on VPWR (edfxtp_1, ``doc/results.rst``,
+       Stack estimator).
    * - P1
      - A third review ran the stages as a user would. ``compare --cell X`` rewrote the list of
        left-out cells with X's result alone, so a later ``lib`` on another cell wrote a cell that

@@ -389,3 +389,42 @@ off by at most 2.5 times the channel bound (12.7 %) with a median under 0.3 time
 geometry's figures are in ``doc/results.rst`` (Device fit). The improved form of special_nfet_01v8
 did not converge within 3000 evaluations on one fold and was not chosen; every other form of every
 flavour converged.
+
+Stack estimator
+---------------
+
+``gileak estimate`` (``gileak/estimate.py``) runs after ``gileak leak`` in ``make lib``. For each
+state of each cell at each corner it predicts the VPWR and VPB power from the fitted devices and
+the kit netlist alone, and holds the prediction to the leak stage's operating point.
+
+Levels. A switch-level evaluation replays the cell's write sequence for the state (the same input
+vectors that the leak stage's write deck drives, derived from the description, not from any
+voltage): an nfet with its gate at 1 and a pfet with its gate at 0 join their nets, a group takes
+the level of the supplies and inputs in it, keeps its charge where none drives it and its nets
+agree, and is unknown otherwise. The storage net and the outputs must end at the state's levels,
+or the stage stops.
+
+Solve. Every net that no source holds is solved by Kirchhoff's current law with every device of
+the cell, by Newton's method from those levels (1 or 0 times the supply, half the supply where the
+level is unknown), with a finite-difference Jacobian, at most 0.2 V a step and 200 steps. A device
+is oriented by its terminal voltages: the higher diffusion of an nfet and the lower of a pfet is
+its drain, whatever the pin order. Its channel current is the fitted form at its own Vgs, Vds and
+Vsb, with Vgs taken at most at 0.6 V, the top of the fitted region (a device further on only has to
+pass a node's leakage). GIDL is the fitted edge law at each diffusion with that diffusion's own
+gate and bulk voltages, and the junction is the card's diode law at each diffusion of zero area.
+Because every device enters the solve with its fitted model, a node reached from a rail only
+through an nfet passing a high sits where its devices put it: for the series stack of finding S1
+the solve gives 1.4924 V and 21.74 pA at 150 C against ngspice's 1.4929 V and 21.31 pA
+(``tests/test_estimate.py::test_series_stack_against_a_fresh_ngspice_deck``).
+
+Parts. VPB carries the GIDL, GISL and junction currents of the devices in the n-well; VPWR
+carries the rest, with the junction part of the devices on VNB and the channel part as what remains.
+The gate part is zero, because the cards set igcmod = igbmod = 0. GIDL and GISL are named by the
+edge as the terminal voltages orient the device.
+
+Gate. The estimate of every state must agree with the leak stage within 5 % or 1 pW, whichever is
+larger, on the total and on VPWR and VPB. A cell and corner where a device's geometry misses the
+fit's gate is not estimated; it and every cell and corner that misses stand in ``signoff/pending``
+as ``own:estimate:CELL:CORNER``, and the stage fails when such a row is missing or a listed one
+passes. The ngspice playback of the fitted model and the time ratio against ngspice's operating
+point are not built yet and stand in the pending list.

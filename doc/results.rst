@@ -597,3 +597,41 @@ pfet_01v8_hvt      0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00 
 pfet_01v8_hvt      1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.12 / 0.00      0.53 / 0.00       0.60 / 0.00     
 special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.48 / 0.00    absent       absent       absent       absent       4.14 / 0.00       1.90 / 0.02      2.24 / 0.25       2.41 / 0.29     
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
+
+Stack estimator
+---------------
+
+From ``bin/gileak estimate`` at commit cca60c8 (the local changes its label names were documents only), on the fit records of f6c45d4's fit (``doc/method.rst``, State of the fit; the records of cca60c8 add only the GIDL law's toxe and width) and the leak tables of ``bin/gileak leak`` at 2e9421b. The stage took 217 s of CPU. The table is ``build/report/estimate.rst`` of that run, copied here. At 125 C every cell is left out, because pfet_01v8_hvt W 0.64 um, L 0.15 um misses its fit gate there (1.01 times its bound). Elsewhere the worst state is 3.17 % off the leak stage on VPWR (edfxtp_1 at 150 C, 0.634 times its bound).
+
+.. Written by gileak estimate (commit cca60c8 with local changes, 2026-12-20).
+
+Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); and the estimator's CPU time per state. The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: the fit misses its gate at that corner for a geometry of the cell.
+
+=========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================
+cell       corner        states  total worst (%)  VPWR worst (%)  VPB worst (%)  over bound  channel (%)  GIDL and GISL (%)  junction (%)  gate  GIDL vs settle (%)  junction vs settle (%)  CPU per state (ms)
+=========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================
+dfrtp_1    tt_n40C_1v80  12      0.03             0.06            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    782               
+dfrtp_1    tt_025C_1v80  12      0.15             3.48            0.01           0.026       2.0          96.5               1.6           0     0.01                0.31                    569               
+dfrtp_1    tt_125C_1v80  0       -                -               -              left out    -            -                  -             -     -                   -                       -                 
+dfrtp_1    tt_150C_1v80  12      2.86             2.91            0.05           0.581       98.1         1.8                0.0           0     0.03                0.11                    551               
+dlclkp_4   tt_n40C_1v80  6       0.01             0.15            0.01           0.002       0.0          98.5               1.5           0     0.01                0.02                    588               
+dlclkp_4   tt_025C_1v80  6       0.32             3.60            0.01           0.044       3.9          94.5               1.5           0     0.01                0.52                    483               
+dlclkp_4   tt_125C_1v80  0       -                -               -              left out    -            -                  -             -     -                   -                       -                 
+dlclkp_4   tt_150C_1v80  6       2.98             3.00            0.07           0.601       99.1         0.9                0.0           0     0.02                0.10                    497               
+dlxtn_1    tt_n40C_1v80  6       0.00             0.09            0.00           0.001       0.0          98.1               1.9           0     0.01                0.02                    505               
+dlxtn_1    tt_025C_1v80  6       0.34             3.43            0.02           0.020       3.9          94.2               1.9           0     0.01                0.75                    419               
+dlxtn_1    tt_125C_1v80  0       -                -               -              left out    -            -                  -             -     -                   -                       -                 
+dlxtn_1    tt_150C_1v80  6       2.73             2.76            0.05           0.552       99.0         1.0                0.0           0     0.05                0.14                    354               
+edfxtp_1   tt_n40C_1v80  16      0.03             0.06            0.03           0.005       0.0          98.0               2.0           0     0.02                0.11                    889               
+edfxtp_1   tt_025C_1v80  16      0.19             3.58            0.01           0.030       2.9          95.0               2.1           0     0.01                0.84                    965               
+edfxtp_1   tt_125C_1v80  0       -                -               -              left out    -            -                  -             -     -                   -                       -                 
+edfxtp_1   tt_150C_1v80  16      3.14             3.17            0.08           0.634       98.8         1.2                0.0           0     0.07                0.17                    1120              
+sdfxtp_2   tt_n40C_1v80  32      0.04             0.06            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    1350              
+sdfxtp_2   tt_025C_1v80  32      0.35             3.48            0.02           0.040       3.6          94.4               2.0           0     0.01                0.25                    1103              
+sdfxtp_2   tt_125C_1v80  0       -                -               -              left out    -            -                  -             -     -                   -                       -                 
+sdfxtp_2   tt_150C_1v80  32      2.86             2.89            0.07           0.578       98.8         1.1                0.0           0     0.07                0.13                    890               
+sdlclkp_1  tt_n40C_1v80  12      0.01             0.09            0.01           0.002       0.0          98.4               1.6           0     0.01                0.04                    468               
+sdlclkp_1  tt_025C_1v80  12      0.21             3.47            0.01           0.027       2.8          95.5               1.6           0     0.01                0.39                    566               
+sdlclkp_1  tt_125C_1v80  0       -                -               -              left out    -            -                  -             -     -                   -                       -                 
+sdlclkp_1  tt_150C_1v80  12      2.71             2.74            0.06           0.547       98.8         1.2                0.0           0     0.04                0.12                    515               
+=========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================
