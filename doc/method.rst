@@ -426,5 +426,27 @@ Gate. The estimate of every state must agree with the leak stage within 5 % or 1
 larger, on the total and on VPWR and VPB. A cell and corner where a device's geometry misses the
 fit's gate is not estimated; it and every cell and corner that misses stand in ``signoff/pending``
 as ``own:estimate:CELL:CORNER``, and the stage fails when such a row is missing or a listed one
-passes. The ngspice playback of the fitted model and the time ratio against ngspice's operating
-point are not built yet and stand in the pending list.
+passes.
+
+Playback. ``gileak/playback.py`` writes each fitted geometry at each corner temperature as an
+ngspice subcircuit with the transistor's four pins: the temperature terms are numbers, and the
+channel current, the GIDL at each edge and each junction are behavioural current sources over the
+pins' voltages, the same equations as the estimator's with the device mirrored for a pfet and
+oriented by ``min``, ``abs`` and ``sgn`` of its diffusion voltages. Square roots and the logarithm
+of the minimum-potential point hold their arguments above 0, because Newton's method in ngspice may
+try a bias outside their domain on its way. The cell's netlist is written again with these
+subcircuits in place of the kit's devices, one instance a state with its own supply sources, and
+ngspice solves every state of the cell and corner in one deck (``option rshunt=1e18`` keeps the
+matrix regular at -40 C, where a floating net's conductances reach 1e-25 S; it adds 1.8e-18 A at
+most). Each state starts from the node voltages the estimator solved, as nodesets: from the switch
+levels alone ngspice carried dlxtn_1 ``!D&GATE_N&Q`` at 150 C into the other latch state, so the
+playback checks that the estimator's solution solves ngspice's equations with the same devices,
+and the leak-stage gate checks that the state is the intended one. VPWR, VPB and the total of each
+state must agree with the playback within 1 %. ``tests/test_estimate.py::
+test_playback_devices_against_the_estimator`` holds each subcircuit to the estimator's device
+currents at six biases of each pin order, within 1e-5.
+
+Time. The leak stage keeps the CPU time of each operating point in its worker (the ``op``
+alone, after the model load, shared over the states of the deck) in its table, and the report sets
+it beside the estimator's CPU time per state. A leak result from a cache entry made before the time
+was kept shows 'not timed'.

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from . import leak, stimulus
+from . import leak, playback, spice, stimulus
 from .devices import FLAVOURS, DeviceError, gidl, model_name, thesis
 from .kit import RETURNS, SUPPLIES
 
@@ -37,6 +37,9 @@ CONVERGED_STEP = 1e-9       # V
 # the gate against the leak stage's operating points
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 1e-12      # W
+
+# the gate against the ngspice playback of the same fitted model
+PLAYBACK_BOUND = 0.01
 
 GATE_REASON = ("the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the "
                "gate part is zero")
@@ -434,10 +437,27 @@ class Row:
     seconds: float
     iterations: int
     parts_measured: dict = field(default_factory=dict)  # gidl and junction W, the settle's own device sums
+    levels: dict = field(default_factory=dict)          # net: switch level
+    voltages: dict = field(default_factory=dict)        # net: solved V, the playback's nodesets
+    playback: dict = field(default_factory=dict)        # supply: W from the ngspice playback
+    op_seconds: float = math.nan                        # the leak stage's CPU time of this state's op
+    playback_seconds: float = math.nan                  # the playback's CPU time of this state's op
 
     @property
     def total(self):
         return self.power["VPWR"] + self.power["VPB"]
+
+    def playback_errors(self):
+        """{figure: (estimate, playback, |error| over PLAYBACK_BOUND of the playback)}."""
+        if not self.playback:
+            raise EstimateError(f"{self.cell} {self.when} at {self.corner}: no playback figures")
+        found = {}
+        played = dict(self.playback, total=self.playback["VPWR"] + self.playback["VPB"])
+        for name, estimate_ in (("total", self.total), ("VPWR", self.power["VPWR"]), ("VPB", self.power["VPB"])):
+            reference = played[name]
+            found[name] = (estimate_, reference, abs(estimate_ - reference) / (PLAYBACK_BOUND * abs(reference))
+                           if reference else math.inf)
+        return found
 
     def errors(self):
         """{figure: (estimate, measured, |error| over its bound)}."""
@@ -477,9 +497,18 @@ class CellOutcome:
                     best = (name, row.when, estimate, measured, share)
         return best
 
+    def worst_playback(self):
+        """(figure, state, estimate, playback, share) of the largest difference from the playback."""
+        best = None
+        for row in self.rows:
+            for name, (estimate_, reference, share) in row.playback_errors().items():
+                if best is None or share > best[4]:
+                    best = (name, row.when, estimate_, reference, share)
+        return best
+
     @property
     def passed(self):
-        return not self.skipped and self.rows and self.worst()[4] <= 1
+        return bool(not self.skipped and self.rows and self.worst()[4] <= 1 and self.worst_playback()[4] <= 1)
 
 
 def estimate_cell(kit, cell, corner, models, build):
@@ -508,8 +537,10 @@ def estimate_cell(kit, cell, corner, models, build):
         for part, column in (("gidl", "power_gidl_W"), ("junction", "power_junction_W")):
             if column in row:
                 parts_measured[part] = float(row[column])
+        spent = row.get("op_cpu_s", "")
         outcome.rows.append(Row(cell.name, corner.name, state.key, cell.when(state), power, shares, figures,
-                                seconds, solution.iterations, parts_measured))
+                                seconds, solution.iterations, parts_measured, solution.levels, solution.voltages,
+                                op_seconds=float(spent) if spent not in ("", None) else math.nan))
     return outcome
 
 
@@ -519,7 +550,7 @@ def write_csv(outcome, path):
     header = ["state", "when", "estimate_VPWR_W", "estimate_VPB_W", "estimate_total_W", "leak_VPWR_W",
               "leak_VPB_W", "leak_total_W"]
     header += [f"{supply}_{part}_W" for supply in ("VPWR", "VPB") for part in PARTS]
-    header += ["newton_steps", "cpu_s"]
+    header += ["playback_VPWR_W", "playback_VPB_W", "newton_steps", "cpu_s", "leak_op_cpu_s"]
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     with temporary.open("w", newline="") as handle:
         writer = csv.writer(handle)
@@ -529,7 +560,8 @@ def write_csv(outcome, path):
                              f"{row.total:.6e}", f"{row.measured['VPWR']:.6e}", f"{row.measured['VPB']:.6e}",
                              f"{row.measured['total']:.6e}"]
                             + [f"{row.shares[supply][part]:.6e}" for supply in ("VPWR", "VPB") for part in PARTS]
-                            + [row.iterations, f"{row.seconds:.4f}"])
+                            + [f"{row.playback.get('VPWR', math.nan):.6e}", f"{row.playback.get('VPB', math.nan):.6e}",
+                               row.iterations, f"{row.seconds:.4f}", f"{row.op_seconds:.6f}"])
     os.replace(temporary, path)
     return path
 
@@ -543,12 +575,13 @@ def report(outcomes, folder, label):
     folder.mkdir(parents=True, exist_ok=True)
     header = ("cell", "corner", "states", "total worst (%)", "VPWR worst (%)", "VPB worst (%)", "over bound",
               "channel (%)", "GIDL and GISL (%)", "junction (%)", "gate", "GIDL vs settle (%)",
-              "junction vs settle (%)", "CPU per state (ms)")
+              "junction vs settle (%)", "playback worst (%)", "estimator CPU per state (ms)",
+              "ngspice op CPU per state (ms)")
     lines, errors = [], {"total": [], "VPWR": [], "VPB": []}
     for outcome in outcomes:
         name = outcome.cell.split("__")[-1]
         if not outcome.rows:
-            lines.append([name, outcome.corner, "0", "-", "-", "-", "left out", "-", "-", "-", "-", "-", "-", "-"])
+            lines.append([name, outcome.corner, "0", "-", "-", "-", "left out"] + ["-"] * 10)
             continue
         worst = {key: 0.0 for key in errors}
         for row in outcome.rows:
@@ -567,16 +600,22 @@ def report(outcomes, folder, label):
             settle[key] = (f"{max(abs(100 * (a - b) / b) for a, b in found if b > 0):.2f}"
                            if any(b > 0 for a, b in found) else "-")
         cpu = 1000 * sum(row.seconds for row in outcome.rows) / len(outcome.rows)
+        spent = [row.op_seconds for row in outcome.rows if math.isfinite(row.op_seconds)]
+        op = f"{1000 * sum(spent) / len(spent):.1f}" if len(spent) == len(outcome.rows) else "not timed"
+        played = 100 * outcome.worst_playback()[4] * PLAYBACK_BOUND
         lines.append([name, outcome.corner, str(len(outcome.rows)), f"{worst['total']:.2f}", f"{worst['VPWR']:.2f}",
                       f"{worst['VPB']:.2f}", f"{outcome.worst()[4]:.3f}", f"{part['channel']:.1f}",
                       f"{part['gidl']:.1f}", f"{part['junction']:.1f}", "0", settle["gidl"], settle["junction"],
-                      f"{cpu:.0f}"])
+                      f"{played:.4f}", f"{cpu:.0f}", op])
     note = (f".. Written by gileak estimate ({label}).\n\nPer cell and corner: the worst error of the estimate "
             f"against the leak stage's operating point over the states, on the total and on each supply, in % "
             f"and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in "
             f"the summed total; the largest difference of the GIDL and junction parts from the sums of the "
-            f"settle's own per-device currents (igidl, igisl, ibd, ibs); and the estimator's CPU time per "
-            f"state. The gate part is zero: {GATE_REASON}. Left out: the fit misses its gate at that corner for a "
+            f"settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the "
+            f"ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator "
+            f"and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, "
+            f"without the model load; 'not timed' where the leak result came from a cache entry made before the "
+            f"time was kept). The gate part is zero: {GATE_REASON}. Left out: the fit misses its gate at that corner for a "
             f"geometry of the cell.\n")
     (folder / "estimate.rst").write_text(note + "\n" + rst_table(header, lines) + "\n")
 
@@ -617,9 +656,16 @@ def missed(outcomes):
             reason = (f"not estimated: the fit misses its gate at this corner for {'; '.join(outcome.skipped)} "
                       f"(own:fit rows)")
         else:
-            name, when, estimate, measured, share = outcome.worst()
-            reason = (f"estimate misses: {name} of {when} {estimate * 1e12:.4g} pW against the leak stage's "
-                      f"{measured * 1e12:.4g} pW, {share:.3g} times its bound (5 % or 1 pW)")
+            parts = []
+            name, when, estimate_, measured, share = outcome.worst()
+            if share > 1:
+                parts.append(f"estimate misses: {name} of {when} {estimate_ * 1e12:.4g} pW against the leak "
+                             f"stage's {measured * 1e12:.4g} pW, {share:.3g} times its bound (5 % or 1 pW)")
+            name, when, estimate_, reference, share = outcome.worst_playback()
+            if share > 1:
+                parts.append(f"playback differs: {name} of {when} {estimate_ * 1e12:.4g} pW against ngspice's "
+                             f"{reference * 1e12:.4g} pW with the fitted devices, {100 * share * PLAYBACK_BOUND:.3g} %")
+            reason = "; ".join(parts)
         rows[pending_key(outcome.cell, outcome.corner)] = reason
     return rows
 
@@ -635,6 +681,32 @@ def check_pending(outcomes, rows):
     return problems
 
 
+def play(kit, cells, outcomes, models, build):
+    """Solves each estimated cell and corner in ngspice with the fitted devices; fills each row's playback."""
+    by_name = {cell.name: cell for cell in cells}
+    played = [outcome for outcome in outcomes if outcome.rows]
+    jobs = []
+    for outcome in played:
+        cell = by_name[outcome.cell]
+        corner = next(c for c in kit.corners() if c.name == outcome.corner)
+        states = {state.key: state for state in cell.states()}
+        chosen = [states[row.state] for row in outcome.rows]
+        text = playback.deck(models, devices(kit.subckt(cell.name)), cell, chosen, corner, corner.voltage,
+                             [row.voltages for row in outcome.rows])
+        jobs.append(spice.Job(f"{cell.name}.playback.{corner.name}", text, ["op"]))
+    results = spice.run_jobs(jobs, kit, Path(build) / "run")
+    for outcome, result in zip(played, results):
+        vectors = result.plots[0]
+        seconds = getattr(result, "seconds", None) or [math.nan]
+        for k, row in enumerate(outcome.rows):
+            row.playback = playback.supplies(vectors, k, row_voltage(kit, outcome.corner))
+            row.playback_seconds = seconds[0] / len(outcome.rows)
+
+
+def row_voltage(kit, corner_name):
+    return next(c for c in kit.corners() if c.name == corner_name).voltage
+
+
 def run(kit, cells, corners, build):
     build = Path(build)
     flavours = sorted({device.flavour for cell in cells for device in devices(kit.subckt(cell.name))})
@@ -643,17 +715,22 @@ def run(kit, cells, corners, build):
     for cell in cells:
         for corner in corners:
             leak.confirm(kit, cell, build, corner.name)
-            outcome = estimate_cell(kit, cell, corner, models, build)
-            outcomes.append(outcome)
-            if outcome.rows:
-                write_csv(outcome, build / "estimate" / corner.name / f"{cell.name}.csv")
-            state = "left out" if outcome.skipped else ("passed" if outcome.passed else "missed")
-            worst = outcome.worst()
-            detail = (f"worst {worst[0]} {worst[4]:.3g} times its bound at {worst[1]}" if worst
-                      else f"fit misses for {'; '.join(outcome.skipped)}")
-            cpu = sum(row.seconds for row in outcome.rows)
-            print(f"estimate: {cell.name} at {corner.name} {state}, {len(outcome.rows)} states, {detail}, "
-                  f"{cpu:.2f} CPU-s", flush=True)
+            outcomes.append(estimate_cell(kit, cell, corner, models, build))
+    play(kit, cells, outcomes, models, build)
+    for outcome in outcomes:
+        if outcome.rows:
+            write_csv(outcome, build / "estimate" / outcome.corner / f"{outcome.cell}.csv")
+        state = "left out" if outcome.skipped else ("passed" if outcome.passed else "missed")
+        worst = outcome.worst()
+        if worst:
+            played = outcome.worst_playback()
+            detail = (f"worst {worst[0]} {worst[4]:.3g} times its bound at {worst[1]}, playback within "
+                      f"{100 * played[4] * PLAYBACK_BOUND:.3g} %")
+        else:
+            detail = f"fit misses for {'; '.join(outcome.skipped)}"
+        cpu = sum(row.seconds for row in outcome.rows)
+        print(f"estimate: {outcome.cell} at {outcome.corner} {state}, {len(outcome.rows)} states, {detail}, "
+              f"{cpu:.2f} CPU-s", flush=True)
     return outcomes
 
 

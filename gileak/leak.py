@@ -195,10 +195,14 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
 
     table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
     for (cell, chunk, job), result in zip(settles, results):
-        for corner, vectors, abstol in zip(corners, result.plots, result.abstols):
+        # the CPU time of each corner's operating point in its worker, shared over the deck's states;
+        # a result from the cache made before the time was kept has none
+        seconds = getattr(result, "seconds", None) or [math.nan] * len(result.plots)
+        for corner, vectors, abstol, spent in zip(corners, result.plots, result.abstols, seconds):
             for instance in chunk:
                 row = state_row(cell, corner, instance, vectors, vdd, abstol)
                 row.update(device_split(kit.subckt(cell.name), instance, vectors, vdd))
+                row["op_cpu_s"] = f"{spent / len(chunk):.6f}"
                 table[cell.name][corner.name].append(row)
     if manifests is not None:
         for cell, write in zip(cells, writes):

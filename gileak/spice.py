@@ -8,6 +8,7 @@ import os
 import re
 import string
 import sys
+import time
 import zipfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -69,6 +70,7 @@ class Result:
     log: str
     abstols: list = field(default_factory=list)  # the abstol each operating point converged with
     key: str = ""         # the cache key of the job that made it
+    seconds: list = field(default_factory=list)  # CPU time of each analysis in the worker, s
     cached: bool = False  # served from build/cache rather than run
 
 
@@ -146,9 +148,10 @@ class Engine:
 
     def job(self, job):
         self.load(job.name, job.deck)
-        plots, abstols = [], []
+        plots, abstols, seconds = [], [], []
         keep = {name.lower() for name in job.keep}
         for command in job.commands:
+            start = time.process_time()
             if command == "op" and job.ladder:
                 vectors, abstol = self.direct_op(job.ladder, keep)
                 abstols.append(abstol)
@@ -156,9 +159,10 @@ class Engine:
                 vectors = self.run(command, keep)
             if vectors is not None:
                 plots.append(vectors)
+                seconds.append(time.process_time() - start)
         log = "\n".join(self.history)
         (self.folder / f"{job.name}.commands").write_text(log + "\n")
-        return Result(job.name, plots, list(job.commands), log, abstols)
+        return Result(job.name, plots, list(job.commands), log, abstols, seconds=seconds)
 
 
 # worker pool
@@ -333,7 +337,8 @@ class Cache:
                 plots = []
                 for number, names in enumerate(meta["plots"]):
                     plots.append({name: numpy.array(data[f"plot{number}/{name}"]) for name in names})
-            return Result(meta["name"], plots, meta["commands"], meta["log"], meta["abstols"], key, True)
+            return Result(meta["name"], plots, meta["commands"], meta["log"], meta["abstols"], key=key, cached=True,
+                          seconds=meta.get("seconds", []))
         except (OSError, ValueError, KeyError, TypeError, zipfile.BadZipFile, EOFError) as error:
             print(f"cache: entry {path} cannot be read ({error}), so its job runs again", file=sys.stderr)
             path.unlink(missing_ok=True)
@@ -343,7 +348,8 @@ class Cache:
         path = self.path(result.key)
         path.parent.mkdir(parents=True, exist_ok=True)
         meta = {"key": result.key, "name": result.name, "commands": result.commands, "log": result.log,
-                "abstols": result.abstols, "plots": [list(plot) for plot in result.plots]}
+                "abstols": result.abstols, "seconds": result.seconds,
+                "plots": [list(plot) for plot in result.plots]}
         arrays = {f"plot{number}/{name}": values for number, plot in enumerate(result.plots)
                   for name, values in plot.items()}
         temporary = path.with_name(f".{path.name}.{os.getpid()}.npz")

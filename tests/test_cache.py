@@ -48,6 +48,9 @@ def test_same_job_is_served_from_the_cache(tmp_path, kit):
     assert counts == {"cached": 1, "run": 0}
     assert second[0].cached and second[0].key == first[0].key
     assert current(second[0]) == current(first[0])
+    # the time of the analysis, kept with the entry
+    assert len(first[0].seconds) == 1 and first[0].seconds[0] >= 0
+    assert second[0].seconds == first[0].seconds
 
 
 def test_another_temperature_is_never_served_from_an_entry(tmp_path, kit):

@@ -158,8 +158,10 @@ def test_reset_state_vpb_and_parts_against_the_leak_stage(kit, dfrtp, models, tm
 # the gate
 
 def _row(vpwr, vpb, measured_vpwr, measured_vpb):
+    """A state whose playback agrees with its estimate exactly."""
     return estimate.Row("c", "k", "s", "w", {"VPWR": vpwr, "VPB": vpb}, {}, {
-        "VPWR": measured_vpwr, "VPB": measured_vpb, "total": measured_vpwr + measured_vpb}, 0.0, 1)
+        "VPWR": measured_vpwr, "VPB": measured_vpb, "total": measured_vpwr + measured_vpb}, 0.0, 1,
+        playback={"VPWR": vpwr, "VPB": vpb})
 
 
 @pytest.mark.parametrize("factor, passed", [(1.05 * (1 + 1e-6), False), (1.05 * (1 - 1e-6), True)])
@@ -231,9 +233,13 @@ def test_a_garbled_netlist_device_fails():
 
 
 def test_each_miss_needs_its_row_and_a_passing_row_must_go():
-    missed = estimate.CellOutcome("c", "k", rows=[_row(110e-12, 0.0, 100e-12, 0.0)])
+    missed = estimate.CellOutcome("c", "k", rows=[_row(110e-12, 1e-15, 100e-12, 1e-15)])
     skipped = estimate.CellOutcome("d", "k", skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
-    passing = estimate.CellOutcome("e", "k", rows=[_row(100e-12, 0.0, 100e-12, 0.0)])
+    passing = estimate.CellOutcome("e", "k", rows=[_row(100e-12, 1e-15, 100e-12, 1e-15)])
+    played = estimate.CellOutcome("f", "k", rows=[_row(100e-12, 1e-15, 100e-12, 1e-15)])
+    played.rows[0].playback = {"VPWR": 98e-12, "VPB": 1e-15}
+    assert "playback differs: VPWR" in estimate.missed([played])["own:estimate:f:k"]
+    assert "estimate misses" not in estimate.missed([played])["own:estimate:f:k"]
     rows = estimate.missed([missed, skipped, passing])
     assert list(rows) == ["own:estimate:c:k", "own:estimate:d:k"]
     assert "2 times its bound" in rows["own:estimate:c:k"]
@@ -245,3 +251,78 @@ def test_each_miss_needs_its_row_and_a_passing_row_must_go():
     assert any("own:estimate:e:k stands in the pending list but passes" in p for p in problems)
     # a row of a cell this run did not estimate stays
     assert estimate.check_pending([passing], [("own:estimate:z:k", "other run")]) == []
+
+
+# playback
+
+@pytest.mark.sim
+def test_playback_devices_against_the_estimator(kit, models, tmp_path):
+    """Each fitted subcircuit in ngspice at fixed terminal voltages against the estimator's own device
+    currents: a second computation of the same equations, with the pfet mirrored and both pin orders."""
+    from gileak import playback
+    cases = [(1.8, 0.0, 1.8, 1.8), (0.0, 1.8, 1.8, 1.8), (0.3, 0.0, 1.8, 1.8), (1.8, 1.2, 1.8, 1.8),
+             (0.0, 0.0, 1.8, 1.8), (1.8, 0.5, 0.9, 1.8)]
+    for flavour, mirror in (("pfet_01v8_hvt", False), ("nfet_01v8", True)):
+        model = models[flavour]
+        geometry = model.at(0.42, 0.15)
+        name = playback.subckt_name(flavour, 0.42, 0.15, 150.0)
+        lines = ["* devices", ".option gmin=1e-18 abstol=1e-18", ".temp 150", playback.subckt(model, geometry, 150.0)]
+        biases = [tuple(VDD - v for v in case) if mirror else case for case in cases]
+        for k, (vd, vs, vg, vb) in enumerate(biases):
+            lines += [f"vd{k} d{k} 0 {vd}", f"vs{k} s{k} 0 {vs}", f"vg{k} g{k} 0 {vg}", f"vb{k} b{k} 0 {vb}",
+                      f"x{k} d{k} g{k} s{k} b{k} {name}"]
+        lines += [".control", "op", "print " + " ".join(f"i(vd{k}) i(vs{k}) i(vb{k})" for k in range(len(biases))),
+                  ".endc", ".end"]
+        (tmp_path / f"{flavour}.sp").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", f"{flavour}.sp"], cwd=tmp_path, capture_output=True, text=True)
+        values = {name_: float(value) for name_, value in re.findall(r"(i\(v\w+\)) = (\S+)", done.stdout)}
+        assert len(values) == 3 * len(biases), done.stdout[-500:]
+        for k, (vd, vs, vg, vb) in enumerate(biases):
+            channel = float(estimate.channel(model, geometry, vd, vs, vg, vb, 150.0))
+            gidl_d, gidl_s = (float(estimate.edge_gidl(model, geometry, v, vg, vb)) for v in (vd, vs))
+            junction_d = float(estimate.edge_junction(model, geometry, vd, vb, 150.0, "drain"))
+            junction_s = float(estimate.edge_junction(model, geometry, vs, vb, 150.0, "source"))
+            expected = {"d": channel + gidl_d - junction_d, "s": -channel + gidl_s - junction_s,
+                        "b": -gidl_d - gidl_s + junction_d + junction_s}
+            for pin, current in expected.items():
+                # ngspice's branch current flows into the source's positive node, out of the device
+                assert -values[f"i(v{pin}{k})"] == pytest.approx(current, rel=1e-5, abs=1e-22), (flavour, k, pin)
+
+
+def test_playback_gate_just_past_and_inside_one_percent():
+    for factor, passed in ((1.01 * (1 + 1e-6), False), (1.01 * (1 - 1e-6), True)):
+        row = _row(100e-12, 50e-12, 100e-12, 50e-12)
+        row.playback = {"VPWR": 100e-12 / factor, "VPB": 50e-12}
+        assert (row.playback_errors()["VPWR"][2] <= 1) is passed
+    row = _row(1e-12, 1e-12, 1e-12, 1e-12)
+    row.playback = {}
+    with pytest.raises(estimate.EstimateError, match="no playback figures"):
+        row.playback_errors()
+
+
+@pytest.mark.parametrize("first, second", [(1.002, 1.03), (1.03, 1.002)])
+def test_the_worst_playback_difference_in_both_orders(first, second):
+    rows = [_row(100e-12, 0.0, 100e-12, 0.0), _row(100e-12, 0.0, 100e-12, 0.0)]
+    rows[1].when = "second"
+    rows[0].playback = {"VPWR": 100e-12 / first, "VPB": 1e-15}
+    rows[1].playback = {"VPWR": 100e-12 / second, "VPB": 1e-15}
+    outcome = estimate.CellOutcome("c", "k", rows=rows)
+    rows[0].power["VPB"] = rows[1].power["VPB"] = 1e-15
+    name, when, value, reference, share = outcome.worst_playback()
+    assert when == ("second" if second > first else "w")
+    assert share == pytest.approx(100 * (max(first, second) - 1), rel=1e-6)
+    assert not outcome.passed
+
+
+def test_playback_writes_only_the_fits_additions(models):
+    from dataclasses import replace
+    from gileak import playback
+    model = replace(models["nfet_01v8"], additions=("joining",))
+    with pytest.raises(playback.PlaybackError, match="the playback writes the fit's additions"):
+        playback.subckt(model, model.at(0.42, 0.15), 25.0)
+
+
+def test_guarded_square_roots_nest():
+    from gileak import playback
+    assert playback._guarded("b i={sq(1+sq(v(a)))*sq(2)}") == \
+        "b i={sqrt(max(1+sqrt(max(v(a),1e-30)),1e-30))*sqrt(max(2,1e-30))}"

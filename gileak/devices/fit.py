@@ -200,12 +200,13 @@ class ChannelFit:
     temperatures: tuple     # C
     rms_log: float          # of ln(model / table) on the fit points
     worst_log: float
+    objective: float = math.nan     # sum of the squared residuals the fit minimised
 
     def summary(self):
         return {"w_um": self.device.w, "l_um": self.device.l, "form": self.form, "parameters": self.values,
                 "evaluations": self.evaluations, "points": self.points, "temperatures_c": list(self.temperatures),
                 "rms_ln_error": self.rms_log, "worst_ln_error": self.worst_log,
-                "weff_m": self.device.width, "leff_m": self.device.length}
+                "objective": self.objective, "weff_m": self.device.width, "leff_m": self.device.length}
 
 
 def _off(at):
@@ -249,7 +250,8 @@ def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, st
                           f"fit points: {problem}") from None
     return ChannelFit(flavour, device, form, values, int(result.nfev), int(at.measured.size),
                       tuple(float(t) for t in numpy.unique(at.celsius)),
-                      float(numpy.sqrt(numpy.mean(error ** 2))), float(numpy.max(numpy.abs(error))))
+                      float(numpy.sqrt(numpy.mean(error ** 2))), float(numpy.max(numpy.abs(error))),
+                      float(result.chisqr))
 
 
 def off_share(form, values, device, at):
