@@ -139,12 +139,21 @@ class Device:
     l: float
 
 
+# instance parameters that give a diffusion area or perimeter, whose junction law the estimator does
+# not write: the plain netlist has none, so every junction is the saturation floor of a zero area
+AREAS = ("ad", "as", "pd", "ps")
+
+
 def devices(subckt):
     found = []
     for item in subckt.devices:
         nets = item["nets"]
         if len(nets) != 4:
             raise EstimateError(f"{subckt.name} {item['name']}: a transistor has four nets, not {len(nets)}")
+        areas = [name for name in AREAS if name in item.get("params", {})]
+        if areas:
+            raise EstimateError(f"{subckt.name} {item['name']}: the netlist gives {', '.join(areas)}, a diffusion "
+                                f"area or perimeter, and the estimator models zero-area junctions only")
         try:
             w, l = float(item["w"]), float(item["l"])
         except (TypeError, ValueError, KeyError):
@@ -442,6 +451,7 @@ class Row:
     playback: dict = field(default_factory=dict)        # supply: W from the ngspice playback
     op_seconds: float = math.nan                        # the leak stage's CPU time of this state's op
     playback_seconds: float = math.nan                  # the playback's CPU time of this state's op
+    devices: list = field(default_factory=list)         # per device: {part: A}, from device_parts
 
     @property
     def total(self):
@@ -540,8 +550,25 @@ def estimate_cell(kit, cell, corner, models, build):
         spent = row.get("op_cpu_s", "")
         outcome.rows.append(Row(cell.name, corner.name, state.key, cell.when(state), power, shares, figures,
                                 seconds, solution.iterations, parts_measured, solution.levels, solution.voltages,
-                                op_seconds=float(spent) if spent not in ("", None) else math.nan))
+                                op_seconds=float(spent) if spent not in ("", None) else math.nan,
+                                devices=solution.devices))
     return outcome
+
+
+def write_devices_csv(outcome, path):
+    """Each state's per-device currents by part, in A, beside the state table."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    with temporary.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["state", "when", "device", "flavour", "w_um", "l_um"] + [f"{part}_A" for part in PARTS])
+        for row in outcome.rows:
+            for part in row.devices:
+                writer.writerow([row.state, row.when, part["device"], part["flavour"], f"{part['w_um']:g}",
+                                 f"{part['l_um']:g}"] + [f"{part[name]:.6e}" for name in PARTS])
+    os.replace(temporary, path)
+    return path
 
 
 def write_csv(outcome, path):
@@ -720,6 +747,7 @@ def run(kit, cells, corners, build):
     for outcome in outcomes:
         if outcome.rows:
             write_csv(outcome, build / "estimate" / outcome.corner / f"{outcome.cell}.csv")
+            write_devices_csv(outcome, build / "estimate" / outcome.corner / f"{outcome.cell}.devices.csv")
         state = "left out" if outcome.skipped else ("passed" if outcome.passed else "missed")
         worst = outcome.worst()
         if worst:

@@ -284,7 +284,8 @@ def read_subckts(path):
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             current.devices.append({"name": words[0], "nets": plain[:-1], "model": plain[-1],
                                     "w": _spice_number(params.get("w", "0")),
-                                    "l": _spice_number(params.get("l", "0"))})
+                                    "l": _spice_number(params.get("l", "0")),
+                                    "params": {key.lower(): value for key, value in params.items()}})
     if not subckts:
         raise KitError(f"no subcircuit in {path}")
     return subckts

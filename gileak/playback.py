@@ -79,7 +79,8 @@ def subckt(model, geometry, celsius):
         else:
             multiplier = f"(1+2/3*{sigma}*{_n(length ** 2)}/({xo}*({_n(length)}-{xo})))"
     eta = f"({classical}*{multiplier}*(1+{_n(p.slope_drain)}*{vds}))"
-    vts = (f"({_n(p.vfb)}+({_n(p.threshold_tc)}+{_n(p.threshold_tc_body)}*{vsb})*{_n(scale)}+{_n(2 * phi_f)}"
+    vts = (f"({_n(p.vfb + p.threshold_tc_square * scale ** 2)}+({_n(p.threshold_tc)}+{_n(p.threshold_tc_body)}*{vsb})"
+           f"*{_n(scale)}+{_n(2 * phi_f)}"
            f"+{_n(p.gamma)}*sq({band})-{_n(p.nonuniform)}*{band}-{sigma}*{vds}-{_n(p.dibl_square)}*{vds}*{vds})")
     half = f"(({vgs}-{vts})/(2*{eta}*{_n(vt)}))"
     # ln(1 + exp(x)) as numpy.logaddexp(0, x) takes it, without the loss of 1 + a tiny exp(x)

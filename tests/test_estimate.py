@@ -230,6 +230,10 @@ def test_a_garbled_netlist_device_fails():
                        "l": 1}]
     with pytest.raises(estimate.EstimateError, match="no numeric W and L"):
         estimate.devices(Subckt)
+    Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "sky130_fd_pr__nfet_01v8", "w": 0.42,
+                       "l": 0.15, "params": {"w": "420000u", "l": "150000u", "ad": "0.1p"}}]
+    with pytest.raises(estimate.EstimateError, match="X0: the netlist gives ad, a diffusion area"):
+        estimate.devices(Subckt)
 
 
 def test_each_miss_needs_its_row_and_a_passing_row_must_go():

@@ -14,7 +14,7 @@ TRUE = {"vfb": -0.55, "threshold_tc": -0.25, "nsub": 10 ** 23.3, "gamma": 0.35, 
         "dibl_root": 0.06, "dibl_linear": 0.0, "mobility": 10 ** -1.4, "mobility_exponent": -1.4,
         "tox": DEVICE.tox, "ndiff": DEVICE.ndiff, "slope_gamma": 0.35, "slope_nonuniform": 0.02,
         "slope_drain": 0.02, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2, "threshold_tc_body": 0.03,
-        "abulk": 1.2, "smoothing": 0.01, "theta_linear": 0.5, "theta_square": 0.5}
+        "abulk": 1.2, "smoothing": 0.01, "theta_linear": 0.5, "theta_square": 0.5, "threshold_tc_square": 0.05}
 TEMPERATURES = numpy.array([-55.0, -40.0, 0.0, 25.0, 50.0, 100.0, 125.0, 150.0, 175.0])
 SETS = numpy.array([FIT, VALIDATION, FIT, VALIDATION, FIT, FIT, VALIDATION, VALIDATION, FIT])
 EDGE = gidl.Edge(agidl=3.658e-9, bgidl=1e9, cgidl=300, egidl=0.1, toxe=4.23e-9, width=0.42e-6)

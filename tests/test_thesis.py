@@ -230,7 +230,7 @@ def test_classical_form_needs_no_fudge_factor():
 
 ADDED = {**PARAMETERS, "vfb": -1.0, "slope_gamma": 0.9, "slope_nonuniform": -0.05, "slope_drain": 0.2,
          "output": 0.01, "output_body": 0.5, "dibl_square": 0.03, "threshold_tc_body": 0.15, "abulk": 1.3,
-         "smoothing": 0.02, "theta_linear": 2.0, "theta_square": 5.0}
+         "smoothing": 0.02, "theta_linear": 2.0, "theta_square": 5.0, "threshold_tc_square": 0.4}
 
 
 def _ni(temperature):
@@ -260,6 +260,8 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
     if "threshold_body_tc" in additions:
         threshold_tc += p["threshold_tc_body"] * (vds if mutation == "threshold_body_tc" else vsb)
     vfb = p["vfb"] + threshold_tc * (temperature / 298.15 - 1)
+    if "threshold_curvature" in additions:
+        vfb += p["threshold_tc_square"] * (temperature / 298.15 - 1) ** (1 if mutation == "threshold_curvature" else 2)
     band = 2 * phi_f + vsb
     sigma = p["dibl_root"] * math.sqrt(band) - p["dibl_linear"] * band
     vts = vfb + 2 * phi_f + p["gamma"] * math.sqrt(band) - p["nonuniform"] * band - sigma * vds

@@ -161,6 +161,7 @@ def parameters(form, device, polarity, start=None):
     p.add("smoothing", 0.01, min=0.001, max=0.1)
     p.add("theta_linear", 0.0, min=-5, max=50)
     p.add("theta_square", 0.0, min=-5, max=50)
+    p.add("threshold_tc_square", 0.0, min=-2, max=2)
     reads = used(form) | {"log_nsub", "log_mobility"}
     for name in p:
         if name not in reads:

@@ -45,6 +45,7 @@ ADDITIONS = {
     "threshold_body_tc": ("threshold_tc_body",),
     "drain_saturation": ("abulk", "smoothing"),
     "degradation": ("theta_linear", "theta_square"),
+    "threshold_curvature": ("threshold_tc_square",),
 }
 
 NEEDS_JOINING = ("drain_saturation", "degradation")
@@ -364,7 +365,8 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     flat-band voltage and the mobility still follow the temperature. joining replaces the Ilimit term
     of eq. 2.40 by joined_current. drain_slope multiplies eta by 1 + slope_drain Vds, dibl_square
     lowers VTs by dibl_square Vds^2, and output multiplies the current by output_factor.
-    threshold_body_tc adds threshold_tc_body Vsb to the threshold temperature coefficient (BSIM4's kt2).
+    threshold_body_tc adds threshold_tc_body Vsb to the threshold temperature coefficient (BSIM4's kt2),
+    and threshold_curvature adds threshold_tc_square (T / NOMINAL - 1)^2 to the flat-band voltage.
     drain_saturation replaces the drain factor of the joined current by drain_saturation and takes the
     output factor over Vds - Vdseff. degradation divides the joined current by 1 + theta_linear Vov +
     theta_square Vov^2, Vov = 2 eta Vt ln(1 + exp(u / 2)) being the joining's gate overdrive, which is 0
@@ -384,6 +386,8 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     if "threshold_body_tc" in additions:
         threshold_tc = threshold_tc + p.threshold_tc_body * numpy.asarray(vsb, dtype=float)
     vfb = p.vfb + threshold_tc * (temperature / NOMINAL - 1)
+    if "threshold_curvature" in additions:
+        vfb = vfb + p.threshold_tc_square * (temperature / NOMINAL - 1) ** 2
     sigma = dibl(p.dibl_root, p.dibl_linear, phi_f, vsb)
     vts = threshold(vfb, phi_f, p.gamma, p.nonuniform, sigma, vsb, vds)
     if "dibl_square" in additions:

@@ -29,7 +29,7 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak sweep` | kit models, the cells' device geometries | `build/devices/FLAVOUR.npz`: currents of each flavour over geometry, temperature and bias |
 | `gileak fit` | the fit-set temperatures of `build/devices/`, `signoff/pending` | `build/fit/FLAVOUR.json` and `_validation.csv`, `build/report/fit_errors_FLAVOUR.png` and `fit_summary.rst`; fails when a geometry that misses the gate at a corner temperature is not listed in `signoff/pending` |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv` |
-| `gileak estimate` | kit netlist, cell descriptions, `build/fit/`, the leak tables, `signoff/pending` | `build/estimate/CORNER/CELL.csv`, `build/report/estimate.rst` and `estimate_errors.png`; fails when a cell and corner that misses 5 % or 1 pW against the leak stage, or that the fit leaves out, is not listed in `signoff/pending` |
+| `gileak estimate` | kit netlist, cell descriptions, `build/fit/`, the leak tables, `signoff/pending` | `build/estimate/CORNER/CELL.csv` (each state, its supplies and parts, and the playback) and `CELL.devices.csv` (each device's parts), `build/report/estimate.rst` and `estimate_errors.png`; fails when a cell and corner that misses 5 % or 1 pW against the leak stage, or that the fit leaves out, is not listed in `signoff/pending` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
 | `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell and per stored value, the verdict of every compared cell |
 | `gileak lib` | the tables above, the compare verdicts, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` (every passing cell) |
