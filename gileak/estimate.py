@@ -300,28 +300,70 @@ def _kcl(transistors, rows, unknown):
     return numpy.array([into[net] for net in unknown]), numpy.array([scale[net] for net in unknown])
 
 
+def _currents(models, transistors, devices_, vd, vg, vs, vb, temperature):
+    """The five currents of _terminal_currents for many bias points at once, devices_[k] giving the
+    device of point k; one call of each law per geometry."""
+    channel_, gidl_d, gidl_s, junction_d, junction_s = (numpy.zeros(len(devices_)) for _ in range(5))
+    groups = {}
+    for k, i in enumerate(devices_):
+        device = transistors[i]
+        groups.setdefault((device.flavour, device.w, device.l), []).append(k)
+    for (flavour, w, l), points in groups.items():
+        model = models[flavour]
+        geometry = model.at(w, l)
+        at = numpy.array(points)
+        channel_[at] = channel(model, geometry, vd[at], vs[at], vg[at], vb[at], temperature)
+        gidl_d[at] = edge_gidl(model, geometry, vd[at], vg[at], vb[at])
+        gidl_s[at] = edge_gidl(model, geometry, vs[at], vg[at], vb[at])
+        junction_d[at] = edge_junction(model, geometry, vd[at], vb[at], temperature, "drain")
+        junction_s[at] = edge_junction(model, geometry, vs[at], vb[at], temperature, "source")
+    return channel_, gidl_d, gidl_s, junction_d, junction_s
+
+
 def solve(models, transistors, fixed, start, temperature, vdd, iterations=ITERATIONS):
-    """Newton's method on every net that `fixed` does not hold, from the voltages of `start`."""
+    """Newton's method on every net that `fixed` does not hold, from the voltages of `start`.
+
+    The Jacobian is a forward difference: each device is evaluated once at the present voltages and
+    once with each unknown net on its drain, gate or source raised by PERTURB."""
     voltages = {net: float(value) for net, value in start.items()}
     voltages.update({net: float(value) for net, value in fixed.items()})
     unknown = sorted(net for net in voltages if net not in fixed)
     if not unknown:
         return voltages, 0
+    index = {net: k for k, net in enumerate(unknown)}
+    count_ = len(transistors)
+    owners, moved = list(range(count_)), [None] * count_
+    for i, device in enumerate(transistors):
+        for net in dict.fromkeys((device.drain, device.gate, device.source)):
+            if net in index:
+                owners.append(i)
+                moved.append(net)
+    owners = numpy.array(owners)
+    terminals = [[transistors[i].drain, transistors[i].gate, transistors[i].source, transistors[i].bulk]
+                 for i in owners]
+    drain_row = numpy.array([index.get(device.drain, -1) for device in transistors])
+    source_row = numpy.array([index.get(device.source, -1) for device in transistors])
     low, high = -0.5 * vdd, 1.5 * vdd
     for count in range(1, iterations + 1):
-        rows = _terminal_currents(models, transistors, voltages, temperature)
-        residual, scale = _kcl(transistors, rows, unknown)
+        bias = numpy.array([[voltages[net] + (PERTURB if net == shifted else 0.0) for net in nets]
+                            for nets, shifted in zip(terminals, moved)])
+        channel_, gidl_d, gidl_s, junction_d, junction_s = _currents(
+            models, transistors, owners, bias[:, 0], bias[:, 1], bias[:, 2], bias[:, 3], temperature)
+        into_drain = -channel_ - gidl_d + junction_d
+        into_source = channel_ - gidl_s + junction_s
+        magnitude = (numpy.abs(channel_) + numpy.abs(gidl_d) + numpy.abs(gidl_s) + numpy.abs(junction_d)
+                     + numpy.abs(junction_s))[:count_]
+        residual = numpy.zeros(len(unknown))
+        scale = numpy.zeros(len(unknown))
         jacobian = numpy.zeros((len(unknown), len(unknown)))
-        for k, net in enumerate(unknown):
-            moved = dict(voltages)
-            moved[net] += PERTURB
-            touching = [i for i, device in enumerate(transistors)
-                        if net in (device.drain, device.source, device.gate)]
-            shifted = list(rows)
-            for i, row in zip(touching, _terminal_currents(models, [transistors[i] for i in touching], moved,
-                                                             temperature)):
-                shifted[i] = row
-            jacobian[:, k] = (_kcl(transistors, shifted, unknown)[0] - residual) / PERTURB
+        for rows, flows in ((drain_row, into_drain), (source_row, into_source)):
+            held = rows >= 0
+            numpy.add.at(residual, rows[held], flows[:count_][held])
+            numpy.add.at(scale, rows[held], magnitude[held])
+            for k in range(count_, len(owners)):
+                i = owners[k]
+                if rows[i] >= 0:
+                    jacobian[rows[i], index[moved[k]]] += (flows[k] - flows[i]) / PERTURB
         try:
             step = numpy.linalg.solve(jacobian, -residual)
         except numpy.linalg.LinAlgError:
