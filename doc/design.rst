@@ -427,7 +427,7 @@ holder's process and command line.
 Stack estimator rule
 --------------------
 
-The estimator is not built yet. Its rule for nodes inside a stack is fixed already: a node that is
+``gileak estimate`` (``doc/method.rst``, Stack estimator) follows this rule: a node that is
 reached from a rail only through an nfet passing a high, or a pfet passing a low, is solved with the
 fitted model of the conducting device as well, and never set to the rail. Two nfet_01v8 devices
 (W 0.42 um, L 0.15 um) in series under a high output, upper gate high and lower gate low, leave the

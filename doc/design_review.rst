@@ -30,8 +30,11 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - high
      - Sweeps store the device's own id, igidl, igisl, ibd and ibs; GIDL is its own fitted part.
      - The sweep stores the four terminal currents and id, igidl, igisl, ibd, ibs and isub at every
-       point (``tests/test_devices.py::test_missing_vector_is_an_error``). The fit and the
-       estimator are not built yet and stand in ``signoff/pending``.
+       point (``tests/test_devices.py::test_missing_vector_is_an_error``). ``gileak fit`` fits the
+       GIDL edge law to ``igidl``; the estimator adds GIDL at each edge and the junction floor at each
+       diffusion, and its GIDL and junction parts agree with the settle's own device sums
+       (``tests/test_estimate.py::test_reset_state_vpb_and_parts_against_the_leak_stage``, within
+       2 %; the whole library in ``doc/results.rst``, Stack estimator).
    * - R3
      - special_nfet_01v8 has bins only for L 0.15 to 0.18 um and W 0.36 to 0.42 um, so the planned
        length ladder stops the sweep deck.
@@ -96,7 +99,7 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        that no source holds with every device's fitted model, gives 1.4924 V and 21.74 pA (2.0 %
        high), and the lower device at the full supply carries more than 1.2 times ngspice's
        current. The device sweep's Vsb axis reaches 1.8 V. In the whole library at 150 C the
-       estimator's worst state is 3.17 % off the leak stage on VPWR (edfxtp_1, ``doc/results.rst``,
+       estimator's worst state is 0.76 % off the leak stage on VPWR (dlclkp_4, ``doc/results.rst``,
        Stack estimator).
    * - P1
      - A third review ran the stages as a user would. ``compare --cell X`` rewrote the list of
@@ -143,8 +146,11 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - Devices are oriented by their terminal voltages, and the sweep adds a slice at Vds 0 with the
        gate reversed to 1.8 V.
      - The slice is in every device table (``tests/test_devices.py::test_deck_and_commands_of_a_pfet``,
-       ``test_table_point_against_the_ngspice_executable`` on ``igidl`` and ``igisl``). The edge law
-       and the estimator are not built yet.
+       ``test_table_point_against_the_ngspice_executable`` on ``igidl`` and ``igisl``). The estimator
+       orients each device by its terminal voltages and applies the fitted edge law at both edges:
+       ``tests/test_estimate.py::test_gidl_sits_at_the_edge_its_voltages_turn_on`` and, on dfrtp_1
+       ``!CLK&!D&RESET_B&!IQ`` at 25 C, ``test_reset_state_vpb_and_parts_against_the_leak_stage``
+       (VPB within 1 pW of the leak stage's 16.28 pW, X25 with 2.249 pA on each edge).
    * - D3
      - special_nfet_01v8 refuses W 0.42 um and L 0.18 um, its exact upper edges, so an inclusive
        bin rule voids its only deck.
@@ -180,4 +186,5 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        region leading the residual, the cells' nfet_01v8 geometry (W 0.42 um, L 0.15 um) meets the
        off-region gate at every corner (worst 0.48 times the bound at 150 C) while its conducting
        region is off by up to 2.53 times the bound (12.7 %) at -40 C and 2.14 times (10.7 %) at 150 C,
-       with medians of 0.26 times or less. The estimator's gate is not built yet.
+       with medians of 0.26 times or less. The estimator's gate on the states then holds every cell
+       within 5 % or 1 pW at every corner (``doc/results.rst``, Stack estimator).

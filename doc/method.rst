@@ -375,30 +375,29 @@ gave smaller ones for pfet_01v8_hvt (0.47 and 0.56 against 0.80 and 0.67).
 State of the fit
 ----------------
 
-From ``bin/gileak fit`` at commit f6c45d4 on the device tables of ``make sweep`` (whose deck is
-unchanged since fb9c79f; the stage confirms each table's job key), 183 fits in 2.3 CPU-minutes with
-one BLAS thread. The worst
-off-region error over all geometries, as a share of its bound; above 1 misses:
+From the clean-clone ``make check`` at commit 330842a (``doc/results.rst`` names the run), 185 fits
+in 2.9 CPU-minutes with one BLAS thread. The worst off-region error over all geometries, as a share
+of its bound; above 1 misses:
 
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
 Flavour             Form chosen  -40 C   25 C    125 C   150 C   GIDL, worst share   Geometries missed
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
-nfet_01v8           capacitive   0.00    0.01    0.56    0.63    absent from card    0 of 12
-pfet_01v8           classical    0.12    3.73    3.64    3.01    0.01                5 of 10
-nfet_01v8_lvt       capacitive   0.00    0.30    1.18    1.33    absent from card    3 of 10
-pfet_01v8_hvt       capacitive   0.00    0.00    1.01    0.79    below 0.001         1 of 13
-special_nfet_01v8   capacitive   0.00    0.00    0.35    0.48    absent from card    0 of 1
+nfet_01v8           capacitive   0.00    0.02    0.50    0.66    absent from card    0 of 12
+pfet_01v8           classical    0.84    4.94    3.12    3.65    0.01                5 of 10
+nfet_01v8_lvt       capacitive   0.00    0.29    1.19    1.31    absent from card    3 of 10
+pfet_01v8_hvt       capacitive   0.00    0.00    0.23    0.51    below 0.001         0 of 13
+special_nfet_01v8   capacitive   0.00    0.00    0.37    0.49    absent from card    0 of 1
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
 
-The cells draw nfet_01v8, pfet_01v8_hvt and special_nfet_01v8. Of their geometries only
-pfet_01v8_hvt W 0.64 um, L 0.15 um misses, at 125 C alone (1.01 times its bound: 27.91 pA fitted
-against 29.39 pA at Vgs 0, |Vds| 1.8 V, Vsb 0). pfet_01v8 and nfet_01v8_lvt, which no cell draws,
-miss at five and three geometries; pfet_01v8 is not followed even at 25 C, and its conducting region
-is off by up to 90 times the bound. The conducting region of nfet_01v8 at the cells' geometry is
-off by at most 2.5 times the channel bound (12.7 %) with a median under 0.3 times (1.3 %). Each
-geometry's figures are in ``doc/results.rst`` (Device fit). The improved form of special_nfet_01v8
-did not converge within 3000 evaluations on one fold and was not chosen; every other form of every
-flavour converged.
+The cells draw nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, and every geometry of these three
+flavours meets the gate at every corner. pfet_01v8 and nfet_01v8_lvt, which no cell draws, miss at
+five and three geometries and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even
+at 25 C, and its conducting region is off by up to 72 times the bound. The conducting region of
+nfet_01v8 at the cells' geometry (W 0.42 um, L 0.15 um) is off by at most 2.53 times the channel
+bound (12.7 %) with a median under 0.3 times (1.3 %). Each geometry's figures are in
+``doc/results.rst`` (Device fit). Every form of every flavour converged within 3000 evaluations in
+this run; at f6c45d4, before threshold_curvature, the improved form of special_nfet_01v8 did not on
+one fold, and was named and not chosen.
 
 Stack estimator
 ---------------
