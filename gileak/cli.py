@@ -206,8 +206,9 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-STAGES = {"sweep": run_sweep, "fit": run_fit, "estimate": run_estimate, "leak": run_leak, "cap": run_cap, "compare": run_compare, "lib": run_lib,
-          "report": run_report, "histograms": run_histograms, "verify": run_verify}
+STAGES = {"sweep": run_sweep, "fit": run_fit, "estimate": run_estimate, "leak": run_leak, "cap": run_cap,
+          "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms,
+          "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
           spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
           verify.VerifyError, BuildBusy, DeviceError, estimate.EstimateError)

@@ -17,14 +17,15 @@ from pathlib import Path
 
 import numpy
 
-from . import leak, playback, spice, stimulus
-from .devices import FLAVOURS, DeviceError, gidl, model_name, thesis
+from . import leak, pending, playback, spice, stimulus
+from .devices import FLAVOURS, gidl, model_name, thesis
+from .devices.fit import VALIDATED
 from .kit import RETURNS, SUPPLIES
 
 PARTS = ("channel", "gidl", "gisl", "junction", "gate")
 
 # the fitted region's top: a conducting device is taken at this Vgs at most
-GATE_TOP = 0.6              # V
+GATE_TOP = VALIDATED[1]     # V
 
 # Newton's method, limits by count
 ITERATIONS = 200
@@ -267,22 +268,17 @@ class Solution:
     supplies: dict          # supply pin: current drawn from it in A
 
 
+CURRENTS = ("channel", "gidl_drain", "gidl_source", "junction_drain", "junction_source")
+
+
 def _terminal_currents(models, transistors, voltages, temperature):
     """Per device: channel from drain pin to source pin, GIDL from each diffusion into the bulk, and
     junction from the bulk into each diffusion."""
-    rows = []
-    for device in transistors:
-        model = models[device.flavour]
-        geometry = model.at(device.w, device.l)
-        vd, vg, vs, vb = (voltages[net] for net in (device.drain, device.gate, device.source, device.bulk))
-        rows.append({
-            "channel": float(channel(model, geometry, vd, vs, vg, vb, temperature)),
-            "gidl_drain": float(edge_gidl(model, geometry, vd, vg, vb)),
-            "gidl_source": float(edge_gidl(model, geometry, vs, vg, vb)),
-            "junction_drain": float(edge_junction(model, geometry, vd, vb, temperature, "drain")),
-            "junction_source": float(edge_junction(model, geometry, vs, vb, temperature, "source")),
-        })
-    return rows
+    bias = numpy.array([[voltages[net] for net in (device.drain, device.gate, device.source, device.bulk)]
+                        for device in transistors])
+    found = _currents(models, transistors, numpy.arange(len(transistors)), bias[:, 0], bias[:, 1], bias[:, 2],
+                      bias[:, 3], temperature)
+    return [dict(zip(CURRENTS, (float(value) for value in values))) for values in zip(*found)]
 
 
 def _kcl(transistors, rows, unknown):
@@ -407,16 +403,9 @@ def supply_currents(transistors, parts, supplies):
     drawn = dict.fromkeys(supplies, 0.0)
     for device, part in zip(transistors, parts):
         row = part["signed"]
-        leaving = {device.drain: 0.0, device.source: 0.0}
         # current leaving each supply net into the device
-        leaving[device.drain] = leaving.get(device.drain, 0.0) + row["channel"] + row["gidl_drain"] \
-            - row["junction_drain"]
-        leaving[device.source] = leaving.get(device.source, 0.0) - row["channel"] + row["gidl_source"] \
-            - row["junction_source"]
-        if device.drain == device.source:
-            leaving[device.drain] = row["gidl_drain"] + row["gidl_source"] - row["junction_drain"] \
-                - row["junction_source"]
-        for net, current in leaving.items():
+        for net, current in ((device.drain, row["channel"] + row["gidl_drain"] - row["junction_drain"]),
+                             (device.source, -row["channel"] + row["gidl_source"] - row["junction_source"])):
             if net in drawn:
                 drawn[net] += current
         if device.bulk in drawn:
@@ -540,23 +529,21 @@ class CellOutcome:
     rows: list = field(default_factory=list)
     skipped: list = field(default_factory=list)     # geometries that the fit left out at this corner
 
-    def worst(self):
-        """(figure, state, estimate, measured, share) of the largest error over its bound."""
+    def _worst(self, errors):
         best = None
         for row in self.rows:
-            for name, (estimate, measured, share) in row.errors().items():
-                if best is None or share > best[4]:
-                    best = (name, row.when, estimate, measured, share)
-        return best
-
-    def worst_playback(self):
-        """(figure, state, estimate, playback, share) of the largest difference from the playback."""
-        best = None
-        for row in self.rows:
-            for name, (estimate_, reference, share) in row.playback_errors().items():
+            for name, (estimate_, reference, share) in errors(row).items():
                 if best is None or share > best[4]:
                     best = (name, row.when, estimate_, reference, share)
         return best
+
+    def worst(self):
+        """(figure, state, estimate, measured, share) of the largest error over its bound."""
+        return self._worst(Row.errors)
+
+    def worst_playback(self):
+        """(figure, state, estimate, playback, share) of the largest difference from the playback."""
+        return self._worst(Row.playback_errors)
 
     @property
     def passed(self):
@@ -740,14 +727,10 @@ def missed(outcomes):
 
 
 def check_pending(outcomes, rows):
-    listed = {key for key, _ in rows if key.startswith(PENDING_PREFIX)}
-    expected = missed(outcomes)
-    problems = [f"{key} misses and is not in the pending list: {reason}" for key, reason in expected.items()
-                if key not in listed]
+    """Every cell and corner that misses or is left out needs its own:estimate row; a row of this run's
+    cells and corners that passes must go."""
     run = {pending_key(outcome.cell, outcome.corner) for outcome in outcomes}
-    problems += [f"{key} stands in the pending list but passes: remove the row"
-                 for key in sorted(listed & run - set(expected))]
-    return problems
+    return pending.disagreements(rows, PENDING_PREFIX, missed(outcomes), run.__contains__, stale="passes")
 
 
 def play(kit, cells, outcomes, models, build):
@@ -757,7 +740,7 @@ def play(kit, cells, outcomes, models, build):
     jobs = []
     for outcome in played:
         cell = by_name[outcome.cell]
-        corner = next(c for c in kit.corners() if c.name == outcome.corner)
+        corner = kit.corner(outcome.corner)
         states = {state.key: state for state in cell.states()}
         chosen = [states[row.state] for row in outcome.rows]
         text = playback.deck(models, devices(kit.subckt(cell.name)), cell, chosen, corner, corner.voltage,
@@ -766,14 +749,10 @@ def play(kit, cells, outcomes, models, build):
     results = spice.run_jobs(jobs, kit, Path(build) / "run")
     for outcome, result in zip(played, results):
         vectors = result.plots[0]
-        seconds = getattr(result, "seconds", None) or [math.nan]
+        seconds = result.seconds or [math.nan]
         for k, row in enumerate(outcome.rows):
-            row.playback = playback.supplies(vectors, k, row_voltage(kit, outcome.corner))
+            row.playback = playback.supplies(vectors, k, kit.corner(outcome.corner).voltage)
             row.playback_seconds = seconds[0] / len(outcome.rows)
-
-
-def row_voltage(kit, corner_name):
-    return next(c for c in kit.corners() if c.name == corner_name).voltage
 
 
 def run(kit, cells, corners, build):

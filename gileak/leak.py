@@ -197,7 +197,7 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
     for (cell, chunk, job), result in zip(settles, results):
         # the CPU time of each corner's operating point in its worker, shared over the deck's states;
         # a result from the cache made before the time was kept has none
-        seconds = getattr(result, "seconds", None) or [math.nan] * len(result.plots)
+        seconds = result.seconds or [math.nan] * len(result.plots)
         for corner, vectors, abstol, spent in zip(corners, result.plots, result.abstols, seconds):
             for instance in chunk:
                 row = state_row(cell, corner, instance, vectors, vdd, abstol)

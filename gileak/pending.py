@@ -39,6 +39,19 @@ def check(rows):
             raise PendingError(f"{key}: the accuracy gate {gate} never stands on the pending list ({reason})")
 
 
+def disagreements(rows, prefix, expected, judged, stale="nothing under it misses"):
+    """Where a stage's misses and the list's rows under `prefix` disagree.
+
+    expected maps each missing key to its reason; judged(key) tells whether this run decides a listed
+    key, so that a row of a part the run did not touch stays."""
+    listed = {key for key, _ in rows if key.startswith(prefix)}
+    problems = [f"{key} misses and is not in the pending list: {reason}" for key, reason in expected.items()
+                if key not in listed]
+    problems += [f"{key} stands in the pending list but {stale}: remove the row"
+                 for key in sorted(listed - set(expected)) if judged(key)]
+    return problems
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else "signoff/pending"

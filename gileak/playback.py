@@ -9,8 +9,12 @@ solves the cell's own netlist with those subcircuits in place of the kit's devic
 
 import math
 
-from . import stimulus
-from .devices import gidl, model_name, thesis
+from . import spice
+from .devices import gidl, thesis
+from .devices.fit import VALIDATED
+
+# the fitted region's top, as in the estimator
+GATE_TOP = VALIDATED[1]
 
 # the fit's additions, which this writer follows term by term
 WRITTEN = frozenset(thesis.ADDITIONS)
@@ -141,9 +145,6 @@ def _bare(line):
     return line
 
 
-GATE_TOP = 0.6
-
-
 def deck(models, transistors, cell, states, corner, vdd, voltages):
     """One ngspice deck: the cell's netlist with fitted devices, one instance a state, each supply through
     its own source; `voltages` gives each state's node voltages for the nodesets.
@@ -156,8 +157,8 @@ def deck(models, transistors, cell, states, corner, vdd, voltages):
         model = models[device.flavour]
         geometry = model.at(device.w, device.l)
         used[subckt_name(device.flavour, device.w, device.l, corner.temperature)] = (model, geometry)
-    parts = [f"* gileak playback: {cell.name} at {corner.name} with the fitted devices", ".option " +
-             "gmin=1e-18 abstol=1e-18 reltol=1e-6 vntol=1e-9 itl1=2000 rshunt=1e18", f".temp {corner.temperature:g}"]
+    parts = [f"* gileak playback: {cell.name} at {corner.name} with the fitted devices", spice.options_line(),
+             ".option reltol=1e-6 vntol=1e-9 rshunt=1e18", f".temp {corner.temperature:g}"]
     parts += [subckt(model, geometry, corner.temperature) for model, geometry in used.values()]
     pins = list(cell.inputs) + ["VPWR", "VPB", "VGND", "VNB"] + list(cell.outputs)
     parts.append(f".subckt played_{cell.name} {' '.join(pins)}")
@@ -200,5 +201,3 @@ def supplies(vectors, k, vdd):
         power[pin] = -vdd * float(vectors[name][0])
     return power
 
-
-__all__ = ["subckt", "deck", "supplies", "subckt_name", "PlaybackError", "model_name", "stimulus"]

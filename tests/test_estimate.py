@@ -95,7 +95,7 @@ def test_gidl_sits_at_the_edge_its_voltages_turn_on(models):
     on_vpwr = float(estimate.edge_gidl(pfet, geometry, 1.8, 1.8, 1.8))
     low = float(estimate.edge_gidl(pfet, geometry, 0.0, 1.8, 1.8))
     assert on_vpwr == 0.0
-    # by hand: the edge law of the record at the gate-to-diffusion and bulk-to-diffusion magnitudes
+    # the edge law of the record at the gate-to-diffusion and bulk-to-diffusion magnitudes
     edge = geometry.edge
     assert low == pytest.approx(-float(edge.current(1.8, 1.8)), rel=1e-12)
     assert -low == pytest.approx(2.2486e-12, rel=0.01)

@@ -338,11 +338,11 @@ def test_effective_drain_runs_from_zero_to_its_saturation_voltage():
     vt = thesis.thermal_voltage(300.0)
     values = thesis.effective_drain(numpy.array([0.0, 1e-6, 0.1, 10.0]), 300.0, 1.25, 0.01)
     assert values[0] == pytest.approx(0.0, abs=1e-15)
-    # slope at 0 by hand: Vdsat / (Vdsat + d)
+    # slope at 0 from the formula: Vdsat / (Vdsat + d)
     vdsat = 2 * vt / 1.25
     assert values[1] / 1e-6 == pytest.approx(vdsat / (vdsat + 0.01), rel=1e-3)
     assert numpy.all(numpy.diff(values) > 0)
-    # far past Vdsat by hand: Vdsat (1 - d / (Vds - Vdsat + d)) to first order
+    # far past Vdsat, to first order: Vdsat (1 - d / (Vds - Vdsat + d))
     assert values[-1] == pytest.approx(vdsat * (1 - 0.01 / (10.0 - vdsat + 0.01)), rel=1e-6)
     x = 1 - 0.01 / (10.0 - vdsat + 0.01)
     assert thesis.drain_saturation(10.0, 300.0, 1.25, 0.01) == pytest.approx(x * (2 - x), rel=1e-9)

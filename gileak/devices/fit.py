@@ -10,6 +10,7 @@ from pathlib import Path
 import lmfit
 import numpy
 
+from .. import pending
 from ..report import rst_table
 from . import FLAVOURS, DeviceError, gidl, sweep, thesis
 from .table import FIT, VALIDATION
@@ -698,14 +699,9 @@ def check_pending(outcomes, rows):
 
     Every missed geometry must stand in the list under its key; a row of a fitted flavour under which
     nothing misses must go."""
-    listed = {key for key, _ in rows if key.startswith(PENDING_PREFIX)}
-    expected = missed_geometries(outcomes)
-    problems = [f"{key} misses and is not in the pending list: {reason}" for key, reason in expected.items()
-                if key not in listed]
     fitted = {outcome.flavour for outcome in outcomes.values()}
-    problems += [f"{key} stands in the pending list but nothing under it misses: remove the row"
-                 for key in sorted(listed - set(expected)) if key[len(PENDING_PREFIX):].split(":")[0] in fitted]
-    return problems
+    return pending.disagreements(rows, PENDING_PREFIX, missed_geometries(outcomes),
+                                 lambda key: key[len(PENDING_PREFIX):].split(":")[0] in fitted)
 
 
 # summary of every fitted flavour
