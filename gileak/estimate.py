@@ -281,21 +281,6 @@ def _terminal_currents(models, transistors, voltages, temperature):
     return [dict(zip(CURRENTS, (float(value) for value in values))) for values in zip(*found)]
 
 
-def _kcl(transistors, rows, unknown):
-    """Current into each unknown net, and the sum of the magnitudes that meet there."""
-    into = dict.fromkeys(unknown, 0.0)
-    scale = dict.fromkeys(unknown, 0.0)
-    for device, row in zip(transistors, rows):
-        flows = ((device.drain, -row["channel"] - row["gidl_drain"] + row["junction_drain"]),
-                 (device.source, row["channel"] - row["gidl_source"] + row["junction_source"]))
-        for net, current in flows:
-            if net in into:
-                into[net] += current
-                scale[net] += abs(row["channel"]) + abs(row["gidl_drain"]) + abs(row["gidl_source"]) \
-                    + abs(row["junction_drain"]) + abs(row["junction_source"])
-    return numpy.array([into[net] for net in unknown]), numpy.array([scale[net] for net in unknown])
-
-
 def _currents(models, transistors, devices_, vd, vg, vs, vb, temperature):
     """The five currents of _terminal_currents for many bias points at once, devices_[k] giving the
     device of point k; one call of each law per geometry."""
