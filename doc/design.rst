@@ -371,9 +371,20 @@ flavour, W and L. special_nfet_01v8 keeps only its cell geometry (W 0.36 um), so
 dependence is not swept.
 
 One deck a flavour holds one instance a geometry, since ``alter`` of L on a binned device fails.
-The instances share the gate, Vds and bulk sources, and each terminal of each instance has its own
+The instances share the gate, Vds and Vsb sources, and each terminal of each instance has its own
 0 V source, so the four terminal currents of every device are read apart. W and L are written in
-um under the kit's ``scale=1.0u``. One job loads the deck once and steps it:
+um under the kit's ``scale=1.0u``.
+
+The body is the deck's ground: the source sits at Vsb above it and the gate and drain sources
+stack on the source. The cards set rbodymod = 1, so the bulk current of each instance flows through
+50 ohm body resistors, and ngspice solves it from node voltages. With the body held at -Vsb, as the
+deck first did, those voltages carried a rounding of eps times Vsb, and the bulk current was resolved
+only to about 5e-17 A at Vsb 1.8 V. The rounding moved with the order of the sparse matrix, so adding
+pfet_01v8_hvt W 0.54 um to the deck moved the bulk current of its neighbours by up to 0.24 % (at
+-55 and 150 C, W 0.42 um, L 0.15 um), while ``id``, ``igidl`` and the junction currents moved by
+less than 1e-10. With the body at ground the largest change of any table entry above 1e-16 A is
+5e-8 (``tests/test_devices.py::test_a_geometry_alone_and_among_neighbours_gives_one_table``). One
+job loads the deck once and steps it:
 
 ==============  ============================================================================
 Axis            Values

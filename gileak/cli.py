@@ -86,6 +86,8 @@ def run_fit(args):
         raise DeviceError(f"the fit's misses and {args.pending} disagree:\n  " + "\n  ".join(problems))
     misses = sum(len(outcome.misses) for outcome in outcomes.values())
     cpu = sum(outcome.cpu for outcome in outcomes.values())
+    largest = max((outcome.largest for outcome in outcomes.values()), key=lambda count: (count.share, count.used))
+    print(f"fit: largest evaluation count {largest.describe()}")
     print(f"fit: {len(flavours)} flavours, {sum(o.fits for o in outcomes.values())} fits, {cpu / 60:.1f} CPU-min, "
           f"{misses} missed verdicts, each geometry listed in {args.pending}")
 

@@ -165,19 +165,21 @@ def test_deck_and_commands_of_a_pfet(kit, records):
     assert job.deck.startswith("* gileak device sweep: sky130_fd_pr__pfet_01v8_hvt")
     assert ".temp 0\n" in job.deck
     assert "x1 d1 g1 s1 b1 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5" in job.deck
-    assert "vs1 0 s1 0" in job.deck
-    assert job.commands[0] == "alter vbs dc=0"
+    assert "vs1 s s1 0" in job.deck and "vb1 0 b1 0" in job.deck
+    assert "vgs g s " in job.deck and "vds d s " in job.deck
+    assert job.commands[0] == "alter vsb dc=0"
     assert job.commands.count("option temp=125") == 1
-    assert "alter vbs dc=0.4" in job.commands and "alter vds dc=-1.8" in job.commands
+    assert "alter vsb dc=-0.4" in job.commands and "alter vds dc=-1.8" in job.commands
     assert job.commands.count("dc vgs 0.4 -1.8 -0.01") == 8
     assert job.commands.count("dc vgs 0 1.8 0.01") == 4
     assert len(places) == 12
 
 
-def test_nfet_bulk_below_the_source(kit, records):
+def test_nfet_source_above_the_grounded_bulk(kit, records):
     axes = sweep.Axes(vds=(1.8,), vsb=(0.4,), fit_temperatures=(25,), validation_temperatures=(125,))
     job, places = sweep.job(kit, records["nfet_01v8"], _geometries((0.42, 0.15)), axes)
-    assert "alter vbs dc=-0.4" in job.commands and "dc vgs -0.4 1.8 0.01" in job.commands
+    assert "vb0 0 b0 0" in job.deck
+    assert "alter vsb dc=0.4" in job.commands and "dc vgs -0.4 1.8 0.01" in job.commands
     assert "dc vgs 0 -1.8 -0.01" in job.commands
 
 
@@ -520,6 +522,30 @@ def test_smaller_abstol_moves_no_entry(swept, kit, tmp_path):
         large = numpy.abs(reference) > 1e-16
         assert large.sum() > 100
         assert numpy.max(numpy.abs(other[large] / reference[large] - 1)) < 0.005
+
+
+# A geometry's table must not depend on the other instances of its deck. With the body held at -Vsb
+# the bulk current moved by 0.24 % at Vsb 1.8 V when pfet_01v8_hvt W 0.54 um joined the deck.
+NEIGHBOURS = sweep.Axes(vds=(0.05, 1.8), vsb=(0.0, 1.8), fit_temperatures=(-55,), validation_temperatures=(150,),
+                        off_gate=(0.0, 1.8, 0.1))
+
+
+@pytest.mark.sim
+def test_a_geometry_alone_and_among_neighbours_gives_one_table(kit, tmp_path):
+    crowd = [(0.42, 0.15), (0.54, 0.15), (1.0, 0.15), (0.42, 1.0)]
+    tables = {}
+    for name, pairs in (("alone", crowd[:1]), ("crowd", crowd)):
+        path = sweep.run(kit, ["pfet_01v8_hvt"], tmp_path / name, tmp_path / f"run_{name}", NEIGHBOURS,
+                         {"pfet_01v8_hvt": pairs}, workers=1)["pfet_01v8_hvt"]
+        tables[name] = table.read(path)
+    alone, crowd = tables["alone"], tables["crowd"]
+    assert crowd.geometry_index(0.42, 0.15) == 0
+    bulk = alone.quantity("i_bulk")
+    assert (numpy.abs(alone.currents[0, :, alone.index("vsb", 1.8), ..., bulk]) > 1e-16).sum() > 100
+    for reference, other in ((alone.currents[0], crowd.currents[0]), (alone.slice[0], crowd.slice[0])):
+        large = numpy.abs(reference) > 1e-16
+        assert large.sum() > 200
+        assert numpy.max(numpy.abs(other[large] / reference[large] - 1)) < 1e-4
 
 
 @pytest.mark.sim

@@ -1,11 +1,12 @@
 """Device fit stage: channel fit, form choice and the gate, on tables made from the model itself."""
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy
 import pytest
 
-from gileak.devices import DeviceError, fit, gidl, model_name, thesis
+from gileak.devices import DeviceError, fit, gidl, model_name, table, thesis
 from gileak.devices.table import FIT, QUANTITIES, VALIDATION, DeviceTable
 
 FLAVOUR = "nfet_01v8"
@@ -193,8 +194,23 @@ def test_a_fit_that_does_not_converge_is_an_error():
     data = _table().only(FIT)
     at = fit.points(data, 0, fit.fit_gates(data.vgs))
     with pytest.raises(DeviceError, match=r"nfet_01v8 W 0\.42 um, L 0\.15 um: the channel fit of the classical "
-                                          r"form did not converge within 5 evaluations"):
+                                          r"form \(first stage\) did not converge within 5 evaluations"):
         fit.fit_channel(FLAVOUR, 1, "classical", DEVICE, at, evaluations=5)
+    start = {name: value * 1.2 for name, value in TRUE.items()}
+    with pytest.raises(DeviceError, match=r"nfet_01v8 W 0\.42 um, L 0\.15 um: the channel fit of the classical "
+                                          r"form did not converge within 5 evaluations"):
+        fit.fit_channel(FLAVOUR, 1, "classical", DEVICE, at, evaluations=5, start=start)
+
+
+def test_a_fit_from_the_fixed_values_moves_the_first_stage_alone_first():
+    data = _table().only(FIT)
+    at = fit.points(data, 0, fit.fit_gates(data.vgs))
+    fixed = fit.fit_channel(FLAVOUR, 1, "classical", DEVICE, at)
+    assert fixed.first_stage > 0
+    assert fixed.summary()["first_stage_evaluations"] == fixed.first_stage
+    warm = fit.fit_channel(FLAVOUR, 1, "classical", DEVICE, at, start=fixed.values)
+    assert warm.first_stage == 0
+    assert warm.rms_log < 1e-3 and fixed.rms_log < 1e-3
 
 
 def test_a_table_without_a_gate_above_threshold_that_the_fit_takes_fails(monkeypatch):
@@ -257,11 +273,12 @@ def test_a_geometry_whose_warm_start_fails_is_fitted_from_the_fixed_values(monke
     real = fit.fit_channel
     starts = []
 
-    def warm_fails(flavour, polarity, form, device, at, evaluations=fit.EVALUATIONS, start=None):
-        starts.append((device.w, start is None))
-        if device.w == 0.5 and start is not None:
+    def warm_fails(flavour, polarity, form, device, at, evaluations=fit.EVALUATIONS, start=None, held=()):
+        fixed = start is None or set(start) <= set(fit.PROCESS_PARAMETERS)
+        starts.append((device.w, fixed))
+        if device.w == 0.5 and not fixed:
             raise fit.ConvergenceError("warm start")
-        return real(flavour, polarity, form, device, at, evaluations, start)
+        return real(flavour, polarity, form, device, at, evaluations, start, held)
 
     monkeypatch.setattr(fit, "fit_channel", warm_fails)
     data = _table()
@@ -293,7 +310,7 @@ def _outcome(flavour, *misses):
     verdicts = [fit.Verdict(flavour, w, l, t, "channel", "id", 0.0, 1.8, 0.0, 1e-11 * (1 + share * 0.05), 1e-11,
                             0.05e-11) for w, l, t, share in misses]
     verdicts.append(fit.Verdict(flavour, 1.0, 1.0, 125.0, "channel", "id", 0.0, 1.8, 0.0, 1e-11, 1e-11, 0.05e-11))
-    return fit.Outcome(flavour, "capacitive", 1, 0.0, verdicts)
+    return fit.Outcome(flavour, "capacitive", 1, 0.0, verdicts, largest=fit.Count(f"{flavour} fit", 10, 3000))
 
 
 def test_each_missed_geometry_needs_its_row_and_a_row_without_a_miss_must_go():
@@ -344,3 +361,133 @@ def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys
 def test_the_summary_of_a_missing_record_fails(tmp_path):
     with pytest.raises(DeviceError, match="fit record .*nfet_01v8.json cannot be read"):
         fit.summary_rst(tmp_path, ["nfet_01v8"], "label")
+
+
+# form choice margin
+
+@pytest.mark.parametrize("earlier, later", [(1.0, 0.5), (0.5, 1.0)])
+def test_the_lower_score_wins_only_past_the_margin_in_both_orders(earlier, later):
+    means = {"classical": earlier, "capacitive": later}
+    assert fit.pick(means) == ("capacitive" if later < (1 - fit.MARGIN) * earlier else "classical")
+
+
+@pytest.mark.parametrize("past, chosen", [(1 - 1e-9, "capacitive"), (1 + 1e-9, "classical")])
+def test_a_later_form_just_past_the_margin_replaces_an_earlier_one(past, chosen):
+    assert fit.pick({"classical": 2.0, "capacitive": 2.0 * (1 - fit.MARGIN) * past}) == chosen
+
+
+def test_the_pick_of_three_forms_follows_the_order():
+    means = {"classical": 1.0, "coupling": 0.95, "capacitive": 0.91}
+    assert fit.pick(means) == "classical"
+    means["capacitive"] = 0.89
+    assert fit.pick(means) == "capacitive"
+    means["coupling"] = 0.5
+    assert fit.pick(means) == "coupling"
+    assert fit.pick({"classical": float("inf"), "coupling": 3.0}) == "coupling"
+    assert fit.pick({"classical": float("nan")}) is None
+    assert fit.pick({}) is None
+
+
+def test_the_process_parameters_are_held_at_their_start_for_the_other_geometries():
+    start = dict(TRUE, fudge=0.3, fudge_slope=0.1)
+    held = fit.parameters("capacitive", DEVICE, 1, start, fit.PROCESS_PARAMETERS)
+    assert (held["fudge"].value, held["fudge"].vary) == (0.3, False)
+    assert (held["fudge_slope"].value, held["fudge_slope"].vary) == (0.1, False)
+    assert held["vfb"].vary and held["vfb"].value == TRUE["vfb"]
+    free = fit.parameters("capacitive", DEVICE, 1, start)
+    assert free["fudge"].vary and free["fudge_slope"].vary
+    # from the fixed starting values nothing is held
+    assert fit.parameters("capacitive", DEVICE, 1, None, fit.PROCESS_PARAMETERS)["fudge"].vary
+
+
+# fit headroom
+
+def test_a_fit_past_half_its_limit_is_an_error_and_the_largest_count_is_named():
+    # exactly half passes; the largest share is named whatever the order
+    found = [fit.Count("a", 1500, 3000), fit.Count("b", 990, 2000), fit.Count("c", 1499, 3000)]
+    assert fit.check_headroom(found).label == "a"
+    assert fit.check_headroom(list(reversed(found))).label == "a"
+    assert fit.check_headroom(found[1:]).label == "c"
+    assert fit.check_headroom(list(reversed(found[1:]))).label == "c"
+    found.append(fit.Count("d", 1501, 3000))
+    with pytest.raises(DeviceError, match=r"1 fit converged only past 50% of the limit.*1501 of 3000 evaluations, d"):
+        fit.check_headroom(found)
+    with pytest.raises(DeviceError, match="no fit to count"):
+        fit.check_headroom([])
+
+
+# a committed table, refitted as it is and moved by one part in a million
+
+SAMPLES = Path(__file__).parent / "cases" / "devices"
+SAMPLED = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
+
+
+def _refit(kit, data):
+    cards = gidl.read(kit, data.flavour)
+    devices = fit.devices(cards, data)
+    choice, fits, count = fit.fit_flavour(data, devices)
+    gidl_fit = gidl.fit(data, cards)
+    verdicts = fit.channel_verdicts(data, fit.predict(data, fits)) + fit.gidl_verdicts(gidl_fit, data)
+    return choice, verdicts, fit.counts(data.flavour, choice, fits, gidl_fit)
+
+
+@pytest.fixture(scope="module")
+def refitted(kit):
+    random = numpy.random.default_rng(20261220)
+    found = {}
+    for flavour in SAMPLED:
+        data = table.read(SAMPLES / f"{flavour}.npz")
+        moved = replace(data, currents=data.currents * (1 + 1e-6 * random.uniform(-1, 1, data.currents.shape)),
+                        slice=data.slice * (1 + 1e-6 * random.uniform(-1, 1, data.slice.shape)))
+        found[flavour] = {"committed": (data, *_refit(kit, data)), "moved": (moved, *_refit(kit, moved))}
+    return found
+
+
+@pytest.mark.parametrize("flavour", SAMPLED)
+def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, flavour):
+    data, choice, verdicts, found = refitted[flavour]["committed"]
+    moved, other, other_verdicts, other_found = refitted[flavour]["moved"]
+    assert other.form == choice.form
+    assert [(v.temperature, v.part, v.passed) for v in other_verdicts] == \
+        [(v.temperature, v.part, v.passed) for v in verdicts]
+    # the scores move far less than the margin would absorb
+    for form in choice.scores:
+        assert abs(other.mean(form) / choice.mean(form) - 1) < fit.MARGIN / 10, form
+
+
+# A listed miss (own:test:fit-sample-pfet_01v8 in signoff/pending): on its trimmed table the capacitive
+# form of pfet_01v8 does not converge within 4000 evaluations, and no form follows that flavour's change
+# of slope inside the off region.
+SAMPLE_MISSES = {("pfet_01v8", "committed"): "the capacitive form of pfet_01v8 does not converge on its sample"}
+
+
+@pytest.mark.parametrize("flavour", SAMPLED)
+@pytest.mark.parametrize("which", ["committed", "moved"])
+def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour, which, request):
+    if (flavour, which) in SAMPLE_MISSES:
+        request.applymarker(pytest.mark.xfail(reason=SAMPLE_MISSES[flavour, which], strict=False))
+    found = refitted[flavour][which][3]
+    largest = fit.check_headroom(found)
+    assert largest.used <= fit.HEADROOM * largest.limit
+    assert len(found) >= 4 * 6
+
+
+@pytest.mark.parametrize("flavour", SAMPLED)
+def test_a_score_change_just_past_the_margin_still_moves_the_choice(refitted, flavour):
+    choice = refitted[flavour]["committed"][1]
+    means = {form: choice.mean(form) for form in choice.scores}
+    assert fit.pick(means) == choice.form
+    # the best rival of the chosen form, and the score it would need to take its place
+    rivals = [form for form in means if form != choice.form]
+    rival = min(rivals, key=lambda form: means[form])
+    if thesis.FORMS.index(rival) > thesis.FORMS.index(choice.form):
+        edge = (1 - fit.MARGIN) * means[choice.form] / means[rival]
+        scaled = rival
+    else:
+        edge = means[rival] * (1 - fit.MARGIN) / means[choice.form]
+        scaled = choice.form
+    for past, expected in ((1 - 1e-3, rival), (1 + 1e-3, choice.form)):
+        factor = edge * past if scaled == rival else edge / past
+        moved = dict(means, **{scaled: means[scaled] * factor})
+        assert fit.pick({form: moved[form] for form in (rival, choice.form)},
+                        [form for form in thesis.FORMS if form in (rival, choice.form)]) == expected

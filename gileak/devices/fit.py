@@ -40,13 +40,36 @@ ABSOLUTE_BOUND = 0.56e-12       # A
 # floor count in proportion to the floor.
 OFF_WEIGHT = 10.0
 
-EVALUATIONS = 3000
+# Each trust-region step of up to 22 free parameters costs 23 evaluations with its finite-difference
+# Jacobian, so 4000 evaluations are about 170 steps.
+EVALUATIONS = 4000
+
+# Every fit must finish within this share of its limit, so that a table that moves in its seventh digit
+# on another processor cannot push a fit over the limit and change the outcome.
+HEADROOM = 0.5
+
+# A form replaces a simpler one (FORMS order) only when its mean fold score is lower by this share.
+# The doc's Form choice section gives the reason for its size.
+MARGIN = 0.1
 
 # residual of a point where the trial parameters leave the model's domain
 PENALTY = 50.0
 
 # the cells' own geometry, where a flavour has it
 COMPARED = (0.42, 0.15)
+
+# etaf0 and k' of the fudge factor are fitted on the cells' geometry alone and held for the flavour's
+# other geometries. Section 3.1.2 of the thesis takes the fudge factor as a process factor, and at long
+# L the minimum sits near Leff / 2 whatever l is, so the fit cannot find them there (pfet_01v8_hvt W
+# 0.42 um, L 0.5 um took 5478 evaluations, most of them moving k').
+PROCESS_PARAMETERS = ("fudge", "fudge_slope")
+
+# A fit from the fixed starting values first moves these alone, in the order of a hand extraction:
+# threshold, slope, DIBL, drain slope and mobility with their temperature terms. From the fixed values
+# every parameter at once took pfet_01v8's classical form 7076 evaluations along a curved valley of
+# vfb, Nsub and mobility; from the first stage's values it takes under 1200.
+FIRST_STAGE = ("vfb", "threshold_tc", "gamma", "slope_gamma", "slope_nonuniform", "dibl_root", "dibl_linear",
+               "slope_drain", "log_mobility", "mobility_exponent")
 
 GIDL_PARTS = ("igidl", "igisl")
 
@@ -131,11 +154,11 @@ def used(form, additions=None):
     return names
 
 
-def parameters(form, device, polarity, start=None):
+def parameters(form, device, polarity, start=None, held=()):
     """Fixed starting values and bounds of one form's parameters; only those the form reads vary.
 
     start, a dict of model values (as model_values gives), replaces the starting values, each clipped
-    to its bounds."""
+    to its bounds. The parameters named in held keep their start values and do not vary."""
     p = lmfit.Parameters()
     p.add("vfb", -0.5 if polarity > 0 else -0.25, min=-3, max=2)
     p.add("threshold_tc", -0.3, min=-2, max=1)
@@ -173,6 +196,8 @@ def parameters(form, device, polarity, start=None):
                 value = math.log10(start[name[4:]]) if name[4:] in start else None
             if value is not None:
                 p[name].set(value=min(max(float(value), p[name].min), p[name].max))
+        if name in held and start is not None:
+            p[name].set(vary=False)
     return p
 
 
@@ -203,10 +228,12 @@ class ChannelFit:
     rms_log: float          # of ln(model / table) on the fit points
     worst_log: float
     objective: float = math.nan     # sum of the squared residuals the fit minimised
+    first_stage: int = 0            # evaluations of the first stage, 0 for a fit from given values
 
     def summary(self):
         return {"w_um": self.device.w, "l_um": self.device.l, "form": self.form, "parameters": self.values,
-                "evaluations": self.evaluations, "points": self.points, "temperatures_c": list(self.temperatures),
+                "evaluations": self.evaluations, "first_stage_evaluations": self.first_stage,
+                "points": self.points, "temperatures_c": list(self.temperatures),
                 "rms_ln_error": self.rms_log, "worst_ln_error": self.worst_log,
                 "objective": self.objective, "weff_m": self.device.width, "leff_m": self.device.length}
 
@@ -225,8 +252,12 @@ def residuals(form, values, device, at):
     return numpy.where(_off(at), off_error, log_error)
 
 
-def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, start=None):
-    """One form fitted to the points of `at` above FLOOR, from the fixed starting values or from `start`."""
+def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, start=None, held=()):
+    """One form fitted to the points of `at` above FLOOR, from the fixed starting values or from `start`,
+    with the parameters named in held kept at their start values.
+
+    Where start does not give them, the FIRST_STAGE parameters are fitted alone first from the fixed
+    starting values, and every parameter then starts from their result."""
     at = at.where(at.measured > FLOOR)
     if not at.measured.size:
         raise DeviceError(f"{flavour} {device.label()}: no channel current above {FLOOR:g} A to fit")
@@ -239,11 +270,29 @@ def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, st
             return penalty
         return numpy.where(numpy.isfinite(error), error, PENALTY)
 
-    result = lmfit.minimize(residual, parameters(form, device, polarity, start), method="least_squares",
-                            max_nfev=evaluations, x_scale="jac")
-    if not result.success:
-        raise ConvergenceError(f"{flavour} {device.label()}: the channel fit of the {form} form did not converge "
-                          f"within {evaluations} evaluations ({result.message})")
+    def minimize(p, stage):
+        # The parameters are in volts, decades and plain numbers, so each takes its own unit as its
+        # scale. x_scale="jac" gave a parameter whose column had almost vanished a huge scale, and the
+        # trust region then wandered along such flat directions for thousands of evaluations.
+        result = lmfit.minimize(residual, p, method="least_squares", max_nfev=evaluations, x_scale=1.0)
+        if not result.success:
+            raise ConvergenceError(f"{flavour} {device.label()}: the channel fit of the {form} form{stage} did not "
+                                   f"converge within {evaluations} evaluations ({result.message})")
+        return result
+
+    p = parameters(form, device, polarity, start, held)
+    first = 0
+    if not any(name in (start or {}) for name in FIRST_STAGE):
+        staged = p.copy()
+        for name in staged:
+            if staged[name].vary and name not in FIRST_STAGE:
+                staged[name].set(vary=False)
+        found = minimize(staged, " (first stage)")
+        first = int(found.nfev)
+        for name in FIRST_STAGE:
+            if name in p:
+                p[name].set(value=found.params[name].value)
+    result = minimize(p, "")
     values = model_values(result.params)
     try:
         error = numpy.log(current(form, values, device, at)) - numpy.log(at.measured)
@@ -253,7 +302,7 @@ def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, st
     return ChannelFit(flavour, device, form, values, int(result.nfev), int(at.measured.size),
                       tuple(float(t) for t in numpy.unique(at.celsius)),
                       float(numpy.sqrt(numpy.mean(error ** 2))), float(numpy.max(numpy.abs(error))),
-                      float(result.chisqr))
+                      float(result.chisqr), first)
 
 
 def off_share(form, values, device, at):
@@ -273,6 +322,7 @@ class Choice:
     scores: dict            # form: {left-out temperature: worst off-region share there}
     count: int              # fits made
     failed: dict = field(default_factory=dict)      # form: why its fit did not converge
+    folds: dict = field(default_factory=dict)       # form: {left-out temperature: evaluations of that fold}
 
     def mean(self, form):
         return float(numpy.mean(list(self.scores[form].values())))
@@ -281,8 +331,10 @@ class Choice:
         return {"w_um": self.device.w, "l_um": self.device.l, "chosen": self.form,
                 "score": ("worst off-region |error| over the channel bound at the left-out fit temperature, mean "
                           "over the five folds"),
+                "margin": MARGIN,
                 "forms": {form: {**self.fits[form].summary(),
                                  "left_out": {f"{t:g}": s for t, s in self.scores[form].items()},
+                                 "fold_evaluations": {f"{t:g}": n for t, n in self.folds.get(form, {}).items()},
                                  "mean_score": self.mean(form)} for form in self.fits},
                 "not_converged": self.failed}
 
@@ -294,8 +346,22 @@ def compared_geometry(data):
     return int(found[0]) if len(found) else 0
 
 
+def pick(means, forms=thesis.FORMS, margin=MARGIN):
+    """The simplest form that no later form of `forms` beats by more than `margin` of its mean score.
+
+    Forms are taken in order, and a later one replaces the choice so far only when its mean is below
+    (1 - margin) times the choice's."""
+    chosen = None
+    for form in forms:
+        if form not in means or not math.isfinite(means[form]):
+            continue
+        if chosen is None or means[form] < (1 - margin) * means[chosen]:
+            chosen = form
+    return chosen
+
+
 def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS):
-    """Each form fitted to one geometry, and the form of smallest mean leave-one-out score.
+    """Each form fitted to one geometry, and the form that pick() takes on the mean leave-one-out scores.
 
     Only the fit set is read: each fit temperature in turn is left out, the form fitted on the other
     four (starting from its fit to all five) and scored on it by the gate's own measure, the worst
@@ -303,16 +369,17 @@ def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS
     data = data.only(FIT)
     at = points(data, index, fit_gates(data.vgs))
     temperatures = [float(t) for t in data.temperature_c]
-    fits, scores, failed, count = {}, {}, {}, 0
+    fits, scores, failed, folds, count = {}, {}, {}, {}, 0
     for form in forms:
         try:
             fits[form] = fit_channel(data.flavour, data.polarity, form, device, at, evaluations)
             count += 1
-            scores[form] = {}
+            scores[form], folds[form] = {}, {}
             for left in temperatures:
                 trained = fit_channel(data.flavour, data.polarity, form, device, at.where(at.celsius != left),
                                       evaluations, start=fits[form].values)
                 count += 1
+                folds[form][left] = trained.evaluations
                 try:
                     scores[form][left] = off_share(form, trained.values, device, at.where(at.celsius == left))
                 except thesis.DomainError:
@@ -323,37 +390,51 @@ def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS
             failed[form] = str(problem)
             fits.pop(form, None)
             scores.pop(form, None)
+            folds.pop(form, None)
     means = {form: float(numpy.mean(list(scores[form].values()))) for form in scores}
-    candidates = [form for form in forms if form in means and math.isfinite(means[form])]
-    if not candidates:
+    chosen = pick(means, forms)
+    if chosen is None:
         reasons = "; ".join(failed.values()) or "every form leaves its domain at a left-out temperature"
         raise DeviceError(f"{data.flavour} {device.label()}: no form to choose ({reasons})")
-    chosen = min(candidates, key=lambda form: means[form])
-    return Choice(device, chosen, fits, scores, count, failed)
+    return Choice(device, chosen, fits, scores, count, failed, folds)
+
+
+def _distance(device, other):
+    """How far apart two geometries are, length first, in decades."""
+    return (abs(math.log10(device.l / other.l)), abs(math.log10(device.w / other.w)))
 
 
 def fit_flavour(data, flavour_devices, forms=thesis.FORMS, evaluations=EVALUATIONS):
-    """The form choice and the chosen form's fit to every geometry, from the fit set alone."""
+    """The form choice and the chosen form's fit to every geometry, from the fit set alone.
+
+    The other geometries are fitted outward from the compared one, nearest first, each starting from
+    the values of the nearest geometry fitted before it: from the cells' geometry a pfet_01v8 of W 1 um,
+    L 0.5 um started at a cost of 6e8 and took 1616 evaluations."""
     data = data.only(FIT)
     compared = compared_geometry(data)
     choice = choose_form(data, flavour_devices[compared], compared, forms, evaluations)
     gates = fit_gates(data.vgs)
-    fits, count = [], choice.count
-    for index, device in enumerate(flavour_devices):
-        if index == compared:
-            fits.append(choice.fits[choice.form])
-            continue
+    fitted, count = {compared: choice.fits[choice.form]}, choice.count
+    process = {name: choice.fits[choice.form].values[name] for name in PROCESS_PARAMETERS
+               if name in choice.fits[choice.form].values}
+    order = sorted((index for index in range(len(flavour_devices)) if index != compared),
+                   key=lambda index: (_distance(flavour_devices[index], flavour_devices[compared]), index))
+    for index in order:
+        device = flavour_devices[index]
+        nearest = min(fitted, key=lambda k: (_distance(device, flavour_devices[k]), k))
+        start = dict(fitted[nearest].values, **process)
         at = points(data, index, gates)
         try:
-            fits.append(fit_channel(data.flavour, data.polarity, choice.form, device, at, evaluations,
-                                    start=choice.fits[choice.form].values))
+            fitted[index] = fit_channel(data.flavour, data.polarity, choice.form, device, at, evaluations,
+                                        start=start, held=PROCESS_PARAMETERS)
         except ConvergenceError:
-            # from the compared geometry's values it did not converge; once more from the fixed ones,
+            # from the nearest geometry's values it did not converge; once more from the fixed ones,
             # whose failure is the stage's error
             count += 1
-            fits.append(fit_channel(data.flavour, data.polarity, choice.form, device, at, evaluations))
+            fitted[index] = fit_channel(data.flavour, data.polarity, choice.form, device, at, evaluations,
+                                        start=process, held=PROCESS_PARAMETERS)
         count += 1
-    return choice, fits, count
+    return choice, [fitted[index] for index in range(len(flavour_devices))], count
 
 
 # gate
@@ -594,6 +675,59 @@ def figure(data, parts, path):
         pyplot.close(figure_)
 
 
+# evaluation counts
+
+@dataclass(frozen=True)
+class Count:
+    """Evaluations one converged fit used, against its limit."""
+    label: str
+    used: int
+    limit: int
+
+    @property
+    def share(self):
+        return self.used / self.limit
+
+    def describe(self):
+        return f"{self.used} of {self.limit} evaluations, {self.label}"
+
+
+def counts(flavour, choice, fits, gidl_fit, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
+    """Every converged fit of one flavour with the evaluations it used."""
+    found = []
+    label = f"{flavour} {choice.device.label()}"
+    for form, fitted in choice.fits.items():
+        found.append(Count(f"{label}, {form} form on every fit temperature", fitted.evaluations, evaluations))
+        if fitted.first_stage:
+            found.append(Count(f"{label}, {form} form, first stage", fitted.first_stage, evaluations))
+        for left, used in choice.folds.get(form, {}).items():
+            found.append(Count(f"{label}, {form} form without {left:g} C", used, evaluations))
+    for fitted in fits:
+        if fitted is not choice.fits.get(choice.form):
+            found.append(Count(f"{flavour} {fitted.device.label()}, {fitted.form} form", fitted.evaluations,
+                               evaluations))
+            if fitted.first_stage:
+                found.append(Count(f"{flavour} {fitted.device.label()}, {fitted.form} form, first stage",
+                                   fitted.first_stage, evaluations))
+    for law in gidl_fit.laws:
+        if not law.absent:
+            found.append(Count(f"{flavour} W {law.w:g} um, L {law.l:g} um, GIDL law", law.evaluations,
+                               gidl_evaluations))
+    return found
+
+
+def check_headroom(found, headroom=HEADROOM):
+    """The largest count; an error names every fit past `headroom` of its limit."""
+    if not found:
+        raise DeviceError("no fit to count")
+    over = [count for count in found if count.used > headroom * count.limit]
+    if over:
+        raise DeviceError(f"{len(over)} fit{'' if len(over) == 1 else 's'} converged only past {headroom:.0%} of "
+                          "the limit, where a table that moves in its seventh digit can push them over: "
+                          + "; ".join(count.describe() for count in over))
+    return max(found, key=lambda count: (count.share, count.used))
+
+
 # stage
 
 @dataclass
@@ -604,6 +738,7 @@ class Outcome:
     cpu: float              # s
     verdicts: list
     paths: list = field(default_factory=list)
+    largest: Count = None
 
     @property
     def misses(self):
@@ -623,6 +758,7 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
     choice, fits, count = fit_flavour(data, flavour_devices, evaluations=evaluations)
     gidl_fit = gidl.fit(data, cards, gidl_evaluations)
     count += sum(not law.absent for law in gidl_fit.laws)
+    largest = check_headroom(counts(flavour, choice, fits, gidl_fit, evaluations, gidl_evaluations))
     fitted = predict(data, fits)
     verdicts = channel_verdicts(data, fitted) + gidl_verdicts(gidl_fit, data)
     parts = validation_parts(data, fitted, gidl_fit)
@@ -634,7 +770,9 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
         "fit_points": (f"id above {FLOOR:g} A at Vgs {VALIDATED[0]:g} to {VALIDATED[1]:g} V in steps of "
                        f"{FIT_GATE_STEP:g} V and at {', '.join(f'{g:g}' for g in ABOVE_THRESHOLD)} V, every Vds "
                        f"and Vsb"),
-        "evaluation_limit": evaluations, "form": choice.form, "comparison": choice.summary(),
+        "evaluation_limit": evaluations, "gidl_evaluation_limit": gidl_evaluations, "headroom": HEADROOM,
+        "largest_evaluations": {"fit": largest.label, "used": largest.used, "limit": largest.limit},
+        "form": choice.form, "comparison": choice.summary(),
         "geometries": [{**fit.summary(), "cell": bool(drawn)} for fit, drawn in zip(fits, data.cell)],
         "gidl": {"absent": gidl_fit.absent,
                  "laws": [{"w_um": law.w, "l_um": law.l, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
@@ -652,9 +790,10 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
              _replace(build / "report" / f"fit_{flavour}.rst",
                       lambda temporary: temporary.write_text(rst(data, choice.form, rows)))]
 
-    outcome = Outcome(flavour, choice.form, count, time.process_time() - cpu, verdicts, paths)
+    outcome = Outcome(flavour, choice.form, count, time.process_time() - cpu, verdicts, paths, largest)
     print(f"fit: {flavour} done, {count} fits, {outcome.cpu:.1f} CPU-s, {time.monotonic() - start:.1f} s, form "
-          f"{choice.form}, {len(outcome.misses)} of {len(verdicts)} verdicts missed, {paths[0]}", flush=True)
+          f"{choice.form}, {len(outcome.misses)} of {len(verdicts)} verdicts missed, largest count "
+          f"{largest.describe()}, {paths[0]}", flush=True)
     return outcome
 
 

@@ -90,8 +90,8 @@ def deck(kit, flavour, geometries, temperature, vgs=0.0, vds=0.0, vsb=0.0,
             f"x{k} d{k} g{k} s{k} b{k} {flavour.model} w={g.w:.9g} l={g.l:.9g}",
             f"vd{k} d d{k} 0",
             f"vg{k} g g{k} 0",
-            f"vs{k} 0 s{k} 0",
-            f"vb{k} b b{k} 0",
+            f"vs{k} s s{k} 0",
+            f"vb{k} 0 b{k} 0",
         ]))
         names = vector_names(flavour, k)
         saves.append(".save " + " ".join(names[name] for name in TERMINALS))
@@ -99,7 +99,7 @@ def deck(kit, flavour, geometries, temperature, vgs=0.0, vds=0.0, vsb=0.0,
     t = flavour.polarity
     return spice.render("sweep.sp", model=flavour.model, models=kit.models, section=kit.section,
                         options=spice.options_line(gmin, abstol), temperature=f"{temperature:g}",
-                        gate=_volts(t * vgs), drain=_volts(t * vds), bulk=_volts(-t * vsb),
+                        gate=_volts(t * vgs), drain=_volts(t * vds), source=_volts(t * vsb),
                         body="\n\n".join(blocks), saves="\n".join(saves))
 
 
@@ -116,7 +116,7 @@ def commands(flavour, axes):
         if ti:
             listed.append(f"option temp={temperature:g}")
         for si, vsb in enumerate(axes.vsb):
-            listed.append(f"alter vbs dc={_volts(-t * vsb)}")
+            listed.append(f"alter vsb dc={_volts(t * vsb)}")
             for di, vds in enumerate(axes.vds):
                 listed.append(f"alter vds dc={_volts(t * vds)}")
                 listed.append(dc_command(flavour, *axes.vgs))
@@ -124,7 +124,7 @@ def commands(flavour, axes):
         listed.append("alter vds dc=0")
         start, stop, step = axes.off_gate
         for si, vsb in enumerate(axes.vsb):
-            listed.append(f"alter vbs dc={_volts(-t * vsb)}")
+            listed.append(f"alter vsb dc={_volts(t * vsb)}")
             listed.append(dc_command(flavour, -start, -stop, -step))
             places.append(("slice", ti, si))
     return listed, places

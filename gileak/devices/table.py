@@ -101,11 +101,35 @@ class DeviceTable:
         return float(self.curve(geometry, temperature, vsb, vds, name)[self.index("vgs", vgs)])
 
 
-def write(table, path):
+def trim(table, geometries, vsb, vds, gate_step, off_step, quantities):
+    """A smaller table: the given geometries, bias points, quantities and every temperature, with the gate
+    axes thinned to multiples of their steps."""
+    def keep(axis, values):
+        return [table.index(axis, value) for value in values]
+
+    def thinned(values, step):
+        steps = values / step
+        return numpy.flatnonzero(numpy.isclose(steps, numpy.round(steps), rtol=0, atol=1e-6))
+
+    rows = [table.geometry_index(w, l) for w, l in geometries]
+    s, d = keep("vsb", vsb), keep("vds", vds)
+    g, o = thinned(table.vgs, gate_step), thinned(table.off_gate, off_step)
+    q = [table.quantity(name) for name in quantities]
+    currents = table.currents[rows][:, :, s][:, :, :, d][:, :, :, :, g][..., q]
+    slices = table.slice[rows][:, :, s][:, :, :, o][..., q]
+    return replace(table, w_um=table.w_um[rows], l_um=table.l_um[rows], cell=table.cell[rows],
+                   vsb=table.vsb[s], vds=table.vds[d], vgs=table.vgs[g], off_gate=table.off_gate[o],
+                   currents=numpy.ascontiguousarray(currents), slice=numpy.ascontiguousarray(slices),
+                   quantities=tuple(quantities))
+
+
+def write(table, path, note=None):
     """Writes through a temporary name and a rename, so a reader never sees half a table."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     arrays = {name: getattr(table, name) for name in _ARRAYS if name != "quantities"}
+    if note is not None:
+        arrays["note"] = numpy.array(note)
     arrays["quantities"] = numpy.array(table.quantities)
     arrays["temperature_set"] = numpy.asarray(table.temperature_set, dtype=str)
     for name in _TEXTS:
