@@ -174,9 +174,25 @@ abstol ladder and the kept vectors, the ngspice version banner, the kit's ``.spi
 hash of every file that the deck reaches through ``.include`` and ``.lib``, followed to the end (195
 files for a cell deck, every section of a ``.lib`` file counted). A new temperature, a changed
 model file or a new gmin therefore never meets an old entry. A job is stored only after it has
-succeeded, through a temporary name. An entry that cannot be read (cut short, not an archive, or
-holding another key) is removed with a message and its job runs again. Each stage prints how many
+succeeded, through a temporary name. An entry that cannot be read (cut short, not an archive,
+damaged inside its compressed data, or holding another key) is removed with a message and its job
+runs again. A save that fails (a read-only cache folder, a full disk) leaves no temporary behind and
+costs only the entry: the run keeps the result, with one warning line. Each stage prints how many
 jobs it ran and how many it served from the cache.
+
+Every output file of every stage goes through one writer (``gileak/files.py``): a temporary name in
+the same folder, removed whatever goes wrong, then a rename, so that a reader sees the old file or
+the new one. A write that fails stops the stage with the path and the reason. ``fit``,
+``estimate`` and ``compare`` read the pending list before any work and hold their misses against it
+before they write anything, so a stage that fails on the list leaves the previous outputs as they
+were. The leak stage keeps the CPU time of each operating point in a timing file of its own beside
+the table, so that the table, and the compare verdict tied to its hash, change only with its
+figures.
+
+SIGINT or SIGTERM stops a stage promptly: the worker pool cancels the jobs not yet started, ends its
+workers, starts no further flavour of the sweep, and the stage says which signal stopped it (exit
+status 130 or 143). A worker that is lost (killed, out of memory) is an error naming the jobs that
+were running or waiting.
 
 Each table that ``leak`` and ``cap`` write has a job record beside it (``CELL.jobs.json``: the
 stage, the corners of the run and the keys of its jobs). ``compare``, ``lib`` and ``report``

@@ -184,7 +184,45 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - ``tests/test_fit.py::test_a_point_just_outside_the_off_region_is_not_judged``. Our own fit
        (``doc/method.rst``, State of the fit) confirms the finding: with eleven additions and the off
        region leading the residual, the cells' nfet_01v8 geometry (W 0.42 um, L 0.15 um) meets the
-       off-region gate at every corner (worst 0.48 times the bound at 150 C) while its conducting
-       region is off by up to 2.53 times the bound (12.7 %) at -40 C and 2.14 times (10.7 %) at 150 C,
-       with medians of 0.26 times or less. The estimator's gate on the states then holds every cell
+       off-region gate at every corner (worst 0.69 times the bound at 150 C in the run at 34f8088)
+       while its conducting region is off by up to 3.33 times the bound (16.7 %) at 25 C and 3.15
+       times (15.8 %) at 150 C, with medians of 0.34 times or less. The estimator's gate on the states then holds every cell
        within 5 % or 1 pW at every corner (``doc/results.rst``, Stack estimator).
+   * - V6
+     - ``gileak fit`` stopped on an 8-core Xeon with AVX-512: the capacitive form of pfet_01v8 W 1 um,
+       L 0.25 um did not converge within 3000 evaluations, where another machine had chosen the
+       classical form for the flavour, because the device tables differ between machines in the
+       seventh digit. Adding pfet_01v8_hvt W 0.54 um to the sweep moved its neighbours' currents by up
+       to 0.27 %.
+     - high
+     - The sweep deck holds the body at ground, so the bulk current is no longer resolved only to
+       eps Vsb over the 50 ohm body resistors, which moved with the matrix order. Every fit must end
+       within half its limit of 4000 evaluations, after three causes of slow fits were removed (the
+       Jacobian's parameter scales, etaf0 and k' fitted where they cannot be found, far starting
+       values). A later form replaces a simpler one only when its mean fold score is 10 % lower.
+       ``doc/method.rst`` (The fit and its gate) gives the figures.
+     - ``tests/test_devices.py::test_a_geometry_alone_and_among_neighbours_gives_one_table``
+       (within 1e-4 at every entry above 1e-16 A; the old deck fails it at 1.1e-3).
+       ``tests/test_fit.py::test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict`` refits
+       three committed trimmed tables (nfet_01v8, pfet_01v8, pfet_01v8_hvt) and the same tables moved by
+       one part in a million (seed 20261220). ``test_every_fit_of_a_sample_finishes_within_half_its_limit``
+       on the same six refits, of which the committed pfet_01v8 sample is a listed miss
+       (``own:test:fit-sample-pfet_01v8``). ``test_a_score_change_just_past_the_margin_still_moves_the_choice``
+       and the limit tests of ``pick`` and ``check_headroom``. The clean-clone ``make check`` on the
+       processor of the finding (``doc/results.rst``).
+   * - V7
+     - A cell described in a folder of its own whose transistor has a size that no shipped cell draws
+       (pfet_01v8_hvt W 0.54 um) could not be estimated: ``fit`` ignored ``--cells``, so the size was
+       never fitted, and ``estimate`` stopped the whole stage at the first missing geometry. At a
+       temperature where the fit holds no verdict the estimator said that the fit missed its gate.
+     - medium
+     - ``sweep`` and ``fit`` take ``--cells`` and cover every size of the described cells (``fit``
+       confirms its table against the sweep of those cells). ``estimate`` names each cell that the fit
+       records cannot serve, with the flavour or size they lack and the stages to run, estimates the
+       rest and fails at the end. A temperature without a verdict is reported as such, with the way to
+       get one.
+     - ``tests/test_estimate.py::test_a_geometry_or_flavour_without_a_record_names_the_cell_and_the_way_on``
+       and ``test_a_geometry_the_fit_left_out_is_named`` (a miss at 125 C and no verdict at 100 C);
+       ``tests/test_estimate_stage.py::test_a_cell_of_a_size_the_records_lack_is_named_and_the_rest_is_estimated``
+       (dfrtp_1, with pfet_01v8_hvt W 0.84 um taken out of the record, is named, dlxtn_1 is estimated
+       and written, and the stage fails) and ``test_the_stage_fails_on_a_missing_fit_record``.

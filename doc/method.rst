@@ -343,12 +343,62 @@ bound: nfet_01v8 W 0.42 um, L 0.15 um missed at 1.69 times its bound at 175 C, a
 Form choice. Each of the four forms is fitted to the cells' geometry of each flavour (W 0.42 um, L
 0.15 um; special_nfet_01v8 has only W 0.36 um, L 0.15 um), then five times more, each time with one
 fit temperature left out and starting from the fit to all five. Each fold is scored by the gate's
-own measure, the worst off-region error over the channel bound at the left-out temperature, and the
-form of the smallest mean over the folds is chosen. The corner temperatures play no part in this
-choice. A form that does not converge within 3000 evaluations is named in the record and not
-chosen. The chosen form is fitted to every other geometry of the flavour, starting from the cells'
-geometry's values, and from the fixed starting values if that does not converge; a fit that still
-does not converge stops the stage with the flavour and geometry named.
+own measure, the worst off-region error over the channel bound at the left-out temperature, and each
+form gets the mean of its five folds. The forms are taken in the order classical, coupling, improved,
+capacitive, and a later form replaces the choice so far only when its mean is lower by at least
+10 %. The mean rests mostly on the warmest fold, where the left-out temperature lies outside the
+other four: in the run named under State of the fit, 175 C gives 1.54 of the 1.76 that the classical
+form of nfet_01v8 sums over its five folds. A few percent between two forms is then the error of one
+point at one temperature, not a better form, and a choice made on it moved between machines whose
+device tables differ in the seventh digit. A table moved by one part in a million moves a mean score
+by at most 0.5 % (``tests/test_fit.py::test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict``),
+twenty times less than the margin. With the margin nfet_01v8 keeps the classical form, whose mean
+of 0.353 the capacitive form beats by 3 %, and pfet_01v8_hvt keeps it at 0.822 against the
+capacitive form's 0.789. The corner temperatures play no part in this choice. A
+form that does not converge within its evaluation limit is named in the record and not chosen. The
+chosen form is fitted to every other geometry of the flavour, as described under Convergence; a fit
+that does not converge stops the stage with the flavour and geometry named.
+
+Convergence. A fit must give the same answer on every machine, so each must end well inside its
+limit of 4000 evaluations, of which each trust-region step of up to 22 free parameters costs 23
+with its finite-difference Jacobian. The stage fails when a fit that converged used more than half
+of its limit, because a table that moves in its seventh digit could push such a fit over. It prints
+the largest count of any fit with its flavour and geometry, and the record keeps the count of every
+fit, fold and first stage (``evaluations``, ``fold_evaluations``, ``first_stage_evaluations`` and
+``largest_evaluations``). Under the earlier settings the capacitive form of pfet_01v8 W 1 um,
+L 0.25 um did not converge within 3000 evaluations on one machine, and in a probe of all 284 fits
+of the five flavours 25 needed more than 1500 and 7 more than 3000 (up to 12935, the improved form
+of special_nfet_01v8). Three causes were found and removed:
+
+* Scaling. lmfit passed ``x_scale="jac"``, which scales each parameter by the inverse norm of its
+  Jacobian column. A parameter that hardly moves the current, such as output_body while output sits
+  at 0, or k' while etaf0 sits at its bound, then gets a huge scale, and the trust region wandered
+  along such directions: between 2000 and 5478 evaluations the cost of pfet_01v8_hvt W 0.42 um,
+  L 0.5 um fell by 0.15 % while output_body slid from -0.29 to its bound of -0.5. The parameters are
+  in volts, decades and plain numbers, so each now takes its own unit as its scale.
+* The process parameters. At long L the minimum of the potential sits near Leff / 2 whatever the
+  characteristic length is, so etaf0 and k' of the capacitive and improved forms cannot be found
+  there (the smallest singular value of the scaled Jacobian belonged to k'). Section 3.1.2 of the
+  thesis takes the fudge factor as a process factor, so both are fitted on the cells' geometry and
+  held for the flavour's other geometries. This raised the fit-set cost of some short nfet_01v8 and
+  nfet_01v8_lvt geometries by 3 to 22 % in the capacitive form and left the long ones within 1 %.
+* Starting values. From the fixed starting values every parameter at once took the classical form
+  of pfet_01v8 7076 evaluations along a curved valley in which vfb, Nsub and the mobility move
+  together. A fit from the fixed values now first moves the threshold, slope, DIBL, drain slope and
+  mobility parameters with their temperature terms alone, in the order of a hand extraction, and
+  then every parameter from there (817 evaluations after a first stage of 187). The other geometries are fitted
+  outward from the cells' geometry, nearest first in L and then in W, each starting from the nearest
+  geometry already fitted, because from the cells' geometry pfet_01v8 W 1 um, L 0.5 um started at a
+  cost of 6e8.
+
+Holding Nsub at the cards' ndep (1.7e17 cm^-3 in every bin) was tried as well and rejected: the
+median fit-set cost rose by 13 %, and more fits needed over 1500 evaluations. The remaining counts
+are those of an ordinary trust-region descent of up to 62 steps (1416 evaluations, the coupling form
+of pfet_01v8), and the limit was raised from 3000 to 4000 so that half of it clears them. On the trimmed pfet_01v8 table that the tests refit
+(``tests/cases/devices``) the capacitive form still does not converge within 4000 evaluations; it is
+named and not chosen, and the test that every fit of that sample ends within half its limit is a
+listed miss (``own:test:fit-sample-pfet_01v8`` in ``signoff/pending``). No form follows pfet_01v8's
+change of slope inside the off region.
 
 Gate. At each corner temperature (-40, 25, 125 and 150 C) every off-region point (Vgs -0.4 to 0 V,
 every Vds and Vsb) must agree with the table within 5 % or 0.56 pA, whichever is larger, for the
@@ -359,7 +409,9 @@ geometry that misses at any corner stands in ``signoff/pending`` under
 it at those corners. The stage fails when a missed geometry has no row, or when a row of a fitted
 flavour has nothing under it.
 
-What was not tuned on the corners. The form is chosen on the fit set alone. The region, the off
+What was not tuned on the corners. The form is chosen on the fit set alone. The convergence settings and the
+margin were settled on evaluation counts and fit-set costs of probe fits, but the stage runs in between
+printed how many corner verdicts each flavour missed. The region, the off
 weight of 10 and the four newest additions (threshold_body_tc, drain_saturation, degradation and
 threshold_curvature) were settled in probes that fitted one geometry a flavour and printed the
 off-region error at all nine temperatures, corners included, so those settings are not independent
@@ -372,32 +424,42 @@ tables; nfet_01v8, nfet_01v8_lvt and special_nfet_01v8 moved by less than 0.07. 
 corner errors for nfet_01v8_lvt (0.67 and 0.82 against 0.83 and 1.01 at 125 and 150 C), and 10
 gave smaller ones for pfet_01v8_hvt (0.47 and 0.56 against 0.80 and 0.67).
 
+Bounds. Each fitted parameter has a box bound that came with it, and no probe that chose the
+bounds is recorded. In the run named under State of the fit, every fitted geometry of every
+flavour holds log10 Nsub at its upper bound of 24.5 (Nsub 3.2e24 m^-3, where the cards give ndep
+1.7e23 m^-3), and theta1 of the degradation addition sits at its lower bound of -5 in 29 of the 46
+geometries; the mobility exponent sits at +2, the wrong sign for a mobility, in 19, nine of them
+pfet_01v8. The fit therefore uses Nsub, theta1 and the exponent as free shape parameters rather than
+as the quantities they are named after, and the bounds shape the fit where they hold.
+
 State of the fit
 ----------------
 
-From the clean-clone ``make check`` at commit 330842a (``doc/results.rst`` names the run), 185 fits
-in 2.9 CPU-minutes with one BLAS thread. The worst off-region error over all geometries, as a share
-of its bound; above 1 misses:
+From the clean-clone ``make check`` at commit 34f8088 (``doc/results.rst`` names the run), on an
+8-core Intel Xeon at 2.00 GHz with AVX-512, the processor on which the earlier settings had stopped:
+184 fits in 4.3 CPU-minutes with one BLAS thread, the largest of them 1416 of 4000 evaluations (the
+coupling form of pfet_01v8 on its cells' geometry). The worst off-region error over all geometries,
+as a share of its bound; above 1 misses:
 
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
 Flavour             Form chosen  -40 C   25 C    125 C   150 C   GIDL, worst share   Geometries missed
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
-nfet_01v8           capacitive   0.00    0.02    0.50    0.66    absent from card    0 of 12
+nfet_01v8           classical    0.00    0.02    0.63    0.69    absent from card    0 of 12
 pfet_01v8           classical    0.84    4.94    3.12    3.65    0.01                5 of 10
-nfet_01v8_lvt       capacitive   0.00    0.29    1.19    1.31    absent from card    3 of 10
-pfet_01v8_hvt       capacitive   0.00    0.00    0.23    0.51    below 0.001         0 of 13
+nfet_01v8_lvt       improved     0.01    0.35    1.01    1.10    absent from card    2 of 10
+pfet_01v8_hvt       classical    0.00    0.00    0.26    0.51    below 0.001         0 of 13
 special_nfet_01v8   capacitive   0.00    0.00    0.37    0.49    absent from card    0 of 1
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
 
 The cells draw nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, and every geometry of these three
 flavours meets the gate at every corner. pfet_01v8 and nfet_01v8_lvt, which no cell draws, miss at
-five and three geometries and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even
+five and two geometries and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even
 at 25 C, and its conducting region is off by up to 72 times the bound. The conducting region of
-nfet_01v8 at the cells' geometry (W 0.42 um, L 0.15 um) is off by at most 2.53 times the channel
-bound (12.7 %) with a median under 0.3 times (1.3 %). Each geometry's figures are in
-``doc/results.rst`` (Device fit). Every form of every flavour converged within 3000 evaluations in
-this run; at f6c45d4, before threshold_curvature, the improved form of special_nfet_01v8 did not on
-one fold, and was named and not chosen.
+nfet_01v8 at the cells' geometry (W 0.42 um, L 0.15 um) is off by at most 3.33 times the channel
+bound (16.7 %) with a median of 0.34 times or less. Each geometry's figures are in
+``doc/results.rst`` (Device fit). With the margin, nfet_01v8 and pfet_01v8_hvt now take the classical
+form where the run at 330842a took the capacitive one for both. Every form of every flavour
+converged in this run.
 
 Stack estimator
 ---------------
@@ -456,6 +518,7 @@ test_playback_devices_against_the_estimator`` holds each subcircuit to the estim
 currents at six biases of each pin order, within 1e-5.
 
 Time. The leak stage keeps the CPU time of each operating point in its worker (the ``op``
-alone, after the model load, shared over the states of the deck) in its table, and the report sets
-it beside the estimator's CPU time per state. A leak result from a cache entry made before the time
-was kept shows 'not timed'.
+alone, after the model load, shared over the states of the deck) in a timing file beside its table
+(``build/leak/CORNER/CELL.timing.csv``), so that a rerun which moves no figure leaves the table, and
+with it the compare verdict, as it was. The report sets the time beside the estimator's CPU time per
+state. A cell without a timing file shows 'not timed'.

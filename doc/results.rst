@@ -539,97 +539,97 @@ SCE   1.189 / 1.019             1.223 / 1.051             1.255 / 1.119         
 Device fit
 ----------
 
-The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 330842a on 2026-12-20: 1235 s wall for the whole check on 8 cores, 49 CPU-minutes (46m07 user, 2m52 sys), of which the fit took 181 s (2.9 CPU-minutes, 185 fits). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
+The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 34f8088 on 2026-12-20, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that other work shared: 1828 s wall for the whole check, 63.7 CPU-minutes (60m49 user, 2m52 sys), of which the sweep took 172 s and the fit 269 s (4.3 CPU-minutes, 184 fits, the largest 1416 of 4000 evaluations). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
 
-.. Written by gileak fit from build/ (commit 330842a, 2026-12-20).
+.. Written by gileak fit from build/ (commit 34f8088, 2026-12-20).
 
 Each entry is the worst and the median |fitted - table| over the part's bound at one validation temperature, worst / median. The channel bound is 5 % or 0.56 pA over the off region (Vgs -0.4 to 0 V, every Vds and Vsb), the gate; the GIDL bound is 1 % or 0.01 pA over igidl of the off region and igisl of the off-gate slice, the gate; the conducting region (Vgs 0 to 0.6 V) is reported on the channel bound and not gated. Above 1 misses.
 
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
 flavour            W (um)  L (um)  cell  form        channel -40 C  channel 25 C  channel 125 C  channel 150 C  GIDL -40 C   GIDL 25 C    GIDL 125 C   GIDL 150 C   conducting -40 C  conducting 25 C  conducting 125 C  conducting 150 C
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
-nfet_01v8          0.42    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.38 / 0.00    0.48 / 0.00    absent       absent       absent       absent       2.53 / 0.00       1.84 / 0.01      1.99 / 0.21       2.14 / 0.26     
-nfet_01v8          0.64    0.15    yes   capacitive  0.00 / 0.00    0.01 / 0.00   0.44 / 0.00    0.51 / 0.00    absent       absent       absent       absent       3.25 / 0.00       2.24 / 0.05      2.29 / 0.23       2.40 / 0.25     
-nfet_01v8          0.65    0.15    yes   capacitive  0.00 / 0.00    0.01 / 0.00   0.44 / 0.00    0.50 / 0.00    absent       absent       absent       absent       3.27 / 0.00       2.24 / 0.05      2.30 / 0.23       2.41 / 0.25     
-nfet_01v8          1       0.15    no    capacitive  0.00 / 0.00    0.02 / 0.00   0.42 / 0.00    0.51 / 0.00    absent       absent       absent       absent       3.38 / 0.00       2.30 / 0.07      2.39 / 0.25       2.47 / 0.26     
-nfet_01v8          0.42    0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.09 / 0.00    0.25 / 0.00    absent       absent       absent       absent       3.30 / 0.00       2.55 / 0.00      1.71 / 0.12       2.71 / 0.20     
-nfet_01v8          1       0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.26 / 0.00    0.49 / 0.00    absent       absent       absent       absent       2.61 / 0.00       2.37 / 0.01      1.67 / 0.15       2.72 / 0.22     
-nfet_01v8          0.42    0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.43 / 0.00    0.55 / 0.00    absent       absent       absent       absent       2.80 / 0.00       1.84 / 0.05      6.65 / 0.24       8.75 / 0.27     
-nfet_01v8          1       0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.19 / 0.00    0.62 / 0.00    absent       absent       absent       absent       2.53 / 0.00       1.11 / 0.01      2.11 / 0.20       3.28 / 0.25     
-nfet_01v8          0.42    0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.45 / 0.00    absent       absent       absent       absent       3.20 / 0.00       3.24 / 0.03      8.25 / 0.23       10.51 / 0.28    
-nfet_01v8          1       0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.50 / 0.00    0.55 / 0.00    absent       absent       absent       absent       3.16 / 0.00       1.78 / 0.03      6.32 / 0.20       8.44 / 0.25     
-nfet_01v8          0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.39 / 0.00    0.51 / 0.00    absent       absent       absent       absent       3.41 / 0.00       4.58 / 0.02      11.06 / 0.15      12.83 / 0.21    
-nfet_01v8          1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.66 / 0.00    absent       absent       absent       absent       2.51 / 0.00       3.65 / 0.02      8.99 / 0.16       11.34 / 0.23    
+nfet_01v8          0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.57 / 0.00    0.69 / 0.00    absent       absent       absent       absent       3.23 / 0.00       3.33 / 0.02      3.22 / 0.27       3.15 / 0.34     
+nfet_01v8          0.64    0.15    yes   classical   0.00 / 0.00    0.01 / 0.00   0.57 / 0.00    0.69 / 0.00    absent       absent       absent       absent       3.41 / 0.00       3.70 / 0.07      2.75 / 0.33       3.22 / 0.39     
+nfet_01v8          0.65    0.15    yes   classical   0.00 / 0.00    0.01 / 0.00   0.57 / 0.00    0.68 / 0.00    absent       absent       absent       absent       3.42 / 0.00       3.71 / 0.07      2.76 / 0.34       3.24 / 0.39     
+nfet_01v8          1       0.15    no    classical   0.00 / 0.00    0.02 / 0.00   0.63 / 0.00    0.69 / 0.00    absent       absent       absent       absent       3.99 / 0.00       3.87 / 0.11      2.90 / 0.38       3.21 / 0.42     
+nfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.15 / 0.00    0.38 / 0.00    absent       absent       absent       absent       4.35 / 0.00       3.06 / 0.01      2.62 / 0.16       3.33 / 0.24     
+nfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.60 / 0.00    absent       absent       absent       absent       3.50 / 0.00       3.26 / 0.01      2.52 / 0.19       3.41 / 0.29     
+nfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.36 / 0.00    0.49 / 0.00    absent       absent       absent       absent       3.12 / 0.00       2.12 / 0.06      6.71 / 0.27       8.84 / 0.30     
+nfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.62 / 0.00    absent       absent       absent       absent       2.58 / 0.00       1.10 / 0.01      2.24 / 0.20       3.39 / 0.27     
+nfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.45 / 0.00    absent       absent       absent       absent       3.23 / 0.00       3.19 / 0.03      8.16 / 0.22       10.47 / 0.27    
+nfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.49 / 0.00    0.55 / 0.00    absent       absent       absent       absent       3.25 / 0.00       1.75 / 0.03      6.23 / 0.20       8.43 / 0.25     
+nfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.39 / 0.00    0.52 / 0.00    absent       absent       absent       absent       3.40 / 0.00       4.53 / 0.02      11.02 / 0.16      12.85 / 0.21    
+nfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.67 / 0.00    absent       absent       absent       absent       2.49 / 0.00       3.68 / 0.02      9.03 / 0.15       11.41 / 0.22    
 pfet_01v8          0.42    0.15    no    classical   0.02 / 0.00    2.24 / 0.00   1.59 / 0.15    1.83 / 0.37    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.13 / 0.33      10.21 / 2.16     26.68 / 2.06      32.46 / 2.98    
 pfet_01v8          1       0.15    no    classical   0.84 / 0.00    4.94 / 0.00   3.12 / 0.24    3.65 / 0.48    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00  72.19 / 0.50      20.20 / 4.10     33.88 / 1.17      48.75 / 1.97    
-pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.51 / 0.00   1.07 / 0.05    1.39 / 0.18    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.25 / 0.06      9.83 / 1.25      22.63 / 1.75      27.91 / 2.73    
-pfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.96 / 0.00   1.37 / 0.03    1.49 / 0.15    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  54.89 / 0.04      11.62 / 1.27     19.94 / 1.66      26.33 / 2.47    
-pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.03 / 0.00   1.12 / 0.01    1.46 / 0.04    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  46.28 / 0.00      10.69 / 0.25     14.01 / 1.90      17.67 / 2.41    
+pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.51 / 0.00   1.07 / 0.05    1.38 / 0.18    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.28 / 0.06      9.85 / 1.25      22.66 / 1.75      27.94 / 2.73    
+pfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.96 / 0.00   1.37 / 0.03    1.48 / 0.15    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  54.89 / 0.04      11.62 / 1.27     19.94 / 1.66      26.33 / 2.47    
+pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.03 / 0.00   1.12 / 0.01    1.47 / 0.04    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  46.26 / 0.00      10.69 / 0.25     14.02 / 1.90      17.68 / 2.42    
 pfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.21 / 0.00    0.46 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  11.77 / 0.00      4.53 / 0.00      4.30 / 0.43       5.23 / 0.69     
 pfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.05 / 0.00    0.20 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.83 / 0.00       3.65 / 0.00      3.51 / 0.11       4.28 / 0.27     
 pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.08 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.28 / 0.00       1.50 / 0.00      1.03 / 0.02       2.08 / 0.08     
 pfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.10 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.02 / 0.00       3.66 / 0.00      2.57 / 0.04       3.15 / 0.13     
 pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       0.74 / 0.00      0.58 / 0.01       1.31 / 0.03     
-nfet_01v8_lvt      0.42    0.15    no    capacitive  0.00 / 0.00    0.10 / 0.00   0.73 / 0.01    1.17 / 0.02    absent       absent       absent       absent       4.16 / 0.04       5.24 / 0.32      7.32 / 0.73       9.00 / 0.82     
-nfet_01v8_lvt      1       0.15    no    capacitive  0.00 / 0.00    0.29 / 0.00   1.19 / 0.01    1.31 / 0.03    absent       absent       absent       absent       4.74 / 0.08       4.18 / 0.37      7.51 / 0.71       9.41 / 0.79     
-nfet_01v8_lvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.04 / 0.00   0.28 / 0.00    0.38 / 0.00    absent       absent       absent       absent       3.99 / 0.02       2.30 / 0.15      6.59 / 0.37       8.05 / 0.45     
-nfet_01v8_lvt      1       0.18    no    capacitive  0.00 / 0.00    0.10 / 0.00   0.45 / 0.01    0.58 / 0.01    absent       absent       absent       absent       3.30 / 0.03       3.47 / 0.24      7.44 / 0.51       8.92 / 0.60     
-nfet_01v8_lvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.02 / 0.00   0.44 / 0.00    0.52 / 0.00    absent       absent       absent       absent       3.60 / 0.03       4.06 / 0.14      10.59 / 0.31      12.09 / 0.36    
-nfet_01v8_lvt      1       0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.46 / 0.00    0.57 / 0.00    absent       absent       absent       absent       3.61 / 0.02       3.87 / 0.15      9.64 / 0.34       11.05 / 0.39    
-nfet_01v8_lvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.01 / 0.00   0.70 / 0.00    0.77 / 0.00    absent       absent       absent       absent       4.49 / 0.05       8.56 / 0.14      16.24 / 0.31      17.54 / 0.37    
-nfet_01v8_lvt      1       0.5     no    capacitive  0.00 / 0.00    0.03 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       5.59 / 0.07       8.60 / 0.18      16.63 / 0.29      18.06 / 0.34    
-nfet_01v8_lvt      0.42    1       no    capacitive  0.00 / 0.00    0.01 / 0.00   0.98 / 0.00    1.09 / 0.00    absent       absent       absent       absent       5.36 / 0.05       10.93 / 0.16     18.80 / 0.36      20.17 / 0.41    
-nfet_01v8_lvt      1       1       no    capacitive  0.00 / 0.00    0.02 / 0.00   0.64 / 0.00    0.73 / 0.00    absent       absent       absent       absent       7.14 / 0.05       11.30 / 0.17     17.80 / 0.32      18.38 / 0.38    
-pfet_01v8_hvt      0.42    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.14 / 0.00    0.51 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.42 / 0.00       3.82 / 0.00      5.32 / 0.46       7.09 / 0.62     
-pfet_01v8_hvt      0.64    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.19 / 0.00    0.46 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.24 / 0.00       3.67 / 0.01      5.28 / 0.57       7.51 / 0.70     
-pfet_01v8_hvt      0.75    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.21 / 0.00    0.43 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  7.15 / 0.00       3.53 / 0.01      4.54 / 0.51       6.63 / 0.64     
-pfet_01v8_hvt      0.84    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.23 / 0.00    0.38 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.70 / 0.00       3.19 / 0.01      4.15 / 0.48       6.08 / 0.60     
-pfet_01v8_hvt      1       0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.23 / 0.00    0.35 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.28 / 0.00       2.91 / 0.00      3.60 / 0.42       5.34 / 0.53     
-pfet_01v8_hvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.11 / 0.00    0.32 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.58 / 0.00       2.52 / 0.00      3.84 / 0.28       5.49 / 0.43     
-pfet_01v8_hvt      1       0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.06 / 0.00    0.27 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.01 / 0.00       3.12 / 0.00      2.71 / 0.30       3.44 / 0.45     
-pfet_01v8_hvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.13 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  2.32 / 0.00       2.09 / 0.00      2.27 / 0.11       3.32 / 0.22     
-pfet_01v8_hvt      1       0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.06 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.24 / 0.00       0.79 / 0.00      0.87 / 0.03       1.49 / 0.09     
-pfet_01v8_hvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.03 / 0.00       0.44 / 0.00      0.50 / 0.01       0.61 / 0.02     
-pfet_01v8_hvt      1       0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.39 / 0.00      0.52 / 0.00       0.52 / 0.01     
-pfet_01v8_hvt      0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.49 / 0.00      0.49 / 0.00       0.56 / 0.00     
-pfet_01v8_hvt      1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.17 / 0.00      0.70 / 0.00       0.57 / 0.00     
+nfet_01v8_lvt      0.42    0.15    no    improved    0.00 / 0.00    0.11 / 0.00   0.56 / 0.01    0.63 / 0.02    absent       absent       absent       absent       3.63 / 0.04       5.83 / 0.26      7.23 / 0.65       8.36 / 0.74     
+nfet_01v8_lvt      1       0.15    no    improved    0.01 / 0.00    0.35 / 0.00   1.01 / 0.01    1.05 / 0.03    absent       absent       absent       absent       6.58 / 0.07       4.99 / 0.33      5.96 / 0.65       7.84 / 0.73     
+nfet_01v8_lvt      0.42    0.18    no    improved    0.00 / 0.00    0.04 / 0.00   0.22 / 0.00    0.40 / 0.00    absent       absent       absent       absent       4.96 / 0.02       3.13 / 0.15      6.25 / 0.36       7.67 / 0.42     
+nfet_01v8_lvt      1       0.18    no    improved    0.00 / 0.00    0.10 / 0.00   0.39 / 0.01    0.45 / 0.01    absent       absent       absent       absent       3.95 / 0.03       3.84 / 0.22      7.21 / 0.51       8.66 / 0.57     
+nfet_01v8_lvt      0.42    0.25    no    improved    0.00 / 0.00    0.02 / 0.00   0.45 / 0.00    0.53 / 0.00    absent       absent       absent       absent       3.62 / 0.03       4.10 / 0.14      10.61 / 0.33      12.11 / 0.38    
+nfet_01v8_lvt      1       0.25    no    improved    0.00 / 0.00    0.01 / 0.00   0.45 / 0.00    0.56 / 0.00    absent       absent       absent       absent       3.62 / 0.02       3.85 / 0.15      9.64 / 0.34       11.06 / 0.39    
+nfet_01v8_lvt      0.42    0.5     no    improved    0.00 / 0.00    0.01 / 0.00   0.70 / 0.00    0.78 / 0.00    absent       absent       absent       absent       4.53 / 0.06       8.60 / 0.14      16.29 / 0.31      17.60 / 0.37    
+nfet_01v8_lvt      1       0.5     no    improved    0.00 / 0.00    0.03 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       5.65 / 0.07       8.65 / 0.19      16.73 / 0.29      18.17 / 0.34    
+nfet_01v8_lvt      0.42    1       no    improved    0.00 / 0.00    0.01 / 0.00   0.98 / 0.00    1.10 / 0.00    absent       absent       absent       absent       5.38 / 0.06       10.95 / 0.15     18.82 / 0.35      20.19 / 0.41    
+nfet_01v8_lvt      1       1       no    improved    0.00 / 0.00    0.02 / 0.00   0.65 / 0.00    0.74 / 0.00    absent       absent       absent       absent       7.15 / 0.06       11.32 / 0.18     17.85 / 0.31      18.43 / 0.38    
+pfet_01v8_hvt      0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.14 / 0.00    0.51 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.56 / 0.00       3.96 / 0.00      5.27 / 0.46       7.05 / 0.62     
+pfet_01v8_hvt      0.64    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.20 / 0.00    0.47 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.25 / 0.00       3.76 / 0.01      5.18 / 0.57       7.41 / 0.70     
+pfet_01v8_hvt      0.75    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.43 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.72 / 0.00       3.48 / 0.01      4.47 / 0.52       6.52 / 0.64     
+pfet_01v8_hvt      0.84    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.25 / 0.00    0.40 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.68 / 0.00       3.28 / 0.01      4.03 / 0.48       5.96 / 0.60     
+pfet_01v8_hvt      1       0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.26 / 0.00    0.36 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.25 / 0.00       3.01 / 0.00      3.48 / 0.42       5.22 / 0.53     
+pfet_01v8_hvt      0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.10 / 0.00    0.33 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.66 / 0.00       2.66 / 0.00      3.82 / 0.28       5.49 / 0.43     
+pfet_01v8_hvt      1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.06 / 0.00    0.28 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.91 / 0.00       3.02 / 0.00      2.66 / 0.29       3.40 / 0.44     
+pfet_01v8_hvt      0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.14 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  2.28 / 0.00       2.03 / 0.00      2.27 / 0.10       3.34 / 0.22     
+pfet_01v8_hvt      1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.06 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.25 / 0.00       0.79 / 0.00      0.86 / 0.03       1.48 / 0.08     
+pfet_01v8_hvt      0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.04 / 0.00       0.51 / 0.00      0.51 / 0.01       0.59 / 0.02     
+pfet_01v8_hvt      1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.37 / 0.00      0.56 / 0.00       0.54 / 0.01     
+pfet_01v8_hvt      0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.49 / 0.00      0.43 / 0.00       0.55 / 0.00     
+pfet_01v8_hvt      1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.18 / 0.00      0.62 / 0.00       0.53 / 0.00     
 special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.37 / 0.00    0.49 / 0.00    absent       absent       absent       absent       3.09 / 0.00       2.33 / 0.02      2.06 / 0.21       2.22 / 0.27     
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
 
 Stack estimator
 ---------------
 
-From the same run: ``gileak estimate`` took 127 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.186 (dfrtp_1 at 125 C, VPWR 0.93 % high), and the largest error in percent is 4.70 % on VPWR of dlclkp_4 at 25 C, where VPWR is 4 % of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 2 to 4.7 % high on most states, a cluster that ``build/report/estimate_errors.png`` shows; the total there is within 0.43 %. The playback agrees within 0.035 %. The estimator takes 62 to 173 ms of CPU a state, ngspice's operating point 5 to 20 ms once its model is loaded (about 10 s a deck), and 430 and 690 ms for sdfxtp_2 and edfxtp_1 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
+From the same run: ``gileak estimate`` took 98 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.245 (dfrtp_1 at 125 C, VPWR 1.23 % high), and the largest error in percent is 4.83 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 4.3 to 4.8 % high at each cell's worst state, a cluster that ``build/report/estimate_errors.png`` shows; the total there is within 0.46 %. The playback agrees within 0.035 %. The estimator takes 75 to 213 ms of CPU a state, ngspice's operating point 10 to 36 ms once its model is loaded (about 10 s a deck), and 702 and 1306 ms for sdfxtp_2 and edfxtp_1 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
 
-.. Written by gileak estimate (commit 330842a, 2026-12-20).
+.. Written by gileak estimate (commit 34f8088, 2026-12-20).
 
 Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load; 'not timed' where the leak result came from a cache entry made before the time was kept). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: the fit misses its gate at that corner for a geometry of the cell.
 
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
 cell       corner        states  total worst (%)  VPWR worst (%)  VPB worst (%)  over bound  channel (%)  GIDL and GISL (%)  junction (%)  gate  GIDL vs settle (%)  junction vs settle (%)  playback worst (%)  estimator CPU per state (ms)  ngspice op CPU per state (ms)
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
-dfrtp_1    tt_n40C_1v80  12      0.03             0.07            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    0.0222              107                           16.0                         
-dfrtp_1    tt_025C_1v80  12      0.19             4.07            0.01           0.031       2.0          96.5               1.6           0     0.00                0.33                    0.0068              95                            16.1                         
-dfrtp_1    tt_125C_1v80  12      0.88             0.93            0.02           0.186       93.3         6.5                0.1           0     0.01                0.13                    0.0000              82                            14.6                         
-dfrtp_1    tt_150C_1v80  12      0.64             0.64            0.05           0.129       98.2         1.8                0.0           0     0.02                0.10                    0.0000              81                            15.1                         
-dlclkp_4   tt_n40C_1v80  6       0.01             0.21            0.01           0.002       0.0          98.5               1.5           0     0.01                0.03                    0.0202              69                            9.0                          
-dlclkp_4   tt_025C_1v80  6       0.43             4.70            0.01           0.058       4.0          94.5               1.5           0     0.00                0.54                    0.0069              80                            8.3                          
-dlclkp_4   tt_125C_1v80  6       0.76             0.80            0.03           0.159       96.5         3.4                0.1           0     0.00                0.12                    0.0000              114                           7.7                          
-dlclkp_4   tt_150C_1v80  6       0.75             0.76            0.07           0.151       99.1         0.9                0.0           0     0.02                0.09                    0.0000              79                            7.6                          
-dlxtn_1    tt_n40C_1v80  6       0.01             0.13            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              73                            6.0                          
-dlxtn_1    tt_025C_1v80  6       0.38             4.20            0.02           0.022       3.9          94.2               1.9           0     0.00                0.79                    0.0047              81                            6.0                          
-dlxtn_1    tt_125C_1v80  6       0.39             0.40            0.02           0.080       96.4         3.6                0.1           0     0.01                0.18                    0.0001              85                            5.4                          
-dlxtn_1    tt_150C_1v80  6       0.57             0.58            0.05           0.116       99.0         0.9                0.0           0     0.01                0.14                    0.0001              85                            5.6                          
-edfxtp_1   tt_n40C_1v80  16      0.03             0.10            0.03           0.005       0.0          98.0               2.0           0     0.02                0.11                    0.0265              165                           687.8                        
-edfxtp_1   tt_025C_1v80  16      0.24             4.42            0.01           0.035       2.9          95.0               2.1           0     0.00                0.93                    0.0077              130                           13.5                         
-edfxtp_1   tt_125C_1v80  16      0.73             0.76            0.04           0.152       95.5         4.4                0.1           0     0.02                0.19                    0.0000              109                           12.0                         
-edfxtp_1   tt_150C_1v80  16      0.70             0.70            0.08           0.140       98.8         1.2                0.0           0     0.02                0.15                    0.0000              155                           12.8                         
-sdfxtp_2   tt_n40C_1v80  32      0.04             0.09            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              166                           429.1                        
-sdfxtp_2   tt_025C_1v80  32      0.43             4.15            0.01           0.047       3.6          94.4               2.0           0     0.01                0.26                    0.0050              173                           19.1                         
-sdfxtp_2   tt_125C_1v80  32      0.74             0.76            0.03           0.152       95.8         4.1                0.1           0     0.04                0.12                    0.0000              119                           20.4                         
-sdfxtp_2   tt_150C_1v80  32      0.62             0.62            0.07           0.125       98.9         1.1                0.0           0     0.03                0.12                    0.0000              110                           16.9                         
-sdlclkp_1  tt_n40C_1v80  12      0.01             0.13            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              62                            10.8                         
-sdlclkp_1  tt_025C_1v80  12      0.26             4.36            0.02           0.033       2.8          95.5               1.6           0     0.00                0.40                    0.0061              70                            10.3                         
-sdlclkp_1  tt_125C_1v80  12      0.41             0.43            0.02           0.085       95.4         4.5                0.1           0     0.02                0.15                    0.0000              68                            11.4                         
-sdlclkp_1  tt_150C_1v80  12      0.58             0.59            0.06           0.119       98.8         1.2                0.0           0     0.02                0.12                    0.0000              71                            9.2                          
+dfrtp_1    tt_n40C_1v80  12      0.03             0.10            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    0.0222              213                           27.8                         
+dfrtp_1    tt_025C_1v80  12      0.21             4.31            0.01           0.033       2.0          96.4               1.6           0     0.00                0.48                    0.0068              188                           24.6                         
+dfrtp_1    tt_125C_1v80  12      1.16             1.23            0.02           0.245       93.4         6.5                0.1           0     0.01                0.16                    0.0000              155                           19.8                         
+dfrtp_1    tt_150C_1v80  12      0.58             0.59            0.05           0.118       98.2         1.8                0.0           0     0.02                0.11                    0.0000              90                            18.9                         
+dlclkp_4   tt_n40C_1v80  6       0.01             0.29            0.01           0.002       0.0          98.5               1.5           0     0.01                0.04                    0.0202              93                            9.9                          
+dlclkp_4   tt_025C_1v80  6       0.43             4.77            0.01           0.059       4.0          94.5               1.5           0     0.00                0.54                    0.0069              88                            11.6                         
+dlclkp_4   tt_125C_1v80  6       0.81             0.84            0.03           0.168       96.5         3.4                0.1           0     0.00                0.12                    0.0000              81                            10.7                         
+dlclkp_4   tt_150C_1v80  6       0.77             0.77            0.07           0.155       99.1         0.9                0.0           0     0.01                0.09                    0.0000              96                            10.5                         
+dlxtn_1    tt_n40C_1v80  6       0.01             0.18            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              153                           12.1                         
+dlxtn_1    tt_025C_1v80  6       0.42             4.65            0.02           0.024       4.0          94.2               1.9           0     0.00                0.78                    0.0046              79                            11.5                         
+dlxtn_1    tt_125C_1v80  6       0.66             0.67            0.02           0.134       96.4         3.5                0.1           0     0.01                0.18                    0.0001              80                            10.6                         
+dlxtn_1    tt_150C_1v80  6       0.48             0.48            0.05           0.097       99.0         0.9                0.0           0     0.01                0.13                    0.0001              77                            10.7                         
+edfxtp_1   tt_n40C_1v80  16      0.03             0.15            0.03           0.005       0.0          98.0               2.0           0     0.03                0.11                    0.0265              130                           1305.9                       
+edfxtp_1   tt_025C_1v80  16      0.27             4.83            0.01           0.039       2.9          95.0               2.1           0     0.00                0.91                    0.0077              116                           36.4                         
+edfxtp_1   tt_125C_1v80  16      1.05             1.10            0.04           0.219       95.5         4.4                0.1           0     0.02                0.18                    0.0000              98                            36.3                         
+edfxtp_1   tt_150C_1v80  16      0.68             0.68            0.08           0.136       98.8         1.2                0.0           0     0.02                0.15                    0.0000              105                           34.6                         
+sdfxtp_2   tt_n40C_1v80  32      0.04             0.13            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              157                           701.9                        
+sdfxtp_2   tt_025C_1v80  32      0.46             4.42            0.01           0.051       3.6          94.4               2.0           0     0.00                0.31                    0.0050              150                           36.2                         
+sdfxtp_2   tt_125C_1v80  32      1.09             1.12            0.03           0.224       95.8         4.1                0.1           0     0.04                0.11                    0.0000              134                           35.5                         
+sdfxtp_2   tt_150C_1v80  32      0.58             0.59            0.07           0.118       98.9         1.1                0.0           0     0.03                0.12                    0.0000              145                           31.4                         
+sdlclkp_1  tt_n40C_1v80  12      0.01             0.20            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              87                            13.8                         
+sdlclkp_1  tt_025C_1v80  12      0.28             4.51            0.02           0.036       2.9          95.5               1.6           0     0.00                0.49                    0.0061              86                            12.9                         
+sdlclkp_1  tt_125C_1v80  12      0.68             0.70            0.02           0.140       95.4         4.5                0.1           0     0.02                0.15                    0.0000              75                            11.9                         
+sdlclkp_1  tt_150C_1v80  12      0.49             0.49            0.06           0.099       98.8         1.2                0.0           0     0.02                0.11                    0.0000              93                            11.7                         
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================

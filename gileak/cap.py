@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
+from .files import write_atomically
 from .leak import (Settings, check_levels, confirm_keys, held_nets, instances_for, manifest, manifest_path,
                    read_manifest, write_job)
 from .stimulus import Instance, instance_block, write_sequence
@@ -216,12 +217,13 @@ def summary(rows):
 
 
 def write_csv(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    def write(temporary):
+        with open(temporary, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
+
+    return write_atomically(path, write)
 
 
 def read_csv(path):

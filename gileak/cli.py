@@ -5,20 +5,22 @@ import sys
 import time
 from pathlib import Path
 
-from . import cap, cells, compare, estimate, leak, liberty, pending, report, spice, verify
+from . import cap, cells, compare, estimate, leak, liberty, pending, playback, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
 from .devices import fit, sweep
+from .files import FileWriteError, write_atomically
 from .kit import Kit, KitError
 from .lock import BuildBusy, build_lock
 
 
-def _options(parser):
+def _options(parser, per_cell=True):
     parser.add_argument("--kit", default="sky130_fd_sc_hd")
-    parser.add_argument("--cell", action="append", dest="cells",
-                        help="cell by full or short name; every described cell when left out")
-    parser.add_argument("--corner", action="append", dest="corners",
-                        help="corner name; all four when left out")
+    if per_cell:
+        parser.add_argument("--cell", action="append", dest="cells",
+                            help="cell by full or short name; every described cell when left out")
+        parser.add_argument("--corner", action="append", dest="corners",
+                            help="corner name; all four when left out")
     parser.add_argument("--cells", dest="cell_dir", default=str(cells.CELL_DIR),
                         help="folder of cell descriptions (default: the package's own)")
     parser.add_argument("--build", default="build")
@@ -40,13 +42,16 @@ def _select(args):
 
 def _measure(args, stage, module):
     kit, chosen, corners = _select(args)
-    manifests = {}
-    table = module.measure(kit, chosen, corners, run_root=Path(args.build) / "run", manifests=manifests)
+    manifests, timings = {}, {}
+    extra = {"timings": timings} if stage == "leak" else {}
+    table = module.measure(kit, chosen, corners, run_root=Path(args.build) / "run", manifests=manifests, **extra)
     for cell in chosen:
         for corner_name, rows in table[cell.name].items():
             folder = Path(args.build) / stage
             module.write_csv(rows, folder / corner_name / f"{cell.name}.csv")
             leak.write_manifest(manifests[cell.name], leak.manifest_path(folder, corner_name, cell))
+            if cell.name in timings:
+                leak.write_csv(timings[cell.name][corner_name], leak.timing_path(folder, corner_name, cell))
     print(f"{stage}: {len(chosen)} cells at {len(corners)} corners; {_tally()}")
 
 
@@ -73,17 +78,26 @@ def run_sweep(args):
 
 def run_fit(args):
     kit = Kit(args.kit)
+    rows = pending.read(args.pending)
     flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
-    outcomes = fit.run(kit, flavours, args.build)
+    outcomes = fit.run(kit, flavours, args.build, cell_dir=args.cell_dir)
     for key, reason in fit.missed_geometries(outcomes).items():
         print(f"fit: {key}  {reason}")
-    path = Path(args.build) / "report" / "fit_summary.rst"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(fit.summary_rst(args.build, flavours, report.run_label()))
-    print(f"fit: {path}")
-    problems = fit.check_pending(outcomes, pending.read(args.pending))
+    problems = fit.check_pending(outcomes, rows)
     if problems:
-        raise DeviceError(f"the fit's misses and {args.pending} disagree:\n  " + "\n  ".join(problems))
+        raise DeviceError(f"the fit's misses and {args.pending} disagree, so nothing was written:\n  "
+                          + "\n  ".join(problems))
+    for outcome in outcomes.values():
+        for path in fit.write(outcome):
+            print(f"fit: {path}")
+
+    # a partial run keeps the rows of the flavours it did not fit
+    recorded = [flavour for flavour in FLAVOURS
+                if flavour in flavours or (Path(args.build) / "fit" / f"{flavour}.json").is_file()]
+    text = fit.summary_rst(args.build, recorded, report.run_label())
+    path = write_atomically(Path(args.build) / "report" / "fit_summary.rst",
+                            lambda temporary: temporary.write_text(text))
+    print(f"fit: {path}")
     misses = sum(len(outcome.misses) for outcome in outcomes.values())
     cpu = sum(outcome.cpu for outcome in outcomes.values())
     largest = max((outcome.largest for outcome in outcomes.values()), key=lambda count: (count.share, count.used))
@@ -94,18 +108,23 @@ def run_fit(args):
 
 def run_estimate(args):
     kit, chosen, corners = _select(args)
-    outcomes = estimate.run(kit, chosen, corners, args.build)
-    for path in estimate.report(outcomes, Path(args.build) / "report", report.run_label()):
-        print(f"estimate: {path}")
+    rows = pending.read(args.pending)
+    outcomes, problems = estimate.run(kit, chosen, corners, args.build, args.cell_dir)
     for key, reason in estimate.missed(outcomes).items():
         print(f"estimate: {key}  {reason}")
-    problems = estimate.check_pending(outcomes, pending.read(args.pending))
-    if problems:
-        raise estimate.EstimateError(f"the estimator's misses and {args.pending} disagree:\n  "
-                                     + "\n  ".join(problems))
+    disagreements = estimate.check_pending(outcomes, rows)
+    if disagreements:
+        raise estimate.EstimateError(f"the estimator's misses and {args.pending} disagree, so nothing was "
+                                     f"written:\n  " + "\n  ".join(disagreements))
+    for path in estimate.write(outcomes, args.build):
+        print(f"estimate: {path}")
+    for path in estimate.report(outcomes, Path(args.build) / "report", report.run_label()):
+        print(f"estimate: {path}")
     passed = sum(1 for outcome in outcomes if outcome.passed)
     print(f"estimate: {passed} of {len(outcomes)} cells and corners within 5 % or 1 pW on every state, the rest "
           f"listed in {args.pending}")
+    if problems:
+        raise estimate.EstimateError("cells left out, the rest estimated:\n  " + "\n  ".join(problems))
 
 
 def run_compare(args):
@@ -179,9 +198,8 @@ def run_report(args):
         parts += [report.rst_table(*report.leakage_table(kit, cell, args.build, corners, shipped)), ""]
         parts += ["Pin capacitance in fF, the largest over the states whose edge changes no output.", ""]
         parts += [report.rst_table(*report.capacitance_table(cell, args.build, corners)), ""]
-    path = Path(args.build) / "report" / "tables.rst"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(parts))
+    text = "\n".join(parts)
+    path = write_atomically(Path(args.build) / "report" / "tables.rst", lambda temporary: temporary.write_text(text))
     print(f"report: {path}")
 
 
@@ -203,8 +221,8 @@ def run_histograms(args):
                      "State totals against the shipped tt_025C_1v80 library", "error (%)")
     table = report.rst_table(*report.summary_table(args.build, [cell.name for cell in chosen],
                                                    [corner.name for corner in corners], missed))
-    (folder / "summary.rst").write_text(f".. Written by gileak histograms from {args.build}/ "
-                                        f"({report.run_label()}).\n\n{table}\n")
+    text = f".. Written by gileak histograms from {args.build}/ ({report.run_label()}).\n\n{table}\n"
+    write_atomically(folder / "summary.rst", lambda temporary: temporary.write_text(text))
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
@@ -212,16 +230,17 @@ STAGES = {"sweep": run_sweep, "fit": run_fit, "estimate": run_estimate, "leak": 
           "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms,
           "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
-          spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
-          verify.VerifyError, BuildBusy, DeviceError, estimate.EstimateError)
+          playback.PlaybackError, spice.SimulationError, report.ReportError, compare.CompareError, pending.PendingError,
+          verify.VerifyError, BuildBusy, DeviceError, estimate.EstimateError, FileWriteError)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gileak")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in STAGES:
-        stage = commands.add_parser(name)
-        _options(stage)
+        stage = commands.add_parser(name, allow_abbrev=False)
+        # the device stages cover every flavour and temperature of the sweep, so they take no cell or corner
+        _options(stage, per_cell=name not in ("sweep", "fit"))
         if name in ("fit", "estimate"):
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
         if name in ("sweep", "fit"):
@@ -231,8 +250,14 @@ def main(argv=None):
     start = time.time()
     try:
         spice.worker_count()
-        with build_lock(args.build):
+        with build_lock(args.build), spice.interruptible():
             STAGES[args.command](args)
+    except spice.Interrupted as error:
+        print(f"gileak {args.command}: {error}", file=sys.stderr)
+        return 130 if error.signal_name == "SIGINT" else 143
+    except KeyboardInterrupt:
+        print(f"gileak {args.command}: interrupted by SIGINT", file=sys.stderr)
+        return 130
     except ERRORS as error:
         print(f"gileak {args.command}: {error}", file=sys.stderr)
         return 1

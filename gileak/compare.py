@@ -2,12 +2,12 @@
 
 import csv
 import hashlib
-import os
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import leak, pending, report
+from .files import write_atomically
 
 KIT_CORNER = "tt_025C_1v80"
 BOUND = 0.25
@@ -182,11 +182,11 @@ def _percent(value):
 
 
 def _replace(path, write):
-    """Writes through a temporary name, so that a reader never sees half a table."""
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    with temporary.open("w", newline="") as handle:
-        write(handle)
-    temporary.replace(path)
+    def save(temporary):
+        with open(temporary, "w", newline="") as handle:
+            write(handle)
+
+    return write_atomically(path, save)
 
 
 def write_tables(results, bound, reason, missed, folder):
@@ -255,6 +255,7 @@ def run(kit, cells, build, described, pending_path="signoff/pending"):
     the others' rows only while their tables are unchanged, and the class bound never depends on
     which cells happened to be named."""
     build = Path(build)
+    listed = pending.read(pending_path)
     fresh = {}
     for cell in cells:
         path = table_path(build, cell.name)
@@ -277,6 +278,10 @@ def run(kit, cells, build, described, pending_path="signoff/pending"):
         print(f"compare {name}: row dropped, the cell is not described")
 
     bound, reason, missed = judge(results)
+    unlisted = left_out_listed(missed, listed)
+    if unlisted:
+        raise CompareError(f"cells miss the kit median and are not in {pending_path}, so nothing was written: "
+                           f"{', '.join(unlisted)}")
     write_tables(results, bound, reason, missed, build / "compare")
     for result in results:
         status = LEFT_OUT if result in missed else PASS
@@ -285,7 +290,4 @@ def run(kit, cells, build, described, pending_path="signoff/pending"):
         print(f"compare {result.cell}: median {100 * result.median:.1f} % over {len(result.states)} states "
               f"({by_value}; bound {100 * bound:.0f} %), {status}{renewed}")
     print(f"compare: bound {100 * bound:.0f} %: {reason or 'no measured reason for a wider bound'}")
-    unlisted = left_out_listed(missed, pending.read(pending_path))
-    if unlisted:
-        raise CompareError(f"cells miss the kit median and are not in {pending_path}: {', '.join(unlisted)}")
     return results, bound, reason, missed

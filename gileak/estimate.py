@@ -10,15 +10,16 @@ passing a high sits where its devices put it, never at the rail.
 import csv
 import json
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
+from . import cells as cells_module
 from . import leak, pending, playback, spice, stimulus
 from .devices import FLAVOURS, gidl, model_name, thesis
+from .files import write_atomically
 from .devices.fit import VALIDATED
 from .kit import RETURNS, SUPPLIES
 
@@ -71,6 +72,8 @@ class Model:
     form: str
     additions: tuple
     geometries: dict        # (w, l) rounded to 1e-6 um: Geometry
+    job_key: str = ""       # the sweep job of the device table that the fit read
+    path: Path = None
 
     def at(self, w, l):
         key = (round(w, 6), round(l, 6))
@@ -91,6 +94,9 @@ def read_model(kit, flavour, folder):
     path = Path(folder) / f"{flavour}.json"
     try:
         record = json.loads(path.read_text())
+        if record.get("flavour") != flavour or record.get("model") != model_name(flavour):
+            raise EstimateError(f"fit record {path} is of {record.get('flavour')!r} ({record.get('model')!r}), "
+                                f"not of {flavour} ({model_name(flavour)})")
         form = record["form"]
         additions = tuple(record["additions"])
         unknown = [name for name in additions if name not in thesis.ADDITIONS]
@@ -123,7 +129,7 @@ def read_model(kit, flavour, folder):
         raise EstimateError(f"fit record missing: {path} (run gileak fit)") from None
     except (OSError, ValueError, KeyError, TypeError) as problem:
         raise EstimateError(f"fit record {path} cannot be read: {problem!r}") from None
-    return Model(flavour, polarity, form, additions, geometries)
+    return Model(flavour, polarity, form, additions, geometries, str(record.get("job_key", "")), path)
 
 
 # the netlist
@@ -496,15 +502,36 @@ class Row:
 
 
 def unfit(models, transistors, temperature):
-    """Geometries of the cell whose fit misses its gate at this temperature, or has no verdict there."""
+    """Why each geometry of the cell cannot be estimated at this temperature: its fit misses the gate
+    there, or holds no verdict there."""
     found = []
     for device in transistors:
         geometry = models[device.flavour].at(device.w, device.l)
-        if not geometry.passed.get(float(temperature), False):
-            label = f"{device.flavour} W {device.w:g} um, L {device.l:g} um"
-            if label not in found:
-                found.append(label)
-    return found
+        label = f"{device.flavour} W {device.w:g} um, L {device.l:g} um"
+        verdict = geometry.passed.get(float(temperature))
+        if verdict is None:
+            found.append(f"{label} has no fit verdict at {temperature:g} C, which no validation temperature of "
+                         f"the sweep holds (add it to the sweep's validation temperatures, then run gileak sweep "
+                         f"and gileak fit)")
+        elif not verdict:
+            found.append(f"{label} misses the fit's gate at {temperature:g} C (own:fit row)")
+    return list(dict.fromkeys(found))
+
+
+def not_estimable(models, transistors):
+    """Why the fit records cannot serve these devices at all: a flavour without a record or a geometry
+    the record does not hold."""
+    found = []
+    for device in transistors:
+        if device.flavour not in models:
+            found.append(f"no fit record of {device.flavour} (run gileak fit --flavour {device.flavour})")
+            continue
+        try:
+            models[device.flavour].at(device.w, device.l)
+        except EstimateError as problem:
+            found.append(f"{problem} (describe the cell where gileak sweep and gileak fit read it, e.g. with "
+                         f"--cells, and run them again)")
+    return list(dict.fromkeys(found))
 
 
 @dataclass
@@ -512,7 +539,7 @@ class CellOutcome:
     cell: str
     corner: str
     rows: list = field(default_factory=list)
-    skipped: list = field(default_factory=list)     # geometries that the fit left out at this corner
+    skipped: list = field(default_factory=list)     # why each left-out geometry is left out at this corner
 
     def _worst(self, errors):
         best = None
@@ -543,6 +570,7 @@ def estimate_cell(kit, cell, corner, models, build):
     if outcome.skipped:
         return outcome
     measured = {row["state"]: row for row in leak.read_csv(Path(build) / "leak" / corner.name / f"{cell.name}.csv")}
+    timed = leak.read_timings(leak.timing_path(Path(build) / "leak", corner.name, cell))
     for state in cell.states():
         if state.key not in measured:
             raise EstimateError(f"{cell.name} at {corner.name}: the leakage table has no state {state.key}")
@@ -561,50 +589,46 @@ def estimate_cell(kit, cell, corner, models, build):
         for part, column in (("gidl", "power_gidl_W"), ("junction", "power_junction_W")):
             if column in row:
                 parts_measured[part] = float(row[column])
-        spent = row.get("op_cpu_s", "")
         outcome.rows.append(Row(cell.name, corner.name, state.key, cell.when(state), power, shares, figures,
                                 seconds, solution.iterations, parts_measured, solution.levels, solution.voltages,
-                                op_seconds=float(spent) if spent not in ("", None) else math.nan,
-                                devices=solution.devices))
+                                op_seconds=timed.get(state.key, math.nan), devices=solution.devices))
     return outcome
 
 
 def write_devices_csv(outcome, path):
     """Each state's per-device currents by part, in A, beside the state table."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    with temporary.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["state", "when", "device", "flavour", "w_um", "l_um"] + [f"{part}_A" for part in PARTS])
-        for row in outcome.rows:
-            for part in row.devices:
-                writer.writerow([row.state, row.when, part["device"], part["flavour"], f"{part['w_um']:g}",
-                                 f"{part['l_um']:g}"] + [f"{part[name]:.6e}" for name in PARTS])
-    os.replace(temporary, path)
-    return path
+    def write(temporary):
+        with open(temporary, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["state", "when", "device", "flavour", "w_um", "l_um"] + [f"{part}_A" for part in PARTS])
+            for row in outcome.rows:
+                for part in row.devices:
+                    writer.writerow([row.state, row.when, part["device"], part["flavour"], f"{part['w_um']:g}",
+                                     f"{part['l_um']:g}"] + [f"{part[name]:.6e}" for name in PARTS])
+
+    return write_atomically(path, write)
 
 
 def write_csv(outcome, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     header = ["state", "when", "estimate_VPWR_W", "estimate_VPB_W", "estimate_total_W", "leak_VPWR_W",
               "leak_VPB_W", "leak_total_W"]
     header += [f"{supply}_{part}_W" for supply in ("VPWR", "VPB") for part in PARTS]
     header += ["playback_VPWR_W", "playback_VPB_W", "newton_steps", "cpu_s", "leak_op_cpu_s"]
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    with temporary.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        for row in outcome.rows:
-            writer.writerow([row.state, row.when, f"{row.power['VPWR']:.6e}", f"{row.power['VPB']:.6e}",
-                             f"{row.total:.6e}", f"{row.measured['VPWR']:.6e}", f"{row.measured['VPB']:.6e}",
-                             f"{row.measured['total']:.6e}"]
-                            + [f"{row.shares[supply][part]:.6e}" for supply in ("VPWR", "VPB") for part in PARTS]
-                            + [f"{row.playback.get('VPWR', math.nan):.6e}", f"{row.playback.get('VPB', math.nan):.6e}",
-                               row.iterations, f"{row.seconds:.4f}", f"{row.op_seconds:.6f}"])
-    os.replace(temporary, path)
-    return path
+
+    def write(temporary):
+        with open(temporary, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(header)
+            for row in outcome.rows:
+                writer.writerow([row.state, row.when, f"{row.power['VPWR']:.6e}", f"{row.power['VPB']:.6e}",
+                                 f"{row.total:.6e}", f"{row.measured['VPWR']:.6e}", f"{row.measured['VPB']:.6e}",
+                                 f"{row.measured['total']:.6e}"]
+                                + [f"{row.shares[supply][part]:.6e}" for supply in ("VPWR", "VPB") for part in PARTS]
+                                + [f"{row.playback.get('VPWR', math.nan):.6e}",
+                                   f"{row.playback.get('VPB', math.nan):.6e}", row.iterations, f"{row.seconds:.4f}",
+                                   f"{row.op_seconds:.6f}"])
+
+    return write_atomically(path, write)
 
 
 # report
@@ -655,10 +679,11 @@ def report(outcomes, folder, label):
             f"settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the "
             f"ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator "
             f"and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, "
-            f"without the model load; 'not timed' where the leak result came from a cache entry made before the "
-            f"time was kept). The gate part is zero: {GATE_REASON}. Left out: the fit misses its gate at that corner for a "
-            f"geometry of the cell.\n")
-    (folder / "estimate.rst").write_text(note + "\n" + rst_table(header, lines) + "\n")
+            f"without the model load, from the timing file beside the leak table; 'not timed' where a state has "
+            f"no time there). The gate part is zero: {GATE_REASON}. Left out: a geometry of the cell misses the "
+            f"fit's gate at that corner or has no verdict there.\n")
+    text = note + "\n" + rst_table(header, lines) + "\n"
+    write_atomically(folder / "estimate.rst", lambda temporary: temporary.write_text(text))
 
     import matplotlib
     matplotlib.use("Agg")
@@ -694,8 +719,7 @@ def missed(outcomes):
         if outcome.passed:
             continue
         if outcome.skipped:
-            reason = (f"not estimated: the fit misses its gate at this corner for {'; '.join(outcome.skipped)} "
-                      f"(own:fit rows)")
+            reason = f"not estimated: {'; '.join(outcome.skipped)}"
         else:
             parts = []
             name, when, estimate_, measured, share = outcome.worst()
@@ -740,20 +764,52 @@ def play(kit, cells, outcomes, models, build):
             row.playback_seconds = seconds[0] / len(outcome.rows)
 
 
-def run(kit, cells, corners, build):
+def confirm(kit, models, build, cell_dir=cells_module.CELL_DIR):
+    """Refuses a fit record that was made from another device table than the present one, which itself
+    must be the table today's sweep would make."""
+    from .devices import DeviceError, sweep
+    for flavour, model in models.items():
+        try:
+            table = sweep.confirm(kit, flavour, build, cell_dir)
+        except DeviceError as problem:
+            raise EstimateError(f"the fit record of {flavour} cannot be confirmed: {problem}") from None
+        if not model.job_key or model.job_key != table.job_key:
+            raise EstimateError(f"fit record {model.path} was made from another device table of {flavour} than "
+                                f"the present one: run gileak fit --flavour {flavour} again")
+
+
+def run(kit, cells, corners, build, cell_dir=cells_module.CELL_DIR):
+    """Estimates every cell at every corner and plays each back; returns (outcomes, problems).
+
+    Nothing is written here (see write()). A cell that the fit records cannot serve at all is left out
+    and named in problems, and the rest go on."""
     build = Path(build)
-    flavours = sorted({device.flavour for cell in cells for device in devices(kit.subckt(cell.name))})
-    models = {flavour: read_model(kit, flavour, build / "fit") for flavour in flavours}
-    outcomes = []
+    transistors = {cell.name: devices(kit.subckt(cell.name)) for cell in cells}
+    flavours = sorted({device.flavour for found in transistors.values() for device in found})
+    models, problems = {}, []
+    for flavour in flavours:
+        try:
+            models[flavour] = read_model(kit, flavour, build / "fit")
+        except EstimateError as problem:
+            if not (build / "fit" / f"{flavour}.json").exists():
+                continue
+            raise problem from None
+    confirm(kit, models, build, cell_dir)
     for cell in cells:
         for corner in corners:
             leak.confirm(kit, cell, build, corner.name)
+
+    outcomes, chosen = [], []
+    for cell in cells:
+        reasons = not_estimable(models, transistors[cell.name])
+        if reasons:
+            problems.append(f"{cell.name} cannot be estimated: {'; '.join(reasons)}")
+            continue
+        chosen.append(cell)
+        for corner in corners:
             outcomes.append(estimate_cell(kit, cell, corner, models, build))
-    play(kit, cells, outcomes, models, build)
+    play(kit, chosen, outcomes, models, build)
     for outcome in outcomes:
-        if outcome.rows:
-            write_csv(outcome, build / "estimate" / outcome.corner / f"{outcome.cell}.csv")
-            write_devices_csv(outcome, build / "estimate" / outcome.corner / f"{outcome.cell}.devices.csv")
         state = "left out" if outcome.skipped else ("passed" if outcome.passed else "missed")
         worst = outcome.worst()
         if worst:
@@ -761,11 +817,22 @@ def run(kit, cells, corners, build):
             detail = (f"worst {worst[0]} {worst[4]:.3g} times its bound at {worst[1]}, playback within "
                       f"{100 * played[4] * PLAYBACK_BOUND:.3g} %")
         else:
-            detail = f"fit misses for {'; '.join(outcome.skipped)}"
+            detail = f"not estimated: {'; '.join(outcome.skipped)}"
         cpu = sum(row.seconds for row in outcome.rows)
         print(f"estimate: {outcome.cell} at {outcome.corner} {state}, {len(outcome.rows)} states, {detail}, "
               f"{cpu:.2f} CPU-s", flush=True)
-    return outcomes
+    return outcomes, problems
+
+
+def write(outcomes, build):
+    """The state and device tables of every estimated cell and corner."""
+    written = []
+    for outcome in outcomes:
+        if outcome.rows:
+            folder = Path(build) / "estimate" / outcome.corner
+            written.append(write_csv(outcome, folder / f"{outcome.cell}.csv"))
+            written.append(write_devices_csv(outcome, folder / f"{outcome.cell}.devices.csv"))
+    return written
 
 
 # test records
@@ -789,7 +856,7 @@ def trim(source, target, flavours):
         kept["gate"] = [{key: verdict[key] for key in ("w_um", "l_um", "temperature_c", "part", "passed",
                                                        "worst_over_bound")} for verdict in record["gate"]]
         path = target / f"{flavour}.json"
-        path.write_text(json.dumps(kept, indent=1) + "\n")
+        write_atomically(path, lambda temporary: temporary.write_text(json.dumps(kept, indent=1) + "\n"))
         written.append(path)
     return written
 

@@ -3,11 +3,11 @@
 import csv
 import json
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from .files import write_atomically
 from .kit import RETURNS, SUPPLIES
 from .stimulus import Instance, instance_block, write_end, write_sequence
 
@@ -175,10 +175,12 @@ def settle_jobs(kit, cell, instances, written, corners, settings):
     return jobs
 
 
-def measure(kit, cells, corners, settings=None, states=None, run_root="build/run", manifests=None):
+def measure(kit, cells, corners, settings=None, states=None, run_root="build/run", manifests=None, timings=None):
     """Rows of per-state leakage for each cell and corner: {cell name: {corner name: [rows]}}.
 
-    `manifests`, where given, receives for each cell the keys of the jobs that made its rows."""
+    `manifests`, where given, receives for each cell the keys of the jobs that made its rows, and
+    `timings` the CPU time of each state's operating point in the same layout as the rows. The times
+    stay out of the rows, so that a rerun that moves no figure leaves the table as it was."""
     settings = settings or Settings()
     vdd = corners[0].voltage
     plans = {cell.name: instances_for(cell, states) for cell in cells}
@@ -194,6 +196,7 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
     results = spice.run_jobs([job for cell, chunk, job in settles], kit, run_root)
 
     table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
+    spent_table = {cell.name: {corner.name: [] for corner in corners} for cell in cells}
     for (cell, chunk, job), result in zip(settles, results):
         # the CPU time of each corner's operating point in its worker, shared over the deck's states;
         # a result from the cache made before the time was kept has none
@@ -202,8 +205,11 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
             for instance in chunk:
                 row = state_row(cell, corner, instance, vectors, vdd, abstol)
                 row.update(device_split(kit.subckt(cell.name), instance, vectors, vdd))
-                row["op_cpu_s"] = f"{spent / len(chunk):.6f}"
                 table[cell.name][corner.name].append(row)
+                spent_table[cell.name][corner.name].append({"state": row["state"],
+                                                            "op_cpu_s": f"{spent / len(chunk):.6f}"})
+    if timings is not None:
+        timings.update(spent_table)
     if manifests is not None:
         for cell, write in zip(cells, writes):
             keys = [write.key] + [result.key for (owner, chunk, job), result in zip(settles, results)
@@ -256,16 +262,28 @@ def confirm_keys(kit, cell, build, stage, recorded, write, recompute):
     _confirmed.add(done)
 
 
+def timing_path(folder, corner_name, cell):
+    return Path(folder) / corner_name / f"{cell.name}.timing.csv"
+
+
+def read_timings(path):
+    """{state: CPU seconds of its operating point}, empty where no timing file was kept."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    try:
+        with path.open(newline="") as handle:
+            return {row["state"]: float(row["op_cpu_s"]) for row in csv.DictReader(handle)}
+    except (KeyError, ValueError, TypeError) as problem:
+        raise StateError(f"timing file {path} cannot be read ({problem!r}): run gileak leak again") from None
+
+
 def manifest_path(folder, corner_name, cell):
     return Path(folder) / corner_name / f"{cell.name}.jobs.json"
 
 
 def write_manifest(record, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.replace(path)
+    return write_atomically(path, lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n"))
 
 
 def read_manifest(path, stage):
@@ -285,12 +303,13 @@ def read_manifest(path, stage):
 
 
 def write_csv(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    def write(temporary):
+        with open(temporary, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
+
+    return write_atomically(path, write)
 
 
 def read_csv(path):

@@ -1,8 +1,8 @@
 """Liberty writer: one library per cell and corner, and one per corner with every cell."""
 
-import os
 from pathlib import Path
 
+from .files import write_atomically
 from .kit import LIBERTY_UNITS, MODEL_MAX_TEMP, RETURNS, SUPPLIES, KitError, capacitive_scale, unit_scale
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
@@ -184,13 +184,7 @@ def library_text(header, corner, library, entries):
 
 
 def write_text(path, text):
-    """Writes through a temporary name, so that no reader ever sees half a library."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return path
+    return write_atomically(path, lambda temporary: temporary.write_text(text))
 
 
 def write_library(path, header, corner, library, entries):

@@ -14,6 +14,10 @@ class BuildBusy(Exception):
     pass
 
 
+class BuildFolderError(BuildBusy):
+    """The build folder cannot be made or locked; a BuildBusy, so that the command line reports it."""
+
+
 @contextmanager
 def build_lock(build, command=None):
     """Holds an exclusive lock on the build folder; a second holder is refused at once, by name.
@@ -21,9 +25,15 @@ def build_lock(build, command=None):
     The kernel drops a flock when its process ends, however it ends, so a crashed stage leaves no
     stale lock behind."""
     folder = Path(build)
-    folder.mkdir(parents=True, exist_ok=True)
     path = folder / LOCK_NAME
-    handle = open(path, "a+")
+    if folder.exists() and not folder.is_dir():
+        raise BuildFolderError(f"--build {folder} is a file, not a folder: give a folder")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = open(path, "a+")
+    except OSError as error:
+        raise BuildFolderError(f"build folder {folder} cannot be used ({error.strerror or error}): give a "
+                               f"writable folder with --build") from None
     try:
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

@@ -13,17 +13,27 @@ class PendingError(Exception):
 
 
 def read(path):
+    """The rows of the list, checked by check(); every reader of the list goes through here."""
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"pending list missing: {path}")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(path.read_bytes().splitlines(), 1):
+        try:
+            line = raw.decode("utf-8")
+        except UnicodeDecodeError as error:
+            raise PendingError(f"{path}:{number}: not UTF-8 text ({error.reason} at byte {error.start} of the "
+                               f"line)") from None
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2 or ":" not in parts[0]:
             raise PendingError(f"{path}:{number}: a row is a key and its reason: '{line}'")
         rows.append((parts[0], parts[1].strip()))
+    try:
+        check(rows)
+    except PendingError as error:
+        raise PendingError(f"{path}: {error}") from None
     return rows
 
 
@@ -57,7 +67,6 @@ def main(argv=None):
     path = argv[0] if argv else "signoff/pending"
     try:
         rows = read(path)
-        check(rows)
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1

@@ -6,15 +6,22 @@ import logging
 import multiprocessing
 import os
 import re
+import signal
 import string
 import sys
+import threading
 import time
 import zipfile
-from concurrent.futures import ProcessPoolExecutor
+import zlib
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures.process import BrokenProcessPool
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
+
+from .files import FileWriteError, write_atomically
 
 DECK_DIR = Path(__file__).parent / "decks"
 
@@ -36,6 +43,14 @@ _FAILED = re.compile(r"error|abort|interrupted|too small|singular|no convergence
 
 class SimulationError(Exception):
     pass
+
+
+class Interrupted(SimulationError):
+    """SIGINT or SIGTERM, or the caller's stop event, stopped the jobs; the message says what was ended."""
+
+    def __init__(self, message, signal_name=None):
+        super().__init__(message)
+        self.signal_name = signal_name
 
 
 def render(template, **values):
@@ -77,15 +92,25 @@ class Result:
 class Engine:
     def __init__(self, folder, spinit):
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise FileWriteError(self.folder, error.strerror or str(error)) from None
         os.chdir(self.folder)
         # the kit's init: hsa compatibility and no model check
-        (self.folder / ".spiceinit").write_text(spinit)
+        self._write(".spiceinit", spinit)
         logging.getLogger("InSpice").setLevel(logging.CRITICAL)
         from InSpice.Spice.NgSpice.Shared import NgSpiceShared
         self.ngspice = NgSpiceShared.new_instance()
         self.deck = None
         self.history = []
+
+    def _write(self, name, text):
+        path = self.folder / name
+        try:
+            path.write_text(text)
+        except OSError as error:
+            raise FileWriteError(path, error.strerror or str(error)) from None
 
     def _exec(self, command):
         from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
@@ -104,7 +129,7 @@ class Engine:
         if self.ngspice.plot_names and self.ngspice.last_plot != "const":
             self.ngspice.exec_command("destroy all")
             self.ngspice.exec_command("remcirc")
-        (self.folder / f"{name}.sp").write_text(text)
+        self._write(f"{name}.sp", text)
         from InSpice.Spice.NgSpice.Shared import NgSpiceCircuitError
         try:
             self.ngspice.load_circuit(text)
@@ -161,13 +186,14 @@ class Engine:
                 plots.append(vectors)
                 seconds.append(time.process_time() - start)
         log = "\n".join(self.history)
-        (self.folder / f"{job.name}.commands").write_text(log + "\n")
+        self._write(f"{job.name}.commands", log + "\n")
         return Result(job.name, plots, list(job.commands), log, abstols, seconds=seconds)
 
 
 # worker pool
 
 _engine = None
+_engine_error = None
 
 
 # ngspice sets its OpenMP thread count at the first analysis from num_threads, 2 when unset, and
@@ -181,13 +207,24 @@ def worker_init(kit):
 
 
 def _start_worker(indices, root, spinit):
-    global _engine
+    global _engine, _engine_error
+    # A terminal's Ctrl-C reaches the whole process group; the parent ends the workers itself, so
+    # a worker ignores it rather than print a traceback of its own.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     os.environ["OMP_NUM_THREADS"] = "1"
     index = indices.get()
-    _engine = Engine(Path(root) / f"worker{index}", spinit)
+
+    # A failed initializer only breaks the pool, and its error never reaches the parent, so a
+    # worker that cannot write its run folder hands the error to each job instead.
+    try:
+        _engine = Engine(Path(root) / f"worker{index}", spinit)
+    except FileWriteError as error:
+        _engine_error = error
 
 
 def _run(job):
+    if _engine is None:
+        raise _engine_error
     return _engine.job(job)
 
 
@@ -202,11 +239,12 @@ def worker_count():
     return int(requested)
 
 
-def run_jobs(jobs, kit, root="build/run", workers=None, cache=None):
+def run_jobs(jobs, kit, root="build/run", workers=None, cache=None, stop=None):
     """Runs each job in a worker of its own; results come back in the jobs' order.
 
     A job whose key is in the cache (by default build/cache beside the run folder) is served from
-    it; every job that runs is stored there once it has succeeded."""
+    it; every job that runs is stored there once it has succeeded. Setting the event `stop` ends the
+    workers and raises Interrupted, for callers that run this outside the main thread."""
     if not jobs:
         return []
     root = Path(root).resolve()
@@ -217,22 +255,100 @@ def run_jobs(jobs, kit, root="build/run", workers=None, cache=None):
     TALLY["cached"] += len(jobs) - len(pending)
     TALLY["run"] += len(pending)
     if pending:
-        workers = min(workers or worker_count(), len(pending))
-        context = multiprocessing.get_context("spawn")
-        indices = context.Queue()
-        for index in range(workers):
-            indices.put(index)
-        spinit = worker_init(kit)
-        with ProcessPoolExecutor(max_workers=workers, mp_context=context,
-                                 initializer=_start_worker,
-                                 initargs=(indices, str(root), spinit)) as pool:
-            for k, result in zip(pending, pool.map(_run, [jobs[k] for k in pending])):
-                result.key = keys[k]
-                store.save(result)
-                results[k] = result
+        with interruptible():
+            _run_pending(jobs, keys, pending, results, store, kit, root, workers, stop)
     for result, key in zip(results, keys):
         result.key = key
     return results
+
+
+# seconds between looks at a stop event
+STOP_POLL = 0.2
+
+# seconds a worker is given to end on SIGTERM before it is killed
+END_GRACE = 10
+
+
+def _run_pending(jobs, keys, pending, results, store, kit, root, workers, stop):
+    if stop is not None and stop.is_set():
+        raise Interrupted("stopped by its caller before its workers started")
+    workers = min(workers or worker_count(), len(pending))
+    context = multiprocessing.get_context("spawn")
+    indices = context.Queue()
+    for index in range(workers):
+        indices.put(index)
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start_worker,
+                               initargs=(indices, str(root), worker_init(kit)))
+    finished = False
+    try:
+        futures = {pool.submit(_run, jobs[k]): k for k in pending}
+        waiting = set(futures)
+        while waiting:
+            if stop is not None and stop.is_set():
+                raise Interrupted("stopped by its caller")
+            done, waiting = wait(waiting, timeout=STOP_POLL if stop is not None else None,
+                                 return_when=FIRST_COMPLETED)
+            for future in done:
+                k = futures[future]
+                result = future.result()
+                result.key = keys[k]
+                store.save(result)
+                results[k] = result
+        finished = True
+    except BrokenProcessPool:
+        lost = [jobs[k].name for k in pending if results[k] is None]
+        raise SimulationError(f"a worker process ended abruptly or failed to start, so {len(lost)} jobs, "
+                              f"running or waiting, did not finish: {', '.join(lost)}; see a worker's error "
+                              f"above, or the system log for a kill or the out-of-memory killer, and run "
+                              f"again") from None
+    except (KeyboardInterrupt, Interrupted) as error:
+        name = getattr(error, "signal_name", "SIGINT")
+        how = f"interrupted by {name}" if name else "stopped by its caller"
+        unfinished = sum(results[k] is None for k in pending)
+        raise Interrupted(f"{how}: {unfinished} of {len(jobs)} jobs stopped and their workers ended", name) from None
+    finally:
+        if finished:
+            pool.shutdown()
+        else:
+            end_workers(pool)
+
+
+def end_workers(pool):
+    """Cancels the jobs not started and ends the pool's worker processes, busy or not."""
+    # Python 3.14 has ProcessPoolExecutor.terminate_workers for this; before it, the processes are
+    # only reachable through the private _processes.
+    processes = list((pool._processes or {}).values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for process in processes:
+        if process.is_alive():
+            process.terminate()
+    deadline = time.monotonic() + END_GRACE
+    for process in processes:
+        process.join(max(0.0, deadline - time.monotonic()))
+        if process.is_alive():
+            process.kill()
+            process.join()
+
+
+@contextmanager
+def interruptible():
+    """Raises Interrupted in the main thread on SIGTERM while inside, as Python raises KeyboardInterrupt
+    on SIGINT, so that the workers are ended either way; elsewhere it changes nothing.
+
+    SIGTERM's default ends the process at once and leaves the workers behind, blocked on a pipe."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    def stop(number, frame):
+        raise Interrupted("interrupted by SIGTERM", "SIGTERM")
+
+    previous = signal.signal(signal.SIGTERM, stop)
+    try:
+        yield
+    finally:
+        # None stands for a handler that was not set from Python
+        signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
 
 
 # result cache
@@ -339,19 +455,33 @@ class Cache:
                     plots.append({name: numpy.array(data[f"plot{number}/{name}"]) for name in names})
             return Result(meta["name"], plots, meta["commands"], meta["log"], meta["abstols"], key=key, cached=True,
                           seconds=meta.get("seconds", []))
-        except (OSError, ValueError, KeyError, TypeError, zipfile.BadZipFile, EOFError) as error:
-            print(f"cache: entry {path} cannot be read ({error}), so its job runs again", file=sys.stderr)
-            path.unlink(missing_ok=True)
+        except (OSError, ValueError, KeyError, TypeError, zipfile.BadZipFile, EOFError, zlib.error) as error:
+            try:
+                path.unlink(missing_ok=True)
+                removed = "removed"
+            except OSError as problem:
+                removed = f"not removed ({problem.strerror or problem})"
+            print(f"cache: entry {path} cannot be read ({error}), {removed}, so its job runs again",
+                  file=sys.stderr)
             return None
 
     def save(self, result):
+        """Stores a result; a failed write is only a warning, since the result itself is good."""
         path = self.path(result.key)
-        path.parent.mkdir(parents=True, exist_ok=True)
         meta = {"key": result.key, "name": result.name, "commands": result.commands, "log": result.log,
                 "abstols": result.abstols, "seconds": result.seconds,
                 "plots": [list(plot) for plot in result.plots]}
         arrays = {f"plot{number}/{name}": values for number, plot in enumerate(result.plots)
                   for name, values in plot.items()}
-        temporary = path.with_name(f".{path.name}.{os.getpid()}.npz")
-        numpy.savez_compressed(temporary, meta=numpy.array(json.dumps(meta)), **arrays)
-        temporary.replace(path)
+
+        def write(temporary):
+            with open(temporary, "wb") as handle:
+                numpy.savez_compressed(handle, meta=numpy.array(json.dumps(meta)), **arrays)
+
+        try:
+            write_atomically(path, write)
+        except FileWriteError as error:
+            print(f"cache: entry {path} not saved ({error.reason}), so its job will run again next time",
+                  file=sys.stderr)
+            return False
+        return True

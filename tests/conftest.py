@@ -21,9 +21,12 @@ def dlxtn():
 
 @pytest.fixture
 def unconfirmed(monkeypatch):
-    """Stand-in tables are written by the tests, not measured, so no job record confirms them."""
-    from gileak import cap, leak
+    """Stand-in tables and committed fit records are written by the tests, not measured, so no job record
+    confirms them."""
+    from gileak import cap, estimate, leak
     confirmed = []
     monkeypatch.setattr(leak, "confirm", lambda kit, cell, build, corner: confirmed.append(("leak", cell.name)))
     monkeypatch.setattr(cap, "confirm", lambda kit, cell, build, corner: confirmed.append(("cap", cell.name)))
+    monkeypatch.setattr(estimate, "confirm", lambda kit, models, build, cell_dir=None: confirmed.extend(
+        ("fit", flavour) for flavour in models))
     return confirmed

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from gileak import cap, cells, leak, spice
+from gileak.files import FileWriteError
 
 pytestmark = pytest.mark.sim
 
@@ -79,6 +80,12 @@ def test_failed_run_leaves_no_entry(tmp_path, kit):
     with pytest.raises(spice.SimulationError):
         run(tmp_path, kit, [job])
     assert entries(tmp_path) == []
+
+
+def test_unwritable_run_folder_is_named(tmp_path, kit):
+    (tmp_path / "run").write_text("a file where the run folder belongs\n")
+    with pytest.raises(FileWriteError, match=f"cannot write {tmp_path / 'run' / 'worker0'}: Not a directory"):
+        run(tmp_path, kit, [diode_job(tmp_path, ["op"])])
 
 
 @pytest.mark.parametrize("garble", ["truncate", "text", "other key"])

@@ -1,6 +1,6 @@
 import pytest
 
-from gileak import cells, compare
+from gileak import cells, compare, pending
 from gileak.cells import Expression
 from standin import tables
 
@@ -182,8 +182,17 @@ def test_missed_cell_of_an_earlier_run_must_stay_listed(tmp_path, kit, dfrtp, dl
     tables(build, kit, dlxtn, 0.1)
     described = [dfrtp.name, dlxtn.name]
     compare.run(kit, [dfrtp, dlxtn], build, described, pending_list(tmp_path, dfrtp.name))
-    with pytest.raises(compare.CompareError, match="not in .*dfrtp_1"):
+    before = {path.name: path.read_bytes() for path in (build / "compare").iterdir()}
+    with pytest.raises(compare.CompareError, match="not in .*nothing was written: .*dfrtp_1"):
         compare.run(kit, [dlxtn], build, described, pending_list(tmp_path))
+    assert {path.name: path.read_bytes() for path in (build / "compare").iterdir()} == before
+
+
+def test_a_garbled_pending_list_fails_before_any_table_is_read(tmp_path, kit, dlxtn):
+    listed = tmp_path / "pending"
+    listed.write_bytes(b"own:a  one\nown:a  two\n")
+    with pytest.raises(pending.PendingError, match="stands twice"):
+        compare.run(kit, [dlxtn], tmp_path / "build", [dlxtn.name], listed)
 
 
 def test_per_value_medians_in_the_table(tmp_path, kit, dlxtn):

@@ -207,13 +207,59 @@ def test_a_geometry_the_fit_left_out_is_named(models):
     geometry_passed = dict(geometry.passed)
     try:
         geometry.passed[125.0] = False
-        assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 125.0) == ["pfet_01v8_hvt W 0.42 um, L 0.15 um"]
+        assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 125.0) == [
+            "pfet_01v8_hvt W 0.42 um, L 0.15 um misses the fit's gate at 125 C (own:fit row)"]
         assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 150.0) == []
-        # no verdict at a temperature is no pass
-        assert estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 100.0) == ["pfet_01v8_hvt W 0.42 um, L 0.15 um"]
+        # no verdict at a temperature is no pass, and is named as such
+        reasons = estimate.unfit(models, [_pfet("P", "A", "B", "VPWR")], 100.0)
+        assert len(reasons) == 1 and "has no fit verdict at 100 C" in reasons[0]
+        assert "run gileak sweep and gileak fit" in reasons[0] and "misses" not in reasons[0]
     finally:
         geometry.passed.clear()
         geometry.passed.update(geometry_passed)
+
+
+def test_a_geometry_or_flavour_without_a_record_names_the_cell_and_the_way_on(models):
+    known = _pfet("P", "A", "B", "VPWR")
+    unknown = estimate.Device("Q", "pfet_01v8_hvt", "A", "B", "VPWR", "VPB", 0.54, 0.15)
+    lvt = estimate.Device("R", "nfet_01v8_lvt", "A", "B", "VGND", "VNB", 0.42, 0.15)
+    assert estimate.not_estimable(models, [known]) == []
+    reasons = estimate.not_estimable(models, [known, unknown, lvt, unknown])
+    assert len(reasons) == 2
+    assert "no geometry W 0.54 um, L 0.15 um" in reasons[0] and "--cells" in reasons[0]
+    assert reasons[1] == "no fit record of nfet_01v8_lvt (run gileak fit --flavour nfet_01v8_lvt)"
+
+
+def test_a_record_of_another_flavour_is_refused(kit, tmp_path):
+    (tmp_path / "pfet_01v8_hvt.json").write_text((FITS / "nfet_01v8.json").read_text())
+    with pytest.raises(estimate.EstimateError, match=r"is of 'nfet_01v8' \('sky130_fd_pr__nfet_01v8'\), not of "
+                                                     r"pfet_01v8_hvt"):
+        estimate.read_model(kit, "pfet_01v8_hvt", tmp_path)
+    record = json.loads((FITS / "pfet_01v8_hvt.json").read_text())
+    record["model"] = "sky130_fd_pr__nfet_01v8"
+    (tmp_path / "pfet_01v8_hvt.json").write_text(json.dumps(record))
+    with pytest.raises(estimate.EstimateError, match="not of pfet_01v8_hvt"):
+        estimate.read_model(kit, "pfet_01v8_hvt", tmp_path)
+
+
+def test_a_fit_of_another_device_table_is_stale(kit, models, monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    from gileak.devices import DeviceError, sweep
+    keys = {flavour: model.job_key for flavour, model in models.items()}
+    assert all(keys.values())
+    monkeypatch.setattr(sweep, "confirm", lambda kit, flavour, build, cell_dir: SimpleNamespace(job_key=keys[flavour]))
+    estimate.confirm(kit, models, tmp_path)
+    keys["pfet_01v8_hvt"] = "0" * 64
+    with pytest.raises(estimate.EstimateError, match="another device table of pfet_01v8_hvt than the present one: "
+                                                     "run gileak fit --flavour pfet_01v8_hvt again"):
+        estimate.confirm(kit, models, tmp_path)
+
+    def stale(kit, flavour, build, cell_dir):
+        raise DeviceError(f"the device table of {flavour} is stale")
+
+    monkeypatch.setattr(sweep, "confirm", stale)
+    with pytest.raises(estimate.EstimateError, match="cannot be confirmed: the device table of nfet_01v8 is stale"):
+        estimate.confirm(kit, models, tmp_path)
 
 
 def test_a_garbled_netlist_device_fails():

@@ -341,7 +341,7 @@ def test_a_verdict_just_inside_its_bound_needs_no_row():
 
 def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys):
     from gileak import cli
-    monkeypatch.setattr(fit, "run", lambda kit, flavours, build: {"nfet_01v8": _outcome("nfet_01v8")})
+    monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": _outcome("nfet_01v8")})
     monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
     garbled = tmp_path / "pending"
     garbled.write_text("no-colon-here\n")
@@ -356,6 +356,60 @@ def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys
     listed.write_text("own:fit:nfet_01v8:W1_L1  old\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 1
     assert "own:fit:nfet_01v8:W1_L1 stands in the pending list but nothing under it misses" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, says", [(b"own:a  one\nown:a  two\n", "own:a stands twice"),
+                                        (b"own:a  caf\xe9\n", "pending:1: not UTF-8 text")],
+                         ids=["repeated", "not utf-8"])
+def test_the_pending_list_is_read_before_any_fit(tmp_path, monkeypatch, capsys, text, says):
+    from gileak import cli
+    called = []
+    monkeypatch.setattr(fit, "run", lambda *args, **kwargs: called.append(args) or {})
+    listed = tmp_path / "pending"
+    listed.write_bytes(text)
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 1
+    assert says in capsys.readouterr().err
+    assert called == []
+
+
+def test_a_disagreeing_pending_list_leaves_the_outputs_unwritten(tmp_path, monkeypatch, capsys):
+    from gileak import cli
+    written = tmp_path / "fit" / "nfet_01v8.json"
+    outcome = _outcome("nfet_01v8", (0.42, 0.15, 150.0, 1.5))
+    outcome.outputs = [lambda: written.parent.mkdir(parents=True, exist_ok=True) or written.write_text("{}")
+                       or written]
+    monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": outcome})
+    monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
+    listed = tmp_path / "pending"
+    listed.write_text("own:cell:x  y\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 1
+    assert "nothing was written" in capsys.readouterr().err
+    assert not written.exists() and not (tmp_path / "report" / "fit_summary.rst").exists()
+    listed.write_text("own:fit:nfet_01v8:W0.42_L0.15  misses\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 0
+    assert written.read_text() == "{}"
+
+
+def test_a_partial_fit_keeps_the_other_flavours_in_the_summary(tmp_path, monkeypatch):
+    from gileak import cli
+    monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": _outcome("nfet_01v8")})
+    summarised = []
+    monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: summarised.append(flavours) or "s\n")
+    (tmp_path / "fit").mkdir()
+    (tmp_path / "fit" / "pfet_01v8_hvt.json").write_text("{}")
+    listed = tmp_path / "pending"
+    listed.write_text("own:cell:x  y\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed), "--flavour", "nfet_01v8"]) == 0
+    assert summarised == [["nfet_01v8", "pfet_01v8_hvt"]]
+
+
+@pytest.mark.parametrize("stage", ["sweep", "fit"])
+@pytest.mark.parametrize("option", [["--cell", "dfrtp_1"], ["--corner", "tt_025C_1v80"]])
+def test_the_device_stages_refuse_a_cell_or_corner(stage, option, tmp_path):
+    from gileak import cli
+    with pytest.raises(SystemExit) as stop:
+        cli.main([stage, "--build", str(tmp_path), *option])
+    assert stop.value.code == 2
 
 
 def test_the_summary_of_a_missing_record_fails(tmp_path):

@@ -21,9 +21,8 @@ def test_unbuilt_gate_may_stand(tmp_path):
 
 
 def test_unmet_gate_fails(tmp_path):
-    rows = pending.read(_write(tmp_path, "own:gate:kit-median   31 % against the 25 % bound\n"))
     with pytest.raises(pending.PendingError, match="never stands"):
-        pending.check(rows)
+        pending.read(_write(tmp_path, "own:gate:kit-median   31 % against the 25 % bound\n"))
 
 
 def test_left_out_cell_may_stand(tmp_path):
@@ -31,10 +30,16 @@ def test_left_out_cell_may_stand(tmp_path):
     pending.check(rows)
 
 
-def test_repeated_key_fails(tmp_path):
-    rows = pending.read(_write(tmp_path, "own:a   one\nown:a   two\n"))
-    with pytest.raises(pending.PendingError, match="twice"):
-        pending.check(rows)
+def test_repeated_key_fails_in_every_reader(tmp_path):
+    with pytest.raises(pending.PendingError, match="own:a stands twice"):
+        pending.read(_write(tmp_path, "own:a   one\nown:a   two\n"))
+
+
+def test_a_byte_that_is_not_utf8_names_its_line(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"own:a   one\nown:b   caf\xe9\n")
+    with pytest.raises(pending.PendingError, match=r"pending:2: not UTF-8 text"):
+        pending.read(path)
 
 
 @pytest.mark.parametrize("text", ["own:part:sweep\n", "no-colon   reason\n"])

@@ -257,3 +257,37 @@ def test_cell_described_in_a_folder_of_its_own(tmp_path, kit, capsys):
     assert gileak(build, "compare", "--cells", str(folder)) == 0
     assert gileak(build, "lib", "--cells", str(folder), "--corner", CORNER) == 0
     assert library_cells(build / "lib" / f"{CORNER}.lib") == [cell.name]
+
+
+# the leak table holds figures only; the CPU time of each operating point is kept beside it
+
+def test_a_rerun_that_moves_no_figure_leaves_the_leak_table_as_it_was(tmp_path, kit, dfrtp, monkeypatch):
+    from gileak import leak
+    rows = [{"state": "a", "power_total_W": "1e-12"}, {"state": "b", "power_total_W": "2e-12"}]
+    spent = iter([0.011, 0.012, 0.027, 0.031])
+
+    def measure(kit, chosen, corners, run_root, manifests, timings):
+        manifests[dfrtp.name] = leak.manifest("leak", corners, ["0" * 64])
+        timings[dfrtp.name] = {CORNER: [{"state": row["state"], "op_cpu_s": f"{next(spent):.6f}"} for row in rows]}
+        return {dfrtp.name: {CORNER: [dict(row) for row in rows]}}
+
+    monkeypatch.setattr(leak, "measure", measure)
+    build = tmp_path / "build"
+    table = build / "leak" / CORNER / f"{dfrtp.name}.csv"
+    timing = leak.timing_path(build / "leak", CORNER, dfrtp)
+    assert gileak(build, "leak", "--cell", "dfrtp_1", "--corner", CORNER) == 0
+    first = table.read_bytes()
+    assert b"op_cpu_s" not in first
+    assert leak.read_timings(timing) == {"a": 0.011, "b": 0.012}
+    assert gileak(build, "leak", "--cell", "dfrtp_1", "--corner", CORNER) == 0
+    assert table.read_bytes() == first
+    assert leak.read_timings(timing) == {"a": 0.027, "b": 0.031}
+
+
+def test_a_missing_timing_file_is_not_timed_and_a_garbled_one_fails(tmp_path):
+    from gileak import leak
+    assert leak.read_timings(tmp_path / "none.timing.csv") == {}
+    garbled = tmp_path / "cell.timing.csv"
+    garbled.write_text("state,op_cpu_s\na,fast\n")
+    with pytest.raises(leak.StateError, match="timing file .* cannot be read"):
+        leak.read_timings(garbled)

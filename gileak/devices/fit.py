@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +9,8 @@ from pathlib import Path
 import lmfit
 import numpy
 
-from .. import pending
+from .. import cells, pending
+from ..files import write_atomically
 from ..report import rst_table
 from . import FLAVOURS, DeviceError, gidl, sweep, thesis
 from .table import FIT, VALIDATION
@@ -25,7 +25,8 @@ OFF_REGION = (-0.4, 0.0)
 # The fit takes the validated range on a 0.05 V grid, every fifth point of the table's 0.01 V sweep.
 # The joining addition takes the place of the Ilimit term, so no gate voltage above threshold is needed;
 # with Vgs 0.8 and 1.0 V as well, strong inversion, which the thesis does not model, pulled the off
-# region of pfet_01v8_hvt W 0.42 um, L 0.15 um past its gate at 125 C (doc/method.rst, State of the fit).
+# region of pfet_01v8_hvt W 0.42 um, L 0.15 um past its gate at 125 C (doc/method.rst, The fit and its
+# gate, Points).
 FIT_GATE_STEP = 0.05
 ABOVE_THRESHOLD = ()
 FLOOR = 1e-16                   # A, smallest id the fit takes, where its log still means anything
@@ -37,7 +38,8 @@ ABSOLUTE_BOUND = 0.56e-12       # A
 # The residual of a conducting point is its ln error. That of an off point is its error over
 # max(id, ABSOLUTE_BOUND / RELATIVE_BOUND), the gate's own measure divided by 20, times OFF_WEIGHT, so
 # that the off region, which the gate judges point by point, leads, and currents under the gate's
-# floor count in proportion to the floor.
+# floor count in proportion to the floor. Weights of 3, 10, 30 and 100 were tried in probes that printed
+# the corner errors (doc/method.rst, What was not tuned on the corners).
 OFF_WEIGHT = 10.0
 
 # Each trust-region step of up to 22 free parameters costs 23 evaluations with its finite-difference
@@ -159,6 +161,8 @@ def parameters(form, device, polarity, start=None, held=()):
 
     start, a dict of model values (as model_values gives), replaces the starting values, each clipped
     to its bounds. The parameters named in held keep their start values and do not vary."""
+    # The bounds came with each parameter and no probe that chose them is recorded. Which of them the
+    # fits reach is in doc/method.rst (Bounds).
     p = lmfit.Parameters()
     p.add("vfb", -0.5 if polarity > 0 else -0.25, min=-3, max=2)
     p.add("threshold_tc", -0.3, min=-2, max=1)
@@ -526,16 +530,6 @@ def predict(data, fits):
 
 # outputs
 
-def _replace(path, write):
-    """Writes through a temporary name and a rename."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.stem}.{os.getpid()}.tmp{path.suffix}")
-    write(temporary)
-    os.replace(temporary, path)
-    return path
-
-
 @dataclass
 class Part:
     """Validation points of one quantity, flattened, with the region each lies in."""
@@ -604,7 +598,7 @@ def write_csv(data, parts, path):
                     f"{part.quantity},{part.measured[k]:.6e},{part.fitted[k]:.6e},{error[k]:.6e},"
                     f"{part.bound[k]:.6e},{result[k]}\n" for k in range(part.measured.size))
 
-    return _replace(path, write)
+    return write_atomically(path, write)
 
 
 def statistics(data, parts):
@@ -670,7 +664,7 @@ def figure(data, parts, path):
         figure_.savefig(temporary, dpi=100)
 
     try:
-        return _replace(path, write)
+        return write_atomically(path, write)
     finally:
         pyplot.close(figure_)
 
@@ -739,15 +733,18 @@ class Outcome:
     verdicts: list
     paths: list = field(default_factory=list)
     largest: Count = None
+    outputs: list = field(default_factory=list)     # callables that write the outputs, for write()
 
     @property
     def misses(self):
         return [verdict for verdict in self.verdicts if not verdict.passed]
 
 
-def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
+def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS,
+            cell_dir=cells.CELL_DIR):
+    """Fits, validates and gates one flavour; the Outcome's outputs are written by write()."""
     build = Path(build)
-    data = sweep.confirm(kit, flavour, build)
+    data = sweep.confirm(kit, flavour, build, cell_dir)
     cards = gidl.read(kit, flavour)
     flavour_devices = devices(cards, data)
     compared = flavour_devices[compared_geometry(data)]
@@ -783,29 +780,37 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
                   "passed": v.passed, "worst_over_bound": v.ratio, "point": v.describe()} for v in verdicts],
         "validation": rows,
     }
-    paths = [_replace(build / "fit" / f"{flavour}.json",
-                      lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n")),
-             write_csv(data, parts, build / "fit" / f"{flavour}_validation.csv"),
-             figure(data, parts, build / "report" / f"fit_errors_{flavour}.png"),
-             _replace(build / "report" / f"fit_{flavour}.rst",
-                      lambda temporary: temporary.write_text(rst(data, choice.form, rows)))]
+    outputs = [
+        lambda: write_atomically(build / "fit" / f"{flavour}.json",
+                         lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n")),
+        lambda: write_csv(data, parts, build / "fit" / f"{flavour}_validation.csv"),
+        lambda: figure(data, parts, build / "report" / f"fit_errors_{flavour}.png"),
+        lambda: write_atomically(build / "report" / f"fit_{flavour}.rst",
+                         lambda temporary: temporary.write_text(rst(data, choice.form, rows)))]
 
-    outcome = Outcome(flavour, choice.form, count, time.process_time() - cpu, verdicts, paths, largest)
+    outcome = Outcome(flavour, choice.form, count, time.process_time() - cpu, verdicts, [], largest, outputs)
     print(f"fit: {flavour} done, {count} fits, {outcome.cpu:.1f} CPU-s, {time.monotonic() - start:.1f} s, form "
           f"{choice.form}, {len(outcome.misses)} of {len(verdicts)} verdicts missed, largest count "
-          f"{largest.describe()}, {paths[0]}", flush=True)
+          f"{largest.describe()}", flush=True)
     return outcome
 
 
-def run(kit, flavours=FLAVOURS, build="build", evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
-    """Fits, validates and gates each flavour, and returns {flavour: Outcome}.
+def write(outcome):
+    """Writes one flavour's record, validation table, histogram and report, and returns their paths."""
+    outcome.paths = [output() for output in outcome.outputs]
+    return outcome.paths
+
+
+def run(kit, flavours=FLAVOURS, build="build", evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS,
+        cell_dir=cells.CELL_DIR):
+    """Fits, validates and gates each flavour, and returns {flavour: Outcome}; nothing is written yet.
 
     A miss does not stop the stage: each Outcome lists its misses for the caller to hold against the
-    pending list."""
+    pending list before write()."""
     flavours = list(dict.fromkeys(flavours))
     if not flavours:
         raise DeviceError("no device flavour named")
-    return {flavour: fit_one(kit, flavour, build, evaluations, gidl_evaluations) for flavour in flavours}
+    return {flavour: fit_one(kit, flavour, build, evaluations, gidl_evaluations, cell_dir) for flavour in flavours}
 
 
 # pending list

@@ -1,10 +1,10 @@
 """Id-Vgs figure and summary table of each swept flavour."""
 
-import os
 from pathlib import Path
 
 import numpy
 
+from ..files import write_atomically
 from ..kit import MODEL_MAX_TEMP
 from ..report import rst_table
 from . import summary
@@ -67,13 +67,10 @@ def figure(table, path):
     figure_.suptitle(f"{table.model}, W {table.w_um[k]:g} um, L {table.l_um[k]:g} um ({drawn}), "
                      f"channel current solid, GIDL dashed")
     figure_.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.stem}.{os.getpid()}.tmp.png")
-    figure_.savefig(temporary, dpi=110)
-    pyplot.close(figure_)
-    os.replace(temporary, path)
-    return path
+    try:
+        return write_atomically(path, lambda temporary: figure_.savefig(temporary, dpi=110))
+    finally:
+        pyplot.close(figure_)
 
 
 def rst(table):
@@ -98,8 +95,5 @@ def write(build, flavours):
         written.append(figure(table, folder / f"devices_{flavour}.png"))
         text = rst(table)
         path = folder / f"devices_{flavour}.rst"
-        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-        temporary.write_text(text)
-        os.replace(temporary, path)
-        written.append(path)
+        written.append(write_atomically(path, lambda temporary: temporary.write_text(text)))
     return written

@@ -2,11 +2,11 @@
 
 import csv
 import math
-import os
 from pathlib import Path
 
 import numpy
 
+from ..files import write_atomically
 from . import DeviceError
 from .table import VALIDATION
 
@@ -108,13 +108,12 @@ def rows(table):
 
 
 def write_csv(table, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     found = rows(table)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    with temporary.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerows(found)
-    os.replace(temporary, path)
-    return path
+
+    def write(temporary):
+        with open(temporary, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+            writer.writeheader()
+            writer.writerows(found)
+
+    return write_atomically(path, write)

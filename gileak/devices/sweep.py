@@ -1,7 +1,8 @@
 """Sweeps of each flavour's transistors over bias, geometry and temperature through libngspice."""
 
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -186,7 +187,7 @@ def assemble(flavour, geometries, axes, plots, places, ngspice, gmin, abstol):
         currents=currents, slice=slices, ngspice=ngspice, gmin=gmin, abstol=abstol)
 
 
-def _one(kit, flavour, geometries, axes, build, run_root, ngspice, gmin, abstol):
+def _one(kit, flavour, geometries, axes, build, run_root, ngspice, gmin, abstol, stop):
     sweep_job, places = job(kit, flavour, geometries, axes, gmin, abstol)
     drawn = sum(g.cell for g in geometries)
     print(f"devices: {flavour.name} started, {len(geometries)} geometries ({drawn} drawn in the cells), "
@@ -194,7 +195,7 @@ def _one(kit, flavour, geometries, axes, build, run_root, ngspice, gmin, abstol)
     start = time.monotonic()
     jobs = [sweep_job]
     results = spice.run_jobs(jobs, kit, Path(run_root) / "devices" / flavour.name, workers=1,
-                             cache=Path(build) / "cache")
+                             cache=Path(build) / "cache", stop=stop)
     table = assemble(flavour, geometries, axes, results[0].plots, places, ngspice, gmin, abstol)
     table.job_key = results[0].key
     folder = Path(build) / "devices"
@@ -226,11 +227,27 @@ def run(kit, flavours=FLAVOURS, build="build", run_root="build/run", axes=None, 
             plans[name] = geometry.plan(kit, records[name], cell_dir)
     ngspice = spice.ngspice_version()
 
+    # A failed flavour leaves the others to finish, since each is one long job whose table and cache
+    # entry are still of use; an interrupt stops them all and starts no other.
     workers = min(workers or spice.worker_count(), len(flavours))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(_one, kit, records[name], plans[name], axes, build, run_root, ngspice,
-                                     gmin, abstol) for name in flavours}
-        return {name: future.result() for name, future in futures.items()}
+    stop = threading.Event()
+    pool = ThreadPoolExecutor(max_workers=workers)
+    futures = {}
+    try:
+        with spice.interruptible():
+            for name in flavours:
+                futures[name] = pool.submit(_one, kit, records[name], plans[name], axes, build, run_root,
+                                            ngspice, gmin, abstol, stop)
+            wait(futures.values())
+    except (KeyboardInterrupt, spice.Interrupted) as error:
+        stop.set()
+        with spice.interruptible():
+            pool.shutdown(cancel_futures=True)
+        name = getattr(error, "signal_name", "SIGINT")
+        raise spice.Interrupted(f"interrupted by {name}: the running sweeps stopped and their workers ended, "
+                                f"no other flavour started", name) from None
+    pool.shutdown()
+    return {name: future.result() for name, future in futures.items()}
 
 
 def confirm(kit, flavour, build, cell_dir=cells.CELL_DIR):

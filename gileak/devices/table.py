@@ -1,12 +1,13 @@
 """The device table of one flavour: currents over geometry, temperature and bias, in an npz file."""
 
-import os
 import zipfile
+import zlib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy
 
+from ..files import write_atomically
 from . import DeviceError
 
 FORMAT = 1
@@ -125,8 +126,6 @@ def trim(table, geometries, vsb, vds, gate_step, off_step, quantities):
 
 def write(table, path, note=None):
     """Writes through a temporary name and a rename, so a reader never sees half a table."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     arrays = {name: getattr(table, name) for name in _ARRAYS if name != "quantities"}
     if note is not None:
         arrays["note"] = numpy.array(note)
@@ -138,11 +137,12 @@ def write(table, path, note=None):
     arrays["polarity"] = numpy.array(table.polarity)
     arrays["gmin"] = numpy.array(table.gmin)
     arrays["abstol"] = numpy.array(table.abstol)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    with temporary.open("wb") as handle:
-        numpy.savez_compressed(handle, **arrays)
-    os.replace(temporary, path)
-    return path
+
+    def save(temporary):
+        with open(temporary, "wb") as handle:
+            numpy.savez_compressed(handle, **arrays)
+
+    return write_atomically(path, save)
 
 
 def read(path, temperature_set=None):
@@ -156,8 +156,9 @@ def read(path, temperature_set=None):
             if missing:
                 raise DeviceError(f"device table {path}: no {', '.join(missing)}")
             values = {name: data[name] for name in (*_ARRAYS, *_TEXTS, *_NUMBERS)}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise DeviceError(f"device table {path} cannot be read: {error}") from None
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+        raise DeviceError(f"device table {path} cannot be read ({error}): run gileak sweep again "
+                          f"for its flavour") from None
 
     if int(values["format"]) != FORMAT:
         raise DeviceError(f"device table {path}: format {values['format']}, expected {FORMAT}")

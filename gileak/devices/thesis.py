@@ -361,9 +361,9 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
 
     additions names options outside the thesis (see ADDITIONS). slope_body takes the body terms of
     eq. 2.5 from slope_gamma and slope_nonuniform instead of the threshold's gamma and Gamma.
-    nominal_potentials holds phiF and Vbi at NOMINAL, as the kit's BSIM4 cards do, while Vt, the
-    flat-band voltage and the mobility still follow the temperature. joining replaces the Ilimit term
-    of eq. 2.40 by joined_current. drain_slope multiplies eta by 1 + slope_drain Vds, dibl_square
+    nominal_potentials holds phiF and Vbi at NOMINAL (298.15 K) while Vt, the flat-band voltage and the
+    mobility still follow the temperature; the kit's BSIM4 cards hold theirs at their own tnom of 30 C.
+    joining replaces the Ilimit term of eq. 2.40 by joined_current. drain_slope multiplies eta by 1 + slope_drain Vds, dibl_square
     lowers VTs by dibl_square Vds^2, and output multiplies the current by output_factor.
     threshold_body_tc adds threshold_tc_body Vsb to the threshold temperature coefficient (BSIM4's kt2),
     and threshold_curvature adds threshold_tc_square (T / NOMINAL - 1)^2 to the flat-band voltage.
