@@ -182,7 +182,7 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - The point-by-point gate covers the off region (Vgs -0.4 to 0 V); the conducting region is
        reported and judged through the estimator's state gate.
      - ``tests/test_fit.py::test_a_point_just_outside_the_off_region_is_not_judged``. Our own fit
-       (``doc/method.rst``, State of the fit) confirms the finding: with eleven additions and the off
+       (``doc/method.rst``, State of the fit) confirms the finding: with its additions and the off
        region leading the residual, the cells' nfet_01v8 geometry (W 0.42 um, L 0.15 um) meets the
        off-region gate at every corner (worst 0.69 times the bound at 150 C in the run at 34f8088)
        while its conducting region is off by up to 3.33 times the bound (16.7 %) at 25 C and 3.15

@@ -279,7 +279,7 @@ Additions the kit's devices need
 --------------------------------
 
 The recomputed forms alone do not follow the kit's devices, whose cards are BSIM4 version 4.5.
-Each form is fitted with eleven additions, each written in ``gileak/devices/thesis.py`` with a test
+Each form is fitted with twelve additions, each written in ``gileak/devices/thesis.py`` with a test
 against its written-out formula (``tests/test_thesis.py``), and each the project's, not the thesis's:
 
 =====================  ==================================================================  ==========================
@@ -296,7 +296,23 @@ threshold_body_tc      threshold_tc + threshold_tc_body Vsb                     
 drain_saturation       F^2 x (2 - x), x = Abulk Vdseff / 2Vt, output over Vds - Vdseff      Vdseff, delta
 degradation            joined current over 1 + theta1 Vov + theta2 Vov^2                   ua, ub, vsat
 threshold_curvature    VFB plus a (T / Tnom - 1)^2 term                                    ua1, ub1 through Vth
+body_coupling          eta plus Cb Vsb sqrt(1 + Vsb / 2 phiF) (1 + d2 Vsb)^2                cdscb, dvt2 through Theta0
 =====================  ==================================================================  ==========================
+
+body_coupling is BSIM4's cdscb term of the slope factor, Cb Vsb Theta0 / Coxe, with Theta0's growth
+with Vsb written as sqrt(1 + Vsb / 2 phiF) (1 + d2 Vsb)^2, the depletion depth's root and dvt2; it
+is added to eta after the drain slope, and Cb and d2 are fitted per geometry. BSIM4 multiplies cdscb
+by Vbseff, which is -Vsb for both types, so the term raises n with Vsb only where cdscb is negative,
+as in every bin of nfet_01v8_lvt (-1.148e-4), and only there does the flavour fit Cb and d2.
+nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 set cdscb = 0, and pfet_01v8 sets +7.8e-4, which
+lowers n with Vsb as the body terms of the slope already do; their two parameters stay at zero.
+With the term fitted for pfet_01v8 as well, its fits on the trimmed sample table stopped converging
+in a pattern that moved with a change of one part in a million (the coupling and capacitive forms
+on the committed table, the classical form on the moved one), so the choice of form moved too. A probe of BSIM4's n from the binned card of nfet_01v8_lvt (W 1 um, L 0.15 um,
+Vds 0.8 V, with the cdsc, cdscd and nfactor terms as well) gave 1.5313 at Vsb 0 and 1.5103 at 1.8 V,
+where ngspice's swing gave 1.5314 and 1.5112. The form of the term and its bounds (Cb from -0.2 to
+0.5 V^-1, d2 from -0.5 to 0.5 V^-1) were written from the cards' equations before any fit ran; the
+stage runs that tried it printed the corner verdicts of each flavour.
 
 BSIM4 moves the mobility with ua1, ub1 and uc1 through a field that holds Vth, which itself moves
 with temperature, so the current's temperature law is not a pure power times an exponential of a
@@ -317,6 +333,59 @@ Vt)) of eq. 2.41, which at 175 C puts the current too high at Vds 0.1 and 0.2 V 
 Vov of the degradation addition is 2 eta Vt ln(1 + exp(u / 2)), u = (Vgs - VTs) / (eta Vt): 0 below
 threshold and Vgs - VTs above it, so that addition acts in the conducting region alone. Abulk,
 the smoothing voltage d, theta1 and theta2 are fitted per geometry.
+
+What the thesis form lacks
+--------------------------
+
+Two named flavours missed the gate at the corners, and the nfet_01v8 fit carried a bias at its off
+current. A probe re-implemented BSIM4 version 4.5's channel current from ngspice's b4v5temp.c and
+b4v5ld.c, took the binned card values from ngspice's own ``showmod`` output, and matched ngspice's
+``id`` within 0.1 % for pfet_01v8, 0.01 % for nfet_01v8_lvt and 0.05 % for nfet_01v8 (0.25 % at
+one strongly conducting point at 150 C). It then rebuilt device tables from that evaluation, switched
+one BSIM4 term off at a time and refitted with the project's ``fit_channel``. The decks and scripts
+of that probe are not part of the project, so its figures stand here as what it showed.
+
+pfet_01v8, the change of slope. The cards set minv = 0, so BSIM4's effective gate overdrive is two
+exponentials in series in the subthreshold region, 1 / Vgsteff = 1 / Ib + 1 / Ia, with Ib =
+(Vt / kc) exp((Vgst - voff) / (n Vt)) of slope n and Ia = (n Vt / m) exp(m Vgst / (n Vt)) of slope
+n / m, where m = 1/2 + atan(minv) / pi = 0.5 and kc = Coxe / Cdep0 = 6.22. The swing therefore rises
+from 2.3 n Vt towards twice that around Vgst = 2 voff + 2 n Vt ln(2 n kc). voff is -0.3815 V (W 0.42
+um) and -0.3859 V (W 1 um) at L 0.15 um, and n is 1.490 and 1.446 at Vsb 0, so at 25 C the corner
+sits at Vgst -0.557 V. For W 1 um at Vds 1.8 V, where Vth is 0.515 V after 0.229 V of DIBL, that is
+Vgs -0.042 V, inside the off region; ngspice's swing there grows from 85.9 mV a decade at Vgs -0.4 V
+to 94.5 at -0.15 V and 125.6 at 0. At the worst point of the gate (W 1 um, 25 C, Vgs -0.15 V, Vds
+1.8 V, Vsb 0) the series form gives 11.018 pA against ngspice's 11.017 pA, where one exponential of
+the same n gives 13.61 pA. For W 0.42 um at -40 C the corner lies at Vgs +0.21 V, on the conducting
+side. With m = 1 in the probe's tables, pfet_01v8 W 0.42 um met the gate at 0.62 of its bound at
+most; for W 1 um the misses at 125 and 150 C stayed (1.37 and 1.69 times the bound), so a second
+cause acts there, which the probe did not identify (moderate inversion and the mobility denominator,
+0.31 to 0.75 because ua is negative, are candidates).
+
+nfet_01v8_lvt, the high-Vsb miss. BSIM4's slope factor is n = 1 + (nfactor Cdep0 sqrt(phi / (phi +
+Vsb)) + (cdsc + cdscb Vbseff + cdscd Vds) Theta0 + cit) / Coxe. Theta0 grows with Vsb, through the
+depletion depth and dvt2 = -0.0564, from 3.87 to 8.48 at Vsb 1.8 V, so the cdscb term (cdscb =
+-1.148e-4) rises from 0 to 0.211 while the nfactor term falls from 0.528 to 0.295 (W 1 um). n is
+therefore not monotonic in Vsb: 1.530, 1.443 and 1.508 at Vsb 0, 0.8 and 1.8 V from ngspice's swing,
+at -40 and 150 C alike. The thesis's eta falls monotonically with Vsb, and the fitted one stopped at
+1.465 at Vsb 1.8 V, about 3 % low, which shows at the corners only at 125 and 150 C, where the
+currents at Vsb 1.8 V pass the 0.56 pA floor. With cdscb = 0 in the probe's tables the flavour met
+the gate (0.61 and 0.71 times the bound for W 1 um at 125 and 150 C, from 1.19 and 1.31). kt2, uc,
+keta, etab and dwb left the miss in place.
+
+nfet_01v8, the bias. cdscd (0.002052) makes n linear in Vds, 1.369 + 0.0376 Vds at W 0.42 um, with
+almost no threshold shift at Vsb 0 (eta0 = 1e-5), while the fitted slope of the capacitive form bent
+with Vds through the minimum-potential point. At the cold corners only the conducting points carry
+weight in the fit, and the slope error over those 0.3 V, divided by Vt, put the off current about
+10 % high at -40 C and 1.6 % at 150 C; with cdscd = 0 in the probe's tables the bias fell to 0.2 to
+1.4 %. The same family of terms, the cdsc terms of n, causes the nfet_01v8_lvt miss, not the voff
+corner of pfet_01v8.
+
+The project adds the cdscb term as the addition body_coupling (below), fitted for nfet_01v8_lvt. The corner of pfet_01v8 is
+not added: in the probe a series-exponential addition took pfet_01v8 W 0.42 um only from 2.24, 1.59
+and 1.83 to 1.22, 0.75 and 1.05 times the bound at 25, 125 and 150 C, because the joining,
+drain-saturation and degradation additions are centred at VTs, which lies voff below the card's
+threshold, and reworking them is left open. pfet_01v8's geometries stay in ``signoff/pending`` with
+this cause named.
 
 The fit and its gate
 --------------------

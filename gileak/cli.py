@@ -98,6 +98,9 @@ def run_fit(args):
     path = write_atomically(Path(args.build) / "report" / "fit_summary.rst",
                             lambda temporary: temporary.write_text(text))
     print(f"fit: {path}")
+    text = fit.bias_rst(args.build, recorded, report.run_label())
+    path = write_atomically(Path(args.build) / "report" / "fit_bias.rst", lambda temporary: temporary.write_text(text))
+    print(f"fit: {path}")
     misses = sum(len(outcome.misses) for outcome in outcomes.values())
     cpu = sum(outcome.cpu for outcome in outcomes.values())
     largest = max((outcome.largest for outcome in outcomes.values()), key=lambda count: (count.share, count.used))

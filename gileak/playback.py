@@ -34,7 +34,8 @@ def subckt_name(flavour, w, l, celsius):
 
 def subckt(model, geometry, celsius):
     """One geometry of one flavour at one temperature as an ngspice subcircuit (d g s b)."""
-    if set(model.additions) != WRITTEN:
+    # a record written before body_coupling existed holds the other additions, and no such term
+    if set(model.additions) not in (WRITTEN, WRITTEN - {"body_coupling"}):
         raise PlaybackError(f"{model.flavour}: the playback writes the fit's additions "
                             f"({', '.join(sorted(WRITTEN))}), not {', '.join(model.additions)}")
     p = thesis._values(geometry.values, model.form, model.additions)
@@ -82,7 +83,11 @@ def subckt(model, geometry, celsius):
             multiplier = f"(1+4*(1-{xo}/{_n(length)})*{sigma})"
         else:
             multiplier = f"(1+2/3*{sigma}*{_n(length ** 2)}/({xo}*({_n(length)}-{xo})))"
-    eta = f"({classical}*{multiplier}*(1+{_n(p.slope_drain)}*{vds}))"
+    coupling = "0"
+    if "body_coupling" in model.additions:
+        coupling = (f"{_n(p.coupling_body)}*{vsb}*sq(1+{vsb}/{_n(2 * phi_f)})"
+                    f"*(1+{_n(p.coupling_depth)}*{vsb})*(1+{_n(p.coupling_depth)}*{vsb})")
+    eta = f"({classical}*{multiplier}*(1+{_n(p.slope_drain)}*{vds})+{coupling})"
     vts = (f"({_n(p.vfb + p.threshold_tc_square * scale ** 2)}+({_n(p.threshold_tc)}+{_n(p.threshold_tc_body)}*{vsb})"
            f"*{_n(scale)}+{_n(2 * phi_f)}"
            f"+{_n(p.gamma)}*sq({band})-{_n(p.nonuniform)}*{band}-{sigma}*{vds}-{_n(p.dibl_square)}*{vds}*{vds})")

@@ -372,6 +372,36 @@ def test_playback_writes_only_the_fits_additions(models):
         playback.subckt(model, model.at(0.42, 0.15), 25.0)
 
 
+@pytest.mark.sim
+def test_playback_follows_the_body_coupling_term(models, tmp_path):
+    from dataclasses import replace
+    from gileak import playback
+    from gileak.devices import thesis
+    base = models["nfet_01v8"]
+    geometry = base.at(0.42, 0.15)
+    coupled = replace(geometry, values=dict(geometry.values, coupling_body=0.08, coupling_depth=-0.15))
+    model = replace(base, additions=tuple(thesis.ADDITIONS), geometries={(0.42, 0.15): coupled})
+    # the term moves the channel current where Vsb is above 0, and the playback must follow it
+    biases = [(1.8, 0.6, 0.3, 0.0), (1.2, 1.0, 0.9, 0.0), (0.4, 0.2, 0.0, 0.0)]
+    plain = [float(estimate.channel(replace(base, geometries={(0.42, 0.15): geometry}), geometry, vd, vs, vg, vb,
+                                    125.0)) for vd, vs, vg, vb in biases]
+    name = playback.subckt_name("nfet_01v8", 0.42, 0.15, 125.0)
+    lines = ["* body coupling", ".option gmin=1e-18 abstol=1e-18", ".temp 125", playback.subckt(model, coupled, 125.0)]
+    for k, (vd, vs, vg, vb) in enumerate(biases):
+        lines += [f"vd{k} d{k} 0 {vd}", f"vs{k} s{k} 0 {vs}", f"vg{k} g{k} 0 {vg}", f"vb{k} b{k} 0 {vb}",
+                  f"x{k} d{k} g{k} s{k} b{k} {name}"]
+    lines += [".control", "op", "print " + " ".join(f"i(vd{k})" for k in range(len(biases))), ".endc", ".end"]
+    (tmp_path / "coupled.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "coupled.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = {name_: float(value) for name_, value in re.findall(r"(i\(v\w+\)) = (\S+)", done.stdout)}
+    assert len(values) == len(biases), done.stdout[-500:]
+    for k, (vd, vs, vg, vb) in enumerate(biases):
+        channel = float(estimate.channel(model, coupled, vd, vs, vg, vb, 125.0))
+        junction = float(estimate.edge_junction(model, coupled, vd, vb, 125.0, "drain"))
+        assert abs(channel / plain[k] - 1) > 0.01, k
+        assert -values[f"i(vd{k})"] == pytest.approx(channel - junction, rel=1e-5, abs=1e-22), k
+
+
 def test_guarded_square_roots_nest():
     from gileak import playback
     assert playback._guarded("b i={sq(1+sq(v(a)))*sq(2)}") == \

@@ -1,5 +1,6 @@
 """Device fit stage: channel fit, form choice and the gate, on tables made from the model itself."""
 
+import json
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,7 +16,8 @@ TRUE = {"vfb": -0.55, "threshold_tc": -0.25, "nsub": 10 ** 23.3, "gamma": 0.35, 
         "dibl_root": 0.06, "dibl_linear": 0.0, "mobility": 10 ** -1.4, "mobility_exponent": -1.4,
         "tox": DEVICE.tox, "ndiff": DEVICE.ndiff, "slope_gamma": 0.35, "slope_nonuniform": 0.02,
         "slope_drain": 0.02, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2, "threshold_tc_body": 0.03,
-        "abulk": 1.2, "smoothing": 0.01, "theta_linear": 0.5, "theta_square": 0.5, "threshold_tc_square": 0.05}
+        "abulk": 1.2, "smoothing": 0.01, "theta_linear": 0.5, "theta_square": 0.5, "threshold_tc_square": 0.05,
+        "coupling_body": 0.0, "coupling_depth": 0.0}
 TEMPERATURES = numpy.array([-55.0, -40.0, 0.0, 25.0, 50.0, 100.0, 125.0, 150.0, 175.0])
 SETS = numpy.array([FIT, VALIDATION, FIT, VALIDATION, FIT, FIT, VALIDATION, VALIDATION, FIT])
 EDGE = gidl.Edge(agidl=3.658e-9, bgidl=1e9, cgidl=300, egidl=0.1, toxe=4.23e-9, width=0.42e-6)
@@ -343,6 +345,7 @@ def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys
     from gileak import cli
     monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": _outcome("nfet_01v8")})
     monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
+    monkeypatch.setattr(fit, "bias_rst", lambda build, flavours, label: "bias\n")
     garbled = tmp_path / "pending"
     garbled.write_text("no-colon-here\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(garbled)]) == 1
@@ -380,6 +383,7 @@ def test_a_disagreeing_pending_list_leaves_the_outputs_unwritten(tmp_path, monke
                        or written]
     monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": outcome})
     monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
+    monkeypatch.setattr(fit, "bias_rst", lambda build, flavours, label: "bias\n")
     listed = tmp_path / "pending"
     listed.write_text("own:cell:x  y\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 1
@@ -395,6 +399,7 @@ def test_a_partial_fit_keeps_the_other_flavours_in_the_summary(tmp_path, monkeyp
     monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": _outcome("nfet_01v8")})
     summarised = []
     monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: summarised.append(flavours) or "s\n")
+    monkeypatch.setattr(fit, "bias_rst", lambda build, flavours, label: "bias\n")
     (tmp_path / "fit").mkdir()
     (tmp_path / "fit" / "pfet_01v8_hvt.json").write_text("{}")
     listed = tmp_path / "pending"
@@ -452,6 +457,20 @@ def test_the_process_parameters_are_held_at_their_start_for_the_other_geometries
     assert free["fudge"].vary and free["fudge_slope"].vary
     # from the fixed starting values nothing is held
     assert fit.parameters("capacitive", DEVICE, 1, None, fit.PROCESS_PARAMETERS)["fudge"].vary
+
+
+def test_the_body_coupling_is_fitted_only_where_cdscb_raises_the_slope_with_vsb(kit):
+    from gileak.devices import table
+    lvt = fit.devices(gidl.read(kit, "nfet_01v8_lvt"), table.read(SAMPLES / "nfet_01v8.npz"))[0]
+    assert lvt.body_coupling
+    assert fit.parameters("classical", lvt, 1)["coupling_body"].vary
+    nfet = fit.devices(gidl.read(kit, "nfet_01v8"), table.read(SAMPLES / "nfet_01v8.npz"))[0]
+    assert not nfet.body_coupling
+    # pfet_01v8's cdscb is positive, so its term falls with Vsb as the body terms do
+    assert not fit.devices(gidl.read(kit, "pfet_01v8"), table.read(SAMPLES / "pfet_01v8.npz"))[0].body_coupling
+    held = fit.parameters("classical", nfet, 1, dict(TRUE, coupling_body=0.3, coupling_depth=0.2))
+    for name in ("coupling_body", "coupling_depth"):
+        assert (held[name].vary, held[name].value) == (False, 0.0)
 
 
 # fit headroom
@@ -545,3 +564,32 @@ def test_a_score_change_just_past_the_margin_still_moves_the_choice(refitted, fl
         moved = dict(means, **{scaled: means[scaled] * factor})
         assert fit.pick({form: moved[form] for form in (rival, choice.form)},
                         [form for form in thesis.FORMS if form in (rival, choice.form)]) == expected
+
+
+# bias of the off current
+
+@pytest.mark.parametrize("scale", [1.03, 0.97])
+def test_the_bias_is_the_signed_off_current_error_of_each_drawn_geometry(scale):
+    data = _table()
+    fitted = _measured(data) * scale
+    rows = fit.bias(data, fitted)
+    assert [row["temperature_c"] for row in rows] == [-40.0, 25.0, 125.0, 150.0]
+    for row in rows:
+        place = _place(data, 0.0, 1.8, 0.0, row["temperature_c"])
+        assert row["table_A"] == _measured(data)[place]
+        assert row["error_pct"] == pytest.approx(100 * (scale - 1), rel=1e-9)
+    assert fit.bias(replace(data, cell=numpy.array([False])), fitted) == []
+
+
+def test_the_bias_table_needs_its_rows(tmp_path):
+    (tmp_path / "fit").mkdir()
+    record = {"flavour": "nfet_01v8", "bias": [{"w_um": 0.42, "l_um": 0.15, "temperature_c": 25.0,
+                                                "error_pct": 5.5}]}
+    (tmp_path / "fit" / "nfet_01v8.json").write_text(json.dumps(record))
+    text = fit.bias_rst(tmp_path, ["nfet_01v8"], "label")
+    assert "nfet_01v8  0.42    0.15    +5.50" in text
+    (tmp_path / "fit" / "nfet_01v8.json").write_text(json.dumps({"flavour": "nfet_01v8"}))
+    with pytest.raises(DeviceError, match="holds no bias rows"):
+        fit.bias_rst(tmp_path, ["nfet_01v8"], "label")
+    with pytest.raises(DeviceError, match="cannot be read"):
+        fit.bias_rst(tmp_path, ["pfet_01v8"], "label")

@@ -230,7 +230,8 @@ def test_classical_form_needs_no_fudge_factor():
 
 ADDED = {**PARAMETERS, "vfb": -1.0, "slope_gamma": 0.9, "slope_nonuniform": -0.05, "slope_drain": 0.2,
          "output": 0.01, "output_body": 0.5, "dibl_square": 0.03, "threshold_tc_body": 0.15, "abulk": 1.3,
-         "smoothing": 0.02, "theta_linear": 2.0, "theta_square": 5.0, "threshold_tc_square": 0.4}
+         "smoothing": 0.02, "theta_linear": 2.0, "theta_square": 5.0, "threshold_tc_square": 0.4,
+         "coupling_body": 0.12, "coupling_depth": -0.2}
 
 
 def _ni(temperature):
@@ -256,6 +257,10 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
     eta = 1 + gamma / (2 * math.sqrt(1.5 * phi_f + vsb)) - nonuniform
     if "drain_slope" in additions:
         eta *= 1 + (2 if mutation == "drain_slope" else 1) * p["slope_drain"] * vds
+    if "body_coupling" in additions:
+        # BSIM4's cdscb Vbs Theta0 term, Theta0 growing with sqrt(1 + Vsb / 2 phiF) and (1 + dvt2 Vsb)^2
+        depth = p["coupling_depth"] * (-1 if mutation == "body_coupling" else 1)
+        eta += p["coupling_body"] * vsb * math.sqrt(1 + vsb / (2 * phi_f)) * (1 + depth * vsb) ** 2
     threshold_tc = p["threshold_tc"]
     if "threshold_body_tc" in additions:
         threshold_tc += p["threshold_tc_body"] * (vds if mutation == "threshold_body_tc" else vsb)

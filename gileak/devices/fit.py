@@ -91,6 +91,7 @@ class Device:
     length: float           # Leff
     tox: float
     ndiff: float
+    body_coupling: bool = True      # the card's cdscb makes the slope factor rise with Vsb
 
     def label(self):
         return f"W {self.w:g} um, L {self.l:g} um"
@@ -103,7 +104,9 @@ def devices(cards, data):
         card = cards.at(float(w), float(l))
         tox = cards.raw(float(w), float(l), "toxe", 30e-10)
         ndiff = cards.raw(float(w), float(l), "nsd", 1e20) * 1e6
-        found.append(Device(float(w), float(l), card.weff, card.leff, tox, ndiff))
+        # cdscb Vbseff, with Vbseff = -Vsb for both types, raises n with Vsb only where cdscb < 0
+        coupling = cards.raw(float(w), float(l), "cdscb", 0.0) < 0
+        found.append(Device(float(w), float(l), card.weff, card.leff, tox, ndiff, coupling))
     return found
 
 
@@ -190,7 +193,12 @@ def parameters(form, device, polarity, start=None, held=()):
     p.add("theta_linear", 0.0, min=-5, max=50)
     p.add("theta_square", 0.0, min=-5, max=50)
     p.add("threshold_tc_square", 0.0, min=-2, max=2)
+    p.add("coupling_body", 0.0, min=-0.2, max=0.5)
+    p.add("coupling_depth", 0.0, min=-0.5, max=0.5)
     reads = used(form) | {"log_nsub", "log_mobility"}
+    if not device.body_coupling:
+        # where cdscb does not raise n with Vsb the body terms already follow it, and these stay at zero
+        reads -= set(thesis.ADDITIONS["body_coupling"])
     for name in p:
         if name not in reads:
             p[name].set(vary=False)
@@ -512,6 +520,59 @@ def gidl_verdicts(fitted, data):
     return verdicts
 
 
+# the off current whose signed error the bias table gives: Vgs, Vds and Vsb in V
+OFF_POINT = (0.0, 1.8, 0.0)
+
+
+def bias(data, fitted):
+    """Signed error of the fitted off current at OFF_POINT, in %, for each geometry a cell draws and each
+    validation temperature; fitted as predict() gives it."""
+    data = data.only(VALIDATION)
+    gates = region_gates(data.vgs)
+    vgs, vds, vsb = OFF_POINT
+    at = (data.index("vsb", vsb), data.index("vds", vds))
+    g = int(numpy.flatnonzero(numpy.isclose(data.vgs[gates], vgs, rtol=0, atol=1e-9))[0])
+    rows = []
+    for index, (w, l, drawn) in enumerate(zip(data.w_um, data.l_um, data.cell)):
+        if not drawn:
+            continue
+        for t, temperature in enumerate(data.temperature_c):
+            measured = data.currents[index, t, at[0], at[1], gates[g], data.quantity("id")]
+            model = fitted[index, t, at[0], at[1], g]
+            rows.append({"w_um": float(w), "l_um": float(l), "temperature_c": float(temperature),
+                         "table_A": float(measured), "fitted_A": float(model),
+                         "error_pct": float(100 * (model - measured) / measured)})
+    return rows
+
+
+def bias_rst(build, flavours, label):
+    """One table over the flavours' fit records: the signed off-current error of each drawn geometry."""
+    build = Path(build)
+    records = []
+    for flavour in flavours:
+        path = build / "fit" / f"{flavour}.json"
+        try:
+            records.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as problem:
+            raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
+    temperatures = sorted({row["temperature_c"] for record in records for row in record.get("bias", [])})
+    header = ["flavour", "W (um)", "L (um)"] + [f"{t:g} C (%)" for t in temperatures]
+    lines = []
+    for record in records:
+        if "bias" not in record:
+            raise DeviceError(f"fit record of {record.get('flavour')} holds no bias rows: run gileak fit again")
+        for w, l in dict.fromkeys((row["w_um"], row["l_um"]) for row in record["bias"]):
+            found = {row["temperature_c"]: row["error_pct"] for row in record["bias"]
+                     if (row["w_um"], row["l_um"]) == (w, l)}
+            lines.append([record["flavour"], f"{w:g}", f"{l:g}"]
+                         + [f"{found[t]:+.2f}" if t in found else "-" for t in temperatures])
+    vgs, vds, vsb = OFF_POINT
+    note = (f"Signed error of the fitted channel current against the table, (fitted - table) / table, at Vgs "
+            f"{vgs:g} V, Vds {vds:g} V, Vsb {vsb:g} V, for every geometry that a cell draws.")
+    return "\n".join([f".. Written by gileak fit from {build}/ ({label}).", "", note, "",
+                      rst_table(header, lines), ""])
+
+
 def predict(data, fits):
     """The fitted id at every validation point of the region, [geometry, temperature, Vsb, Vds, Vgs]."""
     data = data.only(VALIDATION)
@@ -779,6 +840,7 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
         "gate": [{"w_um": v.w, "l_um": v.l, "temperature_c": v.temperature, "part": v.part,
                   "passed": v.passed, "worst_over_bound": v.ratio, "point": v.describe()} for v in verdicts],
         "validation": rows,
+        "bias": bias(data, fitted),
     }
     outputs = [
         lambda: write_atomically(build / "fit" / f"{flavour}.json",

@@ -46,6 +46,7 @@ ADDITIONS = {
     "drain_saturation": ("abulk", "smoothing"),
     "degradation": ("theta_linear", "theta_square"),
     "threshold_curvature": ("threshold_tc_square",),
+    "body_coupling": ("coupling_body", "coupling_depth"),
 }
 
 NEEDS_JOINING = ("drain_saturation", "degradation")
@@ -209,6 +210,14 @@ def capacitive_multiplier(sigma, xo, length):
     """Recomputed from eqs. 2.6, 2.7, 2.10 and 2.12, 1 + (2/3) sigma Leff^2 / (xo (Leff - xo))."""
     xo = _inside(xo, length)
     return 1 + 2 / 3 * sigma * length ** 2 / (xo * (length - xo))
+
+
+def body_coupling(coupling_body, coupling_depth, phi_f, vsb):
+    """BSIM4's cdscb term of the slope factor, Cb Vsb Theta(Vsb), with Theta = sqrt(1 + Vsb / 2 phiF)
+    (1 + d2 Vsb)^2 standing for Theta0's growth with the depletion depth and dvt2."""
+    vsb = numpy.asarray(vsb, dtype=float)
+    theta = numpy.sqrt(1 + vsb / (2 * numpy.asarray(phi_f, dtype=float))) * (1 + coupling_depth * vsb) ** 2
+    return coupling_body * vsb * theta
 
 
 def _values(parameters, form, additions=()):
@@ -381,6 +390,8 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     eta = _ideality(form, p, phi_f, vds, vsb, length, potential_temperature, "slope_body" in additions)
     if "drain_slope" in additions:
         eta = eta * (1 + p.slope_drain * numpy.asarray(vds, dtype=float))
+    if "body_coupling" in additions:
+        eta = eta + body_coupling(p.coupling_body, p.coupling_depth, phi_f, vsb)
 
     threshold_tc = p.threshold_tc
     if "threshold_body_tc" in additions:
