@@ -462,8 +462,10 @@ of special_nfet_01v8). Three causes were found and removed:
 
 Holding Nsub at the cards' ndep (1.7e17 cm^-3 in every bin) was tried as well and rejected: the
 median fit-set cost rose by 13 %, and more fits needed over 1500 evaluations. The remaining counts
-are those of an ordinary trust-region descent of up to 62 steps (1416 evaluations, the coupling form
-of pfet_01v8), and the limit was raised from 3000 to 4000 so that half of it clears them. On the trimmed pfet_01v8 table that the tests refit
+are those of an ordinary trust-region descent of up to 83 steps, and the limit was raised from 3000
+to 4000 so that half of it clears them. The largest count in the run named under State of the fit is
+1910 (the capacitive form of nfet_01v8_lvt, whose two body_coupling parameters are free), which
+leaves that fit only 4 % below half its limit; the flavours that the cells draw stay under 1200. On the trimmed pfet_01v8 table that the tests refit
 (``tests/cases/devices``) the capacitive form still does not converge within 4000 evaluations; it is
 named and not chosen, and the test that every fit of that sample ends within half its limit is a
 listed miss (``own:test:fit-sample-pfet_01v8`` in ``signoff/pending``). No form follows pfet_01v8's
@@ -501,13 +503,47 @@ geometries; the mobility exponent sits at +2, the wrong sign for a mobility, in 
 pfet_01v8. The fit therefore uses Nsub, theta1 and the exponent as free shape parameters rather than
 as the quantities they are named after, and the bounds shape the fit where they hold.
 
+Bias of the off current
+-----------------------
+
+The fit gates the off region on 5 % or 0.56 pA, and the floor hides a bias at the cold corners,
+where the off current of a single device is far below it. ``gileak fit`` writes the signed error of
+the off current (Vgs 0, Vds 1.8 V, Vsb 0) of every geometry that a cell draws into each record and
+into ``build/report/fit_bias.rst``. From the run named under State of the fit:
+
+=================  ======  ======  =========  ========  =========  =========
+Flavour            W (um)  L (um)  -40 C (%)  25 C (%)  125 C (%)  150 C (%)
+=================  ======  ======  =========  ========  =========  =========
+nfet_01v8          0.42    0.15    +13.91     +7.24     +3.27      +2.52
+nfet_01v8          0.64    0.15    +13.36     +5.55     +1.98      +1.52
+nfet_01v8          0.65    0.15    +13.28     +5.47     +1.93      +1.49
+pfet_01v8_hvt      0.42    0.15    +3.74      +1.86     +0.76      -0.03
+pfet_01v8_hvt      0.64    0.15    -3.91      -3.45     -0.98      -1.10
+pfet_01v8_hvt      0.75    0.15    -4.46      -4.12     -1.18      -1.11
+pfet_01v8_hvt      0.84    0.15    -4.59      -4.37     -1.24      -1.06
+pfet_01v8_hvt      1       0.15    -4.85      -4.73     -1.31      -0.98
+special_nfet_01v8  0.36    0.15    +7.09      +3.76     +1.80      +1.40
+=================  ======  ======  =========  ========  =========  =========
+
+The nfet_01v8 bias has grown against the run at 330842a (about +10 % and +5.5 % at -40 and 25 C),
+because the margin now keeps the classical form for the flavour. It is the cause of the estimator's
+VPWR cluster at +4.3 to +4.8 % at 25 C (``doc/results.rst``, Stack estimator). The finding under What
+the thesis form lacks explains it: cdscd makes n linear in Vds, while the fit's drain_slope
+multiplies eta by 1 + sd Vds and the cold temperatures weigh only the conducting points, so the
+slope error over 0.3 V of gate, divided by Vt, lifts the off current most where Vt is smallest. With
+cdscd = 0 in the probe's tables the bias fell to 0.2 to 1.4 %, and a probe fit with an additive Vds
+term of the slope in place of drain_slope gave -1.8 to +1.3 % at Vds 1.8 V but -4.8 % at Vds 0.05 V
+and -40 C. That change would move every fit of the three flavours that the cells draw,
+and it was not made or run here, so the bias stays, and it stays inside the gate, whose floor it is
+below at -40 and 25 C.
+
 State of the fit
 ----------------
 
-From the clean-clone ``make check`` at commit 34f8088 (``doc/results.rst`` names the run), on an
+From the clean-clone ``make check`` at commit 3e77c18 (``doc/results.rst`` names the run), on an
 8-core Intel Xeon at 2.00 GHz with AVX-512, the processor on which the earlier settings had stopped:
-184 fits in 4.3 CPU-minutes with one BLAS thread, the largest of them 1416 of 4000 evaluations (the
-coupling form of pfet_01v8 on its cells' geometry). The worst off-region error over all geometries,
+184 fits in 4.2 CPU-minutes with one BLAS thread, the largest of them 1910 of 4000 evaluations (the
+capacitive form of nfet_01v8_lvt on its cells' geometry, with body_coupling). The worst off-region error over all geometries,
 as a share of its bound; above 1 misses:
 
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
@@ -515,20 +551,22 @@ Flavour             Form chosen  -40 C   25 C    125 C   150 C   GIDL, worst sha
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
 nfet_01v8           classical    0.00    0.02    0.63    0.69    absent from card    0 of 12
 pfet_01v8           classical    0.84    4.94    3.12    3.65    0.01                5 of 10
-nfet_01v8_lvt       improved     0.01    0.35    1.01    1.10    absent from card    2 of 10
+nfet_01v8_lvt       classical    0.00    0.21    0.82    1.22    absent from card    1 of 10
 pfet_01v8_hvt       classical    0.00    0.00    0.26    0.51    below 0.001         0 of 13
 special_nfet_01v8   capacitive   0.00    0.00    0.37    0.49    absent from card    0 of 1
 ==================  ===========  ======  ======  ======  ======  ==================  ===============
 
 The cells draw nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, and every geometry of these three
 flavours meets the gate at every corner. pfet_01v8 and nfet_01v8_lvt, which no cell draws, miss at
-five and two geometries and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even
+five geometries and one (W 0.42 um, L 1 um at 150 C and Vds 0.01 V, a point the physics above does not
+explain) and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even
 at 25 C, and its conducting region is off by up to 72 times the bound. The conducting region of
 nfet_01v8 at the cells' geometry (W 0.42 um, L 0.15 um) is off by at most 3.33 times the channel
 bound (16.7 %) with a median of 0.34 times or less. Each geometry's figures are in
 ``doc/results.rst`` (Device fit). With the margin, nfet_01v8 and pfet_01v8_hvt now take the classical
-form where the run at 330842a took the capacitive one for both. Every form of every flavour
-converged in this run.
+form where the run at 330842a took the capacitive one for both. With body_coupling nfet_01v8_lvt meets
+the gate at Vsb 1.8 V, where W 0.42 and 1 um at L 0.15 um missed by up to 1.31 times the bound, and
+takes the classical form. Every form of every flavour converged in this run.
 
 Stack estimator
 ---------------

@@ -539,9 +539,9 @@ SCE   1.189 / 1.019             1.223 / 1.051             1.255 / 1.119         
 Device fit
 ----------
 
-The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 34f8088 on 2026-12-20, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that other work shared: 1828 s wall for the whole check, 63.7 CPU-minutes (60m49 user, 2m52 sys), of which the sweep took 172 s and the fit 269 s (4.3 CPU-minutes, 184 fits, the largest 1416 of 4000 evaluations). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
+The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 3e77c18 on 2026-12-20, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that other work shared: 2090 s wall for the whole check, 71.9 CPU-minutes (68m56 user, 3m00 sys), of which the sweep took 184 s and the fit 304 s (4.2 CPU-minutes, 184 fits, the largest 1910 of 4000 evaluations). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
 
-.. Written by gileak fit from build/ (commit 34f8088, 2026-12-20).
+.. Written by gileak fit from build/ (commit 3e77c18, 2026-12-20).
 
 Each entry is the worst and the median |fitted - table| over the part's bound at one validation temperature, worst / median. The channel bound is 5 % or 0.56 pA over the off region (Vgs -0.4 to 0 V, every Vds and Vsb), the gate; the GIDL bound is 1 % or 0.01 pA over igidl of the off region and igisl of the off-gate slice, the gate; the conducting region (Vgs 0 to 0.6 V) is reported on the channel bound and not gated. Above 1 misses.
 
@@ -570,16 +570,16 @@ pfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00 
 pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.08 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.28 / 0.00       1.50 / 0.00      1.03 / 0.02       2.08 / 0.08     
 pfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.10 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.02 / 0.00       3.66 / 0.00      2.57 / 0.04       3.15 / 0.13     
 pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       0.74 / 0.00      0.58 / 0.01       1.31 / 0.03     
-nfet_01v8_lvt      0.42    0.15    no    improved    0.00 / 0.00    0.11 / 0.00   0.56 / 0.01    0.63 / 0.02    absent       absent       absent       absent       3.63 / 0.04       5.83 / 0.26      7.23 / 0.65       8.36 / 0.74     
-nfet_01v8_lvt      1       0.15    no    improved    0.01 / 0.00    0.35 / 0.00   1.01 / 0.01    1.05 / 0.03    absent       absent       absent       absent       6.58 / 0.07       4.99 / 0.33      5.96 / 0.65       7.84 / 0.73     
-nfet_01v8_lvt      0.42    0.18    no    improved    0.00 / 0.00    0.04 / 0.00   0.22 / 0.00    0.40 / 0.00    absent       absent       absent       absent       4.96 / 0.02       3.13 / 0.15      6.25 / 0.36       7.67 / 0.42     
-nfet_01v8_lvt      1       0.18    no    improved    0.00 / 0.00    0.10 / 0.00   0.39 / 0.01    0.45 / 0.01    absent       absent       absent       absent       3.95 / 0.03       3.84 / 0.22      7.21 / 0.51       8.66 / 0.57     
-nfet_01v8_lvt      0.42    0.25    no    improved    0.00 / 0.00    0.02 / 0.00   0.45 / 0.00    0.53 / 0.00    absent       absent       absent       absent       3.62 / 0.03       4.10 / 0.14      10.61 / 0.33      12.11 / 0.38    
-nfet_01v8_lvt      1       0.25    no    improved    0.00 / 0.00    0.01 / 0.00   0.45 / 0.00    0.56 / 0.00    absent       absent       absent       absent       3.62 / 0.02       3.85 / 0.15      9.64 / 0.34       11.06 / 0.39    
-nfet_01v8_lvt      0.42    0.5     no    improved    0.00 / 0.00    0.01 / 0.00   0.70 / 0.00    0.78 / 0.00    absent       absent       absent       absent       4.53 / 0.06       8.60 / 0.14      16.29 / 0.31      17.60 / 0.37    
-nfet_01v8_lvt      1       0.5     no    improved    0.00 / 0.00    0.03 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       5.65 / 0.07       8.65 / 0.19      16.73 / 0.29      18.17 / 0.34    
-nfet_01v8_lvt      0.42    1       no    improved    0.00 / 0.00    0.01 / 0.00   0.98 / 0.00    1.10 / 0.00    absent       absent       absent       absent       5.38 / 0.06       10.95 / 0.15     18.82 / 0.35      20.19 / 0.41    
-nfet_01v8_lvt      1       1       no    improved    0.00 / 0.00    0.02 / 0.00   0.65 / 0.00    0.74 / 0.00    absent       absent       absent       absent       7.15 / 0.06       11.32 / 0.18     17.85 / 0.31      18.43 / 0.38    
+nfet_01v8_lvt      0.42    0.15    no    classical   0.00 / 0.00    0.05 / 0.00   0.46 / 0.00    0.44 / 0.01    absent       absent       absent       absent       1.77 / 0.03       1.30 / 0.16      5.75 / 0.25       7.56 / 0.28     
+nfet_01v8_lvt      1       0.15    no    classical   0.00 / 0.00    0.21 / 0.00   0.30 / 0.00    0.43 / 0.01    absent       absent       absent       absent       3.74 / 0.06       1.84 / 0.19      5.89 / 0.23       7.89 / 0.25     
+nfet_01v8_lvt      0.42    0.18    no    classical   0.00 / 0.00    0.03 / 0.00   0.23 / 0.00    0.32 / 0.00    absent       absent       absent       absent       3.44 / 0.02       1.77 / 0.10      6.42 / 0.21       8.11 / 0.26     
+nfet_01v8_lvt      1       0.18    no    classical   0.00 / 0.00    0.07 / 0.00   0.36 / 0.00    0.35 / 0.00    absent       absent       absent       absent       2.12 / 0.03       2.01 / 0.15      6.68 / 0.23       8.44 / 0.28     
+nfet_01v8_lvt      0.42    0.25    no    classical   0.00 / 0.00    0.02 / 0.00   0.46 / 0.00    0.53 / 0.00    absent       absent       absent       absent       3.18 / 0.03       3.92 / 0.13      10.66 / 0.26      12.26 / 0.31    
+nfet_01v8_lvt      1       0.25    no    classical   0.00 / 0.00    0.01 / 0.00   0.43 / 0.00    0.52 / 0.00    absent       absent       absent       absent       3.48 / 0.03       3.41 / 0.11      9.35 / 0.24       11.05 / 0.28    
+nfet_01v8_lvt      0.42    0.5     no    classical   0.00 / 0.00    0.01 / 0.00   0.55 / 0.00    0.92 / 0.00    absent       absent       absent       absent       4.45 / 0.04       8.59 / 0.13      16.31 / 0.31      17.64 / 0.38    
+nfet_01v8_lvt      1       0.5     no    classical   0.00 / 0.00    0.04 / 0.00   0.43 / 0.00    0.36 / 0.00    absent       absent       absent       absent       5.66 / 0.05       8.73 / 0.12      16.61 / 0.24      18.02 / 0.30    
+nfet_01v8_lvt      0.42    1       no    classical   0.00 / 0.00    0.01 / 0.00   0.82 / 0.00    1.22 / 0.00    absent       absent       absent       absent       5.40 / 0.05       11.03 / 0.14     18.98 / 0.36      20.41 / 0.44    
+nfet_01v8_lvt      1       1       no    classical   0.00 / 0.00    0.03 / 0.00   0.74 / 0.00    0.87 / 0.00    absent       absent       absent       absent       7.19 / 0.05       11.39 / 0.14     17.77 / 0.32      18.37 / 0.39    
 pfet_01v8_hvt      0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.14 / 0.00    0.51 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.56 / 0.00       3.96 / 0.00      5.27 / 0.46       7.05 / 0.62     
 pfet_01v8_hvt      0.64    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.20 / 0.00    0.47 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.25 / 0.00       3.76 / 0.01      5.18 / 0.57       7.41 / 0.70     
 pfet_01v8_hvt      0.75    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.43 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.72 / 0.00       3.48 / 0.01      4.47 / 0.52       6.52 / 0.64     
@@ -599,37 +599,37 @@ special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00 
 Stack estimator
 ---------------
 
-From the same run: ``gileak estimate`` took 98 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.245 (dfrtp_1 at 125 C, VPWR 1.23 % high), and the largest error in percent is 4.83 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 4.3 to 4.8 % high at each cell's worst state, a cluster that ``build/report/estimate_errors.png`` shows; the total there is within 0.46 %. The playback agrees within 0.035 %. The estimator takes 75 to 213 ms of CPU a state, ngspice's operating point 10 to 36 ms once its model is loaded (about 10 s a deck), and 702 and 1306 ms for sdfxtp_2 and edfxtp_1 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
+From the same run: ``gileak estimate`` took 128 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.245 (dfrtp_1 at 125 C, VPWR 1.23 % high), and the largest error in percent is 4.83 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 4.3 to 4.8 % high at each cell's worst state, a cluster that ``build/report/estimate_errors.png`` shows; the total there is within 0.46 %. The playback agrees within 0.035 %. The estimator takes 127 to 261 ms of CPU a state, ngspice's operating point 7 to 31 ms once its model is loaded (about 10 s a deck), and 685 and 1236 ms for sdfxtp_2 and edfxtp_1 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
 
-.. Written by gileak estimate (commit 34f8088, 2026-12-20).
+.. Written by gileak estimate (commit 3e77c18, 2026-12-20).
 
-Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load; 'not timed' where the leak result came from a cache entry made before the time was kept). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: the fit misses its gate at that corner for a geometry of the cell.
+Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load, from the timing file beside the leak table; 'not timed' where a state has no time there). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: a geometry of the cell misses the fit's gate at that corner or has no verdict there.
 
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
 cell       corner        states  total worst (%)  VPWR worst (%)  VPB worst (%)  over bound  channel (%)  GIDL and GISL (%)  junction (%)  gate  GIDL vs settle (%)  junction vs settle (%)  playback worst (%)  estimator CPU per state (ms)  ngspice op CPU per state (ms)
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
-dfrtp_1    tt_n40C_1v80  12      0.03             0.10            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    0.0222              213                           27.8                         
-dfrtp_1    tt_025C_1v80  12      0.21             4.31            0.01           0.033       2.0          96.4               1.6           0     0.00                0.48                    0.0068              188                           24.6                         
-dfrtp_1    tt_125C_1v80  12      1.16             1.23            0.02           0.245       93.4         6.5                0.1           0     0.01                0.16                    0.0000              155                           19.8                         
-dfrtp_1    tt_150C_1v80  12      0.58             0.59            0.05           0.118       98.2         1.8                0.0           0     0.02                0.11                    0.0000              90                            18.9                         
-dlclkp_4   tt_n40C_1v80  6       0.01             0.29            0.01           0.002       0.0          98.5               1.5           0     0.01                0.04                    0.0202              93                            9.9                          
-dlclkp_4   tt_025C_1v80  6       0.43             4.77            0.01           0.059       4.0          94.5               1.5           0     0.00                0.54                    0.0069              88                            11.6                         
-dlclkp_4   tt_125C_1v80  6       0.81             0.84            0.03           0.168       96.5         3.4                0.1           0     0.00                0.12                    0.0000              81                            10.7                         
-dlclkp_4   tt_150C_1v80  6       0.77             0.77            0.07           0.155       99.1         0.9                0.0           0     0.01                0.09                    0.0000              96                            10.5                         
-dlxtn_1    tt_n40C_1v80  6       0.01             0.18            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              153                           12.1                         
-dlxtn_1    tt_025C_1v80  6       0.42             4.65            0.02           0.024       4.0          94.2               1.9           0     0.00                0.78                    0.0046              79                            11.5                         
-dlxtn_1    tt_125C_1v80  6       0.66             0.67            0.02           0.134       96.4         3.5                0.1           0     0.01                0.18                    0.0001              80                            10.6                         
-dlxtn_1    tt_150C_1v80  6       0.48             0.48            0.05           0.097       99.0         0.9                0.0           0     0.01                0.13                    0.0001              77                            10.7                         
-edfxtp_1   tt_n40C_1v80  16      0.03             0.15            0.03           0.005       0.0          98.0               2.0           0     0.03                0.11                    0.0265              130                           1305.9                       
-edfxtp_1   tt_025C_1v80  16      0.27             4.83            0.01           0.039       2.9          95.0               2.1           0     0.00                0.91                    0.0077              116                           36.4                         
-edfxtp_1   tt_125C_1v80  16      1.05             1.10            0.04           0.219       95.5         4.4                0.1           0     0.02                0.18                    0.0000              98                            36.3                         
-edfxtp_1   tt_150C_1v80  16      0.68             0.68            0.08           0.136       98.8         1.2                0.0           0     0.02                0.15                    0.0000              105                           34.6                         
-sdfxtp_2   tt_n40C_1v80  32      0.04             0.13            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              157                           701.9                        
-sdfxtp_2   tt_025C_1v80  32      0.46             4.42            0.01           0.051       3.6          94.4               2.0           0     0.00                0.31                    0.0050              150                           36.2                         
-sdfxtp_2   tt_125C_1v80  32      1.09             1.12            0.03           0.224       95.8         4.1                0.1           0     0.04                0.11                    0.0000              134                           35.5                         
-sdfxtp_2   tt_150C_1v80  32      0.58             0.59            0.07           0.118       98.9         1.1                0.0           0     0.03                0.12                    0.0000              145                           31.4                         
-sdlclkp_1  tt_n40C_1v80  12      0.01             0.20            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              87                            13.8                         
-sdlclkp_1  tt_025C_1v80  12      0.28             4.51            0.02           0.036       2.9          95.5               1.6           0     0.00                0.49                    0.0061              86                            12.9                         
-sdlclkp_1  tt_125C_1v80  12      0.68             0.70            0.02           0.140       95.4         4.5                0.1           0     0.02                0.15                    0.0000              75                            11.9                         
-sdlclkp_1  tt_150C_1v80  12      0.49             0.49            0.06           0.099       98.8         1.2                0.0           0     0.02                0.11                    0.0000              93                            11.7                         
+dfrtp_1    tt_n40C_1v80  12      0.03             0.10            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    0.0222              160                           22.5                         
+dfrtp_1    tt_025C_1v80  12      0.21             4.31            0.01           0.033       2.0          96.4               1.6           0     0.00                0.48                    0.0068              188                           23.3                         
+dfrtp_1    tt_125C_1v80  12      1.16             1.23            0.02           0.245       93.4         6.5                0.1           0     0.01                0.16                    0.0000              193                           19.6                         
+dfrtp_1    tt_150C_1v80  12      0.58             0.59            0.05           0.118       98.2         1.8                0.0           0     0.02                0.11                    0.0000              160                           20.1                         
+dlclkp_4   tt_n40C_1v80  6       0.01             0.29            0.01           0.002       0.0          98.5               1.5           0     0.01                0.04                    0.0202              140                           13.8                         
+dlclkp_4   tt_025C_1v80  6       0.43             4.77            0.01           0.059       4.0          94.5               1.5           0     0.00                0.54                    0.0069              149                           12.6                         
+dlclkp_4   tt_125C_1v80  6       0.81             0.84            0.03           0.168       96.5         3.4                0.1           0     0.00                0.12                    0.0000              153                           11.9                         
+dlclkp_4   tt_150C_1v80  6       0.77             0.77            0.07           0.155       99.1         0.9                0.0           0     0.01                0.09                    0.0000              144                           11.6                         
+dlxtn_1    tt_n40C_1v80  6       0.01             0.18            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              159                           8.2                          
+dlxtn_1    tt_025C_1v80  6       0.42             4.65            0.02           0.024       4.0          94.2               1.9           0     0.00                0.78                    0.0046              147                           8.0                          
+dlxtn_1    tt_125C_1v80  6       0.66             0.67            0.02           0.134       96.4         3.5                0.1           0     0.01                0.18                    0.0001              141                           7.1                          
+dlxtn_1    tt_150C_1v80  6       0.48             0.48            0.05           0.097       99.0         0.9                0.0           0     0.01                0.13                    0.0001              159                           7.5                          
+edfxtp_1   tt_n40C_1v80  16      0.03             0.15            0.03           0.005       0.0          98.0               2.0           0     0.03                0.11                    0.0265              243                           1236.4                       
+edfxtp_1   tt_025C_1v80  16      0.27             4.83            0.01           0.039       2.9          95.0               2.1           0     0.00                0.91                    0.0077              211                           31.0                         
+edfxtp_1   tt_125C_1v80  16      1.05             1.10            0.04           0.219       95.5         4.4                0.1           0     0.02                0.18                    0.0000              190                           29.3                         
+edfxtp_1   tt_150C_1v80  16      0.68             0.68            0.08           0.136       98.8         1.2                0.0           0     0.02                0.15                    0.0000              186                           29.4                         
+sdfxtp_2   tt_n40C_1v80  32      0.04             0.13            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              261                           684.7                        
+sdfxtp_2   tt_025C_1v80  32      0.46             4.42            0.01           0.051       3.6          94.4               2.0           0     0.00                0.31                    0.0050              231                           23.6                         
+sdfxtp_2   tt_125C_1v80  32      1.09             1.12            0.03           0.224       95.8         4.1                0.1           0     0.04                0.11                    0.0000              188                           22.4                         
+sdfxtp_2   tt_150C_1v80  32      0.58             0.59            0.07           0.118       98.9         1.1                0.0           0     0.03                0.12                    0.0000              193                           24.0                         
+sdlclkp_1  tt_n40C_1v80  12      0.01             0.20            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              137                           15.7                         
+sdlclkp_1  tt_025C_1v80  12      0.28             4.51            0.02           0.036       2.9          95.5               1.6           0     0.00                0.49                    0.0061              143                           15.4                         
+sdlclkp_1  tt_125C_1v80  12      0.68             0.70            0.02           0.140       95.4         4.5                0.1           0     0.02                0.15                    0.0000              128                           12.4                         
+sdlclkp_1  tt_150C_1v80  12      0.49             0.49            0.06           0.099       98.8         1.2                0.0           0     0.02                0.11                    0.0000              127                           12.5                         
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================

@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .files import write_atomically
 from .leak import (Settings, check_levels, confirm_keys, held_nets, instances_for, manifest, manifest_path,
-                   read_manifest, write_job)
+                   read_manifest, write_csv, write_job)
 from .stimulus import Instance, instance_block, write_sequence
 
 # input edge between the slew thresholds, the same for every pin and cell
@@ -214,16 +213,6 @@ def summary(rows):
             if edge not in edges:
                 raise CapacitanceError(f"pin {pin} has no {edge} edge that leaves the outputs alone")
     return found
-
-
-def write_csv(rows, path):
-    def write(temporary):
-        with open(temporary, "w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-            writer.writeheader()
-            writer.writerows(rows)
-
-    return write_atomically(path, write)
 
 
 def read_csv(path):

@@ -545,16 +545,22 @@ def bias(data, fitted):
     return rows
 
 
+def read_records(build, flavours):
+    """The fit record of each flavour in build/fit/."""
+    found = []
+    for flavour in flavours:
+        path = Path(build) / "fit" / f"{flavour}.json"
+        try:
+            found.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as problem:
+            raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
+    return found
+
+
 def bias_rst(build, flavours, label):
     """One table over the flavours' fit records: the signed off-current error of each drawn geometry."""
     build = Path(build)
-    records = []
-    for flavour in flavours:
-        path = build / "fit" / f"{flavour}.json"
-        try:
-            records.append(json.loads(path.read_text()))
-        except (OSError, ValueError) as problem:
-            raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
+    records = read_records(build, flavours)
     temperatures = sorted({row["temperature_c"] for record in records for row in record.get("bias", [])})
     header = ["flavour", "W (um)", "L (um)"] + [f"{t:g} C (%)" for t in temperatures]
     lines = []
@@ -934,13 +940,7 @@ def summary_rst(build, flavours, label):
     """One table over the flavours' fit records in build/fit/: form, channel, GIDL and conducting errors."""
     build = Path(build)
     header = ["flavour", "W (um)", "L (um)", "cell", "form"]
-    records = []
-    for flavour in flavours:
-        path = build / "fit" / f"{flavour}.json"
-        try:
-            records.append(json.loads(path.read_text()))
-        except (OSError, ValueError) as problem:
-            raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
+    records = read_records(build, flavours)
     temperatures = sorted({row["temperature_c"] for record in records for row in record["validation"]})
     for part in ("channel", "GIDL", "conducting"):
         header += [f"{part} {t:g} C" for t in temperatures]

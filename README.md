@@ -27,8 +27,8 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `gileak sweep` | kit models, the cells' device geometries | `build/devices/FLAVOUR.npz`: currents of each flavour over geometry, temperature and bias |
-| `gileak fit` | `build/devices/` (the fit-set temperatures for the fit, the corner temperatures for its gate), `signoff/pending` | `build/fit/FLAVOUR.json` and `_validation.csv`, `build/report/fit_errors_FLAVOUR.png` and `fit_summary.rst`; fails when a geometry that misses the gate at a corner temperature is not listed in `signoff/pending` |
-| `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv` |
+| `gileak fit` | `build/devices/` (the fit-set temperatures for the fit, the corner temperatures for its gate), `signoff/pending` | `build/fit/FLAVOUR.json` and `_validation.csv`, `build/report/fit_errors_FLAVOUR.png`, `fit_summary.rst` and `fit_bias.rst` (the signed off-current error of every drawn geometry); fails when a geometry that misses the gate at a corner temperature is not listed in `signoff/pending`, or when a fit needs more than half its evaluation limit |
+| `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv`, its job record and `CELL.timing.csv` (the CPU time of each state's operating point) |
 | `gileak estimate` | kit netlist, cell descriptions, `build/fit/`, the leak tables, `signoff/pending` | `build/estimate/CORNER/CELL.csv` (each state, its supplies and parts, and the playback) and `CELL.devices.csv` (each device's parts), `build/report/estimate.rst` and `estimate_errors.png`; fails when a cell and corner that misses 5 % or 1 pW against the leak stage, or that the fit leaves out, is not listed in `signoff/pending` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
 | `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell and per stored value, the verdict of every compared cell |
