@@ -28,6 +28,7 @@ sweep: venv
 
 fit: sweep
 	$(GILEAK) fit --build $(BUILD)
+	$(GILEAK) stability --build $(BUILD)
 
 leak: venv
 	$(GILEAK) leak --build $(BUILD)

@@ -226,3 +226,65 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        ``tests/test_estimate_stage.py::test_a_cell_of_a_size_the_records_lack_is_named_and_the_rest_is_estimated``
        (dfrtp_1, with pfet_01v8_hvt W 0.84 um taken out of the record, is named, dlxtn_1 is estimated
        and written, and the stage fails) and ``test_the_stage_fails_on_a_missing_fit_record``.
+   * - V8
+     - The full pfet_01v8 table times (1 + 1e-6 u) at four fixed seeds: two seeds pushed a fit past
+       half its limit (3784 of 4000 where it took 418), one stopped the classical candidate from
+       converging, so the coupling form was chosen with no error and a verdict flipped (1.069 to
+       0.960), and output_body moved from -0.45 to 4.998 against its bound of 5. Its Jacobian column
+       is zero wherever ``output`` sits at its bound of 0.
+     - high
+     - ``gileak stability`` refits every flavour's full table at two fixed seeds over the worker pool
+       in ``make lib``. Form, verdicts and headroom must hold and no gated validation error may move by
+       more than 1 % of its bound; a flavour that fails stands in ``signoff/pending`` and the
+       estimator leaves out its cells. output_body is pulled towards its start by one more residual
+       of weight 0.01, chosen over holding it on the fold scores and the check itself
+       (``doc/method.rst``, Stability of the fit). The record and ``fit_stability.rst`` carry each
+       refit's figures and each geometry's condition number.
+     - The stability check in the clean-clone ``make check`` on all five flavours (``doc/results.rst``,
+       Device fit). ``tests/test_stability.py``: a validation error moved by just under and just past
+       1 % of its bound, a count of 2000 and 2001 of 4000 in a refit, another form and a flipped
+       verdict, the largest of unequal changes in both orders, the Jacobian column of ``output``
+       against a hand derivative and the zero column of output_body without the pull, the pending
+       rows in both directions, and a disagreeing list that leaves the records unwritten.
+   * - V9
+     - A device table whose currents were doubled after the fit, with its job key kept, passed
+       ``gileak estimate`` (24 of 24, rc 0), because the fit record was tied to the sweep's job key
+       alone.
+     - medium
+     - The fit record holds the SHA-256 of its table's axes, currents and texts. The estimator, the
+       stability check and a partial ``gileak fit`` (for the other flavours' records it keeps in its
+       summaries) refuse a record whose table contents differ, before any work.
+     - ``tests/test_stability.py::test_a_table_whose_contents_changed_under_the_same_job_key_is_refused``
+       (one entry moved by one unit in the last place changes the digest),
+       ``test_the_estimator_refuses_a_record_of_changed_table_contents`` and
+       ``tests/test_fit.py::test_a_partial_fit_beside_a_record_of_another_table_writes_nothing``.
+   * - V13
+     - Holding every parameter that sits at a bound would rewrite every passing fit: log10 Nsub sits at
+       24.5 in all 46 geometries, and holding it at the card's ndep raised the median fit-set cost by
+       13 %.
+     - high
+     - Only output_body, which moves freely under the perturbation, is pulled. The three parameters
+       that the data pin were each widened and the fit, its folds, its gate and its stability run
+       again: theta1 to -20 (no geometry reaches it, and the fold scores of the three flavours that the
+       cells draw fall by 11 to 28 %), taken; the mobility exponent to -4 and +4 (the fits move to the
+       new bounds, and with the wider theta1 nfet_01v8_lvt went past half its limit), and Nsub to 26
+       (Nsub at the new bound, refits past half the limit), both kept at their old bounds as open
+       findings.
+     - ``doc/method.rst`` (Bounds) with the figures of each widening; the stability check and the
+       fit's gate in the clean-clone ``make check``.
+   * - V14
+     - Two full refits add about 8 CPU-minutes in one process to a ``make check`` of 68 to 72
+       CPU-minutes, and a perturbed fit can take nine times the evaluations.
+     - high
+     - The refits and the conditioning run over the worker pool, one flavour and seed a job, and
+       count in the budget.
+     - The CPU of the stability stage, printed by the stage, and of ``make check`` in the closing
+       note of the run named in ``doc/results.rst``.
+   * - V15
+     - A perturbed refit whose candidate stops converging made the form choice undecided, which the
+       plan made a stage error, so CI would stop on a flavour (pfet_01v8) that no cell draws.
+     - medium
+     - In the nominal fit a candidate that does not converge is the stage's error, naming the form
+       and the geometry; in a perturbed refit it is that flavour's stability failure.
+     - ``tests/test_fit.py::test_a_form_that_does_not_converge_leaves_the_choice_undecided`` and
+       ``tests/test_stability.py::test_a_candidate_that_stops_converging_only_when_moved_fails_the_flavour``.

@@ -495,13 +495,80 @@ tables; nfet_01v8, nfet_01v8_lvt and special_nfet_01v8 moved by less than 0.07. 
 corner errors for nfet_01v8_lvt (0.67 and 0.82 against 0.83 and 1.01 at 125 and 150 C), and 10
 gave smaller ones for pfet_01v8_hvt (0.47 and 0.56 against 0.80 and 0.67).
 
-Bounds. Each fitted parameter has a box bound that came with it, and no probe that chose the
-bounds is recorded. In the run named under State of the fit, every fitted geometry of every
-flavour holds log10 Nsub at its upper bound of 24.5 (Nsub 3.2e24 m^-3, where the cards give ndep
-1.7e23 m^-3), and theta1 of the degradation addition sits at its lower bound of -5 in 29 of the 46
-geometries; the mobility exponent sits at +2, the wrong sign for a mobility, in 19, nine of them
-pfet_01v8. The fit therefore uses Nsub, theta1 and the exponent as free shape parameters rather than
-as the quantities they are named after, and the bounds shape the fit where they hold.
+Bounds. Each fitted parameter has a box bound that came with it. In the run at 3e77c18 every fitted
+geometry held log10 Nsub at its upper bound of 24.5 (Nsub 3.2e24 m^-3, where the cards give ndep
+1.7e23 m^-3), theta1 of the degradation addition sat at its lower bound of -5 in 29 of the 46
+geometries, and the mobility exponent sat at +2, the wrong sign for a mobility, in 19, nine of them
+pfet_01v8. A parameter that the data pin at a bound is a finding about the model, so each bound was
+widened in turn and the fits, their fold scores, their gate and their stability (next section) run
+again on the device tables of this sweep. These probes printed the corner errors as well, so the
+choice below was made with them in view, though it rests on the fold scores and the stability check.
+
+* theta1, widened to -20. No geometry reaches the new bound (theta1 lies between -7.6 and -2.9), and
+  the fold score of the chosen form falls for every flavour the cells draw: nfet_01v8 from 0.353
+  (classical) to 0.255 (capacitive, which now beats the classical form's 0.307 past the margin),
+  pfet_01v8_hvt from 0.822 to 0.729 (classical) and special_nfet_01v8 from 0.316 to 0.260
+  (capacitive). Every flavour held under the stability check. This bound is taken.
+* The mobility exponent, widened to -4 and +4. The fits move to the new bounds instead of inside
+  them: eight of the ten pfet_01v8 geometries sit at +4, three of nfet_01v8_lvt at -4. The fold
+  score of pfet_01v8_hvt falls from 0.82 to 0.41, but together with the wider theta1 the capacitive
+  fit of nfet_01v8_lvt on the cells' geometry took 2048 evaluations, past half its limit (with theta1
+  at -10 instead, 1916 and 1967 in the two refits, too close to it to hold on another machine). The
+  exponent is standing in for a temperature term of the prefactor that the thesis's form lacks,
+  which a wider bound does not supply, so the bound stays at +2 and the finding stays open.
+* log10 Nsub, widened to 26. Nsub then sits at the new bound in 6 of the 12 nfet_01v8 geometries
+  and in every one of nfet_01v8_lvt, and the refits of both flavours went past half the limit
+  (3121 and 2876 evaluations for nfet_01v8). At 25 the improved form of nfet_01v8 and of
+  pfet_01v8_hvt did not converge at all. Nsub is used as a shape parameter with no optimum inside
+  any range, so its bound stays at 24.5 and the finding stays open.
+
+Stability of the fit
+--------------------
+
+A fit must give the same answer on every machine, and a fit that the data do not pin down moves
+with the seventh digit of the table. ``gileak stability`` (``gileak/devices/stability.py``) runs
+after ``gileak fit`` in ``make lib``. It multiplies every current of a flavour's full table by
+1 + 1e-6 u, with u uniform in [-1, 1] from numpy's ``default_rng`` at each of the project's two
+seeds (20270101 and 20270102, set before the check first ran), and fits the moved table again with
+the fit's own code, one refit a worker. A flavour holds when, at both seeds, the form is the same,
+every verdict of the gate is the same, every fit ends within half its limit, and no gated validation
+point (the off region of ``id``, ``igidl`` and ``igisl``) moves by more than 1 % of its bound. A
+candidate or geometry that stops converging in a refit is that flavour's failure. In the nominal fit
+the same event is the stage's error, which names the form and the geometry, because choosing the
+best of the candidates that did converge would change the form silently. A flavour that fails stands
+in ``signoff/pending`` as ``own:stability:FLAVOUR`` with its measured change, and the estimator
+leaves out every cell that draws it. The figures of each refit go into the record's ``stability``
+section and ``build/report/fit_stability.rst``.
+
+The stage also measures the conditioning of every geometry's recorded fit: the Jacobian of the
+fit's own objective, in the parameters' own units, by central differences at the recorded values.
+The record keeps its condition number and the parameter that leads its weakest direction, and a
+parameter whose column is exactly zero is named with an infinite number.
+
+output_body. With the settings of 818ccd7 four flavours held at both seeds, their validation errors
+moving by at most 1.1e-4 of the bound, and pfet_01v8 failed both. At seed 20270101 the coupling form
+on the cells' geometry did not converge within 4000 evaluations, and at 20270102 the capacitive form
+without 175 C took 3432, a validation error moved by 0.0175 of its bound, and output_body at W
+0.42 um, L 0.25 um went from -0.41 to its bound of 5. The output factor is 1 + output (1 +
+output_body Vsb) Vds / Vt, and where ``output`` sits at its lower bound of 0 (4 of the 10 pfet_01v8
+geometries) output_body moves nothing: its Jacobian column is exactly zero and it drifts wherever
+the optimiser's path takes it. Two cures were compared on the fit set's own stability and fold
+scores. Holding output_body at 0 made pfet_01v8 hold, but raised nfet_01v8's classical fold score
+from 0.353 to 0.367 and took the capacitive fit of nfet_01v8_lvt to 2018 evaluations, past half its
+limit. A pull, one more residual 0.01 (output_body - 0), left every fit in which output_body is
+determined as it was (the off-current bias of nfet_01v8 and pfet_01v8_hvt unchanged to 0.01 %), and
+pfet_01v8 held at both seeds with 1138 and 1114 evaluations at most. Weights of 0.001 and 0.1 held
+as well (1862 and 1091 evaluations). The pull is taken at 0.01, whose cost across the whole range of
+output_body is at most 0.0025, far below any geometry's fit-set cost. The record names it under
+``pulled_to_start``. The same structure stands in body_coupling, where coupling_depth moves nothing
+while coupling_body is 0, but nfet_01v8_lvt, the one flavour that fits it, keeps coupling_body away
+from 0.
+
+The optimiser's settings were looked at as well. The parameter scales stay at each parameter's own
+unit, the tolerances at the solver's defaults (1e-8 on the cost, the step and the gradient), and each
+geometry still starts from its nearest fitted neighbour. The validation errors of the flavours that
+hold move by about 1e-4 of their bound or less, a hundred times inside the 1 % rule, so none of these
+needed to change.
 
 Bias of the off current
 -----------------------

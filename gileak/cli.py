@@ -8,7 +8,7 @@ from pathlib import Path
 from . import cap, cells, compare, estimate, leak, liberty, pending, playback, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
-from .devices import fit, sweep
+from .devices import fit, stability, sweep
 from .files import FileWriteError, write_atomically
 from .kit import Kit, KitError
 from .lock import BuildBusy, build_lock
@@ -78,8 +78,13 @@ def run_sweep(args):
 
 def run_fit(args):
     kit = Kit(args.kit)
+    build = Path(args.build)
     rows = pending.read(args.pending)
     flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+
+    # a partial run keeps the other flavours' rows in the summaries, so their records are confirmed first
+    kept = {flavour: fit.read_confirmed(kit, flavour, build, args.cell_dir) for flavour in FLAVOURS
+            if flavour not in flavours and (build / "fit" / f"{flavour}.json").is_file()}
     outcomes = fit.run(kit, flavours, args.build, cell_dir=args.cell_dir)
     for key, reason in fit.missed_geometries(outcomes).items():
         print(f"fit: {key}  {reason}")
@@ -87,26 +92,44 @@ def run_fit(args):
     if problems:
         raise DeviceError(f"the fit's misses and {args.pending} disagree, so nothing was written:\n  "
                           + "\n  ".join(problems))
+    records = dict(kept, **{outcome.flavour: outcome.record for outcome in outcomes.values()})
+    records = [records[flavour] for flavour in FLAVOURS if flavour in records]
+    label = report.run_label()
+    summary = fit.summary_rst(records, args.build, label)
+    bias = fit.bias_rst(records, args.build, label)
+
     for outcome in outcomes.values():
         for path in fit.write(outcome):
             print(f"fit: {path}")
-
-    # a partial run keeps the rows of the flavours it did not fit
-    recorded = [flavour for flavour in FLAVOURS
-                if flavour in flavours or (Path(args.build) / "fit" / f"{flavour}.json").is_file()]
-    text = fit.summary_rst(args.build, recorded, report.run_label())
-    path = write_atomically(Path(args.build) / "report" / "fit_summary.rst",
-                            lambda temporary: temporary.write_text(text))
-    print(f"fit: {path}")
-    text = fit.bias_rst(args.build, recorded, report.run_label())
-    path = write_atomically(Path(args.build) / "report" / "fit_bias.rst", lambda temporary: temporary.write_text(text))
-    print(f"fit: {path}")
+    for name, text in (("fit_summary.rst", summary), ("fit_bias.rst", bias)):
+        path = write_atomically(build / "report" / name, lambda temporary: temporary.write_text(text))
+        print(f"fit: {path}")
     misses = sum(len(outcome.misses) for outcome in outcomes.values())
     cpu = sum(outcome.cpu for outcome in outcomes.values())
     largest = max((outcome.largest for outcome in outcomes.values()), key=lambda count: (count.share, count.used))
     print(f"fit: largest evaluation count {largest.describe()}")
     print(f"fit: {len(flavours)} flavours, {sum(o.fits for o in outcomes.values())} fits, {cpu / 60:.1f} CPU-min, "
           f"{misses} missed verdicts, each geometry listed in {args.pending}")
+
+
+def run_stability(args):
+    kit = Kit(args.kit)
+    rows = pending.read(args.pending)
+    flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+    outcomes = stability.run(kit, flavours, args.build, cell_dir=args.cell_dir)
+    for key, reason in stability.failed(outcomes).items():
+        print(f"stability: {key}  {reason}")
+    problems = stability.check_pending(outcomes, rows)
+    if problems:
+        raise DeviceError(f"the stability check's failures and {args.pending} disagree, so nothing was written:\n  "
+                          + "\n  ".join(problems))
+    for path in stability.write(outcomes, args.build, report.run_label()):
+        print(f"stability: {path}")
+    cpu = sum(check.cpu for outcome in outcomes.values() for check in outcome.checks)
+    held = sum(outcome.passed for outcome in outcomes.values())
+    print(f"stability: {held} of {len(outcomes)} flavours held at seeds "
+          f"{', '.join(str(seed) for seed in stability.SEEDS)}, refits {cpu / 60:.1f} CPU-min, each failure listed in "
+          f"{args.pending}")
 
 
 def run_estimate(args):
@@ -229,7 +252,7 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-STAGES = {"sweep": run_sweep, "fit": run_fit, "estimate": run_estimate, "leak": run_leak, "cap": run_cap,
+STAGES = {"sweep": run_sweep, "fit": run_fit, "stability": run_stability, "estimate": run_estimate, "leak": run_leak, "cap": run_cap,
           "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms,
           "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
@@ -243,10 +266,10 @@ def main(argv=None):
     for name in STAGES:
         stage = commands.add_parser(name, allow_abbrev=False)
         # the device stages cover every flavour and temperature of the sweep, so they take no cell or corner
-        _options(stage, per_cell=name not in ("sweep", "fit"))
-        if name in ("fit", "estimate"):
+        _options(stage, per_cell=name not in ("sweep", "fit", "stability"))
+        if name in ("fit", "stability", "estimate"):
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
-        if name in ("sweep", "fit"):
+        if name in ("sweep", "fit", "stability"):
             stage.add_argument("--flavour", action="append", dest="flavours",
                                help=f"device flavour; all of {', '.join(FLAVOURS)} when left out")
     args = parser.parse_args(argv)

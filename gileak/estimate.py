@@ -74,6 +74,8 @@ class Model:
     geometries: dict        # (w, l) rounded to 1e-6 um: Geometry
     job_key: str = ""       # the sweep job of the device table that the fit read
     path: Path = None
+    digest: str = ""        # SHA-256 of that table's contents
+    stable: bool = False    # the fit held under the stability check's perturbed refits
 
     def at(self, w, l):
         key = (round(w, 6), round(l, 6))
@@ -112,6 +114,10 @@ def read_model(kit, flavour, folder):
                 for law in record["gidl"]["laws"]}
         absent = bool(record["gidl"]["absent"])
         polarity = -1 if flavour.startswith("pfet") else 1
+        if "stability" not in record:
+            raise EstimateError(f"fit record {path} holds no stability check: run gileak stability --flavour "
+                                f"{flavour}")
+        stable = bool(record["stability"]["passed"])
         cards = gidl.read(kit, flavour)
         geometries = {}
         for item in record["geometries"]:
@@ -129,7 +135,8 @@ def read_model(kit, flavour, folder):
         raise EstimateError(f"fit record missing: {path} (run gileak fit)") from None
     except (OSError, ValueError, KeyError, TypeError) as problem:
         raise EstimateError(f"fit record {path} cannot be read: {problem!r}") from None
-    return Model(flavour, polarity, form, additions, geometries, str(record.get("job_key", "")), path)
+    return Model(flavour, polarity, form, additions, geometries, str(record.get("job_key", "")), path,
+                 str(record.get("table_sha256", "")), stable)
 
 
 # the netlist
@@ -506,10 +513,13 @@ def unfit(models, transistors, temperature):
     there, or holds no verdict there."""
     found = []
     for device in transistors:
-        geometry = models[device.flavour].at(device.w, device.l)
+        model = models[device.flavour]
+        geometry = model.at(device.w, device.l)
         label = f"{device.flavour} W {device.w:g} um, L {device.l:g} um"
         verdict = geometry.passed.get(float(temperature))
-        if verdict is None:
+        if not model.stable:
+            found.append(f"the fit of {device.flavour} moved under the stability check (own:stability row)")
+        elif verdict is None:
             found.append(f"{label} has no fit verdict at {temperature:g} C, which no validation temperature of "
                          f"the sweep holds (add it to the sweep's validation temperatures, then run gileak sweep "
                          f"and gileak fit)")
@@ -765,9 +775,10 @@ def play(kit, cells, outcomes, models, build):
 
 
 def confirm(kit, models, build, cell_dir=cells_module.CELL_DIR):
-    """Refuses a fit record that was made from another device table than the present one, which itself
-    must be the table today's sweep would make."""
+    """Refuses a fit record that was made from another device table than the present one, by its sweep
+    job or by its contents; the table itself must be the one today's sweep would make."""
     from .devices import DeviceError, sweep
+    from .devices.table import digest
     for flavour, model in models.items():
         try:
             table = sweep.confirm(kit, flavour, build, cell_dir)
@@ -776,6 +787,10 @@ def confirm(kit, models, build, cell_dir=cells_module.CELL_DIR):
         if not model.job_key or model.job_key != table.job_key:
             raise EstimateError(f"fit record {model.path} was made from another device table of {flavour} than "
                                 f"the present one: run gileak fit --flavour {flavour} again")
+        if not model.digest or model.digest != digest(table):
+            raise EstimateError(f"fit record {model.path} was fitted to other contents of the {flavour} device "
+                                f"table than the present ones: run gileak fit --flavour {flavour} again")
+        del table
 
 
 def run(kit, cells, corners, build, cell_dir=cells_module.CELL_DIR):
@@ -844,8 +859,8 @@ def trim(source, target, flavours):
     written = []
     for flavour in flavours:
         record = json.loads((Path(source) / f"{flavour}.json").read_text())
-        kept = {key: record[key] for key in ("flavour", "model", "ngspice", "job_key", "form", "additions",
-                                             "fit_temperatures_c")}
+        kept = {key: record[key] for key in ("flavour", "model", "ngspice", "job_key", "table_sha256", "form",
+                                             "additions", "fit_temperatures_c")}
         kept["note"] = (f"Written by python -m gileak.estimate trim from {source}/{flavour}.json: the parts the "
                         f"estimator reads, a test input, not a result")
         kept["geometries"] = [{key: item[key] for key in ("w_um", "l_um", "parameters", "weff_m", "leff_m", "cell")}
@@ -855,6 +870,7 @@ def trim(source, target, flavours):
                                                             "toxe", "width")} for law in record["gidl"]["laws"]]}
         kept["gate"] = [{key: verdict[key] for key in ("w_um", "l_um", "temperature_c", "part", "passed",
                                                        "worst_over_bound")} for verdict in record["gate"]]
+        kept["stability"] = {key: record["stability"][key] for key in ("seeds", "passed")}
         path = target / f"{flavour}.json"
         write_atomically(path, lambda temporary: temporary.write_text(json.dumps(kept, indent=1) + "\n"))
         written.append(path)

@@ -247,7 +247,11 @@ def test_a_fit_of_another_device_table_is_stale(kit, models, monkeypatch, tmp_pa
     from gileak.devices import DeviceError, sweep
     keys = {flavour: model.job_key for flavour, model in models.items()}
     assert all(keys.values())
-    monkeypatch.setattr(sweep, "confirm", lambda kit, flavour, build, cell_dir: SimpleNamespace(job_key=keys[flavour]))
+    from gileak.devices import table
+    monkeypatch.setattr(sweep, "confirm", lambda kit, flavour, build, cell_dir: SimpleNamespace(
+        job_key=keys[flavour], flavour=flavour))
+    # the contents match; tests/test_stability.py changes them
+    monkeypatch.setattr(table, "digest", lambda data: models[data.flavour].digest)
     estimate.confirm(kit, models, tmp_path)
     keys["pfet_01v8_hvt"] = "0" * 64
     with pytest.raises(estimate.EstimateError, match="another device table of pfet_01v8_hvt than the present one: "

@@ -251,24 +251,22 @@ def test_off_share_is_the_worst_off_point_over_its_bound():
         assert share == pytest.approx(expected, rel=1e-9)
 
 
-def test_a_form_that_does_not_converge_is_named_and_not_chosen(monkeypatch):
+def test_a_form_that_does_not_converge_leaves_the_choice_undecided(monkeypatch):
     real = fit.fit_channel
 
     def failing(flavour, polarity, form, *args, **kwargs):
-        if form == "classical":
-            raise fit.ConvergenceError(f"{flavour}: the classical form did not converge")
+        if form == "coupling":
+            raise fit.ConvergenceError(f"{flavour} W 0.42 um, L 0.15 um: the coupling form did not converge")
         return real(flavour, polarity, form, *args, **kwargs)
 
     monkeypatch.setattr(fit, "fit_channel", failing)
-    choice = fit.choose_form(_table(), DEVICE, 0, forms=("classical", "coupling"))
-    assert choice.form == "coupling"
-    assert "did not converge" in choice.failed["classical"]
-    assert "classical" not in choice.fits and "classical" not in choice.scores
-    assert choice.summary()["not_converged"] == {"classical": "nfet_01v8: the classical form did not converge"}
-    monkeypatch.setattr(fit, "fit_channel", lambda *args, **kwargs: (_ for _ in ()).throw(
-        fit.ConvergenceError("nothing converged")))
-    with pytest.raises(DeviceError, match="no form to choose \\(nothing converged; nothing converged\\)"):
+    # the classical form alone would be chosen, but a candidate without a score leaves no choice
+    assert fit.choose_form(_table(), DEVICE, 0, forms=("classical",)).form == "classical"
+    with pytest.raises(fit.ConvergenceError, match=r"the form choice of nfet_01v8 is undecided: nfet_01v8 W 0\.42 "
+                                                   r"um, L 0\.15 um: the coupling form did not converge"):
         fit.choose_form(_table(), DEVICE, 0, forms=("classical", "coupling"))
+    with pytest.raises(fit.ConvergenceError, match="undecided"):
+        fit.fit_flavour(_table(), [DEVICE], forms=("classical", "coupling"))
 
 
 def test_a_geometry_whose_warm_start_fails_is_fitted_from_the_fixed_values(monkeypatch):
@@ -344,8 +342,8 @@ def test_a_verdict_just_inside_its_bound_needs_no_row():
 def test_the_stage_fails_on_a_garbled_pending_list(tmp_path, monkeypatch, capsys):
     from gileak import cli
     monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": _outcome("nfet_01v8")})
-    monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
-    monkeypatch.setattr(fit, "bias_rst", lambda build, flavours, label: "bias\n")
+    monkeypatch.setattr(fit, "summary_rst", lambda records, build, label: "summary\n")
+    monkeypatch.setattr(fit, "bias_rst", lambda records, build, label: "bias\n")
     garbled = tmp_path / "pending"
     garbled.write_text("no-colon-here\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(garbled)]) == 1
@@ -382,8 +380,8 @@ def test_a_disagreeing_pending_list_leaves_the_outputs_unwritten(tmp_path, monke
     outcome.outputs = [lambda: written.parent.mkdir(parents=True, exist_ok=True) or written.write_text("{}")
                        or written]
     monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": outcome})
-    monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: "summary\n")
-    monkeypatch.setattr(fit, "bias_rst", lambda build, flavours, label: "bias\n")
+    monkeypatch.setattr(fit, "summary_rst", lambda records, build, label: "summary\n")
+    monkeypatch.setattr(fit, "bias_rst", lambda records, build, label: "bias\n")
     listed = tmp_path / "pending"
     listed.write_text("own:cell:x  y\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed)]) == 1
@@ -396,19 +394,63 @@ def test_a_disagreeing_pending_list_leaves_the_outputs_unwritten(tmp_path, monke
 
 def test_a_partial_fit_keeps_the_other_flavours_in_the_summary(tmp_path, monkeypatch):
     from gileak import cli
-    monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": _outcome("nfet_01v8")})
+    outcome = _outcome("nfet_01v8")
+    outcome.record = {"flavour": "nfet_01v8"}
+    monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": outcome})
+    monkeypatch.setattr(fit, "read_confirmed", lambda kit, flavour, build, cell_dir: {"flavour": flavour})
     summarised = []
-    monkeypatch.setattr(fit, "summary_rst", lambda build, flavours, label: summarised.append(flavours) or "s\n")
-    monkeypatch.setattr(fit, "bias_rst", lambda build, flavours, label: "bias\n")
+    monkeypatch.setattr(fit, "summary_rst", lambda records, build, label: summarised.append(records) or "s\n")
+    monkeypatch.setattr(fit, "bias_rst", lambda records, build, label: "bias\n")
     (tmp_path / "fit").mkdir()
     (tmp_path / "fit" / "pfet_01v8_hvt.json").write_text("{}")
     listed = tmp_path / "pending"
     listed.write_text("own:cell:x  y\n")
     assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed), "--flavour", "nfet_01v8"]) == 0
-    assert summarised == [["nfet_01v8", "pfet_01v8_hvt"]]
+    assert summarised == [[{"flavour": "nfet_01v8"}, {"flavour": "pfet_01v8_hvt"}]]
 
 
-@pytest.mark.parametrize("stage", ["sweep", "fit"])
+def test_a_partial_fit_on_a_record_without_bias_rows_writes_nothing(tmp_path, monkeypatch, capsys):
+    from gileak import cli
+    outcome = _outcome("nfet_01v8")
+    written = tmp_path / "fit" / "nfet_01v8.json"
+    outcome.outputs = [lambda: written.write_text("new") or written]
+    outcome.record = {"flavour": "nfet_01v8", "bias": [], "validation": [], "geometries": [],
+                      "gidl": {"absent": True}, "form": "classical"}
+    monkeypatch.setattr(fit, "run", lambda kit, flavours, build, cell_dir: {"nfet_01v8": outcome})
+    monkeypatch.setattr(fit, "read_confirmed", lambda kit, flavour, build, cell_dir: {
+        "flavour": flavour, "validation": [], "geometries": [], "gidl": {"absent": False}, "form": "classical"})
+    (tmp_path / "fit").mkdir()
+    (tmp_path / "fit" / "pfet_01v8_hvt.json").write_text("{}")
+    written.write_text("old")
+    listed = tmp_path / "pending"
+    listed.write_text("own:cell:x  y\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed), "--flavour", "nfet_01v8"]) == 1
+    assert "fit record of pfet_01v8_hvt holds no bias rows: run gileak fit --flavour pfet_01v8_hvt again" in \
+        capsys.readouterr().err
+    assert written.read_text() == "old"
+    assert not (tmp_path / "report").exists()
+
+
+def test_a_partial_fit_beside_a_record_of_another_table_writes_nothing(tmp_path, monkeypatch, capsys):
+    from gileak import cli
+    from gileak.devices import sweep
+    data = _table()
+    (tmp_path / "fit").mkdir()
+    record = {"flavour": "nfet_01v8", "table_sha256": table.digest(data)}
+    (tmp_path / "fit" / "nfet_01v8.json").write_text(json.dumps(record))
+    monkeypatch.setattr(sweep, "confirm", lambda kit, flavour, build, cell_dir: replace(data, currents=data.currents * 2))
+    called = []
+    monkeypatch.setattr(fit, "run", lambda *args, **kwargs: called.append(args) or {})
+    listed = tmp_path / "pending"
+    listed.write_text("own:cell:x  y\n")
+    assert cli.main(["fit", "--build", str(tmp_path), "--pending", str(listed), "--flavour", "pfet_01v8"]) == 1
+    assert "was fitted to other contents of the nfet_01v8 device table" in capsys.readouterr().err
+    assert called == []
+    monkeypatch.setattr(sweep, "confirm", lambda kit, flavour, build, cell_dir: data)
+    assert fit.read_confirmed(None, "nfet_01v8", tmp_path, None) == record
+
+
+@pytest.mark.parametrize("stage", ["sweep", "fit", "stability"])
 @pytest.mark.parametrize("option", [["--cell", "dfrtp_1"], ["--corner", "tt_025C_1v80"]])
 def test_the_device_stages_refuse_a_cell_or_corner(stage, option, tmp_path):
     from gileak import cli
@@ -417,9 +459,13 @@ def test_the_device_stages_refuse_a_cell_or_corner(stage, option, tmp_path):
     assert stop.value.code == 2
 
 
-def test_the_summary_of_a_missing_record_fails(tmp_path):
+def test_a_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(DeviceError, match="fit record missing: .*nfet_01v8.json"):
+        fit.read_record(tmp_path, "nfet_01v8")
+    (tmp_path / "fit").mkdir()
+    (tmp_path / "fit" / "nfet_01v8.json").write_text("{not json")
     with pytest.raises(DeviceError, match="fit record .*nfet_01v8.json cannot be read"):
-        fit.summary_rst(tmp_path, ["nfet_01v8"], "label")
+        fit.read_record(tmp_path, "nfet_01v8")
 
 
 # form choice margin
@@ -512,14 +558,35 @@ def refitted(kit):
         data = table.read(SAMPLES / f"{flavour}.npz")
         moved = replace(data, currents=data.currents * (1 + 1e-6 * random.uniform(-1, 1, data.currents.shape)),
                         slice=data.slice * (1 + 1e-6 * random.uniform(-1, 1, data.slice.shape)))
-        found[flavour] = {"committed": (data, *_refit(kit, data)), "moved": (moved, *_refit(kit, moved))}
+        found[flavour] = {}
+        for which, refitted_table in (("committed", data), ("moved", moved)):
+            try:
+                found[flavour][which] = (refitted_table, *_refit(kit, refitted_table))
+            except fit.ConvergenceError as problem:
+                # an undecided form choice fails the tests of this sample, not the whole module
+                found[flavour][which] = problem
     return found
 
 
+def _sample(refitted, flavour, which):
+    found = refitted[flavour][which]
+    if isinstance(found, Exception):
+        pytest.fail(f"the {which} {flavour} sample was not fitted: {found}")
+    return found
+
+
+# A listed miss (own:test:fit-sample-nfet_01v8-scores in signoff/pending): on the trimmed nfet_01v8 table
+# the improved form, which is not chosen (0.53 against the capacitive form's 0.20), moves its mean fold
+# score by 1.2 % when the table moves by one part in a million.
+SCORE_MISSES = {"nfet_01v8": "the improved form's fold score on the nfet_01v8 sample moves by 1.2 %"}
+
+
 @pytest.mark.parametrize("flavour", SAMPLED)
-def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, flavour):
-    data, choice, verdicts, found = refitted[flavour]["committed"]
-    moved, other, other_verdicts, other_found = refitted[flavour]["moved"]
+def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, flavour, request):
+    if flavour in SCORE_MISSES:
+        request.applymarker(pytest.mark.xfail(reason=SCORE_MISSES[flavour], strict=False))
+    data, choice, verdicts, found = _sample(refitted, flavour, "committed")
+    moved, other, other_verdicts, other_found = _sample(refitted, flavour, "moved")
     assert other.form == choice.form
     assert [(v.temperature, v.part, v.passed) for v in other_verdicts] == \
         [(v.temperature, v.part, v.passed) for v in verdicts]
@@ -528,10 +595,10 @@ def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, fl
         assert abs(other.mean(form) / choice.mean(form) - 1) < fit.MARGIN / 10, form
 
 
-# A listed miss (own:test:fit-sample-pfet_01v8 in signoff/pending): on its trimmed table the capacitive
-# form of pfet_01v8 does not converge within 4000 evaluations, and no form follows that flavour's change
-# of slope inside the off region.
-SAMPLE_MISSES = {("pfet_01v8", "committed"): "the capacitive form of pfet_01v8 does not converge on its sample"}
+# A listed miss (own:test:fit-sample-pfet_01v8_hvt in signoff/pending): on its trimmed table the
+# improved form of pfet_01v8_hvt without 100 C takes 2374 of 4000 evaluations, past half the limit, where
+# the full table's fits stay under 1500.
+SAMPLE_MISSES = {("pfet_01v8_hvt", "committed"): "a fit of the pfet_01v8_hvt sample ends past half its limit"}
 
 
 @pytest.mark.parametrize("flavour", SAMPLED)
@@ -539,7 +606,7 @@ SAMPLE_MISSES = {("pfet_01v8", "committed"): "the capacitive form of pfet_01v8 d
 def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour, which, request):
     if (flavour, which) in SAMPLE_MISSES:
         request.applymarker(pytest.mark.xfail(reason=SAMPLE_MISSES[flavour, which], strict=False))
-    found = refitted[flavour][which][3]
+    found = _sample(refitted, flavour, which)[3]
     largest = fit.check_headroom(found)
     assert largest.used <= fit.HEADROOM * largest.limit
     assert len(found) >= 4 * 6
@@ -547,7 +614,7 @@ def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour,
 
 @pytest.mark.parametrize("flavour", SAMPLED)
 def test_a_score_change_just_past_the_margin_still_moves_the_choice(refitted, flavour):
-    choice = refitted[flavour]["committed"][1]
+    choice = _sample(refitted, flavour, "committed")[1]
     means = {form: choice.mean(form) for form in choice.scores}
     assert fit.pick(means) == choice.form
     # the best rival of the chosen form, and the score it would need to take its place
@@ -581,15 +648,62 @@ def test_the_bias_is_the_signed_off_current_error_of_each_drawn_geometry(scale):
     assert fit.bias(replace(data, cell=numpy.array([False])), fitted) == []
 
 
-def test_the_bias_table_needs_its_rows(tmp_path):
-    (tmp_path / "fit").mkdir()
+def test_the_bias_table_needs_its_rows():
     record = {"flavour": "nfet_01v8", "bias": [{"w_um": 0.42, "l_um": 0.15, "temperature_c": 25.0,
                                                 "error_pct": 5.5}]}
-    (tmp_path / "fit" / "nfet_01v8.json").write_text(json.dumps(record))
-    text = fit.bias_rst(tmp_path, ["nfet_01v8"], "label")
+    text = fit.bias_rst([record], "build", "label")
     assert "nfet_01v8  0.42    0.15    +5.50" in text
-    (tmp_path / "fit" / "nfet_01v8.json").write_text(json.dumps({"flavour": "nfet_01v8"}))
-    with pytest.raises(DeviceError, match="holds no bias rows"):
-        fit.bias_rst(tmp_path, ["nfet_01v8"], "label")
-    with pytest.raises(DeviceError, match="cannot be read"):
-        fit.bias_rst(tmp_path, ["pfet_01v8"], "label")
+    with pytest.raises(DeviceError, match="holds no bias rows: run gileak fit --flavour nfet_01v8 again"):
+        fit.bias_rst([{"flavour": "nfet_01v8"}], "build", "label")
+
+
+# counts and the order of the geometries
+
+def _law(w, l, edge):
+    return gidl.Law("pfet_01v8_hvt", w, l, edge, edge, 37, 10, (), 0.1)
+
+
+def test_an_absent_gidl_law_gives_no_count():
+    data = _table()
+    choice = fit.Choice(DEVICE, "classical", {}, {}, 0)
+    present = gidl.Fit("pfet_01v8_hvt", False, (_law(0.42, 0.15, EDGE), _law(1.0, 0.15, None)))
+    labels = [count.label for count in fit.counts("pfet_01v8_hvt", choice, [], present)]
+    assert labels == ["pfet_01v8_hvt W 0.42 um, L 0.15 um, GIDL law"]
+    absent = gidl.Fit("nfet_01v8", True, (_law(0.42, 0.15, None),))
+    assert fit.counts("nfet_01v8", choice, [], absent) == []
+    assert data.flavour == "nfet_01v8"
+
+
+def test_the_distance_is_zero_to_itself_the_same_both_ways_and_length_first():
+    short, long_, wide = DEVICE, replace(DEVICE, l=0.5), replace(DEVICE, w=1.0)
+    assert fit._distance(short, short) == (0.0, 0.0)
+    assert fit._distance(short, long_) == fit._distance(long_, short)
+    assert fit._distance(short, wide) == fit._distance(wide, short)
+    assert fit._distance(short, long_) == pytest.approx((numpy.log10(0.5 / 0.15), 0.0), rel=1e-12)
+    # a length step weighs before any width step
+    assert fit._distance(short, wide) < fit._distance(short, replace(DEVICE, l=0.18))
+
+
+def test_each_geometry_starts_from_the_nearest_one_fitted_before_it(monkeypatch):
+    places = [(0.42, 0.15), (1.0, 0.5), (0.42, 0.5), (1.0, 0.15)]
+    devices = [replace(DEVICE, w=w, l=l) for w, l in places]
+    data = _table()
+    table_ = replace(data, w_um=numpy.array([w for w, l in places]), l_um=numpy.array([l for w, l in places]),
+                     cell=numpy.array([True] * 4), currents=numpy.concatenate([data.currents] * 4),
+                     slice=numpy.concatenate([data.slice] * 4))
+
+    def tagged(device, start=None):
+        return fit.ChannelFit("nfet_01v8", device, "classical", {"fudge": 1.0, "tag": (device.w, device.l),
+                                                                  "from": None if start is None else start["tag"]},
+                              1, 1, (), 0.0, 0.0)
+
+    monkeypatch.setattr(fit, "choose_form", lambda data, device, index, forms, evaluations: fit.Choice(
+        device, "classical", {"classical": tagged(device)}, {"classical": {0.0: 0.1}}, 1))
+    monkeypatch.setattr(fit, "fit_channel", lambda flavour, polarity, form, device, at, evaluations, start, held:
+                        tagged(device, start))
+    choice, fits, count = fit.fit_flavour(table_, devices, forms=("classical",))
+    started = {fit_.values["tag"]: fit_.values["from"] for fit_ in fits}
+    # W 1 um, L 0.15 um is a width step from the cells' geometry, W 0.42 um, L 0.5 um a length step, and
+    # W 1 um, L 0.5 um is a width step from the latter
+    assert started == {(0.42, 0.15): None, (1.0, 0.15): (0.42, 0.15), (0.42, 0.5): (0.42, 0.15),
+                       (1.0, 0.5): (0.42, 0.5)}

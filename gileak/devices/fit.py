@@ -12,7 +12,7 @@ import numpy
 from .. import cells, pending
 from ..files import write_atomically
 from ..report import rst_table
-from . import FLAVOURS, DeviceError, gidl, sweep, thesis
+from . import FLAVOURS, DeviceError, gidl, sweep, table, thesis
 from .table import FIT, VALIDATION
 
 # every addition of thesis.py, psi0 held at 1.5 phiF + Vsb among them
@@ -74,6 +74,13 @@ FIRST_STAGE = ("vfb", "threshold_tc", "gamma", "slope_gamma", "slope_nonuniform"
                "slope_drain", "log_mobility", "mobility_exponent")
 
 GIDL_PARTS = ("igidl", "igisl")
+
+# Parameters pulled towards their fixed starting values by one more residual, weight times the distance in
+# the parameter's own unit. output_body scales the Vsb term of output, and where output sits at its bound
+# of 0 it moves nothing, so a table moved by one part in a million sent it from -0.45 to its bound of 5
+# and the fits that start from it past half their limit (doc/method.rst, Stability). A weight of 0.01
+# costs at most 0.0025 across its whole range, far below any geometry's fit-set cost.
+PULLED = {"output_body": 0.01}
 
 
 class ConvergenceError(DeviceError):
@@ -164,8 +171,8 @@ def parameters(form, device, polarity, start=None, held=()):
 
     start, a dict of model values (as model_values gives), replaces the starting values, each clipped
     to its bounds. The parameters named in held keep their start values and do not vary."""
-    # The bounds came with each parameter and no probe that chose them is recorded. Which of them the
-    # fits reach is in doc/method.rst (Bounds).
+    # The bounds came with each parameter. theta_linear's lower bound was -5, which held 29 of 46
+    # geometries; at -20 none reaches it. Which bounds the fits reach is in doc/method.rst (Bounds).
     p = lmfit.Parameters()
     p.add("vfb", -0.5 if polarity > 0 else -0.25, min=-3, max=2)
     p.add("threshold_tc", -0.3, min=-2, max=1)
@@ -190,7 +197,7 @@ def parameters(form, device, polarity, start=None, held=()):
     p.add("threshold_tc_body", 0.0, min=-1, max=1)
     p.add("abulk", 1.2, min=0.7, max=3)
     p.add("smoothing", 0.01, min=0.001, max=0.1)
-    p.add("theta_linear", 0.0, min=-5, max=50)
+    p.add("theta_linear", 0.0, min=-20, max=50)
     p.add("theta_square", 0.0, min=-5, max=50)
     p.add("threshold_tc_square", 0.0, min=-2, max=2)
     p.add("coupling_body", 0.0, min=-0.2, max=0.5)
@@ -264,6 +271,26 @@ def residuals(form, values, device, at):
     return numpy.where(_off(at), off_error, log_error)
 
 
+def objective(form, device, polarity, at, p):
+    """The residual vector that the fit minimises, as a function of Parameters shaped like p: the points'
+    residuals, PENALTY where the model leaves its domain, and one row for each pulled parameter that varies."""
+    pulled = [name for name in PULLED if name in p and p[name].vary]
+    fixed = parameters(form, device, polarity)
+    anchors = numpy.array([fixed[name].value for name in pulled])
+    weights = numpy.array([PULLED[name] for name in pulled])
+    penalty = numpy.full(at.measured.size + len(pulled), PENALTY)
+
+    def residual(p):
+        try:
+            error = residuals(form, model_values(p), device, at)
+        except thesis.DomainError:
+            return penalty
+        pull = weights * (numpy.array([p[name].value for name in pulled]) - anchors)
+        return numpy.concatenate([numpy.where(numpy.isfinite(error), error, PENALTY), pull])
+
+    return residual
+
+
 def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, start=None, held=()):
     """One form fitted to the points of `at` above FLOOR, from the fixed starting values or from `start`,
     with the parameters named in held kept at their start values.
@@ -273,14 +300,8 @@ def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, st
     at = at.where(at.measured > FLOOR)
     if not at.measured.size:
         raise DeviceError(f"{flavour} {device.label()}: no channel current above {FLOOR:g} A to fit")
-    penalty = numpy.full(at.measured.shape, PENALTY)
-
-    def residual(p):
-        try:
-            error = residuals(form, model_values(p), device, at)
-        except thesis.DomainError:
-            return penalty
-        return numpy.where(numpy.isfinite(error), error, PENALTY)
+    p = parameters(form, device, polarity, start, held)
+    residual = objective(form, device, polarity, at, p)
 
     def minimize(p, stage):
         # The parameters are in volts, decades and plain numbers, so each takes its own unit as its
@@ -292,7 +313,6 @@ def fit_channel(flavour, polarity, form, device, at, evaluations=EVALUATIONS, st
                                    f"converge within {evaluations} evaluations ({result.message})")
         return result
 
-    p = parameters(form, device, polarity, start, held)
     first = 0
     if not any(name in (start or {}) for name in FIRST_STAGE):
         staged = p.copy()
@@ -333,7 +353,6 @@ class Choice:
     fits: dict              # form: ChannelFit on every fit temperature
     scores: dict            # form: {left-out temperature: worst off-region share there}
     count: int              # fits made
-    failed: dict = field(default_factory=dict)      # form: why its fit did not converge
     folds: dict = field(default_factory=dict)       # form: {left-out temperature: evaluations of that fold}
 
     def mean(self, form):
@@ -347,8 +366,7 @@ class Choice:
                 "forms": {form: {**self.fits[form].summary(),
                                  "left_out": {f"{t:g}": s for t, s in self.scores[form].items()},
                                  "fold_evaluations": {f"{t:g}": n for t, n in self.folds.get(form, {}).items()},
-                                 "mean_score": self.mean(form)} for form in self.fits},
-                "not_converged": self.failed}
+                                 "mean_score": self.mean(form)} for form in self.fits}}
 
 
 def compared_geometry(data):
@@ -375,13 +393,13 @@ def pick(means, forms=thesis.FORMS, margin=MARGIN):
 def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS):
     """Each form fitted to one geometry, and the form that pick() takes on the mean leave-one-out scores.
 
-    Only the fit set is read: each fit temperature in turn is left out, the form fitted on the other
+    A candidate that does not converge raises ConvergenceError, which names it. Only the fit set is read: each fit temperature in turn is left out, the form fitted on the other
     four (starting from its fit to all five) and scored on it by the gate's own measure, the worst
     off-region error over the channel bound."""
     data = data.only(FIT)
     at = points(data, index, fit_gates(data.vgs))
     temperatures = [float(t) for t in data.temperature_c]
-    fits, scores, failed, folds, count = {}, {}, {}, {}, 0
+    fits, scores, folds, count = {}, {}, {}, 0
     for form in forms:
         try:
             fits[form] = fit_channel(data.flavour, data.polarity, form, device, at, evaluations)
@@ -397,18 +415,15 @@ def choose_form(data, device, index, forms=thesis.FORMS, evaluations=EVALUATIONS
                 except thesis.DomainError:
                     scores[form][left] = math.inf
         except ConvergenceError as problem:
-            # a candidate that does not converge is no result: it is named and not chosen
-            count += 1
-            failed[form] = str(problem)
-            fits.pop(form, None)
-            scores.pop(form, None)
-            folds.pop(form, None)
+            # Without every candidate's score the choice is undecided, and taking the best of the rest
+            # would change the form silently where a table moves in its seventh digit.
+            raise ConvergenceError(f"the form choice of {data.flavour} is undecided: {problem}") from None
     means = {form: float(numpy.mean(list(scores[form].values()))) for form in scores}
     chosen = pick(means, forms)
     if chosen is None:
-        reasons = "; ".join(failed.values()) or "every form leaves its domain at a left-out temperature"
-        raise DeviceError(f"{data.flavour} {device.label()}: no form to choose ({reasons})")
-    return Choice(device, chosen, fits, scores, count, failed, folds)
+        raise DeviceError(f"{data.flavour} {device.label()}: no form to choose (every form leaves its domain at a "
+                          f"left-out temperature)")
+    return Choice(device, chosen, fits, scores, count, folds)
 
 
 def _distance(device, other):
@@ -545,28 +560,48 @@ def bias(data, fitted):
     return rows
 
 
-def read_records(build, flavours):
-    """The fit record of each flavour in build/fit/."""
-    found = []
-    for flavour in flavours:
-        path = Path(build) / "fit" / f"{flavour}.json"
-        try:
-            found.append(json.loads(path.read_text()))
-        except (OSError, ValueError) as problem:
-            raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
-    return found
+def read_record(build, flavour):
+    """The fit record of one flavour in build/fit/, checked to be of that flavour."""
+    path = Path(build) / "fit" / f"{flavour}.json"
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DeviceError(f"fit record missing: {path} (run gileak fit --flavour {flavour})") from None
+    except (OSError, ValueError) as problem:
+        raise DeviceError(f"fit record {path} cannot be read: {problem}") from None
+    if not isinstance(record, dict) or record.get("flavour") != flavour:
+        raise DeviceError(f"fit record {path} is not of {flavour}")
+    return record
 
 
-def bias_rst(build, flavours, label):
+def confirm_record(record, data, path):
+    """Refuses a record that was fitted to other contents than the present table's."""
+    digest = record.get("table_sha256")
+    if not digest:
+        raise DeviceError(f"fit record {path} holds no digest of its device table: run gileak fit --flavour "
+                          f"{data.flavour} again")
+    if digest != table.digest(data):
+        raise DeviceError(f"fit record {path} was fitted to other contents of the {data.flavour} device table "
+                          f"than the present ones: run gileak fit --flavour {data.flavour} again")
+
+
+def read_confirmed(kit, flavour, build, cell_dir=cells.CELL_DIR):
+    """A flavour's record, refused where its table is stale or is not the one it was fitted to."""
+    record = read_record(build, flavour)
+    data = sweep.confirm(kit, flavour, build, cell_dir)
+    confirm_record(record, data, Path(build) / "fit" / f"{flavour}.json")
+    return record
+
+
+def bias_rst(records, build, label):
     """One table over the flavours' fit records: the signed off-current error of each drawn geometry."""
-    build = Path(build)
-    records = read_records(build, flavours)
     temperatures = sorted({row["temperature_c"] for record in records for row in record.get("bias", [])})
     header = ["flavour", "W (um)", "L (um)"] + [f"{t:g} C (%)" for t in temperatures]
     lines = []
     for record in records:
         if "bias" not in record:
-            raise DeviceError(f"fit record of {record.get('flavour')} holds no bias rows: run gileak fit again")
+            flavour = record.get("flavour")
+            raise DeviceError(f"fit record of {flavour} holds no bias rows: run gileak fit --flavour {flavour} again")
         for w, l in dict.fromkeys((row["w_um"], row["l_um"]) for row in record["bias"]):
             found = {row["temperature_c"]: row["error_pct"] for row in record["bias"]
                      if (row["w_um"], row["l_um"]) == (w, l)}
@@ -801,10 +836,63 @@ class Outcome:
     paths: list = field(default_factory=list)
     largest: Count = None
     outputs: list = field(default_factory=list)     # callables that write the outputs, for write()
+    record: dict = None
 
     @property
     def misses(self):
         return [verdict for verdict in self.verdicts if not verdict.passed]
+
+
+@dataclass
+class Fitted:
+    """Everything one flavour's fit gives, before its gate is held against anything."""
+    choice: Choice
+    fits: list              # ChannelFit a geometry, in table order
+    gidl: object            # gidl.Fit
+    count: int              # fits made
+    counts: list            # Count of every converged fit
+    fitted: numpy.ndarray   # predict() on the validation set
+    verdicts: list
+    parts: list             # validation_parts()
+
+
+def fit_table(data, flavour_devices, cards, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS,
+              forms=thesis.FORMS):
+    """The form choice, the channel and GIDL fits and the gate's verdicts of one table."""
+    choice, fits, count = fit_flavour(data, flavour_devices, forms, evaluations)
+    gidl_fit = gidl.fit(data, cards, gidl_evaluations)
+    count += sum(not law.absent for law in gidl_fit.laws)
+    found = counts(data.flavour, choice, fits, gidl_fit, evaluations, gidl_evaluations)
+    fitted = predict(data, fits)
+    verdicts = channel_verdicts(data, fitted) + gidl_verdicts(gidl_fit, data)
+    return Fitted(choice, fits, gidl_fit, count, found, fitted, verdicts, validation_parts(data, fitted, gidl_fit))
+
+
+def make_record(data, found, largest, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
+    """The fit record of one flavour's Fitted."""
+    choice, fits, gidl_fit, verdicts = found.choice, found.fits, found.gidl, found.verdicts
+    return {
+        "flavour": data.flavour, "model": data.model, "ngspice": data.ngspice, "job_key": data.job_key,
+        "table_sha256": table.digest(data),
+        "fit_temperatures_c": data.temperatures(FIT), "additions": list(ADDITIONS),
+        "fit_points": (f"id above {FLOOR:g} A at Vgs {VALIDATED[0]:g} to {VALIDATED[1]:g} V in steps of "
+                       f"{FIT_GATE_STEP:g} V and at {', '.join(f'{g:g}' for g in ABOVE_THRESHOLD)} V, every Vds "
+                       f"and Vsb"),
+        "pulled_to_start": dict(PULLED),
+        "evaluation_limit": evaluations, "gidl_evaluation_limit": gidl_evaluations, "headroom": HEADROOM,
+        "largest_evaluations": {"fit": largest.label, "used": largest.used, "limit": largest.limit},
+        "form": choice.form, "comparison": choice.summary(),
+        "geometries": [{**fit.summary(), "cell": bool(drawn)} for fit, drawn in zip(fits, data.cell)],
+        "gidl": {"absent": gidl_fit.absent,
+                 "laws": [{"w_um": law.w, "l_um": law.l, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
+                           "cgidl": law.edge.cgidl, "egidl": law.edge.egidl, "toxe": law.edge.toxe,
+                           "width": law.edge.width, "evaluations": law.evaluations,
+                           "worst_over_bound": law.worst} for law in gidl_fit.laws]},
+        "gate": [{"w_um": v.w, "l_um": v.l, "temperature_c": v.temperature, "part": v.part,
+                  "passed": v.passed, "worst_over_bound": v.ratio, "point": v.describe()} for v in verdicts],
+        "validation": statistics(data.only(VALIDATION), found.parts),
+        "bias": bias(data, found.fitted),
+    }
 
 
 def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS,
@@ -819,48 +907,29 @@ def fit_one(kit, flavour, build, evaluations=EVALUATIONS, gidl_evaluations=gidl.
           flush=True)
     start, cpu = time.monotonic(), time.process_time()
 
-    choice, fits, count = fit_flavour(data, flavour_devices, evaluations=evaluations)
-    gidl_fit = gidl.fit(data, cards, gidl_evaluations)
-    count += sum(not law.absent for law in gidl_fit.laws)
-    largest = check_headroom(counts(flavour, choice, fits, gidl_fit, evaluations, gidl_evaluations))
-    fitted = predict(data, fits)
-    verdicts = channel_verdicts(data, fitted) + gidl_verdicts(gidl_fit, data)
-    parts = validation_parts(data, fitted, gidl_fit)
-    rows = statistics(data.only(VALIDATION), parts)
-
-    record = {
-        "flavour": flavour, "model": data.model, "ngspice": data.ngspice, "job_key": data.job_key,
-        "fit_temperatures_c": data.temperatures(FIT), "additions": list(ADDITIONS),
-        "fit_points": (f"id above {FLOOR:g} A at Vgs {VALIDATED[0]:g} to {VALIDATED[1]:g} V in steps of "
-                       f"{FIT_GATE_STEP:g} V and at {', '.join(f'{g:g}' for g in ABOVE_THRESHOLD)} V, every Vds "
-                       f"and Vsb"),
-        "evaluation_limit": evaluations, "gidl_evaluation_limit": gidl_evaluations, "headroom": HEADROOM,
-        "largest_evaluations": {"fit": largest.label, "used": largest.used, "limit": largest.limit},
-        "form": choice.form, "comparison": choice.summary(),
-        "geometries": [{**fit.summary(), "cell": bool(drawn)} for fit, drawn in zip(fits, data.cell)],
-        "gidl": {"absent": gidl_fit.absent,
-                 "laws": [{"w_um": law.w, "l_um": law.l, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
-                           "cgidl": law.edge.cgidl, "egidl": law.edge.egidl, "toxe": law.edge.toxe,
-                           "width": law.edge.width, "evaluations": law.evaluations,
-                           "worst_over_bound": law.worst} for law in gidl_fit.laws]},
-        "gate": [{"w_um": v.w, "l_um": v.l, "temperature_c": v.temperature, "part": v.part,
-                  "passed": v.passed, "worst_over_bound": v.ratio, "point": v.describe()} for v in verdicts],
-        "validation": rows,
-        "bias": bias(data, fitted),
-    }
+    found = fit_table(data, flavour_devices, cards, evaluations, gidl_evaluations)
+    largest = check_headroom(found.counts)
+    record = make_record(data, found, largest, evaluations, gidl_evaluations)
+    choice, verdicts, rows = found.choice, found.verdicts, record["validation"]
+    parts = found.parts
     outputs = [
-        lambda: write_atomically(build / "fit" / f"{flavour}.json",
-                         lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n")),
+        lambda: write_record(build, flavour, record),
         lambda: write_csv(data, parts, build / "fit" / f"{flavour}_validation.csv"),
         lambda: figure(data, parts, build / "report" / f"fit_errors_{flavour}.png"),
         lambda: write_atomically(build / "report" / f"fit_{flavour}.rst",
                          lambda temporary: temporary.write_text(rst(data, choice.form, rows)))]
 
-    outcome = Outcome(flavour, choice.form, count, time.process_time() - cpu, verdicts, [], largest, outputs)
-    print(f"fit: {flavour} done, {count} fits, {outcome.cpu:.1f} CPU-s, {time.monotonic() - start:.1f} s, form "
-          f"{choice.form}, {len(outcome.misses)} of {len(verdicts)} verdicts missed, largest count "
+    outcome = Outcome(flavour, choice.form, found.count, time.process_time() - cpu, verdicts, [], largest, outputs,
+                      record)
+    print(f"fit: {flavour} done, {found.count} fits, {outcome.cpu:.1f} CPU-s, {time.monotonic() - start:.1f} s, "
+          f"form {choice.form}, {len(outcome.misses)} of {len(verdicts)} verdicts missed, largest count "
           f"{largest.describe()}", flush=True)
     return outcome
+
+
+def write_record(build, flavour, record):
+    return write_atomically(Path(build) / "fit" / f"{flavour}.json",
+                            lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n"))
 
 
 def write(outcome):
@@ -936,11 +1005,9 @@ def _pair(rows, temperature, quantities, key):
     return f"{worst:.2f} / {median:.2f}"
 
 
-def summary_rst(build, flavours, label):
-    """One table over the flavours' fit records in build/fit/: form, channel, GIDL and conducting errors."""
-    build = Path(build)
+def summary_rst(records, build, label):
+    """One table over the flavours' fit records: form, channel, GIDL and conducting errors."""
     header = ["flavour", "W (um)", "L (um)", "cell", "form"]
-    records = read_records(build, flavours)
     temperatures = sorted({row["temperature_c"] for record in records for row in record["validation"]})
     for part in ("channel", "GIDL", "conducting"):
         header += [f"{part} {t:g} C" for t in temperatures]

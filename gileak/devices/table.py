@@ -1,5 +1,6 @@
 """The device table of one flavour: currents over geometry, temperature and bias, in an npz file."""
 
+import hashlib
 import zipfile
 import zlib
 from dataclasses import dataclass, field, replace
@@ -100,6 +101,23 @@ class DeviceTable:
 
     def value(self, geometry, temperature, vsb, vds, vgs, name):
         return float(self.curve(geometry, temperature, vsb, vds, name)[self.index("vgs", vgs)])
+
+
+def digest(table):
+    """SHA-256 of the table's contents: its axes, currents and texts, each with its type and shape.
+
+    A fit record keeps it, so a table whose currents changed after the fit is refused even where its
+    job key still matches."""
+    hashed = hashlib.sha256()
+    for name in _ARRAYS:
+        values = numpy.ascontiguousarray(numpy.asarray(getattr(table, name)))
+        if values.dtype.kind == "U":
+            values = numpy.char.encode(values, "utf-8").astype(bytes)
+        hashed.update(f"{name} {values.dtype.str} {values.shape}\n".encode())
+        hashed.update(values.tobytes())
+    for name in (*_TEXTS, "polarity", "gmin", "abstol"):
+        hashed.update(f"{name} {getattr(table, name)!r}\n".encode())
+    return hashed.hexdigest()
 
 
 def trim(table, geometries, vsb, vds, gate_step, off_step, quantities):

@@ -28,6 +28,7 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | --- | --- | --- |
 | `gileak sweep` | kit models, the cells' device geometries | `build/devices/FLAVOUR.npz`: currents of each flavour over geometry, temperature and bias |
 | `gileak fit` | `build/devices/` (the fit-set temperatures for the fit, the corner temperatures for its gate), `signoff/pending` | `build/fit/FLAVOUR.json` and `_validation.csv`, `build/report/fit_errors_FLAVOUR.png`, `fit_summary.rst` and `fit_bias.rst` (the signed off-current error of every drawn geometry); fails when a geometry that misses the gate at a corner temperature is not listed in `signoff/pending`, or when a fit needs more than half its evaluation limit |
+| `gileak stability` | `build/devices/`, `build/fit/`, `signoff/pending` | the `stability` section of each fit record and `build/report/fit_stability.rst`: every flavour's table moved by one part in a million at two fixed seeds and fitted again over the worker pool; fails when a flavour whose form, verdicts, headroom or validation errors (1 % of the bound) moved is not listed in `signoff/pending`, and the estimator leaves such a flavour out |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv`, its job record and `CELL.timing.csv` (the CPU time of each state's operating point) |
 | `gileak estimate` | kit netlist, cell descriptions, `build/fit/`, the leak tables, `signoff/pending` | `build/estimate/CORNER/CELL.csv` (each state, its supplies and parts, and the playback) and `CELL.devices.csv` (each device's parts), `build/report/estimate.rst` and `estimate_errors.png`; fails when a cell and corner that misses 5 % or 1 pW against the leak stage, or that the fit leaves out, is not listed in `signoff/pending` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
@@ -38,6 +39,6 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
 | `python -m gileak.power` | every written Liberty file, the leak tables | `build/power/report_power.csv`: OpenSTA's leakage of each cell and input combination against the table; fails past 1 % |
 
-Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). `sweep` and `fit` take `--flavour NAME`, and `--cells DIR`, whose described cells give the sizes the sweep covers, and refuse `--cell` and `--corner`. `fit` and `estimate` read the pending list before any work and write nothing when their misses disagree with it; `estimate` names each cell that the fit records cannot serve (a flavour or size they do not hold), estimates the rest and then fails. Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
+Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). `sweep`, `fit` and `stability` take `--flavour NAME`, and `--cells DIR`, whose described cells give the sizes the sweep covers, and refuse `--cell` and `--corner`. `fit`, `stability` and `estimate` read the pending list before any work and write nothing when their misses disagree with it; a fit record holds the SHA-256 of its device table's contents, and every stage that reads a record refuses one whose table has changed since; `estimate` names each cell that the fit records cannot serve (a flavour or size they do not hold), estimates the rest and then fails. Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
 
 The method is described in `doc/design.rst`, the figures of the last full run in `doc/results.rst`, and the review findings with the tests that cover them in `doc/design_review.rst`.
