@@ -57,8 +57,9 @@ yosys: venv
 power: venv
 	$(PY) -m gileak.power --build $(BUILD)
 
+# one pytest worker a core, each module's tests in one worker so that its fixtures are made once
 unit: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(shell nproc) --dist loadscope tests
 
 pending: venv
 	$(PY) -m gileak.pending signoff/pending

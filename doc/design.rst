@@ -52,8 +52,15 @@ internal net that holds the stored value. This is dfrtp_1::
 
 Functions name the inputs, the stored value ``IQ`` and its complement ``IQ_N``. The order of
 ``inputs`` is the order of the state key and of the terms in each ``when``. The legal states are
-every input combination times both stored values, less those the inputs force: an asserted clear or
-preset fixes the stored value, and an open latch stores its data input. dfrtp_1 has 12 states and
+every input combination times both stored values, less those the inputs force. An asserted clear or
+preset fixes the stored value ahead of the clock and the enable, and an open latch with neither
+asserted stores its data input, so a transparent latch with its clear asserted stores 0 whatever its
+data (``!RESET_B&D&GATE&!Q`` of dlrtp_1 in the kit's Liberty). A group with both a clear and a preset
+names the one that wins while both are asserted, ``dominant = "clear"`` or ``dominant = "preset"``,
+and the Liberty gives it as ``clear_preset_var1`` and ``clear_preset_var2``. The kit's flip-flops with
+both let the preset win (dfbbp_1, whose Verilog primitive says so), so there is no default: a
+description without the key fails where it is read. Every input combination yields exactly one state
+where the inputs force the value and two where the cell holds it. dfrtp_1 has 12 states and
 dlxtn_1 has 6. Clock gates add a ``[clock_gate]`` table (see below). Every key with its type and
 meaning is listed in ``cells.rst``, which ``python -m gileak.cells reference`` writes from the
 schema in ``gileak/cells.py``.
@@ -113,7 +120,7 @@ port of the subcircuit, every port other than VPWR, VPB, VGND and VNB must be an
 fault of every named description is reported in one error, one line a fault with the file and the
 key::
 
-    gileak/cells/dfrtp_1.toml: [ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset)
+    gileak/cells/dfrtp_1.toml: [ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset, dominant)
 
 A user can keep descriptions in a folder of their own and pass ``--cells DIR`` to every stage. The
 files there follow the same format and are named by the short cell name.
@@ -124,13 +131,15 @@ Per-state leakage
 Each state is measured in two phases, with one cell instance per state and its own VPWR, VPB, VGND
 and VNB sources, so the currents of every state are read apart.
 
-1. Write. One transient deck per cell applies a clocked write. For a flip-flop the asynchronous
-   inputs are released, the data inputs are set so that ``next_state`` gives the wanted value
-   whatever the cell held, and the clock rises once. For a latch the enable opens with the data at
-   the wanted value and then closes. Afterwards the inputs move to their final levels one at a time:
-   for a flip-flop the clock first (it can only stay high or fall), then data, then the
-   asynchronous inputs; for a latch the data first and the enable last, which is legal because an
-   open latch's state already equals its data.
+1. Write. One transient deck per cell applies a clocked write. The asynchronous inputs are released
+   first, at the levels nearest the state's own. For a flip-flop the data inputs are then set so
+   that ``next_state`` gives the wanted value whatever the cell held, and the clock rises once. For a
+   latch the enable opens with the data at the wanted value and then closes. Afterwards the inputs
+   move to their final levels one at a time: for a flip-flop the clock first (it can only stay high
+   or fall), then data; for a latch the data first and then the enable, which is legal because an
+   open latch's state already equals its data. The asynchronous inputs move last, the dominant one
+   first, so that a cell in which the input asserted last wins fails the write check on the state
+   with both asserted.
 2. Settle. A second deck holds the inputs at DC and puts a ``.nodeset`` on every internal net and
    output at its value at the end of the 25 C write. One load serves the four corners: the first
    ``op`` runs at the deck's temperature and each following one after ``option temp``.
@@ -182,17 +191,23 @@ jobs it ran and how many it served from the cache.
 
 Every output file of every stage goes through one writer (``gileak/files.py``): a temporary name in
 the same folder, removed whatever goes wrong, then a rename, so that a reader sees the old file or
-the new one. A write that fails stops the stage with the path and the reason. ``fit``,
-``estimate`` and ``compare`` read the pending list before any work and hold their misses against it
-before they write anything, so a stage that fails on the list leaves the previous outputs as they
-were. The leak stage keeps the CPU time of each operating point in a timing file of its own beside
+the new one. The temporary's name carries the host and the process of its writer
+(``.STEM.gileak-HOST-PID-THREAD.tmp.SUFFIX``), so that a temporary left by a killed writer is
+removed by the next write into its folder. A write that fails stops the stage with the path and the
+reason. ``fit``, ``stability``, ``estimate`` and ``compare`` read the pending list before any work and
+hold their misses against it before they write anything, so a stage that fails on the list leaves
+the previous outputs as they were. The leak stage keeps the CPU time of each operating point in a timing file of its own beside
 the table, so that the table, and the compare verdict tied to its hash, change only with its
 figures.
 
 SIGINT or SIGTERM stops a stage promptly: the worker pool cancels the jobs not yet started, ends its
 workers, starts no further flavour of the sweep, and the stage says which signal stopped it (exit
-status 130 or 143). A worker that is lost (killed, out of memory) is an error naming the jobs that
-were running or waiting.
+status 130 or 143). ``gileak verify`` ends its running ngspice processes the same way and starts no
+further deck. The pool (``spice.Workers``) hands one job at a time to each spawned worker over a pipe
+of its own and watches every worker's exit, so a worker that is lost (killed, out of memory) is
+noticed at once and is an error naming the jobs that were running or waiting. A sweep flavour that
+fails lets the running ones finish, because each is one long job whose table and cache entry are
+still of use, but starts no other, and the error names each failed, finished and unstarted flavour.
 
 Each table that ``leak`` and ``cap`` write has a job record beside it (``CELL.jobs.json``: the
 stage, the corners of the run and the keys of its jobs). ``compare``, ``lib`` and ``report``
@@ -366,8 +381,9 @@ Reads by OpenSTA and Yosys
 
 ``make check`` reads every written file with OpenSTA, where any warning fails, and maps a small
 design onto each with Yosys. The design is written from the cell's description when the check runs:
-a register with the cell's clear and preset, with ``if (E)`` where ``next_state`` has the enable
-form (edfxtp_1), a latch for a latch, and a bank of four flops sharing one enable for a clock gate,
+a register with the cell's clear and preset, the dominant one first, with ``if (E)`` where
+``next_state`` has the enable form (edfxtp_1), a latch with its clear and preset for a latch, and a
+bank of four flops sharing one enable for a clock gate,
 which ``clockgate`` must map onto the gate. Where ``next_state`` is neither one pin nor the enable
 form, as in the scan flop sdfxtp_2, no Yosys pass maps onto the cell, so its design instantiates it
 and the check says why. A cell added by its description alone is therefore read and mapped like the
@@ -377,7 +393,12 @@ Device sweeps
 -------------
 
 ``gileak sweep`` measures the currents of the kit's transistors for the device fit. The flavours
-are nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_hvt and special_nfet_01v8. Each keeps every
+are the five that the specification names (nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_hvt and
+special_nfet_01v8) and every other flavour that a described cell draws, so a folder holding
+sky130_fd_sc_hd__dlrtp_1 adds special_pfet_01v8_hvt (W 0.36 um, L 0.15 um). A flavour is the model
+name less ``sky130_fd_pr__``, and one that the kit's models lack stops the sweep, the fit and the
+stability check by name before anything runs. ``gileak fit`` and ``gileak stability`` take the same
+list, and the estimator reads each flavour's polarity from its cards. Each flavour keeps every
 geometry that the described cells use (read from the kit netlist) and a length ladder (L 0.15,
 0.18, 0.25, 0.5 and 1.0 um at W 0.42 and 1.0 um), cut to the bins of its model cards. The bins
 are read by following ``.include`` and ``.lib`` from the kit's model library, and a bin is half

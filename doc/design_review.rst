@@ -206,8 +206,8 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        ``tests/test_fit.py::test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict`` refits
        three committed trimmed tables (nfet_01v8, pfet_01v8, pfet_01v8_hvt) and the same tables moved by
        one part in a million (seed 20261220). ``test_every_fit_of_a_sample_finishes_within_half_its_limit``
-       on the same six refits, of which the committed pfet_01v8 sample is a listed miss
-       (``own:test:fit-sample-pfet_01v8``). ``test_a_score_change_just_past_the_margin_still_moves_the_choice``
+       on the same six refits, all within half the limit since output_body and etaf0 are pulled (V8).
+       ``test_a_score_change_just_past_the_margin_still_moves_the_choice``
        and the limit tests of ``pick`` and ``check_headroom``. The clean-clone ``make check`` on the
        processor of the finding (``doc/results.rst``).
    * - V7
@@ -288,3 +288,51 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        and the geometry; in a perturbed refit it is that flavour's stability failure.
      - ``tests/test_fit.py::test_a_form_that_does_not_converge_leaves_the_choice_undecided`` and
        ``tests/test_stability.py::test_a_candidate_that_stops_converging_only_when_moved_fails_the_flavour``.
+   * - V10
+     - A cell that draws special_pfet_01v8_hvt (W 0.36 um, some latches of the kit) was passed over
+       by ``sweep --cells`` without a word, ``--flavour special_pfet_01v8_hvt`` was refused as
+       unknown, and ``estimate`` stopped the whole stage on it.
+     - high
+     - Sweep, fit and the stability check cover the specification's five flavours and every flavour
+       that a described cell draws, with bins and polarity from its cards; a flavour that the kit's
+       models lack stops them by name. A kit device of a flavour without a record is named by the
+       estimator, which estimates the other cells, writes their tables, leaves its report as it was
+       and fails.
+     - ``tests/test_devices.py::test_a_flavour_the_kit_lacks_stops_the_device_stages_by_name``
+       (``nofet`` in sweep, fit and stability), ``test_every_flavour_a_described_cell_draws_joins_the_named_ones``
+       (dlrtp_1 adds special_pfet_01v8_hvt), ``test_a_flavour_outside_the_specification_has_its_bins_read_from_its_cards``;
+       ``tests/test_estimate_stage.py::test_a_cell_of_a_flavour_without_a_record_is_named_and_the_rest_is_estimated``;
+       the run on a folder of its own named in the closing note of the work that built it.
+   * - V11
+     - The schema let the clear win when clear and preset were both asserted, while the kit's
+       flip-flops with both let the preset win, so a literal description of dfbbp_1 failed the write
+       check ("output Q at 1.800 V, expected 0.00 V"). A latch with a clear could not be described,
+       and under the rule "an open latch stores its data" a transparent latch with its clear asserted
+       and D high had no allowed state.
+     - medium
+     - One precedence for flip-flops and latches: an asserted clear or preset forces the stored
+       value ahead of the clock or the enable, and a group with both names the winner
+       (``dominant``, no default), which the Liberty gives as ``clear_preset_var1`` and
+       ``clear_preset_var2``. A latch may carry a clear and a preset. The write releases both first
+       and asserts them last, the dominant one first. The Yosys design puts the dominant one first
+       and gives a latch its clear and preset.
+     - ``tests/test_clear_preset.py``: every input combination of every described cell yields its
+       states and every state one ``when`` (the six shipped cells and dfbbp_1 and dlrtp_1 in
+       ``tests/cases/clear_preset``), an open latch with its clear asserted and D high stores 0, the
+       two Liberty attributes for both choices, a missing or garbled ``dominant`` named with its file
+       and key, both new cells through the write check in ngspice, and
+       ``test_clear_winning_dfbbp_fails_the_write_check_with_both_asserted``.
+       ``tests/test_reads.py::test_latch_with_clear`` and ``test_flop_with_clear_and_preset`` (both
+       orders).
+   * - V12
+     - ``gileak fit --flavour X`` rewrote X's record, plots and ``fit_summary.rst`` and then failed on
+       another flavour's record; ``gileak estimate`` with one record missing replaced
+       ``estimate.rst`` with an empty table and then failed.
+     - medium
+     - A partial fit reads and confirms the other flavours' records (their table's contents among
+       them) and builds both summaries before it writes anything. The estimator writes the tables of
+       the cells it estimated and leaves its library-wide report as it was whenever a cell is left
+       out.
+     - ``tests/test_fit.py::test_a_partial_fit_on_a_record_without_bias_rows_writes_nothing``,
+       ``test_a_partial_fit_beside_a_record_of_another_table_writes_nothing``;
+       ``tests/test_estimate_stage.py::test_a_missing_fit_record_leaves_the_report_as_it_was``.

@@ -424,7 +424,9 @@ by at most 0.5 % (``tests/test_fit.py::test_one_part_in_a_million_moves_neither_
 twenty times less than the margin. With the margin nfet_01v8 keeps the classical form, whose mean
 of 0.353 the capacitive form beats by 3 %, and pfet_01v8_hvt keeps it at 0.822 against the
 capacitive form's 0.789. The corner temperatures play no part in this choice. A
-form that does not converge within its evaluation limit is named in the record and not chosen. The
+form that does not converge within its evaluation limit leaves the choice undecided, and the stage
+stops with the form and the geometry named, because choosing among the rest would change the form
+without a word wherever a table moves in its seventh digit. The
 chosen form is fitted to every other geometry of the flavour, as described under Convergence; a fit
 that does not converge stops the stage with the flavour and geometry named.
 
@@ -464,12 +466,11 @@ Holding Nsub at the cards' ndep (1.7e17 cm^-3 in every bin) was tried as well an
 median fit-set cost rose by 13 %, and more fits needed over 1500 evaluations. The remaining counts
 are those of an ordinary trust-region descent of up to 83 steps, and the limit was raised from 3000
 to 4000 so that half of it clears them. The largest count in the run named under State of the fit is
-1910 (the capacitive form of nfet_01v8_lvt, whose two body_coupling parameters are free), which
-leaves that fit only 4 % below half its limit; the flavours that the cells draw stay under 1200. On the trimmed pfet_01v8 table that the tests refit
-(``tests/cases/devices``) the capacitive form still does not converge within 4000 evaluations; it is
-named and not chosen, and the test that every fit of that sample ends within half its limit is a
-listed miss (``own:test:fit-sample-pfet_01v8`` in ``signoff/pending``). No form follows pfet_01v8's
-change of slope inside the off region.
+1781 of 4000 (the capacitive form of nfet_01v8_lvt on the cells' geometry, whose two body_coupling
+parameters are free), and the flavours that the cells draw stay under 1100. With the pulls of the
+next section every fit of the three trimmed tables that the tests refit (``tests/cases/devices``)
+converges within half its limit as well, where the capacitive form of pfet_01v8 had not converged
+there at all. No form follows pfet_01v8's change of slope inside the off region.
 
 Gate. At each corner temperature (-40, 25, 125 and 150 C) every off-region point (Vgs -0.4 to 0 V,
 every Vds and Vsb) must agree with the table within 5 % or 0.56 pA, whichever is larger, for the
@@ -559,10 +560,21 @@ limit. A pull, one more residual 0.01 (output_body - 0), left every fit in which
 determined as it was (the off-current bias of nfet_01v8 and pfet_01v8_hvt unchanged to 0.01 %), and
 pfet_01v8 held at both seeds with 1138 and 1114 evaluations at most. Weights of 0.001 and 0.1 held
 as well (1862 and 1091 evaluations). The pull is taken at 0.01, whose cost across the whole range of
-output_body is at most 0.0025, far below any geometry's fit-set cost. The record names it under
-``pulled_to_start``. The same structure stands in body_coupling, where coupling_depth moves nothing
+output_body is at most 0.0025, far below any geometry's fit-set cost. The record names each pulled
+parameter and its weight under ``pulled_to_start``. The same structure stands in body_coupling, where coupling_depth moves nothing
 while coupling_body is 0, but nfet_01v8_lvt, the one flavour that fits it, keeps coupling_body away
 from 0.
+
+etaf0. The first run of the check on special_pfet_01v8_hvt, a flavour that only a latch of a folder
+of its own draws (dlrtp_1), failed at both seeds: its improved candidate on the cells' geometry
+took 678 evaluations on the table and 2109 and 2975 on the moved ones. Its etaf0 sat at 19.95 against
+the bound of 20, with a condition number of 1.9e7 whose weakest direction was etaf0 alone. A large
+etaf0 makes the characteristic length so short that the minimum point, and with it the improved
+and capacitive multipliers, no longer move with it, and the improved and capacitive candidates of
+nfet_01v8_lvt and pfet_01v8_hvt end at the same bound. etaf0 is pulled towards its start of 1 with
+the same weight of 0.01. With the pull, all six flavours held, special_pfet_01v8_hvt with 678
+evaluations at both seeds, and the chosen form, the fold scores of the chosen forms and the gate's
+figures of the other five moved by 0.002 % at most, and their bias table not at all.
 
 The optimiser's settings were looked at as well. The parameter scales stay at each parameter's own
 unit, the tolerances at the solver's defaults (1e-8 on the cost, the step and the gradient), and each

@@ -136,6 +136,7 @@ STRING_TABLE = "table of strings"
 TABLE = "table"
 
 ELEMENT = "one of ff, latch"
+BOTH = "with clear and preset"
 
 # a table whose keys are pin names has this one entry in place of fixed keys
 ANY_PIN = "<pin>"
@@ -166,10 +167,14 @@ SCHEMA = {
         "next_state": Key(STRING, True, "Value stored at the clock edge"),
         "clear": Key(STRING, False, "Asynchronous clear, forces IQ to 0 while true"),
         "preset": Key(STRING, False, "Asynchronous preset, forces IQ to 1 while true"),
+        "dominant": Key(STRING, BOTH, "Which of clear and preset wins while both are true (clear or preset)"),
     },
     "latch": {
         "enable": Key(STRING, True, "Condition on one pin under which the latch is open"),
         "data_in": Key(STRING, True, "Value that the open latch stores"),
+        "clear": Key(STRING, False, "Asynchronous clear, forces IQ to 0 while true, open or not"),
+        "preset": Key(STRING, False, "Asynchronous preset, forces IQ to 1 while true, open or not"),
+        "dominant": Key(STRING, BOTH, "Which of clear and preset wins while both are true (clear or preset)"),
     },
     "clock_gate": {
         "integrated": Key(STRING, True, "Liberty clock_gating_integrated_cell, e.g. latch_posedge"),
@@ -188,6 +193,12 @@ STORED = ("IQ", "IQ_N")
 CONTROL_KEYS = ("clocked_on", "clear", "preset", "enable")
 RESERVED = STORED + SUPPLIES + RETURNS
 _PIN_NAME = re.compile(r"[A-Za-z]\w*")
+
+# stored value that each asynchronous input forces
+DOMINANT = {"clear": 0, "preset": 1}
+
+# Liberty's clear_preset_var1 and clear_preset_var2, IQ and IQ_N while clear and preset are both true
+CLEAR_PRESET_VARS = {"clear": ("L", "H"), "preset": ("H", "L")}
 
 
 def _toml_type(value):
@@ -244,6 +255,20 @@ def _pin_faults(pin):
     return []
 
 
+def _dominant_faults(table, values):
+    label = _label(table, "dominant")
+    both = "clear" in values and "preset" in values
+    if "dominant" not in values:
+        return [(label, "missing (required where clear and preset are both given)")] if both else []
+    value = values["dominant"]
+    faults = []
+    if isinstance(value, str) and value not in DOMINANT:
+        faults.append((label, f"must be clear or preset, not {value!r}"))
+    if not both:
+        faults.append((label, "names the winner of clear and preset, so it needs both"))
+    return faults
+
+
 def schema_faults(data):
     """(key label, fault) for every key that the schema does not allow as written."""
     faults = []
@@ -263,6 +288,8 @@ def schema_faults(data):
             faults.extend((_label(table, key), text) for text in type_faults)
             if not type_faults and not table and key in SCHEMA:
                 table_faults(key, value)
+        if "dominant" in allowed:
+            faults.extend(_dominant_faults(table, values))
         for key, rule in allowed.items():
             if rule.required is not True:
                 continue
@@ -328,6 +355,8 @@ def _function_faults(data):
         if not isinstance(group, dict):
             continue
         for key, text in group.items():
+            if key == "dominant" and table != "outputs":
+                continue
             if isinstance(text, str) and (table == "outputs" or key in SCHEMA[table]):
                 expression = parse(table, key, text)
                 if expression is None:
@@ -416,19 +445,33 @@ class Cell:
         values["IQ_N"] = 1 - stored
         return values
 
+    @property
+    def dominant(self):
+        """clear or preset, the one that wins while both are asserted; None without both."""
+        return self.group.get("dominant")
+
+    @property
+    def clear_preset_vars(self):
+        """Liberty's clear_preset_var1 and clear_preset_var2, or None without both."""
+        return CLEAR_PRESET_VARS[self.dominant] if self.dominant else None
+
+    def asserted(self, inputs):
+        """The stored value that an asserted clear or preset forces, or None."""
+        forcing = [key for key in DOMINANT
+                   if self.group.get(key) and Expression(self.group[key])(inputs)]
+        if len(forcing) == 2:
+            return DOMINANT[self.dominant]
+        return DOMINANT[forcing[0]] if forcing else None
+
     def forced(self, inputs):
-        """The stored value that the inputs force, or None where the element holds."""
-        if self.ff is not None:
-            clear = self.ff.get("clear")
-            preset = self.ff.get("preset")
-            if clear and Expression(clear)(inputs):
-                return 0
-            if preset and Expression(preset)(inputs):
-                return 1
-            return None
-        if Expression(self.latch["enable"])(inputs):
-            return Expression(self.latch["data_in"])(self._values(inputs, 0))
-        return None
+        """The stored value that the inputs force, or None where the element holds.
+
+        An asserted clear or preset comes ahead of the enable, so an open latch with its clear
+        asserted stores 0 whatever its data."""
+        value = self.asserted(inputs)
+        if value is None and self.latch is not None and Expression(self.latch["enable"])(inputs):
+            value = Expression(self.latch["data_in"])(self._values(inputs, 0))
+        return value
 
     def output_levels(self, state):
         values = self._values(state.inputs, state.stored)
@@ -489,12 +532,10 @@ class Cell:
 
     @property
     def async_pins(self):
-        if self.ff is None:
-            return []
         pins = []
         for key in ("clear", "preset"):
-            if self.ff.get(key):
-                pins += [p for p in Expression(self.ff[key]).names if p not in pins]
+            if self.group.get(key):
+                pins += [p for p in Expression(self.group[key]).names if p not in pins]
         return pins
 
     @property
@@ -681,7 +722,23 @@ def reference():
         "parentheses and the constants 0 and 1. They may name the inputs, ``IQ`` and ``IQ_N``, except",
         "``clocked_on``, ``clear``, ``preset`` and the latch ``enable``, which name inputs only.",
         "``clocked_on`` is a single pin and the latch ``enable`` names one pin. A cell has exactly one",
-        "of ``ff`` and ``latch``, and where clear and preset are asserted together, clear wins.",
+        "of ``ff`` and ``latch``.",
+        "",
+        "An asserted ``clear`` or ``preset`` forces the stored value ahead of the clock and the enable,",
+        "so an open latch with its clear asserted stores 0 whatever its data. A group with both must say",
+        "which of them wins while both are asserted, ``dominant = \"clear\"`` or ``dominant = \"preset\"``,",
+        "and a group with only one of them must not have ``dominant``. The Liberty group then carries",
+        "``clear_preset_var1`` and ``clear_preset_var2``:",
+        "",
+    ]
+    lines += _rst_table(["dominant", "clear_preset_var1", "clear_preset_var2"],
+                        [[f"``{key}``", first, second] for key, (first, second) in CLEAR_PRESET_VARS.items()])
+    lines += [
+        "",
+        "Every input combination then gives one state where the inputs force the stored value and two",
+        "where the cell holds it. sky130_fd_sc_hd__dfbbp_1 (``clear = \"!RESET_B\"``,",
+        "``preset = \"!SET_B\"``) has ``dominant = \"preset\"``, so with RESET_B and SET_B both low it",
+        "stores 1.",
         "",
         "Pin names start with a letter and hold letters, digits and ``_``. They are unique over inputs",
         "and outputs, and ``IQ``, ``IQ_N``, VPWR, VPB, VGND and VNB are reserved. The ``clock``,",

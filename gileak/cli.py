@@ -8,7 +8,7 @@ from pathlib import Path
 from . import cap, cells, compare, estimate, leak, liberty, pending, playback, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
-from .devices import fit, stability, sweep
+from .devices import fit, geometry, stability, sweep
 from .files import FileWriteError, write_atomically
 from .kit import Kit, KitError
 from .lock import BuildBusy, build_lock
@@ -67,9 +67,15 @@ def run_cap(args):
     _measure(args, "cap", cap)
 
 
+def _ordered(flavours):
+    """The specification's flavours first, then the others by name."""
+    return sorted(dict.fromkeys(flavours), key=lambda name: (name not in FLAVOURS, FLAVOURS.index(name)
+                                                              if name in FLAVOURS else 0, name))
+
+
 def run_sweep(args):
     kit = Kit(args.kit)
-    flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+    flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
     sweep.run(kit, flavours, args.build, Path(args.build) / "run", cell_dir=args.cell_dir)
     for path in device_report.write(args.build, flavours):
         print(f"sweep: {path}")
@@ -80,11 +86,11 @@ def run_fit(args):
     kit = Kit(args.kit)
     build = Path(args.build)
     rows = pending.read(args.pending)
-    flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+    flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
 
     # a partial run keeps the other flavours' rows in the summaries, so their records are confirmed first
-    kept = {flavour: fit.read_confirmed(kit, flavour, build, args.cell_dir) for flavour in FLAVOURS
-            if flavour not in flavours and (build / "fit" / f"{flavour}.json").is_file()}
+    kept = {flavour: fit.read_confirmed(kit, flavour, build, args.cell_dir)
+            for flavour in _ordered(path.stem for path in (build / "fit").glob("*.json")) if flavour not in flavours}
     outcomes = fit.run(kit, flavours, args.build, cell_dir=args.cell_dir)
     for key, reason in fit.missed_geometries(outcomes).items():
         print(f"fit: {key}  {reason}")
@@ -93,7 +99,7 @@ def run_fit(args):
         raise DeviceError(f"the fit's misses and {args.pending} disagree, so nothing was written:\n  "
                           + "\n  ".join(problems))
     records = dict(kept, **{outcome.flavour: outcome.record for outcome in outcomes.values()})
-    records = [records[flavour] for flavour in FLAVOURS if flavour in records]
+    records = [records[flavour] for flavour in _ordered(records)]
     label = report.run_label()
     summary = fit.summary_rst(records, args.build, label)
     bias = fit.bias_rst(records, args.build, label)
@@ -115,7 +121,7 @@ def run_fit(args):
 def run_stability(args):
     kit = Kit(args.kit)
     rows = pending.read(args.pending)
-    flavours = list(dict.fromkeys(args.flavours or FLAVOURS))
+    flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
     outcomes = stability.run(kit, flavours, args.build, cell_dir=args.cell_dir)
     for key, reason in stability.failed(outcomes).items():
         print(f"stability: {key}  {reason}")
@@ -144,18 +150,20 @@ def run_estimate(args):
                                      f"written:\n  " + "\n  ".join(disagreements))
     for path in estimate.write(outcomes, args.build):
         print(f"estimate: {path}")
-    for path in estimate.report(outcomes, Path(args.build) / "report", report.run_label()):
-        print(f"estimate: {path}")
     passed = sum(1 for outcome in outcomes if outcome.passed)
     print(f"estimate: {passed} of {len(outcomes)} cells and corners within 5 % or 1 pW on every state, the rest "
           f"listed in {args.pending}")
+    # a report of part of the cells would replace the whole library's, so it waits for a run without gaps
     if problems:
-        raise estimate.EstimateError("cells left out, the rest estimated:\n  " + "\n  ".join(problems))
+        raise estimate.EstimateError("cells left out, the rest estimated and their tables written, the report "
+                                     "left as it was:\n  " + "\n  ".join(problems))
+    for path in estimate.report(outcomes, Path(args.build) / "report", report.run_label()):
+        print(f"estimate: {path}")
 
 
 def run_compare(args):
     kit, chosen, corners = _select(args)
-    compare.run(kit, chosen, args.build, _described(args))
+    compare.run(kit, chosen, args.build, _described(args), args.pending)
 
 
 def _entry(kit, cell, build, corner):
@@ -252,6 +260,9 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
+# stages whose misses are held against the pending list
+GATED = ("fit", "stability", "estimate", "compare")
+
 STAGES = {"sweep": run_sweep, "fit": run_fit, "stability": run_stability, "estimate": run_estimate, "leak": run_leak, "cap": run_cap,
           "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms,
           "verify": run_verify}
@@ -267,11 +278,12 @@ def main(argv=None):
         stage = commands.add_parser(name, allow_abbrev=False)
         # the device stages cover every flavour and temperature of the sweep, so they take no cell or corner
         _options(stage, per_cell=name not in ("sweep", "fit", "stability"))
-        if name in ("fit", "stability", "estimate"):
+        if name in GATED:
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
         if name in ("sweep", "fit", "stability"):
             stage.add_argument("--flavour", action="append", dest="flavours",
-                               help=f"device flavour; all of {', '.join(FLAVOURS)} when left out")
+                               help=f"device flavour; when left out, all of {', '.join(FLAVOURS)} and every "
+                                    f"flavour that a described cell draws")
     args = parser.parse_args(argv)
     start = time.time()
     try:

@@ -18,7 +18,7 @@ import numpy
 
 from . import cells as cells_module
 from . import leak, pending, playback, spice, stimulus
-from .devices import FLAVOURS, gidl, model_name, thesis
+from .devices import DeviceError, fit, gidl, model_name, thesis
 from .files import write_atomically
 from .devices.fit import VALIDATED
 from .kit import RETURNS, SUPPLIES
@@ -85,10 +85,11 @@ class Model:
 
 
 def flavour_of(model):
-    for flavour in FLAVOURS:
-        if model == model_name(flavour):
-            return flavour
-    raise EstimateError(f"device model {model} is no swept flavour (known: {', '.join(FLAVOURS)})")
+    from .devices import DeviceError, flavour_of as named
+    try:
+        return named(model)
+    except DeviceError as problem:
+        raise EstimateError(str(problem)) from None
 
 
 def read_model(kit, flavour, folder):
@@ -113,22 +114,25 @@ def read_model(kit, flavour, folder):
         laws = {(round(float(law["w_um"]), 6), round(float(law["l_um"]), 6)): law
                 for law in record["gidl"]["laws"]}
         absent = bool(record["gidl"]["absent"])
-        polarity = -1 if flavour.startswith("pfet") else 1
         if "stability" not in record:
             raise EstimateError(f"fit record {path} holds no stability check: run gileak stability --flavour "
                                 f"{flavour}")
         stable = bool(record["stability"]["passed"])
         cards = gidl.read(kit, flavour)
+        polarity = cards.record.polarity
         geometries = {}
         for item in record["geometries"]:
             w, l = float(item["w_um"]), float(item["l_um"])
             key = (round(w, 6), round(l, 6))
             edge = None
             if not absent:
-                law = laws[key]
-                edge = gidl.Edge(float(law["agidl"]), float(law["bgidl"]), float(law["cgidl"]),
-                                 float(law["egidl"]), float(law["toxe"]), float(law["width"]))
-            geometries[key] = Geometry(w, l, {name: float(value) for name, value in item["parameters"].items()},
+                edge = fit.recorded_edge(laws[key])
+            values = {name: float(value) for name, value in item["parameters"].items()}
+            try:
+                thesis.check_parameters(values, form, additions)
+            except DeviceError as problem:
+                raise ValueError(f"W {w:g} um, L {l:g} um: {problem}") from None
+            geometries[key] = Geometry(w, l, values,
                                        float(item["weff_m"]), float(item["leff_m"]), passed.get(key, {}), edge,
                                        cards.at(w, l))
     except FileNotFoundError:
@@ -866,8 +870,9 @@ def trim(source, target, flavours):
         kept["geometries"] = [{key: item[key] for key in ("w_um", "l_um", "parameters", "weff_m", "leff_m", "cell")}
                               for item in record["geometries"]]
         kept["gidl"] = {"absent": record["gidl"]["absent"],
-                        "laws": [{key: law[key] for key in ("w_um", "l_um", "agidl", "bgidl", "cgidl", "egidl",
-                                                            "toxe", "width")} for law in record["gidl"]["laws"]]}
+                        "laws": [{key: value for key, value in law.items() if key not in ("evaluations",
+                                                                                          "worst_over_bound")}
+                                 for law in record["gidl"]["laws"]]}
         kept["gate"] = [{key: verdict[key] for key in ("w_um", "l_um", "temperature_c", "part", "passed",
                                                        "worst_over_bound")} for verdict in record["gate"]]
         kept["stability"] = {key: record["stability"][key] for key in ("seeds", "passed")}

@@ -123,11 +123,7 @@ def cell_lines(cell, area, leakage_rows, capacitance, header):
         else:
             lines.append('      physical_connection : "device_layer";')
         lines.append("    }")
-    group = "ff" if cell.kind == "ff" else "latch"
-    lines.append(f'    {group} ("IQ", "IQ_N") {{')
-    for key, value in cell.group.items():
-        lines.append(f'      {key} : "{value}";')
-    lines.append("    }")
+    lines += group_lines(cell)
     lines += groups
 
     for pin in cell.inputs:
@@ -161,6 +157,20 @@ def cell_lines(cell, area, leakage_rows, capacitance, header):
             lines.append(f"      {attribute} : true;")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def group_lines(cell):
+    """The ff or latch group. Liberty has no dominant attribute, so the winner of clear and preset
+    goes into clear_preset_var1 and clear_preset_var2."""
+    lines = [f'    {cell.kind} ("IQ", "IQ_N") {{']
+    for key, value in cell.group.items():
+        if key != "dominant":
+            lines.append(f'      {key} : "{value}";')
+    if cell.clear_preset_vars:
+        first, second = cell.clear_preset_vars
+        lines += [f'      clear_preset_var1 : "{first}";', f'      clear_preset_var2 : "{second}";']
+    lines.append("    }")
     return lines
 
 

@@ -227,6 +227,12 @@ def output_lines(cell, state):
     return lines
 
 
+def asynchronous_order(group):
+    """(key, stored value) of clear and preset, the dominant one first."""
+    pairs = [("clear", "1'b0"), ("preset", "1'b1")]
+    return pairs[::-1] if group.get("dominant") == "preset" else pairs
+
+
 def flop(cell, module):
     state = fresh("iq", set(cell.inputs) | set(cell.outputs))
     group = cell.ff
@@ -235,10 +241,10 @@ def flop(cell, module):
         raise Fallback(f"the generator writes a clocked_on on one pin, not {group['clocked_on']}")
     edges = [("posedge " if clock[1] else "negedge ") + clock[0]]
 
-    # clear ahead of preset, as Cell.forced orders them
+    # the dominant one of clear and preset first, as Cell.forced orders them
     branches = []
     used = [clock[0]]
-    for key, value in (("clear", "1'b0"), ("preset", "1'b1")):
+    for key, value in asynchronous_order(group):
         text = group.get(key)
         if not text:
             continue
@@ -286,9 +292,26 @@ def latch(cell, module):
     if holds or data is None:
         raise Fallback(f"no Yosys pass maps a latch whose data_in is not one pin or its complement: {text}")
 
+    branches = []
+    used = [enable[0]]
+    for key, value in asynchronous_order(group):
+        text = group.get(key)
+        if not text:
+            continue
+        found = literal(text)
+        if found is None:
+            raise Fallback(f"the generator writes a {key} on one pin, not {text}")
+        if found[0] in used:
+            raise Fallback(f"{key} {text} shares its pin with the enable or the other asynchronous input")
+        used.append(found[0])
+        branches.append((verilog_literal(found), value))
+    branches.append((verilog_literal(enable), verilog_literal(data)))
+
     lines = [f"module {module} ("] + ports(cell.inputs, cell.outputs) + [");", f"  reg {state};", ""]
-    lines += ["  always @*", f"    if ({verilog_literal(enable)})", f"      {state} = {verilog_literal(data)};", ""]
-    lines += output_lines(cell, state) + ["endmodule"]
+    lines += ["  always @*"]
+    for number, (condition, value) in enumerate(branches):
+        lines += [f"    {'else if' if number else 'if'} ({condition})", f"      {state} = {value};"]
+    lines += [""] + output_lines(cell, state) + ["endmodule"]
     return Design(cell.name, module, text_of(cell, lines), ("dfflibmap",), latch=state)
 
 

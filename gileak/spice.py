@@ -11,12 +11,13 @@ import string
 import sys
 import threading
 import time
+import traceback
 import zipfile
 import zlib
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
-from concurrent.futures.process import BrokenProcessPool
+from collections import deque
 from contextlib import contextmanager
 from dataclasses import dataclass, field
+from multiprocessing.connection import wait as wait_for
 from pathlib import Path
 
 import numpy
@@ -206,16 +207,12 @@ def worker_init(kit):
     return Path(kit.spinit).read_text() + ONE_THREAD
 
 
-def _start_worker(indices, root, spinit):
+def _start_worker(index, root, spinit):
     global _engine, _engine_error
-    # A terminal's Ctrl-C reaches the whole process group; the parent ends the workers itself, so
-    # a worker ignores it rather than print a traceback of its own.
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
     os.environ["OMP_NUM_THREADS"] = "1"
-    index = indices.get()
 
-    # A failed initializer only breaks the pool, and its error never reaches the parent, so a
-    # worker that cannot write its run folder hands the error to each job instead.
+    # A worker that cannot write its run folder hands the error to each job, so that the parent
+    # reports it with the job rather than as a lost worker.
     try:
         _engine = Engine(Path(root) / f"worker{index}", spinit)
     except FileWriteError as error:
@@ -237,6 +234,137 @@ def worker_count():
         raise SimulationError(f"GILEAK_WORKERS '{requested}' is no worker count: "
                               f"give a whole number of at least 1")
     return int(requested)
+
+
+# seconds between looks at a stop event
+STOP_POLL = 0.2
+
+# seconds a worker is given to end on SIGTERM, or to leave once its link is closed, before it is killed
+END_GRACE = 10
+
+
+class WorkerLost(SimulationError):
+    def __init__(self):
+        super().__init__("a worker process ended abruptly or failed to start")
+
+
+class RemoteTraceback(Exception):
+    """A worker's traceback, kept as the cause of the error that the parent raises again."""
+
+    def __str__(self):
+        return f'\n"""\n{self.args[0]}"""'
+
+
+def _serve(link, index, initializer, arguments):
+    # A terminal's Ctrl-C reaches the whole process group; the parent ends the workers itself, so
+    # a worker ignores it rather than print a traceback of its own.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    initializer(index, *arguments)
+    while True:
+        try:
+            function, call_arguments = link.recv()
+        except EOFError:
+            return
+        try:
+            answer = (True, function(*call_arguments), None)
+        except Exception as error:
+            answer = (False, error, traceback.format_exc())
+        try:
+            link.send(answer)
+        except Exception as error:
+            link.send((False, SimulationError(f"a worker's answer cannot be sent back: {error!r}"),
+                       traceback.format_exc()))
+
+
+class Workers:
+    """Spawned worker processes that take one call at a time, each over a pipe of its own.
+
+    We wait on every worker's sentinel beside the pipes, so a worker that dies is noticed at once.
+    ProcessPoolExecutor of CPython 3.13 starts watching the worker spawned by the last submit only at
+    its next wake-up, which may be the end of a long job, and reaches its processes only through a
+    private attribute."""
+
+    def __init__(self, count, initializer, arguments=()):
+        self.count = count
+        self.initializer = initializer
+        self.arguments = tuple(arguments)
+        self.processes = []
+        self.links = []
+
+    def start(self):
+        context = multiprocessing.get_context("spawn")
+        for index in range(self.count):
+            ours, theirs = context.Pipe()
+            process = context.Process(target=_serve, args=(theirs, index, self.initializer, self.arguments),
+                                      name=f"gileak-worker{index}", daemon=True)
+            process.start()
+            theirs.close()
+            self.processes.append(process)
+            self.links.append(ours)
+
+    def results(self, calls, stop=None):
+        """Yields (number, result) for each (function, arguments) call as it finishes.
+
+        A call's error is raised again here with the worker's traceback as its cause, a worker that
+        ends raises WorkerLost, and a set `stop` raises Interrupted."""
+        waiting = deque(range(len(calls)))
+        idle = deque(range(len(self.processes)))
+        busy = {}
+        unfinished = len(calls)
+
+        def dispatch():
+            while waiting and idle:
+                worker = idle.popleft()
+                busy[worker] = waiting.popleft()
+                try:
+                    self.links[worker].send(calls[busy[worker]])
+                except (BrokenPipeError, ConnectionResetError):
+                    raise WorkerLost() from None
+
+        dispatch()
+        while unfinished:
+            if stop is not None and stop.is_set():
+                raise Interrupted("stopped by its caller")
+            watched = {self.links[worker]: worker for worker in busy}
+            sentinels = {process.sentinel for process in self.processes}
+            ready = wait_for(list(watched) + list(sentinels), timeout=STOP_POLL if stop is not None else None)
+
+            # answers first, since a worker may answer and then end
+            answers = []
+            for link in [item for item in ready if item in watched]:
+                try:
+                    done, value, text = link.recv()
+                except (EOFError, OSError):
+                    raise WorkerLost() from None
+                if not done:
+                    raise value from RemoteTraceback(text)
+                worker = watched[link]
+                answers.append((busy.pop(worker), value))
+                idle.append(worker)
+            if len(answers) < unfinished and any(item in sentinels for item in ready):
+                raise WorkerLost()
+
+            # the next calls go out before the answers are handed on, so that no worker waits on the caller
+            dispatch()
+            for answer in answers:
+                unfinished -= 1
+                yield answer
+
+    def end(self, at_once=True):
+        """Ends every worker, busy or not, with SIGTERM, or after a clean run by closing its pipe, and
+        kills any still running END_GRACE later."""
+        for link in self.links:
+            link.close()
+        if at_once:
+            for process in self.processes:
+                if process.is_alive():
+                    process.terminate()
+        deadline = time.monotonic() + END_GRACE
+        for process in self.processes:
+            process.join(max(0.0, deadline - time.monotonic()))
+            if process.is_alive():
+                process.kill()
+                process.join()
 
 
 def run_jobs(jobs, kit, root="build/run", workers=None, cache=None, stop=None):
@@ -262,40 +390,20 @@ def run_jobs(jobs, kit, root="build/run", workers=None, cache=None, stop=None):
     return results
 
 
-# seconds between looks at a stop event
-STOP_POLL = 0.2
-
-# seconds a worker is given to end on SIGTERM before it is killed
-END_GRACE = 10
-
-
 def _run_pending(jobs, keys, pending, results, store, kit, root, workers, stop):
     if stop is not None and stop.is_set():
         raise Interrupted("stopped by its caller before its workers started")
-    workers = min(workers or worker_count(), len(pending))
-    context = multiprocessing.get_context("spawn")
-    indices = context.Queue()
-    for index in range(workers):
-        indices.put(index)
-    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start_worker,
-                               initargs=(indices, str(root), worker_init(kit)))
+    pool = Workers(min(workers or worker_count(), len(pending)), _start_worker, (str(root), worker_init(kit)))
     finished = False
     try:
-        futures = {pool.submit(_run, jobs[k]): k for k in pending}
-        waiting = set(futures)
-        while waiting:
-            if stop is not None and stop.is_set():
-                raise Interrupted("stopped by its caller")
-            done, waiting = wait(waiting, timeout=STOP_POLL if stop is not None else None,
-                                 return_when=FIRST_COMPLETED)
-            for future in done:
-                k = futures[future]
-                result = future.result()
-                result.key = keys[k]
-                store.save(result)
-                results[k] = result
+        pool.start()
+        for number, result in pool.results([(_run, (jobs[k],)) for k in pending], stop):
+            k = pending[number]
+            result.key = keys[k]
+            store.save(result)
+            results[k] = result
         finished = True
-    except BrokenProcessPool:
+    except WorkerLost:
         lost = [jobs[k].name for k in pending if results[k] is None]
         raise SimulationError(f"a worker process ended abruptly or failed to start, so {len(lost)} jobs, "
                               f"running or waiting, did not finish: {', '.join(lost)}; see a worker's error "
@@ -307,27 +415,7 @@ def _run_pending(jobs, keys, pending, results, store, kit, root, workers, stop):
         unfinished = sum(results[k] is None for k in pending)
         raise Interrupted(f"{how}: {unfinished} of {len(jobs)} jobs stopped and their workers ended", name) from None
     finally:
-        if finished:
-            pool.shutdown()
-        else:
-            end_workers(pool)
-
-
-def end_workers(pool):
-    """Cancels the jobs not started and ends the pool's worker processes, busy or not."""
-    # Python 3.14 has ProcessPoolExecutor.terminate_workers for this; before it, the processes are
-    # only reachable through the private _processes.
-    processes = list((pool._processes or {}).values())
-    pool.shutdown(wait=False, cancel_futures=True)
-    for process in processes:
-        if process.is_alive():
-            process.terminate()
-    deadline = time.monotonic() + END_GRACE
-    for process in processes:
-        process.join(max(0.0, deadline - time.monotonic()))
-        if process.is_alive():
-            process.kill()
-            process.join()
+        pool.end(at_once=not finished)
 
 
 @contextmanager
@@ -483,5 +571,3 @@ class Cache:
         except FileWriteError as error:
             print(f"cache: entry {path} not saved ({error.reason}), so its job will run again next time",
                   file=sys.stderr)
-            return False
-        return True

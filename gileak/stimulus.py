@@ -36,29 +36,49 @@ def _data_for(cell, stored, base):
     raise CellError(f"{cell.name}: no data levels write {stored}")
 
 
+def _released(cell, levels):
+    """Levels nearest to `levels` with neither clear nor preset asserted."""
+    pins = cell.async_pins
+    choices = sorted(itertools.product((0, 1), repeat=len(pins)),
+                     key=lambda combo: sum(a != levels[p] for a, p in zip(combo, pins)))
+    for combo in choices:
+        trial = dict(levels, **dict(zip(pins, combo)))
+        if cell.asserted(trial) is None:
+            return trial
+    raise CellError(f"{cell.name}: no levels of {', '.join(pins)} release the stored value")
+
+
+def _asserting_order(cell):
+    """The asynchronous pins, those of the dominant input first.
+
+    The dominant input is asserted before the other one, so that a cell in which the input
+    asserted last wins fails the write check on the state with both asserted."""
+    if not cell.dominant:
+        return cell.async_pins
+    first = Expression(cell.group[cell.dominant]).names
+    return first + [pin for pin in cell.async_pins if pin not in first]
+
+
 def write_sequence(cell, state):
-    """Input levels for a clocked write of the stored value, then each input to its final level."""
+    """Input levels for a clocked write of the stored value, then each input to its final level.
+
+    Clear and preset move last, because an asserted one forces the stored value whatever the
+    clock or the enable does."""
     final = dict(state.inputs)
     control = cell.control_pin
-    start = dict(final)
+    start = _released(cell, final)
 
     if cell.kind == "ff":
-        for pin in cell.async_pins:
-            for level in (0, 1):
-                trial = dict(start, **{pin: level})
-                if cell.forced(trial) is None:
-                    start[pin] = level
-                    break
         start[control] = 0
         start.update(_data_for(cell, state.stored, start))
         events = [dict(start, **{control: 1})]
-        order = [control] + cell.data_pins + cell.async_pins
+        order = [control] + cell.data_pins + _asserting_order(cell)
     else:
         open_level = 1 if Expression(cell.latch["enable"])({control: 1}) else 0
         start[control] = open_level
         start.update(_data_for(cell, state.stored, start))
         events = [dict(start, **{control: 1 - open_level})]
-        order = cell.data_pins + [control]
+        order = cell.data_pins + [control] + _asserting_order(cell)
 
     levels = [start] + events
     for pin in order:

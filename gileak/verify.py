@@ -10,6 +10,7 @@ import shutil
 import string
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -21,6 +22,7 @@ from liberty.tokenized import ParserError
 
 from . import cells
 from .cells import CellError, Expression
+from .spice import END_GRACE, Interrupted, interruptible
 
 DECK_DIR = Path(__file__).parent / "decks"
 
@@ -444,8 +446,9 @@ def write_events(cell, state):
         order = [control] + cell.data_pins + cell.async_pins
     else:
         capture, release = _enable_level(cell, True), _enable_level(cell, False)
-        start = dict(final, **{control: release})
-        order = cell.data_pins + [control]
+        start = _closest(cell, cell.async_pins, dict(final, **{control: release}),
+                         lambda trial: cell.forced(trial) is None, "release the stored value")
+        order = cell.data_pins + [control] + cell.async_pins
 
     events = []
     levels = dict(start)
@@ -688,7 +691,48 @@ def _last(vectors, name, where):
     return float(vectors[name][-1])
 
 
-def run_deck(deck, kit, run_root):
+class Runs:
+    """The ngspice processes of one check; end() stops those running and lets no other start."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.ended = False
+
+    def start(self, arguments, **options):
+        # Each ngspice gets a session of its own, so that a terminal's Ctrl-C reaches only the stage,
+        # which then ends the runs itself and says so.
+        with self.lock:
+            if self.ended:
+                raise Interrupted("the check is stopping, so no further deck starts")
+            process = subprocess.Popen(arguments, start_new_session=True, **options)
+            self.running.add(process)
+        return process
+
+    def finish(self, process):
+        with self.lock:
+            self.running.discard(process)
+
+    def end(self):
+        """Sends SIGTERM to every running ngspice, and SIGKILL to any left after END_GRACE; returns
+        how many were running."""
+        with self.lock:
+            self.ended = True
+            processes = [process for process in self.running if process.poll() is None]
+        for process in processes:
+            process.terminate()
+        deadline = time.monotonic() + END_GRACE
+        for process in processes:
+            try:
+                process.wait(max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+        return len(processes)
+
+
+def run_deck(deck, kit, run_root, runs=None):
+    runs = runs or Runs()
     folder = Path(run_root) / deck.name
     if folder.exists():
         shutil.rmtree(folder)
@@ -700,15 +744,25 @@ def run_deck(deck, kit, run_root):
     deck_path.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        process = runs.start(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except FileNotFoundError:
         raise VerifyError(f"deck {deck_path}: the ngspice executable is not on PATH") from None
-    log = done.stdout + done.stderr
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        # an interrupt in the caller's thread leaves no ngspice behind
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        runs.finish(process)
+    if runs.ended:
+        raise Interrupted(f"deck {deck_path}: its ngspice run was ended")
+    log = stdout + stderr
     (folder / "ngspice.log").write_text(log)
     failed = [line.strip() for line in log.splitlines() if _FAILED.search(line)]
-    if done.returncode != 0 or failed:
-        raise VerifyError(f"deck {deck_path}: ngspice exit {done.returncode}: "
+    if process.returncode != 0 or failed:
+        raise VerifyError(f"deck {deck_path}: ngspice exit {process.returncode}: "
                           + " | ".join(failed[:6] or log.strip().splitlines()[-3:]))
     temperatures = [float(value) for value in _TEMPERATURE_LINE.findall(log)]
     if temperatures != [float(t) for t in deck.temperatures]:
@@ -1107,9 +1161,10 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, di
               for cell in chosen}
     edge_decks = []
     workers = worker_count(len(chosen) * len(corners))
+    runs = Runs()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         try:
-            written = {name: pool.submit(run_deck, deck, kit, run_root) for name, deck in writes.items()}
+            written = {name: pool.submit(run_deck, deck, kit, run_root, runs) for name, deck in writes.items()}
             settles = {}
             for cell in chosen:
                 final = written[cell.name].result()[0]
@@ -1117,7 +1172,7 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, di
                 for k, (state, events) in enumerate(plans[cell.name]):
                     check_levels(cell, state, k, final, vdd, where)
                 deck = settle_deck(kit, cell, subckts[cell.name], corners, plans[cell.name], final)
-                settles[cell.name] = (deck, pool.submit(run_deck, deck, kit, run_root))
+                settles[cell.name] = (deck, pool.submit(run_deck, deck, kit, run_root, runs))
             leakage = {}
             for cell in chosen:
                 deck, future = settles[cell.name]
@@ -1130,9 +1185,18 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, di
                         deck = cap_deck(kit, cell, subckts[cell.name], corner,
                                         libraries[(cell.name, corner.name)], chunk, vectors,
                                         part=first // EDGES_PER_DECK)
-                        edge_decks.append((cell, corner, chunk, deck, pool.submit(run_deck, deck, kit, run_root)))
+                        edge_decks.append((cell, corner, chunk, deck,
+                                           pool.submit(run_deck, deck, kit, run_root, runs)))
             edge_results = [entry[4].result() for entry in edge_decks]
+        except (KeyboardInterrupt, Interrupted) as error:
+            ended = runs.end()
+            pool.shutdown(cancel_futures=True)
+            name = getattr(error, "signal_name", None) or "SIGINT"
+            raise Interrupted(f"interrupted by {name}: {ended} running ngspice deck{'' if ended == 1 else 's'} "
+                              f"ended and no further deck started, so no table was written", name) from None
         except BaseException:
+            # the other decks cannot change the outcome, so they are not waited for
+            runs.end()
             pool.shutdown(cancel_futures=True)
             raise
 
@@ -1185,7 +1249,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.time()
     try:
-        run(args)
+        with interruptible():
+            run(args)
+    except Interrupted as error:
+        print(f"gileak verify: {error}", file=sys.stderr)
+        return 130 if error.signal_name == "SIGINT" else 143
+    except KeyboardInterrupt:
+        print("gileak verify: interrupted by SIGINT", file=sys.stderr)
+        return 130
     except (VerifyError, CellError) as error:
         print(f"gileak verify: {error}", file=sys.stderr)
         return 1

@@ -14,19 +14,26 @@ from gileak import spice
 SLOW_NAPS = 3000
 
 
-# A job named quick* answers at once, slow* sleeps and lost* exits; each writes its worker's pid to
-# FOLDER/NAME.started first.
+# A job named quick* answers at once, slow* sleeps, failing* raises a SimulationError, broken* a
+# ValueError, and lost* exits; each writes its worker's pid to FOLDER/NAME.started first, and a slow
+# job that ends by itself writes NAME.finished.
 class Engine:
     def __init__(self, folder, spinit):
         self.folder = Path(folder)
 
     def job(self, job):
-        Path(job.deck).write_text(f"{os.getpid()}\n")
+        started = Path(job.deck)
+        started.write_text(f"{os.getpid()}\n")
         if job.name.startswith("lost"):
             os._exit(9)
+        if job.name.startswith("failing"):
+            raise spice.SimulationError(f"deck {job.name}: stand-in failure")
+        if job.name.startswith("broken"):
+            raise ValueError(f"{job.name}: stand-in bug")
         if job.name.startswith("slow"):
             for _ in range(SLOW_NAPS):
                 time.sleep(0.1)
+            started.with_suffix(".finished").write_text("")
         return spice.Result(job.name, [{"v": numpy.zeros(3)}], list(job.commands), "op")
 
 

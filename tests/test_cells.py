@@ -82,7 +82,7 @@ def test_garbled_expression(text):
 # description schema
 
 SCHEMA_CASES = [
-    ("desc_misspelled_key", "[ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset)"),
+    ("desc_misspelled_key", "[ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset, dominant)"),
     ("desc_inverted_string", "[storage] inverted: must be a boolean, not a string ('false')"),
     ("desc_inputs_string", "inputs: must be a list of strings, not a string ('CLK')"),
     ("desc_input_entry", "inputs: entry 2 must be a string, not an integer"),
@@ -120,7 +120,7 @@ def test_every_fault_is_reported_together():
         Cell(path)
     where = shown(path)
     assert caught.value.faults == [
-        f"{where}: [ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset)",
+        f"{where}: [ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset, dominant)",
         f"{where}: flop: unknown key (allowed: cell, inputs, outputs, ff, latch, clock_gate, storage)",
         f"{where}: [storage] inverted: must be a boolean, not a string ('true')",
         f"{where}: [ff] next_state: cannot parse 'D |'",
@@ -155,7 +155,7 @@ def test_schema_limit(tmp_path, old, new, fault):
     ('inverted = true', 'inverted = false'),
     ('next_state = "D"', 'next_state = "D&IQ | D&IQ_N"'),
     ('clear = "!RESET_B"\n', ''),
-    ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!D&!RESET_B"'),
+    ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!D&!RESET_B"\ndominant = "clear"'),
 ])
 def test_schema_accepts_variant(tmp_path, old, new):
     assert Cell(dfrtp_variant(tmp_path, old, new)).name == "sky130_fd_sc_hd__dfrtp_1"
@@ -289,7 +289,8 @@ def test_reference_has_a_row_per_key():
         for key in keys:
             if key != cells.ANY_PIN:
                 assert f"``{key}``" in text, (table, key)
-    assert text.count("\n[ff]  ") == 4
+    assert text.count("\n[ff]  ") == 5
+    assert text.count("\n[latch]  ") == 5
 
 
 # legal states

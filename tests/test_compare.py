@@ -220,3 +220,20 @@ def test_garbled_stored_table_fails(tmp_path, kit, dlxtn, garble):
         (folder / "states.csv").write_text("\n".join(states + [states[-1].replace(dlxtn.name, "other")]) + "\n")
     with pytest.raises(compare.CompareError):
         compare.stored_results(folder)
+
+
+def test_the_stage_holds_its_misses_against_the_list_it_is_given(tmp_path, kit, dfrtp, dlxtn, unconfirmed, capsys):
+    from gileak import cli
+    build = tmp_path / "build"
+    tables(build, kit, dfrtp, 0.9)
+    tables(build, kit, dlxtn, 0.1)
+    own = pending_list(tmp_path, dfrtp.name)
+    words = ["compare", "--build", str(build), "--cell", "dfrtp_1", "--cell", "dlxtn_1"]
+    assert cli.main([*words, "--pending", str(own)]) == 0
+    assert compare.current_verdict(build, dfrtp.name) == compare.LEFT_OUT
+    empty = tmp_path / "empty"
+    empty.write_text("own:part:x   not built yet\n")
+    assert cli.main([*words, "--pending", str(empty)]) == 1
+    assert f"{dfrtp.name}" in capsys.readouterr().err
+    assert cli.main([*words, "--pending", str(tmp_path / "absent")]) == 1
+    assert "pending list missing" in capsys.readouterr().err

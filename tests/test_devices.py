@@ -1,7 +1,6 @@
 """Device sweeps, from the model bins and the table file to the summary figures and the sweeps in ngspice."""
 
 import copy
-import shutil
 import subprocess
 from dataclasses import replace
 
@@ -76,7 +75,7 @@ def test_requested_geometry_checked_before_any_run(kit, tmp_path):
 
 
 def test_unknown_flavour(kit):
-    with pytest.raises(DeviceError, match="unknown device flavour 'nfet_03v3'"):
+    with pytest.raises(DeviceError, match=r"the kit's models have no device flavour nfet_03v3 \(no subcircuit "):
         geometry.flavours(kit, ["nfet_03v3"])
 
 
@@ -433,7 +432,7 @@ def swept(kit, tmp_path_factory):
 
 def _ngspice(folder, kit, text):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.spinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spice.worker_init(kit))
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -589,3 +588,38 @@ def test_table_of_todays_sweep_is_confirmed_and_another_is_stale(kit, records, t
     table.write(replace(data, job_key="0" * 64), path)
     with pytest.raises(DeviceError, match="stale"):
         sweep.confirm(kit, "special_nfet_01v8", tmp_path)
+
+
+# flavours the stages cover
+
+def test_a_flavour_the_kit_lacks_stops_the_device_stages_by_name(kit, tmp_path, capsys):
+    from gileak import cli
+    with pytest.raises(DeviceError, match=r"the kit's models have no device flavour nofet \(no subcircuit "
+                                          r"sky130_fd_pr__nofet\)"):
+        geometry.stage_flavours(kit, ["nfet_01v8", "nofet"])
+    (tmp_path / "pending").write_text("")
+    for stage, more in (("sweep", []), ("fit", ["--pending", str(tmp_path / "pending")]),
+                        ("stability", ["--pending", str(tmp_path / "pending")])):
+        assert cli.main([stage, "--build", str(tmp_path / "build"), "--flavour", "nofet", *more]) == 1
+        assert "no device flavour nofet" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "devices").exists()
+    with pytest.raises(DeviceError, match="is no device flavour name"):
+        geometry.stage_flavours(kit, ["Nfet 01v8"])
+
+
+def test_every_flavour_a_described_cell_draws_joins_the_named_ones(kit, monkeypatch):
+    assert geometry.drawn(kit) == ["nfet_01v8", "pfet_01v8_hvt", "special_nfet_01v8"]
+    assert geometry.stage_flavours(kit) == list(FLAVOURS)
+    assert geometry.stage_flavours(kit, ["pfet_01v8"]) == ["pfet_01v8"]
+    # a folder holding dlrtp_1, a latch of the kit that draws special_pfet_01v8_hvt
+    monkeypatch.setattr(cells, "available", lambda directory: ["sky130_fd_sc_hd__dlrtp_1"])
+    assert geometry.drawn(kit, "folder") == ["nfet_01v8", "pfet_01v8_hvt", "special_pfet_01v8_hvt"]
+    assert geometry.stage_flavours(kit, cell_dir="folder") == [*FLAVOURS, "special_pfet_01v8_hvt"]
+
+
+def test_a_flavour_outside_the_specification_has_its_bins_read_from_its_cards(kit):
+    found = geometry.flavours(kit, ["special_pfet_01v8_hvt"])["special_pfet_01v8_hvt"]
+    assert found.polarity == -1
+    assert geometry.inside(found, 0.36, 0.15)
+    plan = geometry.requested(kit, found, [(0.36, 0.15)])
+    assert [(g.w, g.l) for g in plan] == [(0.36, 0.15)]

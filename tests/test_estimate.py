@@ -200,6 +200,23 @@ def test_missing_and_garbled_fit_records_fail(kit, tmp_path):
         estimate.read_model(kit, "nfet_01v8", tmp_path)
 
 
+@pytest.mark.parametrize("damage, says", [("removed", "no parameter vfb"), ("not finite", "parameter vfb must be "
+                                                                                           "finite")])
+def test_a_record_with_a_parameter_removed_or_not_finite_names_its_file(kit, tmp_path, damage, says):
+    record = json.loads((FITS / "nfet_01v8.json").read_text())
+    parameters = record["geometries"][1]["parameters"]
+    if damage == "removed":
+        del parameters["vfb"]
+    else:
+        parameters["vfb"] = float("nan")
+    (tmp_path / "nfet_01v8.json").write_text(json.dumps(record))
+    with pytest.raises(estimate.EstimateError) as failure:
+        estimate.read_model(kit, "nfet_01v8", tmp_path)
+    assert str(tmp_path / "nfet_01v8.json") in str(failure.value)
+    assert says in str(failure.value)
+    assert f"W {record['geometries'][1]['w_um']:g} um" in str(failure.value)
+
+
 def test_a_geometry_the_fit_left_out_is_named(models):
     with pytest.raises(estimate.EstimateError, match="no geometry W 0.5 um, L 0.15 um"):
         models["nfet_01v8"].at(0.5, 0.15)
@@ -273,8 +290,11 @@ def test_a_garbled_netlist_device_fails():
 
     with pytest.raises(estimate.EstimateError, match="X0: a transistor has four nets, not 3"):
         estimate.devices(Subckt)
-    Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "sky130_fd_pr__nokit", "w": 1, "l": 1}]
-    with pytest.raises(estimate.EstimateError, match="no swept flavour"):
+    # a flavour that no record holds is the estimator's to name (not_estimable), not the netlist's
+    Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "sky130_fd_pr__nofet", "w": 1, "l": 1}]
+    assert estimate.devices(Subckt)[0].flavour == "nofet"
+    Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "nofet", "w": 1, "l": 1}]
+    with pytest.raises(estimate.EstimateError, match="device model nofet is no sky130_fd_pr__ transistor"):
         estimate.devices(Subckt)
     Subckt.devices = [{"name": "X0", "nets": ["A", "B", "C", "D"], "model": "sky130_fd_pr__nfet_01v8", "w": "x",
                        "l": 1}]
@@ -328,6 +348,7 @@ def test_playback_devices_against_the_estimator(kit, models, tmp_path):
         lines += [".control", "op", "print " + " ".join(f"i(vd{k}) i(vs{k}) i(vb{k})" for k in range(len(biases))),
                   ".endc", ".end"]
         (tmp_path / f"{flavour}.sp").write_text("\n".join(lines) + "\n")
+        (tmp_path / ".spiceinit").write_text(spice.ONE_THREAD)
         done = subprocess.run(["ngspice", "-b", f"{flavour}.sp"], cwd=tmp_path, capture_output=True, text=True)
         values = {name_: float(value) for name_, value in re.findall(r"(i\(v\w+\)) = (\S+)", done.stdout)}
         assert len(values) == 3 * len(biases), done.stdout[-500:]
@@ -396,6 +417,7 @@ def test_playback_follows_the_body_coupling_term(models, tmp_path):
                   f"x{k} d{k} g{k} s{k} b{k} {name}"]
     lines += [".control", "op", "print " + " ".join(f"i(vd{k})" for k in range(len(biases))), ".endc", ".end"]
     (tmp_path / "coupled.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text(spice.ONE_THREAD)
     done = subprocess.run(["ngspice", "-b", "coupled.sp"], cwd=tmp_path, capture_output=True, text=True)
     values = {name_: float(value) for name_, value in re.findall(r"(i\(v\w+\)) = (\S+)", done.stdout)}
     assert len(values) == len(biases), done.stdout[-500:]

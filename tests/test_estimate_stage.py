@@ -229,3 +229,58 @@ def test_a_cell_of_a_size_the_records_lack_is_named_and_the_rest_is_estimated(tm
     assert "--cells" in err and dlxtn.name not in err
     assert (build / "estimate" / CORNER / f"{dlxtn.name}.csv").is_file()
     assert not (build / "estimate" / CORNER / f"{dfrtp.name}.csv").exists()
+
+
+@pytest.mark.sim
+def test_a_cell_of_a_flavour_without_a_record_is_named_and_the_rest_is_estimated(tmp_path, kit, dfrtp, dlxtn,
+                                                                                unconfirmed, monkeypatch, capsys):
+    monkeypatch.setenv("GILEAK_WORKERS", "1")
+    build, listed = prepared(tmp_path, kit, dlxtn)
+    tables(build, kit, dfrtp, 1.0)
+    listed.write_text(f"{estimate.pending_key(dlxtn.name, CORNER)}   the leak table is a stand-in\n")
+    report = build / "report" / "estimate.rst"
+    report.parent.mkdir(parents=True)
+    report.write_text("the whole library's report\n")
+    real = estimate.devices
+
+    def one_more_flavour(subckt):
+        found = real(subckt)
+        if subckt.name == dfrtp.name:
+            found[0] = estimate.Device(found[0].name, "special_pfet_01v8_hvt", found[0].drain, found[0].gate,
+                                       found[0].source, found[0].bulk, 0.36, 0.15)
+        return found
+
+    monkeypatch.setattr(estimate, "devices", one_more_flavour)
+    assert stage(build, listed, "dfrtp_1", "dlxtn_1") == 1
+    err = capsys.readouterr().err
+    assert (f"{dfrtp.name} cannot be estimated: no fit record of special_pfet_01v8_hvt (run gileak fit --flavour "
+            f"special_pfet_01v8_hvt)") in err
+    assert (build / "estimate" / CORNER / f"{dlxtn.name}.csv").is_file()
+    assert not (build / "estimate" / CORNER / f"{dfrtp.name}.csv").exists()
+    assert report.read_text() == "the whole library's report\n"
+
+
+def test_a_kit_device_names_its_flavour_and_another_model_fails():
+    class Subckt:
+        name = "cell"
+        devices = [{"name": "M1", "model": "sky130_fd_pr__special_pfet_01v8_hvt", "nets": ["a", "b", "c", "d"],
+                    "w": 0.36, "l": 0.15, "params": {}}]
+
+    assert estimate.devices(Subckt())[0].flavour == "special_pfet_01v8_hvt"
+    Subckt.devices = [dict(Subckt.devices[0], model="nomodel")]
+    with pytest.raises(estimate.EstimateError, match="device model nomodel is no sky130_fd_pr__ transistor"):
+        estimate.devices(Subckt())
+
+
+@pytest.mark.sim
+def test_a_missing_fit_record_leaves_the_report_as_it_was(tmp_path, kit, dlxtn, unconfirmed, monkeypatch, capsys):
+    monkeypatch.setenv("GILEAK_WORKERS", "1")
+    build, listed = prepared(tmp_path, kit, dlxtn)
+    (build / "fit" / "nfet_01v8.json").unlink()
+    report = build / "report" / "estimate.rst"
+    report.parent.mkdir(parents=True)
+    report.write_text("the whole library's report\n")
+    assert stage(build, listed, "dlxtn_1") == 1
+    assert f"{dlxtn.name} cannot be estimated: no fit record of nfet_01v8" in capsys.readouterr().err
+    assert report.read_text() == "the whole library's report\n"
+    assert not (build / "report" / "estimate_errors.png").exists()

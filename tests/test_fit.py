@@ -575,16 +575,8 @@ def _sample(refitted, flavour, which):
     return found
 
 
-# A listed miss (own:test:fit-sample-nfet_01v8-scores in signoff/pending): on the trimmed nfet_01v8 table
-# the improved form, which is not chosen (0.53 against the capacitive form's 0.20), moves its mean fold
-# score by 1.2 % when the table moves by one part in a million.
-SCORE_MISSES = {"nfet_01v8": "the improved form's fold score on the nfet_01v8 sample moves by 1.2 %"}
-
-
 @pytest.mark.parametrize("flavour", SAMPLED)
-def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, flavour, request):
-    if flavour in SCORE_MISSES:
-        request.applymarker(pytest.mark.xfail(reason=SCORE_MISSES[flavour], strict=False))
+def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, flavour):
     data, choice, verdicts, found = _sample(refitted, flavour, "committed")
     moved, other, other_verdicts, other_found = _sample(refitted, flavour, "moved")
     assert other.form == choice.form
@@ -595,17 +587,9 @@ def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, fl
         assert abs(other.mean(form) / choice.mean(form) - 1) < fit.MARGIN / 10, form
 
 
-# A listed miss (own:test:fit-sample-pfet_01v8_hvt in signoff/pending): on its trimmed table the
-# improved form of pfet_01v8_hvt without 100 C takes 2374 of 4000 evaluations, past half the limit, where
-# the full table's fits stay under 1500.
-SAMPLE_MISSES = {("pfet_01v8_hvt", "committed"): "a fit of the pfet_01v8_hvt sample ends past half its limit"}
-
-
 @pytest.mark.parametrize("flavour", SAMPLED)
 @pytest.mark.parametrize("which", ["committed", "moved"])
-def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour, which, request):
-    if (flavour, which) in SAMPLE_MISSES:
-        request.applymarker(pytest.mark.xfail(reason=SAMPLE_MISSES[flavour, which], strict=False))
+def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour, which):
     found = _sample(refitted, flavour, which)[3]
     largest = fit.check_headroom(found)
     assert largest.used <= fit.HEADROOM * largest.limit

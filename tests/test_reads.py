@@ -125,16 +125,23 @@ def test_flop_with_preset():
 def test_flop_with_clear_and_preset(tmp_path):
     cell = variant(tmp_path, "sky130_fd_sc_hd__dfrtp_1",
                    ('"RESET_B"]', '"RESET_B", "SET_B"]'),
-                   ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!SET_B"'))
+                   ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!SET_B"\ndominant = "clear"'))
     found = design_for(cell)
     assert "always @(posedge CLK or negedge RESET_B or negedge SET_B)\n" in found.verilog
     assert ("    if (!RESET_B)\n      iq <= 1'b0;\n    else if (!SET_B)\n      iq <= 1'b1;\n"
+            "    else\n      iq <= D;\n") in found.verilog
+    # the dominant input leads
+    cell = variant(tmp_path, "sky130_fd_sc_hd__dfrtp_1",
+                   ('"RESET_B"]', '"RESET_B", "SET_B"]'),
+                   ('clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!SET_B"\ndominant = "preset"'))
+    found = design_for(cell)
+    assert ("    if (!SET_B)\n      iq <= 1'b1;\n    else if (!RESET_B)\n      iq <= 1'b0;\n"
             "    else\n      iq <= D;\n") in found.verilog
 
 
 @pytest.mark.parametrize("asynchronous, reason", [
     ('clear = "!RESET_B&!D"', "the generator writes a clear on one pin, not !RESET_B&!D"),
-    ('clear = "!RESET_B"\npreset = "RESET_B"',
+    ('clear = "!RESET_B"\npreset = "RESET_B"\ndominant = "clear"',
      "preset RESET_B shares its pin with the clock or the other asynchronous input"),
 ])
 def test_asynchronous_inputs_past_the_generator(tmp_path, asynchronous, reason):
@@ -487,3 +494,15 @@ def test_latch_open_high_cannot_map_preset_flop(tmp_path):
     path = written(tmp_path, [LATCH_HIGH])
     with pytest.raises(ReadError, match=r"could not map design_dfstp_1: .*\$_DFF_PN1_"):
         yosys_check(path, [PRESET_FLOP], directory=YOSYS_CELLS)
+
+
+def test_latch_with_clear():
+    found = design("sky130_fd_sc_hd__dlrtp_1", Path(__file__).parent / "cases" / "clear_preset")
+    assert "  always @*\n    if (!RESET_B)\n      iq = 1'b0;\n    else if (GATE)\n      iq = D;\n" in found.verilog
+    assert found.passes == ("dfflibmap",)
+
+
+def test_a_latch_clear_on_its_enable_pin_is_past_the_generator(tmp_path):
+    cell = variant(tmp_path, "sky130_fd_sc_hd__dlxtn_1", ('data_in = "D"', 'data_in = "D"\nclear = "GATE_N"'))
+    found = design_for(cell)
+    assert found.fallback == "clear GATE_N shares its pin with the enable or the other asynchronous input"

@@ -248,7 +248,9 @@ def test_the_jacobian_column_of_output_by_hand_and_the_pull_on_its_partner():
     without = fit.current("classical", dict(values, output=0.0), DEVICE, at)[0]
     beyond = 1.8 - thesis.effective_drain(1.8, temperature, values["abulk"], values["smoothing"])
     by_hand = fit.OFF_WEIGHT * without * (1 + 0.3 * 0.8) * beyond / thesis.thermal_voltage(temperature) / 20e-12
-    assert matrix.shape == (1 + len(fit.PULLED), len(names))
+    pulled = [name for name in fit.PULLED if name in p and p[name].vary]
+    assert pulled == ["output_body"]
+    assert matrix.shape == (1 + len(pulled), len(names))
     assert matrix[0, names.index("output")] == pytest.approx(by_hand, rel=1e-6)
     # with output at its bound of 0, output_body moves no point, and only its pull holds it
     assert matrix[0, names.index("output_body")] == 0
@@ -275,8 +277,16 @@ def test_the_pull_adds_its_weight_times_the_distance_from_the_fixed_start():
     start = dict(TRUE, output_body=1.5)
     p = fit.parameters("classical", DEVICE, 1, start=start)
     residual = fit.objective("classical", DEVICE, 1, at, p)(p)
+    assert len(residual) == 2
     assert residual[-1] == pytest.approx(fit.PULLED["output_body"] * (1.5 - 0.0), rel=1e-12)
     assert residual[0] == pytest.approx(fit.residuals("classical", fit.model_values(p), DEVICE, at)[0], rel=1e-12)
+    # etaf0 of the improved form is pulled towards its fixed start of 1 as well, and only while it varies
+    start = dict(TRUE, output_body=0.0, fudge=12.0, fudge_slope=0.1)
+    p = fit.parameters("improved", DEVICE, 1, start=start)
+    residual = fit.objective("improved", DEVICE, 1, at, p)(p)
+    assert list(residual[-2:]) == pytest.approx([0.0, fit.PULLED["fudge"] * (12.0 - 1.0)], rel=1e-12)
+    held = fit.parameters("improved", DEVICE, 1, start=start, held=fit.PROCESS_PARAMETERS)
+    assert len(fit.objective("improved", DEVICE, 1, at, held)(held)) == 2
 
 
 # pending rows and the stage
@@ -342,3 +352,10 @@ def test_a_record_without_the_stability_check_is_refused(kit, tmp_path):
     (tmp_path / "nfet_01v8.json").write_text(json.dumps(record))
     with pytest.raises(estimate.EstimateError, match="holds no stability check: run gileak stability"):
         estimate.read_model(kit, "nfet_01v8", tmp_path)
+
+
+def test_the_refits_come_back_in_the_order_of_their_calls_from_the_worker_pool():
+    calls = [(math.sqrt, (value,)) for value in (16.0, 4.0, 9.0)]
+    assert stability._pool_run(calls, workers=2) == [4.0, 2.0, 3.0]
+    with pytest.raises(ValueError, match="math domain error"):
+        stability._pool_run([(math.sqrt, (4.0,)), (math.sqrt, (-1.0,))], workers=2)

@@ -76,11 +76,11 @@ FIRST_STAGE = ("vfb", "threshold_tc", "gamma", "slope_gamma", "slope_nonuniform"
 GIDL_PARTS = ("igidl", "igisl")
 
 # Parameters pulled towards their fixed starting values by one more residual, weight times the distance in
-# the parameter's own unit. output_body scales the Vsb term of output, and where output sits at its bound
-# of 0 it moves nothing, so a table moved by one part in a million sent it from -0.45 to its bound of 5
-# and the fits that start from it past half their limit (doc/method.rst, Stability). A weight of 0.01
-# costs at most 0.0025 across its whole range, far below any geometry's fit-set cost.
-PULLED = {"output_body": 0.01}
+# the parameter's own unit, because the data leave them free in some fits and a table moved by one part
+# in a million then moved them far (doc/method.rst, Stability of the fit). output_body moves nothing where
+# output sits at its bound of 0. etaf0 runs towards its bound of 20 in some candidates, where the
+# characteristic length is so short that the minimum point no longer moves with it.
+PULLED = {"output_body": 0.01, "fudge": 0.01}
 
 
 class ConvergenceError(DeviceError):
@@ -868,6 +868,23 @@ def fit_table(data, flavour_devices, cards, evaluations=EVALUATIONS, gidl_evalua
     return Fitted(choice, fits, gidl_fit, count, found, fitted, verdicts, validation_parts(data, fitted, gidl_fit))
 
 
+def law_record(law):
+    """One geometry's GIDL law in the record; a bin whose card has no GIDL gives an absent law."""
+    if law.absent:
+        return {"w_um": law.w, "l_um": law.l, "absent": True, "evaluations": 0, "worst_over_bound": law.worst}
+    return {"w_um": law.w, "l_um": law.l, "absent": False, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
+            "cgidl": law.edge.cgidl, "egidl": law.edge.egidl, "toxe": law.edge.toxe, "width": law.edge.width,
+            "evaluations": law.evaluations, "worst_over_bound": law.worst}
+
+
+def recorded_edge(law):
+    """The Edge of one record law, None where it is absent."""
+    if law.get("absent", False):
+        return None
+    return gidl.Edge(float(law["agidl"]), float(law["bgidl"]), float(law["cgidl"]), float(law["egidl"]),
+                     float(law["toxe"]), float(law["width"]))
+
+
 def make_record(data, found, largest, evaluations=EVALUATIONS, gidl_evaluations=gidl.FIT_EVALUATIONS):
     """The fit record of one flavour's Fitted."""
     choice, fits, gidl_fit, verdicts = found.choice, found.fits, found.gidl, found.verdicts
@@ -883,11 +900,7 @@ def make_record(data, found, largest, evaluations=EVALUATIONS, gidl_evaluations=
         "largest_evaluations": {"fit": largest.label, "used": largest.used, "limit": largest.limit},
         "form": choice.form, "comparison": choice.summary(),
         "geometries": [{**fit.summary(), "cell": bool(drawn)} for fit, drawn in zip(fits, data.cell)],
-        "gidl": {"absent": gidl_fit.absent,
-                 "laws": [{"w_um": law.w, "l_um": law.l, "agidl": law.edge.agidl, "bgidl": law.edge.bgidl,
-                           "cgidl": law.edge.cgidl, "egidl": law.edge.egidl, "toxe": law.edge.toxe,
-                           "width": law.edge.width, "evaluations": law.evaluations,
-                           "worst_over_bound": law.worst} for law in gidl_fit.laws]},
+        "gidl": {"absent": gidl_fit.absent, "laws": [law_record(law) for law in gidl_fit.laws]},
         "gate": [{"w_um": v.w, "l_um": v.l, "temperature_c": v.temperature, "part": v.part,
                   "passed": v.passed, "worst_over_bound": v.ratio, "point": v.describe()} for v in verdicts],
         "validation": statistics(data.only(VALIDATION), found.parts),

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells
-from . import DeviceError, model_name
+from . import FLAVOURS, PREFIX, DeviceError, flavour_of, model_name
 
 LADDER_LENGTHS = (0.15, 0.18, 0.25, 0.5, 1.0)
 LADDER_WIDTHS = (0.42, 1.0)
@@ -144,6 +144,8 @@ def flavour_bins(lines, flavour):
             inside = False
         elif inside and keyword[0] == "m" and len(words) > 5:
             inner[-1].append(words[5].lower())
+    if not inner:
+        raise DeviceError(f"the kit's models have no device flavour {flavour} (no subcircuit {model})")
     if len(inner) != 1 or len(inner[0]) != 1:
         raise DeviceError(f"{model}: expected one subcircuit with one transistor in the models, "
                           f"found {len(inner)} subcircuits with {sum(len(x) for x in inner)} transistors")
@@ -196,6 +198,27 @@ def check(flavour, geometries):
         raise DeviceError("; ".join(f"{flavour.name}: {g.label()} lies in no model bin" for g in refused)
                           + f" (bins lmin <= L < lmax, wmin <= W < wmax in um: {spans}{more})")
     return geometries
+
+
+def drawn(kit, cell_dir=cells.CELL_DIR):
+    """The flavours that the described cells draw, in name order."""
+    found = set()
+    for name in cells.available(cell_dir):
+        for device in kit.subckt(name).devices:
+            try:
+                found.add(flavour_of(device["model"]))
+            except DeviceError:
+                raise DeviceError(f"{name} {device['name']}: {device['model']} is no {PREFIX} transistor, "
+                                  f"which the device sweep cannot cover") from None
+    return sorted(found)
+
+
+def stage_flavours(kit, named=None, cell_dir=cells.CELL_DIR):
+    """The flavours a device stage covers: those named, or the specification's and every flavour that a
+    described cell draws. Each is checked against the kit's models, so one it lacks stops the stage by name."""
+    chosen = list(dict.fromkeys(named or (*FLAVOURS, *drawn(kit, cell_dir))))
+    flavours(kit, chosen)
+    return chosen
 
 
 def cell_geometries(kit, flavour, cell_dir=cells.CELL_DIR):

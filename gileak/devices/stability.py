@@ -2,11 +2,8 @@
 
 import json
 import math
-import multiprocessing
 import os
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
-from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -72,8 +69,7 @@ def recorded(record, data, flavour_devices, path="the fit record"):
             raise ValueError(f"{len(items)} geometries against the table's {len(by_place)}")
         laws = []
         for law in record["gidl"]["laws"]:
-            edge = gidl.Edge(float(law["agidl"]), float(law["bgidl"]), float(law["cgidl"]), float(law["egidl"]),
-                             float(law["toxe"]), float(law["width"]))
+            edge = fit.recorded_edge(law)
             laws.append(gidl.Law(data.flavour, float(law["w_um"]), float(law["l_um"]), edge, None,
                                  int(law["evaluations"]), 0, (), float(law["worst_over_bound"])))
         gidl_fit = gidl.Fit(data.flavour, bool(record["gidl"]["absent"]), tuple(laws))
@@ -330,40 +326,31 @@ def conditioning_job(kit_name, flavour, build, cell_dir, digest, record):
     return conditioning(data, flavour_devices, fits)
 
 
-def _start():
-    import signal
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
+def _start(index):
     os.environ["OMP_NUM_THREADS"] = "1"
     os.environ["OPENBLAS_NUM_THREADS"] = "1"
 
 
 def _pool_run(calls, workers):
-    """Runs each (function, args) in a spawned worker process; results in the calls' order."""
-    workers = max(1, min(workers or spice.worker_count(), len(calls)))
-    context = multiprocessing.get_context("spawn")
-    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start)
+    """Runs each (function, arguments) in a spawned worker process; results in the calls' order."""
+    pool = spice.Workers(max(1, min(workers or spice.worker_count(), len(calls))), _start)
+    results = [None] * len(calls)
     finished = False
     try:
         with spice.interruptible():
-            futures = [pool.submit(function, *args) for function, args in calls]
-            waiting = set(futures)
-            while waiting:
-                done, waiting = wait(waiting, return_when=FIRST_COMPLETED)
-                for future in done:
-                    future.result()
+            pool.start()
+            for number, result in pool.results(calls):
+                results[number] = result
             finished = True
-            return [future.result() for future in futures]
-    except BrokenProcessPool:
+    except spice.WorkerLost:
         raise DeviceError("a worker of the stability check ended abruptly; see its error above, or the system "
                           "log for a kill or the out-of-memory killer, and run again") from None
     except (KeyboardInterrupt, spice.Interrupted) as error:
         name = getattr(error, "signal_name", "SIGINT")
         raise spice.Interrupted(f"interrupted by {name}: the refits stopped and their workers ended", name) from None
     finally:
-        if finished:
-            pool.shutdown()
-        else:
-            spice.end_workers(pool)
+        pool.end(at_once=not finished)
+    return results
 
 
 # stage

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy
 
 from .. import cells, spice
-from ..kit import MODEL_MAX_TEMP
+from ..files import FileWriteError
+from ..kit import MODEL_MAX_TEMP, KitError
 from . import FLAVOURS, DeviceError, geometry, summary
 from .table import FIT, PARTS, QUANTITIES, TERMINALS, VALIDATION, DeviceTable, write
 
@@ -227,17 +228,30 @@ def run(kit, flavours=FLAVOURS, build="build", run_root="build/run", axes=None, 
             plans[name] = geometry.plan(kit, records[name], cell_dir)
     ngspice = spice.ngspice_version()
 
-    # A failed flavour leaves the others to finish, since each is one long job whose table and cache
-    # entry are still of use; an interrupt stops them all and starts no other.
+    # A flavour that fails lets the running sweeps finish, since each is one long job whose table and
+    # cache entry are still of use, but no other flavour starts, so the failure is reported as soon
+    # as the finished work is kept. An interrupt stops them all.
     workers = min(workers or spice.worker_count(), len(flavours))
     stop = threading.Event()
+    failed = threading.Event()
+
+    def sweep_one(name):
+        if stop.is_set() or failed.is_set():
+            return None
+        try:
+            return _one(kit, records[name], plans[name], axes, build, run_root, ngspice, gmin, abstol, stop)
+        except Exception:
+            failed.set()
+            if not stop.is_set():
+                print(f"devices: {name} failed, the running sweeps finish and no other flavour starts", flush=True)
+            raise
+
     pool = ThreadPoolExecutor(max_workers=workers)
     futures = {}
     try:
         with spice.interruptible():
             for name in flavours:
-                futures[name] = pool.submit(_one, kit, records[name], plans[name], axes, build, run_root,
-                                            ngspice, gmin, abstol, stop)
+                futures[name] = pool.submit(sweep_one, name)
             wait(futures.values())
     except (KeyboardInterrupt, spice.Interrupted) as error:
         stop.set()
@@ -247,7 +261,31 @@ def run(kit, flavours=FLAVOURS, build="build", run_root="build/run", axes=None, 
         raise spice.Interrupted(f"interrupted by {name}: the running sweeps stopped and their workers ended, "
                                 f"no other flavour started", name) from None
     pool.shutdown()
-    return {name: future.result() for name, future in futures.items()}
+    return _outcome(futures)
+
+
+# errors that end a flavour with a line of their own; any other is raised again with its traceback
+_REPORTED = (DeviceError, spice.SimulationError, FileWriteError, KitError, cells.CellError)
+
+
+def _outcome(futures):
+    """{flavour: table path}, or the error that names each failed flavour and what became of the rest."""
+    errors = {name: future.exception() for name, future in futures.items() if future.exception() is not None}
+    if not errors:
+        return {name: future.result() for name, future in futures.items()}
+    for error in errors.values():
+        if not isinstance(error, _REPORTED):
+            raise error
+    finished = [name for name, future in futures.items() if name not in errors and future.result() is not None]
+    skipped = [name for name, future in futures.items() if name not in errors and future.result() is None]
+    parts = ["; ".join(f"{name} failed: {error}" for name, error in errors.items())]
+    if finished:
+        tables = "its table" if len(finished) == 1 else "their tables"
+        parts.append(f"{', '.join(finished)} finished and wrote {tables}")
+    if skipped:
+        parts.append(f"{', '.join(skipped)} not started, since no flavour starts after a failure")
+    raise DeviceError(". ".join(parts) + ". Run gileak sweep again once the failure is mended, and the finished "
+                      "flavours will be served from the cache")
 
 
 def confirm(kit, flavour, build, cell_dir=cells.CELL_DIR):

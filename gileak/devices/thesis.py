@@ -244,6 +244,12 @@ def _values(parameters, form, additions=()):
     return SimpleNamespace(**values)
 
 
+def check_parameters(parameters, form, additions=()):
+    """Raises DeviceError where the parameters do not serve the form and additions (one missing or not
+    finite)."""
+    _values(parameters, form, additions)
+
+
 def _ideality(form, p, phi_f, vds, vsb, length, temperature, slope_body=False):
     if slope_body:
         classical = classical_ideality(p.slope_gamma, p.slope_nonuniform, phi_f, vsb)

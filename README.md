@@ -39,6 +39,6 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
 | `python -m gileak.power` | every written Liberty file, the leak tables | `build/power/report_power.csv`: OpenSTA's leakage of each cell and input combination against the table; fails past 1 % |
 
-Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). `sweep`, `fit` and `stability` take `--flavour NAME`, and `--cells DIR`, whose described cells give the sizes the sweep covers, and refuse `--cell` and `--corner`. `fit`, `stability` and `estimate` read the pending list before any work and write nothing when their misses disagree with it; a fit record holds the SHA-256 of its device table's contents, and every stage that reads a record refuses one whose table has changed since; `estimate` names each cell that the fit records cannot serve (a flavour or size they do not hold), estimates the rest and then fails. Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
+Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). `sweep`, `fit` and `stability` take `--flavour NAME`, and `--cells DIR`, whose described cells give the sizes the sweep covers, and refuse `--cell` and `--corner`. Without `--flavour` they cover the five flavours of the specification and every flavour that a described cell draws (`sky130_fd_pr__special_pfet_01v8_hvt` for some latches), each with its bins read from its cards, and a flavour the kit's models lack stops them by name. `fit`, `stability`, `compare` and `estimate` hold their misses against the pending list named by `--pending FILE` (`signoff/pending` by default), read it before any work and write nothing when their misses disagree with it; a fit record holds the SHA-256 of its device table's contents, and every stage that reads a record refuses one whose table has changed since; `estimate` names each cell that the fit records cannot serve (a flavour or size they do not hold), estimates the rest, writes their tables, leaves its report as it was and then fails. Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
 
 The method is described in `doc/design.rst`, the figures of the last full run in `doc/results.rst`, and the review findings with the tests that cover them in `doc/design_review.rst`.
