@@ -57,9 +57,10 @@ yosys: venv
 power: venv
 	$(PY) -m gileak.power --build $(BUILD)
 
-# one pytest worker a core, each module's tests in one worker so that its fixtures are made once
+# one pytest worker a core, each module's tests in one worker so that its fixtures are made once; nproc
+# would count one, because it follows the OMP_NUM_THREADS set above
 unit: venv
-	$(PY) -m pytest -q -n $(shell nproc) --dist loadscope tests
+	$(PY) -m pytest -q -n auto --dist loadscope tests
 
 pending: venv
 	$(PY) -m gileak.pending signoff/pending

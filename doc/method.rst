@@ -593,59 +593,61 @@ into ``build/report/fit_bias.rst``. From the run named under State of the fit:
 =================  ======  ======  =========  ========  =========  =========
 Flavour            W (um)  L (um)  -40 C (%)  25 C (%)  125 C (%)  150 C (%)
 =================  ======  ======  =========  ========  =========  =========
-nfet_01v8          0.42    0.15    +13.91     +7.24     +3.27      +2.52
-nfet_01v8          0.64    0.15    +13.36     +5.55     +1.98      +1.52
-nfet_01v8          0.65    0.15    +13.28     +5.47     +1.93      +1.49
+nfet_01v8          0.42    0.15    +14.05     +8.01     +2.41      +1.46
+nfet_01v8          0.64    0.15    +14.17     +7.75     +1.54      +0.63
+nfet_01v8          0.65    0.15    +14.11     +7.71     +1.51      +0.61
 pfet_01v8_hvt      0.42    0.15    +3.74      +1.86     +0.76      -0.03
 pfet_01v8_hvt      0.64    0.15    -3.91      -3.45     -0.98      -1.10
 pfet_01v8_hvt      0.75    0.15    -4.46      -4.12     -1.18      -1.11
 pfet_01v8_hvt      0.84    0.15    -4.59      -4.37     -1.24      -1.06
 pfet_01v8_hvt      1       0.15    -4.85      -4.73     -1.31      -0.98
-special_nfet_01v8  0.36    0.15    +7.09      +3.76     +1.80      +1.40
+special_nfet_01v8  0.36    0.15    +12.37     +7.08     +2.28      +1.41
 =================  ======  ======  =========  ========  =========  =========
 
-The nfet_01v8 bias has grown against the run at 330842a (about +10 % and +5.5 % at -40 and 25 C),
-because the margin now keeps the classical form for the flavour. It is the cause of the estimator's
-VPWR cluster at +4.3 to +4.8 % at 25 C (``doc/results.rst``, Stack estimator). The finding under What
-the thesis form lacks explains it: cdscd makes n linear in Vds, while the fit's drain_slope
-multiplies eta by 1 + sd Vds and the cold temperatures weigh only the conducting points, so the
-slope error over 0.3 V of gate, divided by Vt, lifts the off current most where Vt is smallest. With
-cdscd = 0 in the probe's tables the bias fell to 0.2 to 1.4 %, and a probe fit with an additive Vds
-term of the slope in place of drain_slope gave -1.8 to +1.3 % at Vds 1.8 V but -4.8 % at Vds 0.05 V
-and -40 C. That change would move every fit of the three flavours that the cells draw,
-and it was not made or run here, so the bias stays, and it stays inside the gate, whose floor it is
-below at -40 and 25 C.
+The bias of nfet_01v8 and special_nfet_01v8 has grown against the run at 3e77c18 (+13.9 % and
++7.2 % at -40 and 25 C for nfet_01v8 W 0.42 um, +7.1 % and +3.8 % for special_nfet_01v8), because
+with theta1's wider bound both take the capacitive form on their fold scores (Bounds, above), while
+it has fallen at 125 and 150 C. The bias is the cause of the estimator's VPWR cluster at 25 C, now
++5.9 to +6.7 % at each cell's worst state (``doc/results.rst``, Stack estimator), where VPWR is a few
+percent of the state's total and the 1 pW floor holds it. The finding under What the thesis form
+lacks explains it: cdscd makes n linear in Vds, while the fit's drain_slope multiplies eta by 1 + sd
+Vds and the cold temperatures weigh only the conducting points, so the slope error over 0.3 V of
+gate, divided by Vt, lifts the off current most where Vt is smallest. With cdscd = 0 in the probe's
+tables the bias fell to 0.2 to 1.4 %, and a probe fit with an additive Vds term of the slope in place
+of drain_slope gave -1.8 to +1.3 % at Vds 1.8 V but -4.8 % at Vds 0.05 V and -40 C. That change would
+move every fit of the three flavours that the cells draw, and it was not made or run here, so the
+bias stays, and it stays inside the gate, whose floor it is below at -40 and 25 C.
 
 State of the fit
 ----------------
 
-From the clean-clone ``make check`` at commit 3e77c18 (``doc/results.rst`` names the run), on an
-8-core Intel Xeon at 2.00 GHz with AVX-512, the processor on which the earlier settings had stopped:
-184 fits in 4.2 CPU-minutes with one BLAS thread, the largest of them 1910 of 4000 evaluations (the
-capacitive form of nfet_01v8_lvt on its cells' geometry, with body_coupling). The worst off-region error over all geometries,
-as a share of its bound; above 1 misses:
+From the clean-clone ``make check`` at commit 3463881 (``doc/results.rst`` names the run), on an
+8-core Intel Xeon at 2.00 GHz with AVX-512: 184 fits in 3.4 CPU-minutes with one BLAS thread, the
+largest of them 1781 of 4000 evaluations (the capacitive form of nfet_01v8_lvt on its cells'
+geometry, with body_coupling), and every flavour held under the stability check. The worst
+off-region error over all geometries, as a share of its bound (above 1 misses), and the largest
+condition number of the chosen form's fits:
 
-==================  ===========  ======  ======  ======  ======  ==================  ===============
-Flavour             Form chosen  -40 C   25 C    125 C   150 C   GIDL, worst share   Geometries missed
-==================  ===========  ======  ======  ======  ======  ==================  ===============
-nfet_01v8           classical    0.00    0.02    0.63    0.69    absent from card    0 of 12
-pfet_01v8           classical    0.84    4.94    3.12    3.65    0.01                5 of 10
-nfet_01v8_lvt       classical    0.00    0.21    0.82    1.22    absent from card    1 of 10
-pfet_01v8_hvt       classical    0.00    0.00    0.26    0.51    below 0.001         0 of 13
-special_nfet_01v8   capacitive   0.00    0.00    0.37    0.49    absent from card    0 of 1
-==================  ===========  ======  ======  ======  ======  ==================  ===============
+==================  ===========  =====  ====  =====  =====  =================  =================  ================
+Flavour             Form chosen  -40 C  25 C  125 C  150 C  GIDL, worst share  Geometries missed  Condition number
+==================  ===========  =====  ====  =====  =====  =================  =================  ================
+nfet_01v8           capacitive   0.00   0.03  0.48   0.63   absent from card   0 of 12            1e+05
+pfet_01v8           classical    0.84   4.94  3.12   3.65   0.01               5 of 10            1.4e+06
+nfet_01v8_lvt       capacitive   0.00   0.08  0.84   1.22   absent from card   1 of 10            1.4e+05
+pfet_01v8_hvt       classical    0.00   0.00  0.26   0.51   below 0.001        0 of 13            9.1e+04
+special_nfet_01v8   capacitive   0.00   0.01  0.47   0.55   absent from card   0 of 1             7.9e+04
+==================  ===========  =====  ====  =====  =====  =================  =================  ================
 
 The cells draw nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, and every geometry of these three
 flavours meets the gate at every corner. pfet_01v8 and nfet_01v8_lvt, which no cell draws, miss at
 five geometries and one (W 0.42 um, L 1 um at 150 C and Vds 0.01 V, a point the physics above does not
-explain) and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even
-at 25 C, and its conducting region is off by up to 72 times the bound. The conducting region of
-nfet_01v8 at the cells' geometry (W 0.42 um, L 0.15 um) is off by at most 3.33 times the channel
-bound (16.7 %) with a median of 0.34 times or less. Each geometry's figures are in
-``doc/results.rst`` (Device fit). With the margin, nfet_01v8 and pfet_01v8_hvt now take the classical
-form where the run at 330842a took the capacitive one for both. With body_coupling nfet_01v8_lvt meets
-the gate at Vsb 1.8 V, where W 0.42 and 1 um at L 0.15 um missed by up to 1.31 times the bound, and
-takes the classical form. Every form of every flavour converged in this run.
+explain) and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even at 25 C. Each
+geometry's figures are in ``doc/results.rst`` (Device fit). With theta1's wider bound nfet_01v8 and
+nfet_01v8_lvt take the capacitive form, whose fold scores (0.255 and 0.315) now beat the classical
+ones (0.307 and 0.354) past the margin. Every form of every flavour converged in this run, the
+largest condition numbers lie between 8e4 and 1.4e6, and pfet_01v8's weakest direction is still
+output_body, now held by its pull. special_pfet_01v8_hvt, which only dlrtp_1 of the clear and preset
+folder draws, takes the classical form and meets the gate at every corner (W 0.36 um, L 0.15 um).
 
 Stack estimator
 ---------------

@@ -539,47 +539,47 @@ SCE   1.189 / 1.019             1.223 / 1.051             1.255 / 1.119         
 Device fit
 ----------
 
-The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 3e77c18 on 2026-12-20, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that other work shared: 2090 s wall for the whole check, 71.9 CPU-minutes (68m56 user, 3m00 sys), of which the sweep took 184 s and the fit 304 s (4.2 CPU-minutes, 184 fits, the largest 1910 of 4000 evaluations). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
+The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 3463881 on 2026-12-21, with an empty HOME, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that no other work shared: 1967 s wall for ``make check``, 74.3 CPU-minutes (71m14 user, 3m01 sys), of which the unit tests took 790 s in one pytest worker (the Makefile of that commit counted its workers with ``nproc``, which follows the ``OMP_NUM_THREADS=1`` that it exports), the sweep 167 s, the fit 275 s (4.0 CPU-minutes, 184 fits, the largest 1781 of 4000 evaluations) and the stability check 92 s (8.0 CPU-minutes of refits over the worker pool). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
 
-.. Written by gileak fit from build/ (commit 3e77c18, 2026-12-20).
+.. Written by gileak fit from build/ (commit 3463881, 2026-12-21).
 
 Each entry is the worst and the median |fitted - table| over the part's bound at one validation temperature, worst / median. The channel bound is 5 % or 0.56 pA over the off region (Vgs -0.4 to 0 V, every Vds and Vsb), the gate; the GIDL bound is 1 % or 0.01 pA over igidl of the off region and igisl of the off-gate slice, the gate; the conducting region (Vgs 0 to 0.6 V) is reported on the channel bound and not gated. Above 1 misses.
 
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
 flavour            W (um)  L (um)  cell  form        channel -40 C  channel 25 C  channel 125 C  channel 150 C  GIDL -40 C   GIDL 25 C    GIDL 125 C   GIDL 150 C   conducting -40 C  conducting 25 C  conducting 125 C  conducting 150 C
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
-nfet_01v8          0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.57 / 0.00    0.69 / 0.00    absent       absent       absent       absent       3.23 / 0.00       3.33 / 0.02      3.22 / 0.27       3.15 / 0.34     
-nfet_01v8          0.64    0.15    yes   classical   0.00 / 0.00    0.01 / 0.00   0.57 / 0.00    0.69 / 0.00    absent       absent       absent       absent       3.41 / 0.00       3.70 / 0.07      2.75 / 0.33       3.22 / 0.39     
-nfet_01v8          0.65    0.15    yes   classical   0.00 / 0.00    0.01 / 0.00   0.57 / 0.00    0.68 / 0.00    absent       absent       absent       absent       3.42 / 0.00       3.71 / 0.07      2.76 / 0.34       3.24 / 0.39     
-nfet_01v8          1       0.15    no    classical   0.00 / 0.00    0.02 / 0.00   0.63 / 0.00    0.69 / 0.00    absent       absent       absent       absent       3.99 / 0.00       3.87 / 0.11      2.90 / 0.38       3.21 / 0.42     
-nfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.15 / 0.00    0.38 / 0.00    absent       absent       absent       absent       4.35 / 0.00       3.06 / 0.01      2.62 / 0.16       3.33 / 0.24     
-nfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.60 / 0.00    absent       absent       absent       absent       3.50 / 0.00       3.26 / 0.01      2.52 / 0.19       3.41 / 0.29     
-nfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.36 / 0.00    0.49 / 0.00    absent       absent       absent       absent       3.12 / 0.00       2.12 / 0.06      6.71 / 0.27       8.84 / 0.30     
-nfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.62 / 0.00    absent       absent       absent       absent       2.58 / 0.00       1.10 / 0.01      2.24 / 0.20       3.39 / 0.27     
-nfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.45 / 0.00    absent       absent       absent       absent       3.23 / 0.00       3.19 / 0.03      8.16 / 0.22       10.47 / 0.27    
-nfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.49 / 0.00    0.55 / 0.00    absent       absent       absent       absent       3.25 / 0.00       1.75 / 0.03      6.23 / 0.20       8.43 / 0.25     
-nfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.39 / 0.00    0.52 / 0.00    absent       absent       absent       absent       3.40 / 0.00       4.53 / 0.02      11.02 / 0.16      12.85 / 0.21    
-nfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.67 / 0.00    absent       absent       absent       absent       2.49 / 0.00       3.68 / 0.02      9.03 / 0.15       11.41 / 0.22    
+nfet_01v8          0.42    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       2.17 / 0.00       1.96 / 0.01      2.13 / 0.17       2.20 / 0.22     
+nfet_01v8          0.64    0.15    yes   capacitive  0.00 / 0.00    0.02 / 0.00   0.47 / 0.00    0.47 / 0.00    absent       absent       absent       absent       2.89 / 0.00       1.94 / 0.05      2.32 / 0.22       2.35 / 0.22     
+nfet_01v8          0.65    0.15    yes   capacitive  0.00 / 0.00    0.02 / 0.00   0.47 / 0.00    0.46 / 0.00    absent       absent       absent       absent       2.90 / 0.00       1.94 / 0.05      2.33 / 0.22       2.35 / 0.22     
+nfet_01v8          1       0.15    no    capacitive  0.00 / 0.00    0.03 / 0.00   0.45 / 0.00    0.48 / 0.00    absent       absent       absent       absent       2.98 / 0.00       2.05 / 0.07      2.48 / 0.23       2.49 / 0.22     
+nfet_01v8          0.42    0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.11 / 0.00    0.28 / 0.00    absent       absent       absent       absent       2.75 / 0.00       2.25 / 0.00      1.47 / 0.14       2.30 / 0.22     
+nfet_01v8          1       0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.32 / 0.00    0.55 / 0.00    absent       absent       absent       absent       2.61 / 0.00       1.97 / 0.01      1.59 / 0.15       2.33 / 0.22     
+nfet_01v8          0.42    0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.39 / 0.00    0.46 / 0.00    absent       absent       absent       absent       2.96 / 0.00       1.92 / 0.04      7.27 / 0.28       8.05 / 0.28     
+nfet_01v8          1       0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.59 / 0.00    absent       absent       absent       absent       2.61 / 0.00       1.12 / 0.01      2.36 / 0.19       2.78 / 0.24     
+nfet_01v8          0.42    0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.42 / 0.00    absent       absent       absent       absent       2.38 / 0.00       2.63 / 0.02      8.77 / 0.22       9.79 / 0.25     
+nfet_01v8          1       0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.48 / 0.00    0.50 / 0.00    absent       absent       absent       absent       3.13 / 0.00       1.85 / 0.02      6.93 / 0.20       7.64 / 0.24     
+nfet_01v8          0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.38 / 0.00    0.48 / 0.00    absent       absent       absent       absent       3.41 / 0.00       4.73 / 0.02      11.56 / 0.16      12.19 / 0.21    
+nfet_01v8          1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.63 / 0.00    absent       absent       absent       absent       2.36 / 0.00       3.22 / 0.02      8.47 / 0.16       9.67 / 0.22     
 pfet_01v8          0.42    0.15    no    classical   0.02 / 0.00    2.24 / 0.00   1.59 / 0.15    1.83 / 0.37    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.13 / 0.33      10.21 / 2.16     26.68 / 2.06      32.46 / 2.98    
 pfet_01v8          1       0.15    no    classical   0.84 / 0.00    4.94 / 0.00   3.12 / 0.24    3.65 / 0.48    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00  72.19 / 0.50      20.20 / 4.10     33.88 / 1.17      48.75 / 1.97    
-pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.51 / 0.00   1.07 / 0.05    1.38 / 0.18    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.28 / 0.06      9.85 / 1.25      22.66 / 1.75      27.94 / 2.73    
+pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.51 / 0.00   1.07 / 0.05    1.39 / 0.18    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.23 / 0.06      9.83 / 1.25      22.62 / 1.76      27.90 / 2.73    
 pfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.96 / 0.00   1.37 / 0.03    1.48 / 0.15    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  54.89 / 0.04      11.62 / 1.27     19.94 / 1.66      26.33 / 2.47    
-pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.03 / 0.00   1.12 / 0.01    1.47 / 0.04    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  46.26 / 0.00      10.69 / 0.25     14.02 / 1.90      17.68 / 2.42    
+pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.03 / 0.00   1.12 / 0.01    1.47 / 0.04    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  46.25 / 0.00      10.69 / 0.25     14.02 / 1.90      17.68 / 2.42    
 pfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.21 / 0.00    0.46 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  11.77 / 0.00      4.53 / 0.00      4.30 / 0.43       5.23 / 0.69     
 pfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.05 / 0.00    0.20 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.83 / 0.00       3.65 / 0.00      3.51 / 0.11       4.28 / 0.27     
-pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.08 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.28 / 0.00       1.50 / 0.00      1.03 / 0.02       2.08 / 0.08     
+pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.08 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.28 / 0.00       1.26 / 0.00      1.16 / 0.02       2.06 / 0.08     
 pfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.10 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.02 / 0.00       3.66 / 0.00      2.57 / 0.04       3.15 / 0.13     
-pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       0.74 / 0.00      0.58 / 0.01       1.31 / 0.03     
-nfet_01v8_lvt      0.42    0.15    no    classical   0.00 / 0.00    0.05 / 0.00   0.46 / 0.00    0.44 / 0.01    absent       absent       absent       absent       1.77 / 0.03       1.30 / 0.16      5.75 / 0.25       7.56 / 0.28     
-nfet_01v8_lvt      1       0.15    no    classical   0.00 / 0.00    0.21 / 0.00   0.30 / 0.00    0.43 / 0.01    absent       absent       absent       absent       3.74 / 0.06       1.84 / 0.19      5.89 / 0.23       7.89 / 0.25     
-nfet_01v8_lvt      0.42    0.18    no    classical   0.00 / 0.00    0.03 / 0.00   0.23 / 0.00    0.32 / 0.00    absent       absent       absent       absent       3.44 / 0.02       1.77 / 0.10      6.42 / 0.21       8.11 / 0.26     
-nfet_01v8_lvt      1       0.18    no    classical   0.00 / 0.00    0.07 / 0.00   0.36 / 0.00    0.35 / 0.00    absent       absent       absent       absent       2.12 / 0.03       2.01 / 0.15      6.68 / 0.23       8.44 / 0.28     
-nfet_01v8_lvt      0.42    0.25    no    classical   0.00 / 0.00    0.02 / 0.00   0.46 / 0.00    0.53 / 0.00    absent       absent       absent       absent       3.18 / 0.03       3.92 / 0.13      10.66 / 0.26      12.26 / 0.31    
-nfet_01v8_lvt      1       0.25    no    classical   0.00 / 0.00    0.01 / 0.00   0.43 / 0.00    0.52 / 0.00    absent       absent       absent       absent       3.48 / 0.03       3.41 / 0.11      9.35 / 0.24       11.05 / 0.28    
-nfet_01v8_lvt      0.42    0.5     no    classical   0.00 / 0.00    0.01 / 0.00   0.55 / 0.00    0.92 / 0.00    absent       absent       absent       absent       4.45 / 0.04       8.59 / 0.13      16.31 / 0.31      17.64 / 0.38    
-nfet_01v8_lvt      1       0.5     no    classical   0.00 / 0.00    0.04 / 0.00   0.43 / 0.00    0.36 / 0.00    absent       absent       absent       absent       5.66 / 0.05       8.73 / 0.12      16.61 / 0.24      18.02 / 0.30    
-nfet_01v8_lvt      0.42    1       no    classical   0.00 / 0.00    0.01 / 0.00   0.82 / 0.00    1.22 / 0.00    absent       absent       absent       absent       5.40 / 0.05       11.03 / 0.14     18.98 / 0.36      20.41 / 0.44    
-nfet_01v8_lvt      1       1       no    classical   0.00 / 0.00    0.03 / 0.00   0.74 / 0.00    0.87 / 0.00    absent       absent       absent       absent       7.19 / 0.05       11.39 / 0.14     17.77 / 0.32      18.37 / 0.39    
+pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       0.76 / 0.00      0.73 / 0.00       1.42 / 0.02     
+nfet_01v8_lvt      0.42    0.15    no    capacitive  0.00 / 0.00    0.02 / 0.00   0.46 / 0.00    0.41 / 0.01    absent       absent       absent       absent       1.64 / 0.02       1.09 / 0.13      6.05 / 0.26       7.73 / 0.29     
+nfet_01v8_lvt      1       0.15    no    capacitive  0.00 / 0.00    0.08 / 0.00   0.30 / 0.00    0.35 / 0.01    absent       absent       absent       absent       2.62 / 0.06       1.62 / 0.17      6.67 / 0.25       8.59 / 0.24     
+nfet_01v8_lvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.30 / 0.00    0.35 / 0.00    absent       absent       absent       absent       3.63 / 0.02       1.78 / 0.11      6.99 / 0.23       8.10 / 0.23     
+nfet_01v8_lvt      1       0.18    no    capacitive  0.00 / 0.00    0.03 / 0.00   0.36 / 0.00    0.36 / 0.00    absent       absent       absent       absent       1.65 / 0.03       1.63 / 0.12      7.01 / 0.22       8.47 / 0.25     
+nfet_01v8_lvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.49 / 0.00    0.54 / 0.00    absent       absent       absent       absent       3.39 / 0.03       4.50 / 0.15      10.58 / 0.24      11.06 / 0.28    
+nfet_01v8_lvt      1       0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       3.52 / 0.02       3.63 / 0.10      9.71 / 0.22       10.03 / 0.26    
+nfet_01v8_lvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.01 / 0.00   0.56 / 0.00    0.92 / 0.00    absent       absent       absent       absent       4.98 / 0.04       9.23 / 0.14      15.23 / 0.30      16.28 / 0.37    
+nfet_01v8_lvt      1       0.5     no    capacitive  0.00 / 0.00    0.03 / 0.00   0.43 / 0.00    0.36 / 0.00    absent       absent       absent       absent       5.95 / 0.05       9.33 / 0.13      16.08 / 0.23      16.46 / 0.28    
+nfet_01v8_lvt      0.42    1       no    capacitive  0.00 / 0.00    0.01 / 0.00   0.84 / 0.00    1.22 / 0.00    absent       absent       absent       absent       6.16 / 0.04       11.71 / 0.15     17.79 / 0.36      18.99 / 0.43    
+nfet_01v8_lvt      1       1       no    capacitive  0.00 / 0.00    0.03 / 0.00   0.74 / 0.00    0.87 / 0.00    absent       absent       absent       absent       7.38 / 0.05       11.68 / 0.14     17.41 / 0.31      17.70 / 0.38    
 pfet_01v8_hvt      0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.14 / 0.00    0.51 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.56 / 0.00       3.96 / 0.00      5.27 / 0.46       7.05 / 0.62     
 pfet_01v8_hvt      0.64    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.20 / 0.00    0.47 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.25 / 0.00       3.76 / 0.01      5.18 / 0.57       7.41 / 0.70     
 pfet_01v8_hvt      0.75    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.43 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.72 / 0.00       3.48 / 0.01      4.47 / 0.52       6.52 / 0.64     
@@ -588,48 +588,106 @@ pfet_01v8_hvt      1       0.15    yes   classical   0.00 / 0.00    0.00 / 0.00 
 pfet_01v8_hvt      0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.10 / 0.00    0.33 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.66 / 0.00       2.66 / 0.00      3.82 / 0.28       5.49 / 0.43     
 pfet_01v8_hvt      1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.06 / 0.00    0.28 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.91 / 0.00       3.02 / 0.00      2.66 / 0.29       3.40 / 0.44     
 pfet_01v8_hvt      0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.14 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  2.28 / 0.00       2.03 / 0.00      2.27 / 0.10       3.34 / 0.22     
-pfet_01v8_hvt      1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.06 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.25 / 0.00       0.79 / 0.00      0.86 / 0.03       1.48 / 0.08     
-pfet_01v8_hvt      0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.04 / 0.00       0.51 / 0.00      0.51 / 0.01       0.59 / 0.02     
-pfet_01v8_hvt      1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.37 / 0.00      0.56 / 0.00       0.54 / 0.01     
-pfet_01v8_hvt      0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.49 / 0.00      0.43 / 0.00       0.55 / 0.00     
-pfet_01v8_hvt      1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.18 / 0.00      0.62 / 0.00       0.53 / 0.00     
-special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.37 / 0.00    0.49 / 0.00    absent       absent       absent       absent       3.09 / 0.00       2.33 / 0.02      2.06 / 0.21       2.22 / 0.27     
+pfet_01v8_hvt      1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.05 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.16 / 0.00       0.75 / 0.00      1.13 / 0.03       1.79 / 0.08     
+pfet_01v8_hvt      0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.03 / 0.00       0.45 / 0.00      0.62 / 0.00       0.70 / 0.02     
+pfet_01v8_hvt      1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.31 / 0.00      0.60 / 0.00       0.71 / 0.01     
+pfet_01v8_hvt      0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.46 / 0.00      0.56 / 0.00       0.54 / 0.00     
+pfet_01v8_hvt      1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.20 / 0.00      0.54 / 0.00       0.47 / 0.00     
+special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.01 / 0.00   0.47 / 0.00    0.55 / 0.00    absent       absent       absent       absent       2.74 / 0.00       2.32 / 0.02      2.41 / 0.19       2.46 / 0.25     
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
+
+Stability of the fit
+~~~~~~~~~~~~~~~~~~~~
+
+From the same run, ``build/report/fit_stability.rst``, copied here (``doc/method.rst``, Stability of the fit).
+
+.. Written by gileak stability from the fit records (commit 3463881, 2026-12-21).
+
+Each flavour's table, every current times 1 + 1e-06 u with u uniform in [-1, 1] at each seed, fitted again by the same code. The form, every verdict and the headroom must hold, and no gated validation error may move by more than 0.01 of its bound (error shift). The parameter shift is the largest move of a fitted parameter over its bound range. The condition number is that of the nominal fit's Jacobian in the parameters' own units, the worst geometry's, with the parameter that leads its weakest direction.
+
+=================  ==========  ========  ======  =============  ===========  ===============  ======================  =============================  =======
+flavour            form        seed      result  largest count  error shift  parameter shift  worst condition number  weakest parameter              CPU (s)
+=================  ==========  ========  ======  =============  ===========  ===============  ======================  =============================  =======
+nfet_01v8          capacitive  20270101  held    969 of 4000    2.52e-05     1.52e-06         9.97e+04                theta_square (W 0.42, L 0.15)  44     
+nfet_01v8          capacitive  20270102  held    969 of 4000    2.29e-05     1.42e-06         9.97e+04                theta_square (W 0.42, L 0.15)  48     
+pfet_01v8          classical   20270101  held    1473 of 4000   1.08e-04     5.36e-06         1.41e+06                output_body (W 0.42, L 0.15)   61     
+pfet_01v8          classical   20270102  held    1473 of 4000   1.07e-04     1.46e-04         1.41e+06                output_body (W 0.42, L 0.15)   57     
+nfet_01v8_lvt      capacitive  20270101  held    1726 of 4000   3.24e-05     2.69e-05         1.39e+05                fudge_slope (W 0.42, L 0.15)   69     
+nfet_01v8_lvt      capacitive  20270102  held    1780 of 4000   2.76e-05     2.97e-05         1.39e+05                fudge_slope (W 0.42, L 0.15)   70     
+pfet_01v8_hvt      classical   20270101  held    821 of 4000    1.08e-04     2.29e-06         9.14e+04                output_body (W 1, L 0.5)       42     
+pfet_01v8_hvt      classical   20270102  held    822 of 4000    1.07e-04     1.97e-06         9.14e+04                output_body (W 1, L 0.5)       42     
+special_nfet_01v8  capacitive  20270101  held    1082 of 4000   3.09e-05     1.13e-06         7.85e+04                theta_square (W 0.36, L 0.15)  22     
+special_nfet_01v8  capacitive  20270102  held    1060 of 4000   2.02e-05     4.60e-06         7.85e+04                theta_square (W 0.36, L 0.15)  22     
+=================  ==========  ========  ======  =============  ===========  ===============  ======================  =============================  =======
+
+* nfet_01v8, seed 20270101: largest error shift 2.52e-05 (id at W 0.42 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs -0.02 V); largest parameter shift 1.52e-06 (mobility_exponent at W 0.64 um, L 0.15 um, -2.604 to -2.604)
+* nfet_01v8, seed 20270102: largest error shift 2.29e-05 (id at W 0.65 um, L 0.15 um, 150 C, Vsb 0 V, Vds 0.8 V, Vgs -0.03 V); largest parameter shift 1.42e-06 (mobility_exponent at W 0.42 um, L 0.25 um, -3.227 to -3.227)
+* pfet_01v8, seed 20270101: largest error shift 0.000108 (igidl at W 1 um, L 0.5 um, 25 C, Vsb 1.8 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 5.36e-06 (output_body at W 1 um, L 0.18 um, 4.314e-06 to -2.514e-05)
+* pfet_01v8, seed 20270102: largest error shift 0.000107 (igidl at W 0.42 um, L 0.5 um, 150 C, Vsb 0.1 V, Vds 1.8 V, Vgs -0.39 V); largest parameter shift 0.000146 (output_body at W 1 um, L 0.18 um, 4.314e-06 to -0.0007974)
+* nfet_01v8_lvt, seed 20270101: largest error shift 3.24e-05 (id at W 1 um, L 0.15 um, 150 C, Vsb 0.4 V, Vds 1.8 V, Vgs -0.17 V); largest parameter shift 2.69e-05 (fudge_slope at W 0.42 um, L 0.15 um, -2.506 to -2.506)
+* nfet_01v8_lvt, seed 20270102: largest error shift 2.76e-05 (id at W 1 um, L 0.15 um, 125 C, Vsb 0 V, Vds 1.8 V, Vgs -0.04 V); largest parameter shift 2.97e-05 (fudge_slope at W 0.42 um, L 0.15 um, -2.506 to -2.506)
+* pfet_01v8_hvt, seed 20270101: largest error shift 0.000108 (igidl at W 0.42 um, L 0.25 um, 25 C, Vsb 1.8 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 2.29e-06 (mobility_exponent at W 1 um, L 1 um, -2.9 to -2.9)
+* pfet_01v8_hvt, seed 20270102: largest error shift 0.000107 (igidl at W 1 um, L 0.18 um, 150 C, Vsb 0.1 V, Vds 1.8 V, Vgs -0.39 V); largest parameter shift 1.97e-06 (mobility_exponent at W 1 um, L 1 um, -2.9 to -2.9)
+* special_nfet_01v8, seed 20270101: largest error shift 3.09e-05 (id at W 0.36 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs -0.02 V); largest parameter shift 1.13e-06 (log_mobility at W 0.36 um, L 0.15 um, -2.44 to -2.44)
+* special_nfet_01v8, seed 20270102: largest error shift 2.02e-05 (id at W 0.36 um, L 0.15 um, 150 C, Vsb 0 V, Vds 0.4 V, Vgs 0 V); largest parameter shift 4.6e-06 (mobility_exponent at W 0.36 um, L 0.15 um, -1.039 to -1.039)
 
 Stack estimator
 ---------------
 
-From the same run: ``gileak estimate`` took 128 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.245 (dfrtp_1 at 125 C, VPWR 1.23 % high), and the largest error in percent is 4.83 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 4.3 to 4.8 % high at each cell's worst state, a cluster that ``build/report/estimate_errors.png`` shows; the total there is within 0.46 %. The playback agrees within 0.035 %. The estimator takes 127 to 261 ms of CPU a state, ngspice's operating point 7 to 31 ms once its model is loaded (about 10 s a deck), and 685 and 1236 ms for sdfxtp_2 and edfxtp_1 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
+From the same run: ``gileak estimate`` took 131 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.204 (dfrtp_1 at 125 C, VPWR 1.02 % high), and the largest error in percent is 6.68 % on VPWR of dlclkp_4 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 5.9 to 6.7 % high at each cell's worst state, the off-current bias of nfet_01v8 (``doc/method.rst``, Bias of the off current), while the total there is within 0.63 %. The playback agrees within 0.035 %. The estimator takes 80 to 192 ms of CPU a state, ngspice's operating point 6 to 19 ms once its model is loaded (about 10 s a deck), and 823 and 441 ms for edfxtp_1 and sdfxtp_2 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
 
-.. Written by gileak estimate (commit 3e77c18, 2026-12-20).
+.. Written by gileak estimate (commit 3463881, 2026-12-21).
 
 Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load, from the timing file beside the leak table; 'not timed' where a state has no time there). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: a geometry of the cell misses the fit's gate at that corner or has no verdict there.
 
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
 cell       corner        states  total worst (%)  VPWR worst (%)  VPB worst (%)  over bound  channel (%)  GIDL and GISL (%)  junction (%)  gate  GIDL vs settle (%)  junction vs settle (%)  playback worst (%)  estimator CPU per state (ms)  ngspice op CPU per state (ms)
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
-dfrtp_1    tt_n40C_1v80  12      0.03             0.10            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    0.0222              160                           22.5                         
-dfrtp_1    tt_025C_1v80  12      0.21             4.31            0.01           0.033       2.0          96.4               1.6           0     0.00                0.48                    0.0068              188                           23.3                         
-dfrtp_1    tt_125C_1v80  12      1.16             1.23            0.02           0.245       93.4         6.5                0.1           0     0.01                0.16                    0.0000              193                           19.6                         
-dfrtp_1    tt_150C_1v80  12      0.58             0.59            0.05           0.118       98.2         1.8                0.0           0     0.02                0.11                    0.0000              160                           20.1                         
-dlclkp_4   tt_n40C_1v80  6       0.01             0.29            0.01           0.002       0.0          98.5               1.5           0     0.01                0.04                    0.0202              140                           13.8                         
-dlclkp_4   tt_025C_1v80  6       0.43             4.77            0.01           0.059       4.0          94.5               1.5           0     0.00                0.54                    0.0069              149                           12.6                         
-dlclkp_4   tt_125C_1v80  6       0.81             0.84            0.03           0.168       96.5         3.4                0.1           0     0.00                0.12                    0.0000              153                           11.9                         
-dlclkp_4   tt_150C_1v80  6       0.77             0.77            0.07           0.155       99.1         0.9                0.0           0     0.01                0.09                    0.0000              144                           11.6                         
-dlxtn_1    tt_n40C_1v80  6       0.01             0.18            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              159                           8.2                          
-dlxtn_1    tt_025C_1v80  6       0.42             4.65            0.02           0.024       4.0          94.2               1.9           0     0.00                0.78                    0.0046              147                           8.0                          
-dlxtn_1    tt_125C_1v80  6       0.66             0.67            0.02           0.134       96.4         3.5                0.1           0     0.01                0.18                    0.0001              141                           7.1                          
-dlxtn_1    tt_150C_1v80  6       0.48             0.48            0.05           0.097       99.0         0.9                0.0           0     0.01                0.13                    0.0001              159                           7.5                          
-edfxtp_1   tt_n40C_1v80  16      0.03             0.15            0.03           0.005       0.0          98.0               2.0           0     0.03                0.11                    0.0265              243                           1236.4                       
-edfxtp_1   tt_025C_1v80  16      0.27             4.83            0.01           0.039       2.9          95.0               2.1           0     0.00                0.91                    0.0077              211                           31.0                         
-edfxtp_1   tt_125C_1v80  16      1.05             1.10            0.04           0.219       95.5         4.4                0.1           0     0.02                0.18                    0.0000              190                           29.3                         
-edfxtp_1   tt_150C_1v80  16      0.68             0.68            0.08           0.136       98.8         1.2                0.0           0     0.02                0.15                    0.0000              186                           29.4                         
-sdfxtp_2   tt_n40C_1v80  32      0.04             0.13            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              261                           684.7                        
-sdfxtp_2   tt_025C_1v80  32      0.46             4.42            0.01           0.051       3.6          94.4               2.0           0     0.00                0.31                    0.0050              231                           23.6                         
-sdfxtp_2   tt_125C_1v80  32      1.09             1.12            0.03           0.224       95.8         4.1                0.1           0     0.04                0.11                    0.0000              188                           22.4                         
-sdfxtp_2   tt_150C_1v80  32      0.58             0.59            0.07           0.118       98.9         1.1                0.0           0     0.03                0.12                    0.0000              193                           24.0                         
-sdlclkp_1  tt_n40C_1v80  12      0.01             0.20            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              137                           15.7                         
-sdlclkp_1  tt_025C_1v80  12      0.28             4.51            0.02           0.036       2.9          95.5               1.6           0     0.00                0.49                    0.0061              143                           15.4                         
-sdlclkp_1  tt_125C_1v80  12      0.68             0.70            0.02           0.140       95.4         4.5                0.1           0     0.02                0.15                    0.0000              128                           12.4                         
-sdlclkp_1  tt_150C_1v80  12      0.49             0.49            0.06           0.099       98.8         1.2                0.0           0     0.02                0.11                    0.0000              127                           12.5                         
+dfrtp_1    tt_n40C_1v80  12      0.03             0.12            0.03           0.005       0.0          98.5               1.5           0     0.02                0.07                    0.0222              162                           14.5                         
+dfrtp_1    tt_025C_1v80  12      0.28             5.89            0.01           0.045       2.0          96.4               1.6           0     0.00                0.43                    0.0067              119                           13.7                         
+dfrtp_1    tt_125C_1v80  12      0.96             1.02            0.02           0.204       93.3         6.5                0.1           0     0.01                0.12                    0.0000              111                           11.1                         
+dfrtp_1    tt_150C_1v80  12      0.69             0.70            0.05           0.140       98.2         1.8                0.0           0     0.02                0.10                    0.0000              129                           11.0                         
+dlclkp_4   tt_n40C_1v80  6       0.01             0.31            0.01           0.002       0.0          98.5               1.5           0     0.01                0.04                    0.0202              124                           13.6                         
+dlclkp_4   tt_025C_1v80  6       0.61             6.68            0.01           0.082       4.0          94.4               1.5           0     0.00                0.54                    0.0068              108                           14.9                         
+dlclkp_4   tt_125C_1v80  6       0.86             0.90            0.03           0.179       96.5         3.4                0.1           0     0.00                0.12                    0.0000              95                            15.1                         
+dlclkp_4   tt_150C_1v80  6       0.82             0.83            0.07           0.165       99.1         0.9                0.0           0     0.02                0.09                    0.0000              116                           12.3                         
+dlxtn_1    tt_n40C_1v80  6       0.01             0.19            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              106                           5.8                          
+dlxtn_1    tt_025C_1v80  6       0.55             6.03            0.02           0.032       4.0          94.1               1.9           0     0.00                0.78                    0.0046              102                           8.9                          
+dlxtn_1    tt_125C_1v80  6       0.45             0.46            0.02           0.091       96.4         3.6                0.1           0     0.01                0.18                    0.0001              95                            8.0                          
+dlxtn_1    tt_150C_1v80  6       0.63             0.63            0.05           0.126       99.0         0.9                0.0           0     0.01                0.13                    0.0001              88                            6.4                          
+edfxtp_1   tt_n40C_1v80  16      0.03             0.16            0.03           0.005       0.0          98.0               2.0           0     0.03                0.12                    0.0265              153                           822.5                        
+edfxtp_1   tt_025C_1v80  16      0.35             6.32            0.01           0.051       2.9          94.9               2.1           0     0.00                0.91                    0.0076              135                           18.9                         
+edfxtp_1   tt_125C_1v80  16      0.81             0.84            0.04           0.168       95.5         4.4                0.1           0     0.02                0.18                    0.0000              119                           17.7                         
+edfxtp_1   tt_150C_1v80  16      0.76             0.76            0.08           0.153       98.8         1.2                0.0           0     0.02                0.15                    0.0000              135                           17.5                         
+sdfxtp_2   tt_n40C_1v80  32      0.04             0.15            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              192                           441.3                        
+sdfxtp_2   tt_025C_1v80  32      0.63             5.99            0.01           0.068       3.7          94.3               2.0           0     0.00                0.34                    0.0050              152                           17.6                         
+sdfxtp_2   tt_125C_1v80  32      0.81             0.84            0.03           0.167       95.8         4.1                0.1           0     0.04                0.11                    0.0000              137                           16.3                         
+sdfxtp_2   tt_150C_1v80  32      0.70             0.71            0.08           0.142       98.9         1.1                0.0           0     0.03                0.12                    0.0000              124                           17.5                         
+sdlclkp_1  tt_n40C_1v80  12      0.01             0.21            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              83                            7.8                          
+sdlclkp_1  tt_025C_1v80  12      0.38             6.23            0.02           0.049       2.9          95.5               1.6           0     0.00                0.53                    0.0061              88                            8.4                          
+sdlclkp_1  tt_125C_1v80  12      0.48             0.49            0.03           0.099       95.4         4.5                0.1           0     0.02                0.15                    0.0000              80                            7.6                          
+sdlclkp_1  tt_150C_1v80  12      0.64             0.65            0.06           0.129       98.8         1.2                0.0           0     0.02                0.11                    0.0000              86                            7.8                          
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
+
+Cells described in a folder of their own
+----------------------------------------
+
+``tests/cases/clear_preset`` holds two kit cells that the project does not ship: dfbbp_1, a
+flip-flop with a clear and a preset whose preset wins, and dlrtp_1, a latch with a clear that draws
+special_pfet_01v8_hvt. Each stage was run on that folder alone in the clean clone at commit 3463881,
+as ``bin/gileak STAGE --build /tmp/fold_build3 --cells tests/cases/clear_preset``, with ``--pending
+tests/cases/clear_preset_pending`` for the stages that hold their misses against a list.
+
+=========  ========  ======================================================================================
+Stage      Wall (s)  Result
+=========  ========  ======================================================================================
+sweep      201       six flavours, special_pfet_01v8_hvt among them at W 0.36 um, L 0.15 um
+fit        332       special_pfet_01v8_hvt in the classical form, 0 of 8 verdicts missed, the other five as in the library run
+stability  105       6 of 6 flavours held, 9.2 CPU-minutes of refits
+leak       53        every state of both cells at its rails at the four corners
+cap        72        every pin of both cells
+compare    4         dlrtp_1 12.2 % (pass), dfbbp_1 65.8 % against the 50 % class bound (left out, listed)
+estimate   80        8 of 8 cells and corners within 5 % or 1 pW, the largest share 0.144 (dfbbp_1 at 125 C)
+=========  ========  ======================================================================================
+
+The library of dlrtp_1 that ``gileak lib`` then wrote was read by OpenSTA and Yosys, 8 of 8 files each.

@@ -89,8 +89,9 @@ def run_fit(args):
     flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
 
     # a partial run keeps the other flavours' rows in the summaries, so their records are confirmed first
-    kept = {flavour: fit.read_confirmed(kit, flavour, build, args.cell_dir)
-            for flavour in _ordered(path.stem for path in (build / "fit").glob("*.json")) if flavour not in flavours}
+    every = geometry.stage_flavours(kit, None, args.cell_dir) if args.flavours else flavours
+    kept = {flavour: fit.read_confirmed(kit, flavour, build, args.cell_dir) for flavour in every
+            if flavour not in flavours and (build / "fit" / f"{flavour}.json").is_file()}
     outcomes = fit.run(kit, flavours, args.build, cell_dir=args.cell_dir)
     for key, reason in fit.missed_geometries(outcomes).items():
         print(f"fit: {key}  {reason}")

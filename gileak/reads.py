@@ -233,6 +233,24 @@ def asynchronous_order(group):
     return pairs[::-1] if group.get("dominant") == "preset" else pairs
 
 
+def asynchronous_literals(group, control, control_name):
+    """((pin, level), stored value) of the group's clear and preset, the dominant one first, as
+    Cell.forced orders them; each must be one pin of its own."""
+    found, used = [], [control]
+    for key, value in asynchronous_order(group):
+        text = group.get(key)
+        if not text:
+            continue
+        pin_level = literal(text)
+        if pin_level is None:
+            raise Fallback(f"the generator writes a {key} on one pin, not {text}")
+        if pin_level[0] in used:
+            raise Fallback(f"{key} {text} shares its pin with {control_name} or the other asynchronous input")
+        used.append(pin_level[0])
+        found.append((pin_level, value))
+    return found
+
+
 def flop(cell, module):
     state = fresh("iq", set(cell.inputs) | set(cell.outputs))
     group = cell.ff
@@ -241,21 +259,9 @@ def flop(cell, module):
         raise Fallback(f"the generator writes a clocked_on on one pin, not {group['clocked_on']}")
     edges = [("posedge " if clock[1] else "negedge ") + clock[0]]
 
-    # the dominant one of clear and preset first, as Cell.forced orders them
-    branches = []
-    used = [clock[0]]
-    for key, value in asynchronous_order(group):
-        text = group.get(key)
-        if not text:
-            continue
-        found = literal(text)
-        if found is None:
-            raise Fallback(f"the generator writes a {key} on one pin, not {text}")
-        if found[0] in used:
-            raise Fallback(f"{key} {text} shares its pin with the clock or the other asynchronous input")
-        used.append(found[0])
-        edges.append(("posedge " if found[1] else "negedge ") + found[0])
-        branches.append((verilog_literal(found), value))
+    found = asynchronous_literals(group, clock[0], "the clock")
+    edges += [("posedge " if level else "negedge ") + pin for (pin, level), _ in found]
+    branches = [(verilog_literal(pin_level), value) for pin_level, value in found]
 
     text = group["next_state"]
     holds, enable, data = enable_form(text)
@@ -292,19 +298,8 @@ def latch(cell, module):
     if holds or data is None:
         raise Fallback(f"no Yosys pass maps a latch whose data_in is not one pin or its complement: {text}")
 
-    branches = []
-    used = [enable[0]]
-    for key, value in asynchronous_order(group):
-        text = group.get(key)
-        if not text:
-            continue
-        found = literal(text)
-        if found is None:
-            raise Fallback(f"the generator writes a {key} on one pin, not {text}")
-        if found[0] in used:
-            raise Fallback(f"{key} {text} shares its pin with the enable or the other asynchronous input")
-        used.append(found[0])
-        branches.append((verilog_literal(found), value))
+    branches = [(verilog_literal(pin_level), value)
+                for pin_level, value in asynchronous_literals(group, enable[0], "the enable")]
     branches.append((verilog_literal(enable), verilog_literal(data)))
 
     lines = [f"module {module} ("] + ports(cell.inputs, cell.outputs) + [");", f"  reg {state};", ""]

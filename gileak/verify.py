@@ -1000,14 +1000,20 @@ CSV_FIELDS = ["cell", "corner", "library", "kind", "subject", "unit", "liberty",
 def write_csv(figures, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(CSV_FIELDS)
-        for figure in figures:
-            writer.writerow([figure.cell, figure.corner, figure.library, figure.kind, figure.subject, figure.unit,
-                             f"{figure.liberty:.7g}", f"{figure.independent / figure.scale:.7g}",
-                             f"{figure.error_pct:.4f}", f"{figure.share:.4f}",
-                             "pass" if figure.passes else "off"])
+    # through a temporary name, so that an interrupt never leaves half a table
+    temporary = path.with_name(f".{path.stem}.{os.getpid()}.tmp{path.suffix}")
+    try:
+        with temporary.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(CSV_FIELDS)
+            for figure in figures:
+                writer.writerow([figure.cell, figure.corner, figure.library, figure.kind, figure.subject,
+                                 figure.unit, f"{figure.liberty:.7g}", f"{figure.independent / figure.scale:.7g}",
+                                 f"{figure.error_pct:.4f}", f"{figure.share:.4f}",
+                                 "pass" if figure.passes else "off"])
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
 
 
 def summary_line(cell, corner, figures):

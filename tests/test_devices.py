@@ -2,6 +2,7 @@
 
 import copy
 import subprocess
+from pathlib import Path
 from dataclasses import replace
 
 import numpy
@@ -611,7 +612,10 @@ def test_every_flavour_a_described_cell_draws_joins_the_named_ones(kit, monkeypa
     assert geometry.drawn(kit) == ["nfet_01v8", "pfet_01v8_hvt", "special_nfet_01v8"]
     assert geometry.stage_flavours(kit) == list(FLAVOURS)
     assert geometry.stage_flavours(kit, ["pfet_01v8"]) == ["pfet_01v8"]
-    # a folder holding dlrtp_1, a latch of the kit that draws special_pfet_01v8_hvt
+    # the folder of dfbbp_1 and dlrtp_1, a latch of the kit that draws special_pfet_01v8_hvt
+    folder = Path(__file__).parent / "cases" / "clear_preset"
+    assert geometry.stage_flavours(kit, cell_dir=folder) == [*FLAVOURS, "special_pfet_01v8_hvt"]
+    assert geometry.cell_geometries(kit, "special_pfet_01v8_hvt", folder) == [(0.36, 0.15)]
     monkeypatch.setattr(cells, "available", lambda directory: ["sky130_fd_sc_hd__dlrtp_1"])
     assert geometry.drawn(kit, "folder") == ["nfet_01v8", "pfet_01v8_hvt", "special_pfet_01v8_hvt"]
     assert geometry.stage_flavours(kit, cell_dir="folder") == [*FLAVOURS, "special_pfet_01v8_hvt"]

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from gileak import cli, estimate
-from gileak.devices import DeviceError, fit, gidl, stability, table, thesis
+from gileak.devices import DeviceError, fit, stability, table, thesis
 from gileak.devices.table import FIT
 
 from test_fit import DEVICE, TRUE, _table

@@ -520,3 +520,18 @@ def test_merged_unit_slip_fails_on_its_values(tmp_path, dlxtn):
     assert merged and not any(figure.passes for figure in merged)
     assert all(figure.error_pct > 99000 for figure in merged)
     assert verify.main(["--cell", "dlxtn_1", "--corner", CORNER.name, "--build", str(tmp_path)]) == 1
+
+
+def test_the_table_is_written_whole_or_not_at_all(tmp_path):
+    from types import SimpleNamespace
+    figure = SimpleNamespace(cell="c", corner="k", library="l", kind="leakage", subject="s", unit="pW", liberty=1.0,
+                             independent=1.0, scale=1.0, error_pct=0.0, share=0.0, passes=True)
+    path = tmp_path / "verify" / "c.csv"
+    verify.write_csv([figure], path)
+    first = path.read_text()
+    assert first.splitlines()[0] == ",".join(verify.CSV_FIELDS) and len(first.splitlines()) == 2
+    broken = SimpleNamespace(**{**vars(figure), "scale": None})
+    with pytest.raises(TypeError):
+        verify.write_csv([figure, broken], path)
+    assert path.read_text() == first
+    assert [item.name for item in path.parent.iterdir()] == ["c.csv"]

@@ -1,6 +1,5 @@
 """Stability of the device fit: each flavour's table moved by one part in a million and fitted again."""
 
-import json
 import math
 import os
 import time
