@@ -237,8 +237,9 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        in ``make lib``. Form, verdicts and headroom must hold and no gated validation error may move by
        more than 1 % of its bound; a flavour that fails stands in ``signoff/pending`` and the
        estimator leaves out its cells. output_body is pulled towards its start by one more residual
-       of weight 0.01, chosen over holding it on the fold scores and the check itself
-       (``doc/method.rst``, Stability of the fit). The record and ``fit_stability.rst`` carry each
+       of weight 0.01, chosen over holding it on the fold scores and the check itself, and etaf0 the
+       same way after the check failed special_pfet_01v8_hvt (``doc/method.rst``, Stability of the
+       fit). The record and ``fit_stability.rst`` carry each
        refit's figures and each geometry's condition number.
      - The stability check in the clean-clone ``make check`` on all five flavours (``doc/results.rst``,
        Device fit). ``tests/test_stability.py``: a validation error moved by just under and just past

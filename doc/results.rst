@@ -539,7 +539,7 @@ SCE   1.189 / 1.019             1.223 / 1.051             1.255 / 1.119         
 Device fit
 ----------
 
-The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 3463881 on 2026-12-21, with an empty HOME, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that no other work shared: 1967 s wall for ``make check``, 74.3 CPU-minutes (71m14 user, 3m01 sys), of which the unit tests took 790 s in one pytest worker (the Makefile of that commit counted its workers with ``nproc``, which follows the ``OMP_NUM_THREADS=1`` that it exports), the sweep 167 s, the fit 275 s (4.0 CPU-minutes, 184 fits, the largest 1781 of 4000 evaluations) and the stability check 92 s (8.0 CPU-minutes of refits over the worker pool). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
+The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 3463881 on 2026-12-21, with an empty HOME, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that no other work shared: 1967 s wall for ``make check``, 74.3 CPU-minutes (71m14 user, 3m01 sys), of which the unit tests took 790 s in one pytest worker (the Makefile of that commit counted its workers with ``nproc``, which follows the ``OMP_NUM_THREADS=1`` that it exports; at commit 1ae4591, with ``-n auto``, the 877 tests took 275 s), the sweep 167 s, the fit 275 s (4.0 CPU-minutes, 184 fits, the largest 1781 of 4000 evaluations) and the stability check 92 s (8.0 CPU-minutes of refits over the worker pool). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
 
 .. Written by gileak fit from build/ (commit 3463881, 2026-12-21).
 
