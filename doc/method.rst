@@ -279,7 +279,7 @@ Additions the kit's devices need
 --------------------------------
 
 The recomputed forms alone do not follow the kit's devices, whose cards are BSIM4 version 4.5.
-Each form is fitted with twelve additions, each written in ``gileak/devices/thesis.py`` with a test
+Each form is fitted with thirteen additions, each written in ``gileak/devices/thesis.py`` with a test
 against its written-out formula (``tests/test_thesis.py``), and each the project's, not the thesis's:
 
 =====================  ==================================================================  ==========================
@@ -288,7 +288,6 @@ Addition               What it does                                             
 slope_body             body terms of eq. 2.5 free of the threshold's gamma and Gamma       the card's nfactor
 nominal_potentials     phiF and Vbi held at TNOM, while Vt, VFB and mu follow T            BSIM4's temperature update
 joining                EKV-type joining, prefactor (F^2 - R^2), in place of Ilimit         moderate inversion
-drain_slope            eta times (1 + etaD Vds)                                            cdscd
 output                 current times 1 + a (1 + b Vsb) Vds / Vt                           pdiblc1, pdiblc2
 dibl_square            VTs lowered by a Vds^2 term                                         (none named)
 held_potential         psi0 held at 1.5 phiF + Vsb                                         psi0 of eq. 2.28 reaches 0
@@ -297,11 +296,13 @@ drain_saturation       F^2 x (2 - x), x = Abulk Vdseff / 2Vt, output over Vds - 
 degradation            joined current over 1 + theta1 Vov + theta2 Vov^2                   ua, ub, vsat
 threshold_curvature    VFB plus a (T / Tnom - 1)^2 term                                    ua1, ub1 through Vth
 body_coupling          eta plus Cb Vsb sqrt(1 + Vsb / 2 phiF) (1 + d2 Vsb)^2                cdscb, dvt2 through Theta0
+drain_coupling         eta plus Cd Vds sqrt(1 + Vsb / 2 phiF) (1 + dd Vsb)^2                cdscd, dvt2 through Theta0
+bulk_charge_body       Abulk = 1 + (Abulk0 - 1) sqrt(2 phiF / (2 phiF + Vsb))              K1ox term of Abulk
 =====================  ==================================================================  ==========================
 
 body_coupling is BSIM4's cdscb term of the slope factor, Cb Vsb Theta0 / Coxe, with Theta0's growth
 with Vsb written as sqrt(1 + Vsb / 2 phiF) (1 + d2 Vsb)^2, the depletion depth's root and dvt2; it
-is added to eta after the drain slope, and Cb and d2 are fitted per geometry. BSIM4 multiplies cdscb
+is added to eta, and Cb and d2 are fitted per geometry. BSIM4 multiplies cdscb
 by Vbseff, which is -Vsb for both types, so the term raises n with Vsb only where cdscb is negative,
 as in every bin of nfet_01v8_lvt (-1.148e-4), and only there does the flavour fit Cb and d2.
 nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 set cdscb = 0, and pfet_01v8 sets +7.8e-4, which
@@ -313,6 +314,48 @@ Vds 0.8 V, with the cdsc, cdscd and nfactor terms as well) gave 1.5313 at Vsb 0 
 where ngspice's swing gave 1.5314 and 1.5112. The form of the term and its bounds (Cb from -0.2 to
 0.5 V^-1, d2 from -0.5 to 0.5 V^-1) were written from the cards' equations before any fit ran; the
 stage runs that tried it printed the corner verdicts of each flavour.
+
+drain_coupling is the cdscd term of the same slope factor, cdscd Vds Theta0 / Coxe, written Cd Vds
+sqrt(1 + Vsb / 2 phiF), with Theta0 growing with the depletion depth alone. It replaces the earlier
+drain_slope addition, which multiplied eta by 1 + sd Vds. BSIM4 adds the term, and because Theta0
+grows with Vsb, so does the Vds slope of n. In the table of nfet_01v8 (W 0.42 um, L 0.15 um, 25 C,
+Vgs -0.2 to 0 V) n rises from Vds 0.01 to 1.8 V by 0.068 at Vsb 0 and by 0.161 at Vsb 1.8 V. A
+product with eta, which falls with Vsb, gives the opposite trend, and the fit traded one end against
+the other. It then read n as 1.453 at Vds 1.8 V and Vsb 0, against 1.437 in the table, and that slope
+error is the off-current bias described below. Cd runs from -0.2 to 0.5 V^-1, the bound of Cb, and
+is fitted for every flavour.
+
+Four other shapes of the term were tried in stage runs, each followed by the stability check:
+
+* drain_slope and drain_coupling together. The improved form of nfet_01v8 and of nfet_01v8_lvt did
+  not converge on the cells' geometry within 4000 evaluations, and the capacitive form of pfet_01v8
+  took 2638.
+* A depth term dd of its own, (1 + dd Vsb)^2 as in body_coupling, from -0.5 to 0.5 V^-1. The fitted n
+  of nfet_01v8 then followed the table within 0.004 at every Vds and Vsb of the window above, and the
+  bias at -40 C fell to 4.5 %. But pfet_01v8 and nfet_01v8_lvt failed the stability check: dd of
+  pfet_01v8 W 1 um, L 0.25 um went from 0.5 to -0.36 at one seed, and d2 of nfet_01v8_lvt W 1 um,
+  L 0.15 um moved by 0.054, which moved an error by 0.032 of its bound. Pulling dd to 0 left the
+  pfet_01v8 jump in place.
+* One depth shared with body_coupling, pulled to 0. The improved form of nfet_01v8_lvt took 3911
+  evaluations in one fold; unpulled, the shared depth of pfet_01v8 W 0.42 um, L 1 um went from -0.44
+  to 0.5 at one seed.
+* dd held between 0 and 0.5 V^-1. Every flavour held, with the same bias as the free depth, but dd
+  sat on a bound in 32 of the 46 geometries, which says that the data do not fix it.
+
+The root alone held under the stability check for every flavour with every fit inside half its
+limit, and it is the one taken. The Vds slope of n then grows with Vsb by the root's factor (about
+1.7 at Vsb 1.8 V) where the table's grows by 2.4. In the window above the fitted n of nfet_01v8 is
+within 0.016 of the table (1.447 against 1.437 at Vds 1.8 V and Vsb 0), and the remaining bias comes
+from that difference.
+
+bulk_charge_body gives Abulk of drain_saturation its body term. BSIM4's Abulk is 1 plus a term in
+K1ox / (2 sqrt(phi + Vsb)), so it falls with Vsb, and with it the drain voltage at which the
+subthreshold current saturates, 2 Vt / Abulk. A single Abulk per geometry could not follow this.
+For nfet_01v8_lvt W 0.42 um, L 1 um at 150 C the fit read 7 % low at Vds 0.01 V and 3 to 5 % high
+at Vds 0.1 and 0.2 V at Vsb 0, and the signs turned over at Vsb 1.8 V (+12 % at 0.01 V, -2 % at
+0.1 V). This is the miss of that geometry at 150 C (1.22 times its bound at Vds 0.01 V), and with
+the body term it meets the gate. The addition has no parameter of its own. abulk is its value at
+Vsb 0, and the root follows the K1ox term with phi = 2 phiF.
 
 BSIM4 moves the mobility with ua1, ub1 and uc1 through a field that holds Vth, which itself moves
 with temperature, so the current's temperature law is not a pure power times an exponential of a
@@ -372,20 +415,46 @@ currents at Vsb 1.8 V pass the 0.56 pA floor. With cdscb = 0 in the probe's tabl
 the gate (0.61 and 0.71 times the bound for W 1 um at 125 and 150 C, from 1.19 and 1.31). kt2, uc,
 keta, etab and dwb left the miss in place.
 
-nfet_01v8, the bias. cdscd (0.002052) makes n linear in Vds, 1.369 + 0.0376 Vds at W 0.42 um, with
-almost no threshold shift at Vsb 0 (eta0 = 1e-5), while the fitted slope of the capacitive form bent
-with Vds through the minimum-potential point. At the cold corners only the conducting points carry
-weight in the fit, and the slope error over those 0.3 V, divided by Vt, put the off current about
-10 % high at -40 C and 1.6 % at 150 C; with cdscd = 0 in the probe's tables the bias fell to 0.2 to
-1.4 %. The same family of terms, the cdsc terms of n, causes the nfet_01v8_lvt miss, not the voff
-corner of pfet_01v8.
+nfet_01v8_lvt, the long-channel miss. With body_coupling in place, one geometry still missed: W 0.42
+um, L 1 um at 150 C, 1.22 times its bound at Vds 0.01 V, Vsb 0 and Vgs 0. The fit's error there was
+nearly the same at every gate voltage and turned over with Vds and Vsb, so it lay in the drain
+factor, not in the slope. That factor is BSIM4's own, x (2 - x) with x = Abulk Vdseff / 2 Vt, and
+BSIM4's Abulk falls with Vsb through its K1ox term, most at long L, where the A0 term is largest.
+The fit held one Abulk per geometry. The bulk_charge_body addition gives it the body term, and the
+geometry then meets the gate (0.93 times its bound at 150 C).
 
-The project adds the cdscb term as the addition body_coupling (below), fitted for nfet_01v8_lvt. The corner of pfet_01v8 is
-not added: in the probe a series-exponential addition took pfet_01v8 W 0.42 um only from 2.24, 1.59
+nfet_01v8, the bias. cdscd (0.002052) makes n linear in Vds, 1.369 + 0.0376 Vds at W 0.42 um, with
+almost no threshold shift at Vsb 0 (eta0 = 1e-5). The fit's drain_slope addition multiplied eta by
+1 + sd Vds, which cannot follow a Vds slope of n that grows with Vsb, as cdscd Theta0 does. At the
+cold corners only the conducting points carry weight in the fit, and the slope error over those
+0.3 V, divided by Vt, put the off current about 14 % high at -40 C and 1.5 % at 150 C; with cdscd = 0
+in the probe's tables the bias fell to 0.2 to 1.4 %. The same family of terms, the cdsc terms of n,
+causes the nfet_01v8_lvt high-Vsb miss, not the voff corner of pfet_01v8. The drain_coupling
+addition, in place of drain_slope, halves the bias (Bias of the off current, below).
+
+The project adds the cdscb term as body_coupling, fitted for nfet_01v8_lvt, the cdscd term as
+drain_coupling, and Abulk's body term as bulk_charge_body. The corner of pfet_01v8 is not added.
+In the earlier probe a series-exponential addition took pfet_01v8 W 0.42 um only from 2.24, 1.59
 and 1.83 to 1.22, 0.75 and 1.05 times the bound at 25, 125 and 150 C, because the joining,
 drain-saturation and degradation additions are centred at VTs, which lies voff below the card's
-threshold, and reworking them is left open. pfet_01v8's geometries stay in ``signoff/pending`` with
-this cause named.
+threshold. We tried it once more with the three new terms, as a factor 1 / (1 + F exp(-c1 -
+c0 / (2 eta Vt))) on the joined current, which is the series sum of the two exponentials with c0
+for voff and c1 for ln(2 n kc), fitted for every flavour. The stage run of that probe printed the
+gate. pfet_01v8 then missed at three geometries instead of five (W 0.42 um, L 0.15 um at 1.55, 1.05
+and 1.58 times its bound at 25, 125 and 150 C, W 1 um, L 0.15 um at 3.83, 2.21 and 1.99, W 1 um,
+L 0.18 um at 1.00 at 125 C), but nfet_01v8 and pfet_01v8_hvt took a fit past half its limit,
+nfet_01v8_lvt two, and the improved form of special_nfet_01v8 did not converge. The term is not
+added, and reworking the joining around it is left open.
+
+The second cause at pfet_01v8 W 1 um is not named. Deep in the off region (Vgs -0.4 to -0.25 V,
+25 C, Vds 0.01 V) the table's n falls from 1.447 at Vsb 0 to 1.163 at Vsb 1.8 V, where the fit's
+falls only to 1.267, and the misses at 125 and 150 C sit at Vsb 0.4 and 0.8 V. The card's cdscb is
++7.8e-4, which lowers n with Vsb. A probe fitted body_coupling on this geometry alone (classical
+form), and the worst shares stayed at 0.83, 4.44, 3.42 and 4.14 times the bound at the four
+corners, with Cb at +0.064, the sign that raises n. So the fit is held by the region near the
+series corner, and this term alone does not take it there. With body_coupling fitted for pfet_01v8
+in the stage, the improved and capacitive candidates took 2762 and 2040 evaluations, past half the
+limit. pfet_01v8's geometries stay in ``signoff/pending`` with these causes named.
 
 The fit and its gate
 --------------------
@@ -416,14 +485,15 @@ own measure, the worst off-region error over the channel bound at the left-out t
 form gets the mean of its five folds. The forms are taken in the order classical, coupling, improved,
 capacitive, and a later form replaces the choice so far only when its mean is lower by at least
 10 %. The mean rests mostly on the warmest fold, where the left-out temperature lies outside the
-other four: in the run named under State of the fit, 175 C gives 1.54 of the 1.76 that the classical
+other four: in the run named under State of the fit, 175 C gives 1.04 of the 1.17 that the classical
 form of nfet_01v8 sums over its five folds. A few percent between two forms is then the error of one
 point at one temperature, not a better form, and a choice made on it moved between machines whose
 device tables differ in the seventh digit. A table moved by one part in a million moves a mean score
 by at most 0.5 % (``tests/test_fit.py::test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict``),
-twenty times less than the margin. With the margin nfet_01v8 keeps the classical form, whose mean
-of 0.353 the capacitive form beats by 3 %, and pfet_01v8_hvt keeps it at 0.822 against the
-capacitive form's 0.789. The corner temperatures play no part in this choice. A
+twenty times less than the margin. nfet_01v8 and special_nfet_01v8 take the classical form, whose
+means (0.234 and 0.235) no other form beats. nfet_01v8_lvt takes the improved form at 0.259 against
+the classical form's 0.336. With the margin pfet_01v8_hvt keeps the classical form at 0.704 against
+the capacitive form's 0.677. The corner temperatures play no part in this choice. A
 form that does not converge within its evaluation limit leaves the choice undecided, and the stage
 stops with the form and the geometry named, because choosing among the rest would change the form
 without a word wherever a table moves in its seventh digit. The
@@ -466,11 +536,13 @@ Holding Nsub at the cards' ndep (1.7e17 cm^-3 in every bin) was tried as well an
 median fit-set cost rose by 13 %, and more fits needed over 1500 evaluations. The remaining counts
 are those of an ordinary trust-region descent of up to 83 steps, and the limit was raised from 3000
 to 4000 so that half of it clears them. The largest count in the run named under State of the fit is
-1781 of 4000 (the capacitive form of nfet_01v8_lvt on the cells' geometry, whose two body_coupling
-parameters are free), and the flavours that the cells draw stay under 1100. With the pulls of the
-next section every fit of the three trimmed tables that the tests refit (``tests/cases/devices``)
-converges within half its limit as well, where the capacitive form of pfet_01v8 had not converged
-there at all. No form follows pfet_01v8's change of slope inside the off region.
+1574 of 4000 (the capacitive form of nfet_01v8_lvt on the cells' geometry, whose two body_coupling
+parameters are free), and the flavours that the cells draw stay under 1400. Of the three trimmed
+tables that the tests refit (``tests/cases/devices``), those of pfet_01v8 and pfet_01v8_hvt converge
+within half the limit in every fit. On nfet_01v8's one fold of the improved form (without -55 C)
+takes 3495 of 4000 evaluations since drain_coupling took the place of drain_slope, and that test
+stands as a listed miss (``own:test:fit-sample-nfet_01v8``). No form follows pfet_01v8's change of
+slope inside the off region.
 
 Gate. At each corner temperature (-40, 25, 125 and 150 C) every off-region point (Vgs -0.4 to 0 V,
 every Vds and Vsb) must agree with the table within 5 % or 0.56 pA, whichever is larger, for the
@@ -495,6 +567,12 @@ corner error fell from 1.01 to 0.23 at 125 C and from 0.79 to 0.51 at 150 C in a
 tables; nfet_01v8, nfet_01v8_lvt and special_nfet_01v8 moved by less than 0.07. Weights of 3, 10, 30 and 100 were tried; 10 was kept, though 30 or 100 gave smaller
 corner errors for nfet_01v8_lvt (0.67 and 0.82 against 0.83 and 1.01 at 125 and 150 C), and 10
 gave smaller ones for pfet_01v8_hvt (0.47 and 0.56 against 0.80 and 0.67).
+drain_coupling and bulk_charge_body were found by reading the slope factor off the table and the
+fit's validation errors at the corner temperatures, and the stage runs that tried them printed the
+gate and the bias table. These two additions, the choice to let drain_coupling replace drain_slope
+and the choice among its four shapes were therefore made with corner figures in view, though the
+shape was settled by the stability check. Their forms are BSIM4's, and the bound of Cd is that of
+Cb. The forms are still chosen on the fold scores alone.
 
 Bounds. Each fitted parameter has a box bound that came with it. In the run at 3e77c18 every fitted
 geometry held log10 Nsub at its upper bound of 24.5 (Nsub 3.2e24 m^-3, where the cards give ndep
@@ -509,7 +587,8 @@ choice below was made with them in view, though it rests on the fold scores and 
   the fold score of the chosen form falls for every flavour the cells draw: nfet_01v8 from 0.353
   (classical) to 0.255 (capacitive, which now beats the classical form's 0.307 past the margin),
   pfet_01v8_hvt from 0.822 to 0.729 (classical) and special_nfet_01v8 from 0.316 to 0.260
-  (capacitive). Every flavour held under the stability check. This bound is taken.
+  (capacitive). Every flavour held under the stability check. This bound is taken. The forms
+  changed again with drain_coupling and bulk_charge_body (Form choice, above).
 * The mobility exponent, widened to -4 and +4. The fits move to the new bounds instead of inside
   them: eight of the ten pfet_01v8 geometries sit at +4, three of nfet_01v8_lvt at -4. The fold
   score of pfet_01v8_hvt falls from 0.82 to 0.41, but together with the wider theta1 the capacitive
@@ -593,61 +672,57 @@ into ``build/report/fit_bias.rst``. From the run named under State of the fit:
 =================  ======  ======  =========  ========  =========  =========
 Flavour            W (um)  L (um)  -40 C (%)  25 C (%)  125 C (%)  150 C (%)
 =================  ======  ======  =========  ========  =========  =========
-nfet_01v8          0.42    0.15    +14.05     +8.01     +2.41      +1.46
-nfet_01v8          0.64    0.15    +14.17     +7.75     +1.54      +0.63
-nfet_01v8          0.65    0.15    +14.11     +7.71     +1.51      +0.61
-pfet_01v8_hvt      0.42    0.15    +3.74      +1.86     +0.76      -0.03
-pfet_01v8_hvt      0.64    0.15    -3.91      -3.45     -0.98      -1.10
-pfet_01v8_hvt      0.75    0.15    -4.46      -4.12     -1.18      -1.11
-pfet_01v8_hvt      0.84    0.15    -4.59      -4.37     -1.24      -1.06
-pfet_01v8_hvt      1       0.15    -4.85      -4.73     -1.31      -0.98
-special_nfet_01v8  0.36    0.15    +12.37     +7.08     +2.28      +1.41
+nfet_01v8          0.42    0.15    +7.46      +4.25     +2.01      +1.53
+nfet_01v8          0.64    0.15    +6.90      +3.12     +1.29      +1.02
+nfet_01v8          0.65    0.15    +6.86      +3.08     +1.26      +1.00
+pfet_01v8_hvt      0.42    0.15    +2.55      +1.26     +0.67      -0.03
+pfet_01v8_hvt      0.64    0.15    -4.34      -3.66     -0.98      -1.06
+pfet_01v8_hvt      0.75    0.15    -4.75      -4.26     -1.19      -1.07
+pfet_01v8_hvt      0.84    0.15    -4.86      -4.50     -1.24      -1.03
+pfet_01v8_hvt      1       0.15    -5.09      -4.85     -1.31      -0.96
+special_nfet_01v8  0.36    0.15    +6.43      +3.82     +1.93      +1.47
 =================  ======  ======  =========  ========  =========  =========
 
-The bias of nfet_01v8 and special_nfet_01v8 has grown against the run at 3e77c18 (+13.9 % and
-+7.2 % at -40 and 25 C for nfet_01v8 W 0.42 um, +7.1 % and +3.8 % for special_nfet_01v8), because
-with theta1's wider bound both take the capacitive form on their fold scores (Bounds, above), while
-it has fallen at 125 and 150 C. The bias is the cause of the estimator's VPWR cluster at 25 C, now
-+5.9 to +6.7 % at each cell's worst state (``doc/results.rst``, Stack estimator), where VPWR is a few
-percent of the state's total and the 1 pW floor holds it. The finding under What the thesis form
-lacks explains it: cdscd makes n linear in Vds, while the fit's drain_slope multiplies eta by 1 + sd
-Vds and the cold temperatures weigh only the conducting points, so the slope error over 0.3 V of
-gate, divided by Vt, lifts the off current most where Vt is smallest. With cdscd = 0 in the probe's
-tables the bias fell to 0.2 to 1.4 %, and a probe fit with an additive Vds term of the slope in place
-of drain_slope gave -1.8 to +1.3 % at Vds 1.8 V but -4.8 % at Vds 0.05 V and -40 C. That change would
-move every fit of the three flavours that the cells draw, and it was not made or run here, so the
-bias stays, and it stays inside the gate, whose floor it is below at -40 and 25 C.
+With drain_slope (the run at 3463881) nfet_01v8 W 0.42 um read +14.05 % and +8.01 % at -40 and 25 C,
+and special_nfet_01v8 +12.37 % and +7.08 %. The finding under What the thesis form lacks explains
+that bias: cdscd makes the Vds slope of n grow with Vsb, which a product with eta cannot follow, and
+the cold temperatures weigh only the conducting points, so the slope error over 0.3 V of gate,
+divided by Vt, lifts the off current most where Vt is smallest. drain_coupling removes about half of
+it. The rest stays because the term's Vds slope grows with Vsb by the root alone, where the table's
+grows faster (Additions the kit's devices need). A depth term of its own took the bias to 4.5 % at
+-40 C but failed the stability check. The estimator's VPWR at 25 C, where this bias shows, is now
+2.6 to 2.7 % high at each cell's worst state (``doc/results.rst``, Stack estimator), against 5.9 to
+6.7 % before. The bias stays inside the gate, whose floor it is below at -40 and 25 C. pfet_01v8_hvt
+reads 1 to 5 % low at W 0.64 um and above at the cold corners, as before.
 
 State of the fit
 ----------------
 
-From the clean-clone ``make check`` at commit 3463881 (``doc/results.rst`` names the run), on an
-8-core Intel Xeon at 2.00 GHz with AVX-512: 184 fits in 3.4 CPU-minutes with one BLAS thread, the
-largest of them 1781 of 4000 evaluations (the capacitive form of nfet_01v8_lvt on its cells'
-geometry, with body_coupling), and every flavour held under the stability check. The worst
-off-region error over all geometries, as a share of its bound (above 1 misses), and the largest
-condition number of the chosen form's fits:
+From ``gileak fit`` and ``gileak stability`` run in the work tree of this change, before its clean-clone run, on an
+8-core Intel Xeon at 2.00 GHz with AVX-512: 184 fits in 4.2 CPU-minutes with one BLAS thread, the
+largest of them 1416 of 4000 evaluations (the capacitive form of nfet_01v8_lvt on its cells'
+geometry), and every flavour held under the stability check. The worst off-region error over all
+geometries, as a share of its bound (above 1 misses), and the largest condition number of the
+chosen form's fits:
 
 ==================  ===========  =====  ====  =====  =====  =================  =================  ================
 Flavour             Form chosen  -40 C  25 C  125 C  150 C  GIDL, worst share  Geometries missed  Condition number
 ==================  ===========  =====  ====  =====  =====  =================  =================  ================
-nfet_01v8           capacitive   0.00   0.03  0.48   0.63   absent from card   0 of 12            1e+05
-pfet_01v8           classical    0.84   4.94  3.12   3.65   0.01               5 of 10            1.4e+06
-nfet_01v8_lvt       capacitive   0.00   0.08  0.84   1.22   absent from card   1 of 10            1.4e+05
-pfet_01v8_hvt       classical    0.00   0.00  0.26   0.51   below 0.001        0 of 13            9.1e+04
-special_nfet_01v8   capacitive   0.00   0.01  0.47   0.55   absent from card   0 of 1             7.9e+04
+nfet_01v8           classical    0.00   0.01  0.42   0.64   absent from card   0 of 12            1.5e+05
+pfet_01v8           classical    0.85   5.06  2.92   3.39   0.01               5 of 10            1.4e+06
+nfet_01v8_lvt       capacitive   0.00   0.08  0.78   0.93   absent from card   0 of 10            1.3e+05
+pfet_01v8_hvt       classical    0.00   0.00  0.26   0.47   below 0.001        0 of 13            8.5e+04
+special_nfet_01v8   classical    0.00   0.00  0.39   0.45   absent from card   0 of 1             7.1e+04
 ==================  ===========  =====  ====  =====  =====  =================  =================  ================
 
 The cells draw nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, and every geometry of these three
-flavours meets the gate at every corner. pfet_01v8 and nfet_01v8_lvt, which no cell draws, miss at
-five geometries and one (W 0.42 um, L 1 um at 150 C and Vds 0.01 V, a point the physics above does not
-explain) and stand in ``signoff/pending`` by name; pfet_01v8 is not followed even at 25 C. Each
-geometry's figures are in ``doc/results.rst`` (Device fit). With theta1's wider bound nfet_01v8 and
-nfet_01v8_lvt take the capacitive form, whose fold scores (0.255 and 0.315) now beat the classical
-ones (0.307 and 0.354) past the margin. Every form of every flavour converged in this run, the
-largest condition numbers lie between 8e4 and 1.4e6, and pfet_01v8's weakest direction is still
-output_body, now held by its pull. special_pfet_01v8_hvt, which only dlrtp_1 of the clear and preset
-folder draws, takes the classical form and meets the gate at every corner (W 0.36 um, L 0.15 um).
+flavours meets the gate at every corner. nfet_01v8_lvt, which no cell draws, now meets it at every
+geometry as well, with bulk_charge_body. pfet_01v8, which no cell draws either, misses at five
+geometries and stands in ``signoff/pending`` by name; it is not followed even at 25 C. Each
+geometry's figures are in ``doc/results.rst`` (Device fit). Every form of every flavour converged in
+this run, the largest condition numbers lie between 7e4 and 1.4e6, and pfet_01v8's weakest direction
+is still output_body, held by its pull. special_pfet_01v8_hvt, which only dlrtp_1 of the clear and
+preset folder draws, is fitted in that folder's test and not in this run.
 
 Stack estimator
 ---------------

@@ -34,8 +34,7 @@ def subckt_name(flavour, w, l, celsius):
 
 def subckt(model, geometry, celsius):
     """One geometry of one flavour at one temperature as an ngspice subcircuit (d g s b)."""
-    # a record written before body_coupling existed holds the other additions, and no such term
-    if set(model.additions) not in (WRITTEN, WRITTEN - {"body_coupling"}):
+    if set(model.additions) != WRITTEN:
         raise PlaybackError(f"{model.flavour}: the playback writes the fit's additions "
                             f"({', '.join(sorted(WRITTEN))}), not {', '.join(model.additions)}")
     p = thesis._values(geometry.values, model.form, model.additions)
@@ -83,21 +82,21 @@ def subckt(model, geometry, celsius):
             multiplier = f"(1+4*(1-{xo}/{_n(length)})*{sigma})"
         else:
             multiplier = f"(1+2/3*{sigma}*{_n(length ** 2)}/({xo}*({_n(length)}-{xo})))"
-    coupling = "0"
-    if "body_coupling" in model.additions:
-        coupling = (f"{_n(p.coupling_body)}*{vsb}*sq(1+{vsb}/{_n(2 * phi_f)})"
-                    f"*(1+{_n(p.coupling_depth)}*{vsb})*(1+{_n(p.coupling_depth)}*{vsb})")
-    eta = f"({classical}*{multiplier}*(1+{_n(p.slope_drain)}*{vds})+{coupling})"
+    root = f"sq(1+{vsb}/{_n(2 * phi_f)})"
+    body = (f"{_n(p.coupling_body)}*{vsb}*{root}"
+            f"*(1+{_n(p.coupling_depth)}*{vsb})*(1+{_n(p.coupling_depth)}*{vsb})")
+    eta = f"({classical}*{multiplier}+{body}+{_n(p.coupling_drain)}*{vds}*{root})"
     vts = (f"({_n(p.vfb + p.threshold_tc_square * scale ** 2)}+({_n(p.threshold_tc)}+{_n(p.threshold_tc_body)}*{vsb})"
            f"*{_n(scale)}+{_n(2 * phi_f)}"
            f"+{_n(p.gamma)}*sq({band})-{_n(p.nonuniform)}*{band}-{sigma}*{vds}-{_n(p.dibl_square)}*{vds}*{vds})")
     half = f"(({vgs}-{vts})/(2*{eta}*{_n(vt)}))"
     # ln(1 + exp(x)) as numpy.logaddexp(0, x) takes it, without the loss of 1 + a tiny exp(x)
     forward = f"({half} < -30 ? exp({half}) : ({half} > 30 ? {half} : ln(1+exp({half}))))"
-    vdsat = _n(2 * vt / p.abulk)
+    abulk = f"(1+{_n(p.abulk - 1)}*sq({_n(2 * phi_f)}/({_n(2 * phi_f)}+{vsb})))"
+    vdsat = f"({_n(2 * vt)}/{abulk})"
     gap = f"({vdsat}-{vds}-{_n(p.smoothing)})"
     vdseff = f"({vdsat}-({gap}+sq({gap}*{gap}+{_n(4 * p.smoothing)}*{vdsat}))/2)"
-    x = f"({_n(p.abulk / (2 * vt))}*{vdseff})"
+    x = f"({abulk}/{_n(2 * vt)}*{vdseff})"
     overdrive = f"(2*{eta}*{_n(vt)}*{forward})"
     prefactor = (f"({_n(width / length * mobility * vt ** 2 * math.sqrt(2 * q * eps_si * p.nsub) / 2)}"
                  f"*sq({band})/({_n(1.5 * phi_f)}+{vsb}))")

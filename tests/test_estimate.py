@@ -334,8 +334,9 @@ def test_playback_devices_against_the_estimator(kit, models, tmp_path):
     """Each fitted subcircuit in ngspice at fixed terminal voltages against the estimator's own device
     currents: a second computation of the same equations, with the pfet mirrored and both pin orders."""
     from gileak import playback
+    # the last case lifts the source, at Vds 0.05 V, where Abulk's body term and the drain coupling act
     cases = [(1.8, 0.0, 1.8, 1.8), (0.0, 1.8, 1.8, 1.8), (0.3, 0.0, 1.8, 1.8), (1.8, 1.2, 1.8, 1.8),
-             (0.0, 0.0, 1.8, 1.8), (1.8, 0.5, 0.9, 1.8)]
+             (0.0, 0.0, 1.8, 1.8), (1.8, 0.5, 0.9, 1.8), (0.35, 0.3, 0.5, 1.8)]
     for flavour, mirror in (("pfet_01v8_hvt", False), ("nfet_01v8", True)):
         model = models[flavour]
         geometry = model.at(0.42, 0.15)

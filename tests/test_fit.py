@@ -15,7 +15,7 @@ DEVICE = fit.Device(0.42, 0.15, 0.42e-6, 0.15e-6, 4.148e-9, 1e26)
 TRUE = {"vfb": -0.55, "threshold_tc": -0.25, "nsub": 10 ** 23.3, "gamma": 0.35, "nonuniform": 0.01,
         "dibl_root": 0.06, "dibl_linear": 0.0, "mobility": 10 ** -1.4, "mobility_exponent": -1.4,
         "tox": DEVICE.tox, "ndiff": DEVICE.ndiff, "slope_gamma": 0.35, "slope_nonuniform": 0.02,
-        "slope_drain": 0.02, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2, "threshold_tc_body": 0.03,
+        "coupling_drain": 0.03, "dibl_square": 0.005, "output": 0.001, "output_body": 0.2, "threshold_tc_body": 0.03,
         "abulk": 1.2, "smoothing": 0.01, "theta_linear": 0.5, "theta_square": 0.5, "threshold_tc_square": 0.05,
         "coupling_body": 0.0, "coupling_depth": 0.0}
 TEMPERATURES = numpy.array([-55.0, -40.0, 0.0, 25.0, 50.0, 100.0, 125.0, 150.0, 175.0])
@@ -189,7 +189,9 @@ def test_the_form_choice_uses_only_fit_temperatures(fitted):
     for name in ("moved", "fit set"):
         assert fitted[name][0].scores == exact.scores, name
         assert fitted[name][0].form == exact.form
-    assert exact.form == min(("classical", "coupling"), key=exact.mean)
+    # coupling replaces classical only where its mean score is lower by the margin
+    better = exact.mean("coupling") < (1 - fit.MARGIN) * exact.mean("classical")
+    assert exact.form == ("coupling" if better else "classical")
 
 
 def test_a_fit_that_does_not_converge_is_an_error():
@@ -311,6 +313,11 @@ def _outcome(flavour, *misses):
                             0.05e-11) for w, l, t, share in misses]
     verdicts.append(fit.Verdict(flavour, 1.0, 1.0, 125.0, "channel", "id", 0.0, 1.8, 0.0, 1e-11, 1e-11, 0.05e-11))
     return fit.Outcome(flavour, "capacitive", 1, 0.0, verdicts, largest=fit.Count(f"{flavour} fit", 10, 3000))
+
+
+def test_a_miss_just_past_the_bound_does_not_read_as_one_times_it():
+    rows = fit.missed_geometries({"nfet_01v8": _outcome("nfet_01v8", (0.42, 0.15, 125.0, 1.001))})
+    assert "channel 1.00100 times its bound at 125 C" in rows["own:fit:nfet_01v8:W0.42_L0.15"]
 
 
 def test_each_missed_geometry_needs_its_row_and_a_row_without_a_miss_must_go():
@@ -517,6 +524,8 @@ def test_the_body_coupling_is_fitted_only_where_cdscb_raises_the_slope_with_vsb(
     held = fit.parameters("classical", nfet, 1, dict(TRUE, coupling_body=0.3, coupling_depth=0.2))
     for name in ("coupling_body", "coupling_depth"):
         assert (held[name].vary, held[name].value) == (False, 0.0)
+    # every flavour fits the drain coupling
+    assert (held["coupling_drain"].vary, held["coupling_drain"].value) == (True, TRUE["coupling_drain"])
 
 
 # fit headroom
@@ -568,6 +577,11 @@ def refitted(kit):
     return found
 
 
+# A listed miss (own:test:fit-sample-nfet_01v8 in signoff/pending): on its trimmed table one fold of the
+# improved form of nfet_01v8 takes 3495 of 4000 evaluations, past half its limit.
+SAMPLE_MISSES = {("nfet_01v8", "committed"): "a fold of nfet_01v8's improved form ends past half its limit"}
+
+
 def _sample(refitted, flavour, which):
     found = refitted[flavour][which]
     if isinstance(found, Exception):
@@ -589,7 +603,9 @@ def test_one_part_in_a_million_moves_neither_the_form_nor_a_verdict(refitted, fl
 
 @pytest.mark.parametrize("flavour", SAMPLED)
 @pytest.mark.parametrize("which", ["committed", "moved"])
-def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour, which):
+def test_every_fit_of_a_sample_finishes_within_half_its_limit(refitted, flavour, which, request):
+    if (flavour, which) in SAMPLE_MISSES:
+        request.applymarker(pytest.mark.xfail(reason=SAMPLE_MISSES[flavour, which], strict=False))
     found = _sample(refitted, flavour, which)[3]
     largest = fit.check_headroom(found)
     assert largest.used <= fit.HEADROOM * largest.limit

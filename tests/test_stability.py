@@ -246,7 +246,10 @@ def test_the_jacobian_column_of_output_by_hand_and_the_pull_on_its_partner():
     # d/d output of OFF_WEIGHT (I - table) / max(table, 11.2 pA), with I = I0 (1 + output (1 + ob Vsb) beyond / Vt)
     temperature = thesis.kelvin(125.0)
     without = fit.current("classical", dict(values, output=0.0), DEVICE, at)[0]
-    beyond = 1.8 - thesis.effective_drain(1.8, temperature, values["abulk"], values["smoothing"])
+    # Abulk with its body term at Vsb 0.8 V, phiF held at the nominal temperature
+    band = 2 * thesis.fermi_potential(values["nsub"], thesis.NOMINAL)
+    abulk = 1 + (values["abulk"] - 1) * math.sqrt(band / (band + 0.8))
+    beyond = 1.8 - thesis.effective_drain(1.8, temperature, abulk, values["smoothing"])
     by_hand = fit.OFF_WEIGHT * without * (1 + 0.3 * 0.8) * beyond / thesis.thermal_voltage(temperature) / 20e-12
     pulled = [name for name in fit.PULLED if name in p and p[name].vary]
     assert pulled == ["output_body"]

@@ -228,7 +228,7 @@ def test_classical_form_needs_no_fudge_factor():
 
 # additions outside the thesis
 
-ADDED = {**PARAMETERS, "vfb": -1.0, "slope_gamma": 0.9, "slope_nonuniform": -0.05, "slope_drain": 0.2,
+ADDED = {**PARAMETERS, "vfb": -1.0, "slope_gamma": 0.9, "slope_nonuniform": -0.05, "coupling_drain": 0.2,
          "output": 0.01, "output_body": 0.5, "dibl_square": 0.03, "threshold_tc_body": 0.15, "abulk": 1.3,
          "smoothing": 0.02, "theta_linear": 2.0, "theta_square": 5.0, "threshold_tc_square": 0.4,
          "coupling_body": 0.12, "coupling_depth": -0.2}
@@ -255,12 +255,14 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
         if mutation == "slope_body":
             gamma, nonuniform = nonuniform, gamma
     eta = 1 + gamma / (2 * math.sqrt(1.5 * phi_f + vsb)) - nonuniform
-    if "drain_slope" in additions:
-        eta *= 1 + (2 if mutation == "drain_slope" else 1) * p["slope_drain"] * vds
     if "body_coupling" in additions:
         # BSIM4's cdscb Vbs Theta0 term, Theta0 growing with sqrt(1 + Vsb / 2 phiF) and (1 + dvt2 Vsb)^2
         depth = p["coupling_depth"] * (-1 if mutation == "body_coupling" else 1)
         eta += p["coupling_body"] * vsb * math.sqrt(1 + vsb / (2 * phi_f)) * (1 + depth * vsb) ** 2
+    if "drain_coupling" in additions:
+        # BSIM4's cdscd Vds Theta0 term, Theta0 growing with sqrt(1 + Vsb / 2 phiF)
+        drain, body = (vsb, vds) if mutation == "drain_coupling" else (vds, vsb)
+        eta += p["coupling_drain"] * drain * math.sqrt(1 + body / (2 * phi_f))
     threshold_tc = p["threshold_tc"]
     if "threshold_body_tc" in additions:
         threshold_tc += p["threshold_tc_body"] * (vds if mutation == "threshold_body_tc" else vsb)
@@ -292,10 +294,15 @@ def _added_current(vgs, vds, vsb, temperature, additions, mutation=None):
         current = prefactor(vgs) * (forward ** 2 - reverse ** 2)
         if "drain_saturation" in additions:
             # BSIM4's smoothed Vdseff below Vdsat = 2 Vt / Abulk, and x (2 - x) with x = Abulk Vdseff / (2 Vt)
-            vdsat = (1 if mutation == "drain_saturation" else 2) * vt / p["abulk"]
+            abulk = p["abulk"]
+            if "bulk_charge_body" in additions:
+                # BSIM4's K1ox / (2 sqrt(phi + Vsb)) term of Abulk, abulk being its value at Vsb 0
+                root = 1 if mutation == "bulk_charge_body" else 0.5
+                abulk = 1 + (p["abulk"] - 1) * (2 * phi_f / (2 * phi_f + vsb)) ** root
+            vdsat = (1 if mutation == "drain_saturation" else 2) * vt / abulk
             gap = vdsat - vds - p["smoothing"]
             vdseff = vdsat - (gap + math.sqrt(gap ** 2 + 4 * p["smoothing"] * vdsat)) / 2
-            x = p["abulk"] * vdseff / (2 * vt)
+            x = abulk * vdseff / (2 * vt)
             current = prefactor(vgs) * forward ** 2 * x * (2 - x)
         if "degradation" in additions:
             first, second = ((p["theta_square"], p["theta_linear"]) if mutation == "degradation"
@@ -319,8 +326,10 @@ def test_each_addition_at_one_point_against_its_formula(addition):
     # near threshold, so that the joining and the limit term part; psi0 of eq. 2.28 stays positive there
     vgs, vds, vsb, temperature = 0.35, 0.4, 1.2, 400.0
     base = ("joining",) if addition in thesis.NEEDS_JOINING else ()
+    if addition in thesis.NEEDS_DRAIN_SATURATION:
+        base = ("joining", "drain_saturation")
     additions = base + (addition,)
-    if addition == "drain_saturation":
+    if addition in ("drain_saturation", "bulk_charge_body"):
         # where the saturation factor still differs from 1 - exp(-Vds / Vt)
         vds = 0.05
     expected = _added_current(vgs, vds, vsb, temperature, additions)

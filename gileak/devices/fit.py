@@ -71,7 +71,7 @@ PROCESS_PARAMETERS = ("fudge", "fudge_slope")
 # every parameter at once took pfet_01v8's classical form 7076 evaluations along a curved valley of
 # vfb, Nsub and mobility; from the first stage's values it takes under 1200.
 FIRST_STAGE = ("vfb", "threshold_tc", "gamma", "slope_gamma", "slope_nonuniform", "dibl_root", "dibl_linear",
-               "slope_drain", "log_mobility", "mobility_exponent")
+               "coupling_drain", "log_mobility", "mobility_exponent")
 
 GIDL_PARTS = ("igidl", "igisl")
 
@@ -190,7 +190,6 @@ def parameters(form, device, polarity, start=None, held=()):
         p.add("fudge_slope", 0.0, min=-3, max=3)
     p.add("slope_gamma", 0.3, min=-3, max=3)
     p.add("slope_nonuniform", 0.0, min=-1, max=1)
-    p.add("slope_drain", 0.0, min=-1, max=1)
     p.add("dibl_square", 0.0, min=-0.5, max=0.5)
     p.add("output", 0.0, min=0, max=2)
     p.add("output_body", 0.0, min=-0.5, max=5)
@@ -202,6 +201,7 @@ def parameters(form, device, polarity, start=None, held=()):
     p.add("threshold_tc_square", 0.0, min=-2, max=2)
     p.add("coupling_body", 0.0, min=-0.2, max=0.5)
     p.add("coupling_depth", 0.0, min=-0.5, max=0.5)
+    p.add("coupling_drain", 0.0, min=-0.2, max=0.5)
     reads = used(form) | {"log_nsub", "log_mobility"}
     if not device.body_coupling:
         # where cdscb does not raise n with Vsb the body terms already follow it, and these stay at zero
@@ -972,6 +972,11 @@ def pending_key(flavour, w, l):
     return f"{PENDING_PREFIX}{flavour}:W{w:g}_L{l:g}"
 
 
+def _times(ratio):
+    # a miss just past the bound would read as "1 times" in three digits
+    return f"{ratio:.3g}" if abs(ratio - 1) >= 0.005 else f"{ratio:.5f}"
+
+
 def missed_geometries(outcomes):
     """{pending key: row reason} of every geometry with a missed verdict, worst first within it."""
     rows = {}
@@ -981,7 +986,7 @@ def missed_geometries(outcomes):
             grouped.setdefault((verdict.w, verdict.l), []).append(verdict)
         for (w, l), misses in grouped.items():
             misses.sort(key=lambda verdict: (verdict.temperature, verdict.part))
-            parts = "; ".join(f"{v.part} {v.ratio:.3g} times its bound at {v.temperature:g} C ({v.quantity} at Vsb "
+            parts = "; ".join(f"{v.part} {_times(v.ratio)} times its bound at {v.temperature:g} C ({v.quantity} at Vsb "
                               f"{v.vsb:g} V, Vds {v.vds:g} V, Vgs {v.vgs:g} V: fitted {v.fitted * 1e12:.4g} pA, "
                               f"table {v.measured * 1e12:.4g} pA)" for v in misses)
             rows[pending_key(outcome.flavour, w, l)] = f"left out of the estimator at the missed corners: {parts}"

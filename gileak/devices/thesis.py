@@ -38,7 +38,6 @@ ADDITIONS = {
     "slope_body": ("slope_gamma", "slope_nonuniform"),
     "nominal_potentials": (),
     "joining": (),
-    "drain_slope": ("slope_drain",),
     "output": ("output", "output_body"),
     "dibl_square": ("dibl_square",),
     "held_potential": (),
@@ -47,9 +46,12 @@ ADDITIONS = {
     "degradation": ("theta_linear", "theta_square"),
     "threshold_curvature": ("threshold_tc_square",),
     "body_coupling": ("coupling_body", "coupling_depth"),
+    "bulk_charge_body": (),
+    "drain_coupling": ("coupling_drain",),
 }
 
 NEEDS_JOINING = ("drain_saturation", "degradation")
+NEEDS_DRAIN_SATURATION = ("bulk_charge_body",)
 
 
 class DomainError(DeviceError):
@@ -220,6 +222,19 @@ def body_coupling(coupling_body, coupling_depth, phi_f, vsb):
     return coupling_body * vsb * theta
 
 
+def drain_coupling(coupling_drain, phi_f, vds, vsb):
+    """BSIM4's cdscd term of the slope factor, Cd Vds sqrt(1 + Vsb / 2 phiF), Theta0 growing with the
+    depletion depth alone."""
+    theta = numpy.sqrt(1 + numpy.asarray(vsb, dtype=float) / (2 * numpy.asarray(phi_f, dtype=float)))
+    return coupling_drain * numpy.asarray(vds, dtype=float) * theta
+
+
+def bulk_charge(abulk, phi_f, vsb):
+    """BSIM4's Abulk with its body term 1 / sqrt(2 phiF + Vsb), abulk being its value at Vsb 0."""
+    band = 2 * numpy.asarray(phi_f, dtype=float)
+    return 1 + (abulk - 1) * numpy.sqrt(band / (band + numpy.asarray(vsb, dtype=float)))
+
+
 def _values(parameters, form, additions=()):
     if form not in FORMS:
         raise DeviceError(f"unknown ideality form '{form}' (known: {', '.join(FORMS)})")
@@ -231,6 +246,9 @@ def _values(parameters, form, additions=()):
     lone = [name for name in additions if name in NEEDS_JOINING and "joining" not in additions]
     if lone:
         raise DeviceError(f"the {lone[0]} addition acts on the joined current and needs the joining addition")
+    lone = [name for name in additions if name in NEEDS_DRAIN_SATURATION and "drain_saturation" not in additions]
+    if lone:
+        raise DeviceError(f"the {lone[0]} addition acts on Abulk and needs the drain_saturation addition")
     names = PARAMETERS + (POINT_PARAMETERS if form in ("improved", "capacitive") else ())
     names += tuple(name for addition in additions for name in ADDITIONS[addition])
     missing = [name for name in names if name not in parameters]
@@ -378,14 +396,16 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     eq. 2.5 from slope_gamma and slope_nonuniform instead of the threshold's gamma and Gamma.
     nominal_potentials holds phiF and Vbi at NOMINAL (298.15 K) while Vt, the flat-band voltage and the
     mobility still follow the temperature; the kit's BSIM4 cards hold theirs at their own tnom of 30 C.
-    joining replaces the Ilimit term of eq. 2.40 by joined_current. drain_slope multiplies eta by 1 + slope_drain Vds, dibl_square
-    lowers VTs by dibl_square Vds^2, and output multiplies the current by output_factor.
+    joining replaces the Ilimit term of eq. 2.40 by joined_current. dibl_square lowers VTs by dibl_square
+    Vds^2, and output multiplies the current by output_factor. body_coupling and drain_coupling add
+    BSIM4's cdscb and cdscd terms to eta.
     threshold_body_tc adds threshold_tc_body Vsb to the threshold temperature coefficient (BSIM4's kt2),
     and threshold_curvature adds threshold_tc_square (T / NOMINAL - 1)^2 to the flat-band voltage.
     drain_saturation replaces the drain factor of the joined current by drain_saturation and takes the
     output factor over Vds - Vdseff. degradation divides the joined current by 1 + theta_linear Vov +
     theta_square Vov^2, Vov = 2 eta Vt ln(1 + exp(u / 2)) being the joining's gate overdrive, which is 0
-    below threshold and Vgs - VTs above it. The last two need joining.
+    below threshold and Vgs - VTs above it. The last two need joining. bulk_charge_body gives Abulk of
+    drain_saturation its body term.
     """
     p = _values(parameters, form, additions)
     _positive("channel length", length)
@@ -394,10 +414,10 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
         else temperature
     phi_f = fermi_potential(p.nsub, potential_temperature)
     eta = _ideality(form, p, phi_f, vds, vsb, length, potential_temperature, "slope_body" in additions)
-    if "drain_slope" in additions:
-        eta = eta * (1 + p.slope_drain * numpy.asarray(vds, dtype=float))
     if "body_coupling" in additions:
         eta = eta + body_coupling(p.coupling_body, p.coupling_depth, phi_f, vsb)
+    if "drain_coupling" in additions:
+        eta = eta + drain_coupling(p.coupling_drain, phi_f, vds, vsb)
 
     threshold_tc = p.threshold_tc
     if "threshold_body_tc" in additions:
@@ -413,7 +433,8 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
     mobility = p.mobility * (temperature / NOMINAL) ** p.mobility_exponent
     beyond = vds
     if "drain_saturation" in additions:
-        beyond = numpy.asarray(vds, dtype=float) - effective_drain(vds, temperature, p.abulk, p.smoothing)
+        abulk = bulk_charge(p.abulk, phi_f, vsb) if "bulk_charge_body" in additions else p.abulk
+        beyond = numpy.asarray(vds, dtype=float) - effective_drain(vds, temperature, abulk, p.smoothing)
     factor = output_factor(p.output, p.output_body, beyond, vsb, temperature) if "output" in additions else 1.0
 
     def psi0(gate):
@@ -433,7 +454,7 @@ def channel_current(form, parameters, vgs, vds, vsb, temperature, width, length,
         if "drain_saturation" in additions:
             vt = thermal_voltage(temperature)
             forward = numpy.logaddexp(0, (vgs - vts) / (2 * eta * vt))
-            joined = prefactor * forward ** 2 * drain_saturation(vds, temperature, p.abulk, p.smoothing)
+            joined = prefactor * forward ** 2 * drain_saturation(vds, temperature, abulk, p.smoothing)
         else:
             forward = None
             joined = joined_current(prefactor, vgs, vts, eta, vds, temperature)
