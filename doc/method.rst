@@ -722,7 +722,9 @@ geometries and stands in ``signoff/pending`` by name; it is not followed even at
 geometry's figures are in ``doc/results.rst`` (Device fit). Every form of every flavour converged in
 this run, the largest condition numbers lie between 7e4 and 1.4e6, and pfet_01v8's weakest direction
 is still output_body, held by its pull. special_pfet_01v8_hvt, which only dlrtp_1 of the clear and
-preset folder draws, is fitted in that folder's test and not in this run.
+preset folder draws, is not part of this run. In the folder's own run (``doc/results.rst``, Cells
+described in a folder of their own) it takes the classical form and meets the gate at every corner
+(W 0.36 um, L 0.15 um, 0.52 of its bound at 150 C).
 
 Stack estimator
 ---------------

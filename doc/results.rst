@@ -674,20 +674,21 @@ Cells described in a folder of their own
 
 ``tests/cases/clear_preset`` holds two kit cells that the project does not ship: dfbbp_1, a
 flip-flop with a clear and a preset whose preset wins, and dlrtp_1, a latch with a clear that draws
-special_pfet_01v8_hvt. Each stage was run on that folder alone in the clean clone at commit 3463881,
-as ``bin/gileak STAGE --build /tmp/fold_build3 --cells tests/cases/clear_preset``, with ``--pending
-tests/cases/clear_preset_pending`` for the stages that hold their misses against a list.
+special_pfet_01v8_hvt. Each stage was run on that folder alone in the work tree at commit 15e4daf,
+as ``bin/gileak STAGE --build /tmp/fold_build --cells tests/cases/clear_preset``, with ``--pending
+tests/cases/clear_preset_pending`` for the stages that hold their misses against a list, while no
+other run shared the machine.
 
 =========  ========  ======================================================================================
 Stage      Wall (s)  Result
 =========  ========  ======================================================================================
-sweep      201       six flavours, special_pfet_01v8_hvt among them at W 0.36 um, L 0.15 um
-fit        332       special_pfet_01v8_hvt in the classical form, 0 of 8 verdicts missed, the other five as in the library run
-stability  105       6 of 6 flavours held, 9.2 CPU-minutes of refits
-leak       53        every state of both cells at its rails at the four corners
-cap        72        every pin of both cells
-compare    4         dlrtp_1 12.2 % (pass), dfbbp_1 65.8 % against the 50 % class bound (left out, listed)
-estimate   80        8 of 8 cells and corners within 5 % or 1 pW, the largest share 0.144 (dfbbp_1 at 125 C)
+sweep      192       six flavours, special_pfet_01v8_hvt among them at W 0.36 um, L 0.15 um
+fit        337       special_pfet_01v8_hvt in the classical form, 0 of 8 verdicts missed (0.52 of its bound at 150 C), the other five as in the library run
+stability  102       6 of 6 flavours held, 9.2 CPU-minutes of refits
+leak       36        every state of both cells at its rails at the four corners
+cap        61        every pin of both cells
+compare    5         dlrtp_1 12.2 % (pass), dfbbp_1 65.8 % against the 50 % class bound (left out, listed)
+estimate   56        8 of 8 cells and corners within 5 % or 1 pW, the largest share 0.125 (dlrtp_1 at 150 C)
 =========  ========  ======================================================================================
 
 The library of dlrtp_1 that ``gileak lib`` then wrote was read by OpenSTA and Yosys, 8 of 8 files each.

@@ -1,7 +1,15 @@
+import signal
+
 import pytest
 
 from gileak import cells
 from gileak.kit import Kit
+
+# A run started in the background of a shell without job control inherits SIGINT ignored, and Python then
+# leaves it ignored. The interrupt tests send SIGINT to this process and to the programs it starts, so
+# they get Python's own handler back; a handled signal is reset to its default in a started program.
+if signal.getsignal(signal.SIGINT) is signal.SIG_IGN:
+    signal.signal(signal.SIGINT, signal.default_int_handler)
 
 
 @pytest.fixture(scope="session")
