@@ -437,7 +437,8 @@ drain_coupling, and Abulk's body term as bulk_charge_body. The corner of pfet_01
 In the earlier probe a series-exponential addition took pfet_01v8 W 0.42 um only from 2.24, 1.59
 and 1.83 to 1.22, 0.75 and 1.05 times the bound at 25, 125 and 150 C, because the joining,
 drain-saturation and degradation additions are centred at VTs, which lies voff below the card's
-threshold. We tried it once more with the three new terms, as a factor 1 / (1 + F exp(-c1 -
+threshold. We tried it once more, with bulk_charge_body and an earlier shape of drain_coupling (with
+a depth term of its own) in place, as a factor 1 / (1 + F exp(-c1 -
 c0 / (2 eta Vt))) on the joined current, which is the series sum of the two exponentials with c0
 for voff and c1 for ln(2 n kc), fitted for every flavour. The stage run of that probe printed the
 gate. pfet_01v8 then missed at three geometries instead of five (W 0.42 um, L 0.15 um at 1.55, 1.05
@@ -446,7 +447,7 @@ L 0.18 um at 1.00 at 125 C), but nfet_01v8 and pfet_01v8_hvt took a fit past hal
 nfet_01v8_lvt two, and the improved form of special_nfet_01v8 did not converge. The term is not
 added, and reworking the joining around it is left open.
 
-The second cause at pfet_01v8 W 1 um is not named. Deep in the off region (Vgs -0.4 to -0.25 V,
+The misses of pfet_01v8 W 1 um at 125 and 150 C have a second cause. Deep in the off region (Vgs -0.4 to -0.25 V,
 25 C, Vds 0.01 V) the table's n falls from 1.447 at Vsb 0 to 1.163 at Vsb 1.8 V, where the fit's
 falls only to 1.267, and the misses at 125 and 150 C sit at Vsb 0.4 and 0.8 V. The card's cdscb is
 +7.8e-4, which lowers n with Vsb. A probe fitted body_coupling on this geometry alone (classical
@@ -454,7 +455,37 @@ form), and the worst shares stayed at 0.83, 4.44, 3.42 and 4.14 times the bound 
 corners, with Cb at +0.064, the sign that raises n. So the fit is held by the region near the
 series corner, and this term alone does not take it there. With body_coupling fitted for pfet_01v8
 in the stage, the improved and capacitive candidates took 2762 and 2040 evaluations, past half the
-limit. pfet_01v8's geometries stay in ``signoff/pending`` with these causes named.
+limit.
+
+A last probe changed the card itself. It swept pfet_01v8 W 1 um, L 0.15 um through ngspice with a
+copy of the kit's pfet_01v8 subcircuit in which one or more card parameters were set in every bin,
+their size terms zeroed, and fitted the classical form with ``fit_channel``. The scripts of this
+probe are not part of the project either. The unchanged copy gave the stage's own figures (5.06,
+2.92 and 3.39 times the bound at 25, 125 and 150 C).
+
+=======================================  =====  =====  =====
+Card change (besides the copy)           25 C   125 C  150 C
+=======================================  =====  =====  =====
+minv = 1e6 (m = 1, no series corner)     0.05   1.26   1.67
+minv = 1e6, ua = ub = uc = 0             0.02   0.96   1.45
+minv = 1e6, ua = ub = uc = 0, cdscb = 0  0.02   1.04   1.39
+minv = 1e6, dvt2 = 0                     0.05   1.28   1.74
+minv = 1e6, etab = 0                     0.05   1.26   1.67
+minv = 1e6, kt2 = 0                      0.05   1.33   1.82
+minv = 1e6, kt1 = 0                      0.03   0.10   0.10
+minv = 1e6, kt1 = kt2 = 0                0.03   0.20   0.10
+kt1 = kt2 = 0 (minv as in the card)      4.55   2.78   2.73
+=======================================  =====  =====  =====
+
+With cdscb = 0 or k2 = 0 beside minv alone, the fit did not converge within 4000 evaluations. So the
+series corner is the whole miss at 25 C, and the second cause at 125 and 150 C is kt1, the
+threshold's temperature coefficient (0.0713 V in the card's bin, before its size terms). In the
+subthreshold exponent a threshold that moves linearly with T / Tnom only shifts VTs and the
+prefactor's constant, so the thesis form takes kt1 there without error; BSIM4 also carries Vth into
+its mobility field and its joining to strong inversion, where the fit's temperature law has only the
+mobility exponent, and that exponent sits on a bound in each of these fits (+2 in the stage's fit,
+-4 in the probe with minv = 1e6). Which of these carries kt1's effect into the off region was not
+separated. pfet_01v8's geometries stay in ``signoff/pending`` with both causes named.
 
 The fit and its gate
 --------------------
@@ -698,8 +729,8 @@ reads 1 to 5 % low at W 0.64 um and above at the cold corners, as before.
 State of the fit
 ----------------
 
-From ``gileak fit`` and ``gileak stability`` run in the work tree of this change, before its clean-clone run, on an
-8-core Intel Xeon at 2.00 GHz with AVX-512: 184 fits in 4.2 CPU-minutes with one BLAS thread, the
+From the clean-clone ``make check`` at commit 7f8de00 (``doc/results.rst`` names the run), on an
+8-core Intel Xeon at 2.00 GHz with AVX-512: 184 fits in 3.3 CPU-minutes with one BLAS thread, the
 largest of them 1416 of 4000 evaluations (the capacitive form of nfet_01v8_lvt on its cells'
 geometry), and every flavour held under the stability check. The worst off-region error over all
 geometries, as a share of its bound (above 1 misses), and the largest condition number of the

@@ -539,61 +539,61 @@ SCE   1.189 / 1.019             1.223 / 1.051             1.255 / 1.119         
 Device fit
 ----------
 
-The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 3463881 on 2026-12-21, with an empty HOME, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that no other work shared: 1967 s wall for ``make check``, 74.3 CPU-minutes (71m14 user, 3m01 sys), of which the unit tests took 790 s in one pytest worker (the Makefile of that commit counted its workers with ``nproc``, which follows the ``OMP_NUM_THREADS=1`` that it exports; at commit 1ae4591, with ``-n auto``, the 877 tests took 275 s), the sweep 167 s, the fit 275 s (4.0 CPU-minutes, 184 fits, the largest 1781 of 4000 evaluations) and the stability check 92 s (8.0 CPU-minutes of refits over the worker pool). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
+The fit's errors at the four corner temperatures, per flavour and geometry, from the clean-clone ``bash .ci/run`` (``make check``) at commit 7f8de00 on 2026-12-21, with an empty HOME, on an 8-core Intel Xeon at 2.00 GHz with AVX-512 that no other work shared: 1513 s wall for ``make check``, 81.1 CPU-minutes for the whole of ``.ci/run`` (77m44 user, 3m20 sys, the venv's installation included), of which the 878 unit tests took 294 s across the cores, the sweep 185 s, the fit 231 s (3.3 CPU-minutes, 184 fits, the largest 1416 of 4000 evaluations) and the stability check 87 s (7.8 CPU-minutes of refits over the worker pool). The table is ``build/report/fit_summary.rst`` of that run, copied here; ``cell`` tells whether a cell draws the geometry. ``doc/method.rst`` (State of the fit) sums it up per flavour.
 
-.. Written by gileak fit from build/ (commit 3463881, 2026-12-21).
+.. Written by gileak fit from build/ (commit 7f8de00, 2026-12-21).
 
 Each entry is the worst and the median |fitted - table| over the part's bound at one validation temperature, worst / median. The channel bound is 5 % or 0.56 pA over the off region (Vgs -0.4 to 0 V, every Vds and Vsb), the gate; the GIDL bound is 1 % or 0.01 pA over igidl of the off region and igisl of the off-gate slice, the gate; the conducting region (Vgs 0 to 0.6 V) is reported on the channel bound and not gated. Above 1 misses.
 
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
 flavour            W (um)  L (um)  cell  form        channel -40 C  channel 25 C  channel 125 C  channel 150 C  GIDL -40 C   GIDL 25 C    GIDL 125 C   GIDL 150 C   conducting -40 C  conducting 25 C  conducting 125 C  conducting 150 C
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
-nfet_01v8          0.42    0.15    yes   capacitive  0.00 / 0.00    0.00 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       2.17 / 0.00       1.96 / 0.01      2.13 / 0.17       2.20 / 0.22     
-nfet_01v8          0.64    0.15    yes   capacitive  0.00 / 0.00    0.02 / 0.00   0.47 / 0.00    0.47 / 0.00    absent       absent       absent       absent       2.89 / 0.00       1.94 / 0.05      2.32 / 0.22       2.35 / 0.22     
-nfet_01v8          0.65    0.15    yes   capacitive  0.00 / 0.00    0.02 / 0.00   0.47 / 0.00    0.46 / 0.00    absent       absent       absent       absent       2.90 / 0.00       1.94 / 0.05      2.33 / 0.22       2.35 / 0.22     
-nfet_01v8          1       0.15    no    capacitive  0.00 / 0.00    0.03 / 0.00   0.45 / 0.00    0.48 / 0.00    absent       absent       absent       absent       2.98 / 0.00       2.05 / 0.07      2.48 / 0.23       2.49 / 0.22     
-nfet_01v8          0.42    0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.11 / 0.00    0.28 / 0.00    absent       absent       absent       absent       2.75 / 0.00       2.25 / 0.00      1.47 / 0.14       2.30 / 0.22     
-nfet_01v8          1       0.18    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.32 / 0.00    0.55 / 0.00    absent       absent       absent       absent       2.61 / 0.00       1.97 / 0.01      1.59 / 0.15       2.33 / 0.22     
-nfet_01v8          0.42    0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.39 / 0.00    0.46 / 0.00    absent       absent       absent       absent       2.96 / 0.00       1.92 / 0.04      7.27 / 0.28       8.05 / 0.28     
-nfet_01v8          1       0.25    no    capacitive  0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.59 / 0.00    absent       absent       absent       absent       2.61 / 0.00       1.12 / 0.01      2.36 / 0.19       2.78 / 0.24     
-nfet_01v8          0.42    0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.42 / 0.00    absent       absent       absent       absent       2.38 / 0.00       2.63 / 0.02      8.77 / 0.22       9.79 / 0.25     
-nfet_01v8          1       0.5     no    capacitive  0.00 / 0.00    0.00 / 0.00   0.48 / 0.00    0.50 / 0.00    absent       absent       absent       absent       3.13 / 0.00       1.85 / 0.02      6.93 / 0.20       7.64 / 0.24     
-nfet_01v8          0.42    1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.38 / 0.00    0.48 / 0.00    absent       absent       absent       absent       3.41 / 0.00       4.73 / 0.02      11.56 / 0.16      12.19 / 0.21    
-nfet_01v8          1       1       no    capacitive  0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.63 / 0.00    absent       absent       absent       absent       2.36 / 0.00       3.22 / 0.02      8.47 / 0.16       9.67 / 0.22     
-pfet_01v8          0.42    0.15    no    classical   0.02 / 0.00    2.24 / 0.00   1.59 / 0.15    1.83 / 0.37    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.13 / 0.33      10.21 / 2.16     26.68 / 2.06      32.46 / 2.98    
-pfet_01v8          1       0.15    no    classical   0.84 / 0.00    4.94 / 0.00   3.12 / 0.24    3.65 / 0.48    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00  72.19 / 0.50      20.20 / 4.10     33.88 / 1.17      48.75 / 1.97    
-pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.51 / 0.00   1.07 / 0.05    1.39 / 0.18    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  49.23 / 0.06      9.83 / 1.25      22.62 / 1.76      27.90 / 2.73    
-pfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.96 / 0.00   1.37 / 0.03    1.48 / 0.15    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  54.89 / 0.04      11.62 / 1.27     19.94 / 1.66      26.33 / 2.47    
-pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.03 / 0.00   1.12 / 0.01    1.47 / 0.04    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  46.25 / 0.00      10.69 / 0.25     14.02 / 1.90      17.68 / 2.42    
-pfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.21 / 0.00    0.46 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  11.77 / 0.00      4.53 / 0.00      4.30 / 0.43       5.23 / 0.69     
-pfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.05 / 0.00    0.20 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.83 / 0.00       3.65 / 0.00      3.51 / 0.11       4.28 / 0.27     
-pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.08 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.28 / 0.00       1.26 / 0.00      1.16 / 0.02       2.06 / 0.08     
-pfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.10 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.02 / 0.00       3.66 / 0.00      2.57 / 0.04       3.15 / 0.13     
-pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       0.76 / 0.00      0.73 / 0.00       1.42 / 0.02     
-nfet_01v8_lvt      0.42    0.15    no    capacitive  0.00 / 0.00    0.02 / 0.00   0.46 / 0.00    0.41 / 0.01    absent       absent       absent       absent       1.64 / 0.02       1.09 / 0.13      6.05 / 0.26       7.73 / 0.29     
-nfet_01v8_lvt      1       0.15    no    capacitive  0.00 / 0.00    0.08 / 0.00   0.30 / 0.00    0.35 / 0.01    absent       absent       absent       absent       2.62 / 0.06       1.62 / 0.17      6.67 / 0.25       8.59 / 0.24     
-nfet_01v8_lvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.30 / 0.00    0.35 / 0.00    absent       absent       absent       absent       3.63 / 0.02       1.78 / 0.11      6.99 / 0.23       8.10 / 0.23     
-nfet_01v8_lvt      1       0.18    no    capacitive  0.00 / 0.00    0.03 / 0.00   0.36 / 0.00    0.36 / 0.00    absent       absent       absent       absent       1.65 / 0.03       1.63 / 0.12      7.01 / 0.22       8.47 / 0.25     
-nfet_01v8_lvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.49 / 0.00    0.54 / 0.00    absent       absent       absent       absent       3.39 / 0.03       4.50 / 0.15      10.58 / 0.24      11.06 / 0.28    
-nfet_01v8_lvt      1       0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.42 / 0.00    0.48 / 0.00    absent       absent       absent       absent       3.52 / 0.02       3.63 / 0.10      9.71 / 0.22       10.03 / 0.26    
-nfet_01v8_lvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.01 / 0.00   0.56 / 0.00    0.92 / 0.00    absent       absent       absent       absent       4.98 / 0.04       9.23 / 0.14      15.23 / 0.30      16.28 / 0.37    
-nfet_01v8_lvt      1       0.5     no    capacitive  0.00 / 0.00    0.03 / 0.00   0.43 / 0.00    0.36 / 0.00    absent       absent       absent       absent       5.95 / 0.05       9.33 / 0.13      16.08 / 0.23      16.46 / 0.28    
-nfet_01v8_lvt      0.42    1       no    capacitive  0.00 / 0.00    0.01 / 0.00   0.84 / 0.00    1.22 / 0.00    absent       absent       absent       absent       6.16 / 0.04       11.71 / 0.15     17.79 / 0.36      18.99 / 0.43    
-nfet_01v8_lvt      1       1       no    capacitive  0.00 / 0.00    0.03 / 0.00   0.74 / 0.00    0.87 / 0.00    absent       absent       absent       absent       7.38 / 0.05       11.68 / 0.14     17.41 / 0.31      17.70 / 0.38    
-pfet_01v8_hvt      0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.14 / 0.00    0.51 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.56 / 0.00       3.96 / 0.00      5.27 / 0.46       7.05 / 0.62     
-pfet_01v8_hvt      0.64    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.20 / 0.00    0.47 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.25 / 0.00       3.76 / 0.01      5.18 / 0.57       7.41 / 0.70     
-pfet_01v8_hvt      0.75    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.43 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.72 / 0.00       3.48 / 0.01      4.47 / 0.52       6.52 / 0.64     
-pfet_01v8_hvt      0.84    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.25 / 0.00    0.40 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.68 / 0.00       3.28 / 0.01      4.03 / 0.48       5.96 / 0.60     
-pfet_01v8_hvt      1       0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.26 / 0.00    0.36 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.25 / 0.00       3.01 / 0.00      3.48 / 0.42       5.22 / 0.53     
-pfet_01v8_hvt      0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.10 / 0.00    0.33 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.66 / 0.00       2.66 / 0.00      3.82 / 0.28       5.49 / 0.43     
-pfet_01v8_hvt      1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.06 / 0.00    0.28 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.91 / 0.00       3.02 / 0.00      2.66 / 0.29       3.40 / 0.44     
-pfet_01v8_hvt      0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.14 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  2.28 / 0.00       2.03 / 0.00      2.27 / 0.10       3.34 / 0.22     
-pfet_01v8_hvt      1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.05 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.16 / 0.00       0.75 / 0.00      1.13 / 0.03       1.79 / 0.08     
-pfet_01v8_hvt      0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.03 / 0.00       0.45 / 0.00      0.62 / 0.00       0.70 / 0.02     
-pfet_01v8_hvt      1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.31 / 0.00      0.60 / 0.00       0.71 / 0.01     
-pfet_01v8_hvt      0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.46 / 0.00      0.56 / 0.00       0.54 / 0.00     
-pfet_01v8_hvt      1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.20 / 0.00      0.54 / 0.00       0.47 / 0.00     
-special_nfet_01v8  0.36    0.15    yes   capacitive  0.00 / 0.00    0.01 / 0.00   0.47 / 0.00    0.55 / 0.00    absent       absent       absent       absent       2.74 / 0.00       2.32 / 0.02      2.41 / 0.19       2.46 / 0.25     
+nfet_01v8          0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.41 / 0.00    absent       absent       absent       absent       1.70 / 0.00       1.66 / 0.01      1.44 / 0.17       1.80 / 0.23     
+nfet_01v8          0.64    0.15    yes   classical   0.00 / 0.00    0.01 / 0.00   0.35 / 0.00    0.50 / 0.00    absent       absent       absent       absent       2.21 / 0.00       1.87 / 0.05      1.55 / 0.21       1.96 / 0.26     
+nfet_01v8          0.65    0.15    yes   classical   0.00 / 0.00    0.01 / 0.00   0.35 / 0.00    0.51 / 0.00    absent       absent       absent       absent       2.21 / 0.00       1.87 / 0.05      1.55 / 0.21       1.97 / 0.26     
+nfet_01v8          1       0.15    no    classical   0.00 / 0.00    0.01 / 0.00   0.31 / 0.00    0.58 / 0.00    absent       absent       absent       absent       2.27 / 0.00       1.92 / 0.07      1.52 / 0.23       1.93 / 0.26     
+nfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.11 / 0.00    0.27 / 0.00    absent       absent       absent       absent       2.76 / 0.00       2.36 / 0.00      1.87 / 0.12       2.73 / 0.19     
+nfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.26 / 0.00    0.44 / 0.00    absent       absent       absent       absent       2.67 / 0.00       2.20 / 0.01      2.02 / 0.15       2.83 / 0.22     
+nfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.35 / 0.00    0.40 / 0.00    absent       absent       absent       absent       3.00 / 0.00       1.88 / 0.05      7.19 / 0.24       7.94 / 0.26     
+nfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.20 / 0.00    0.52 / 0.00    absent       absent       absent       absent       2.39 / 0.00       0.88 / 0.01      2.57 / 0.16       3.04 / 0.22     
+nfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.31 / 0.00    0.38 / 0.00    absent       absent       absent       absent       2.34 / 0.00       2.76 / 0.03      9.05 / 0.19       10.12 / 0.24    
+nfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.42 / 0.00    0.45 / 0.00    absent       absent       absent       absent       3.31 / 0.00       2.03 / 0.02      7.29 / 0.18       8.00 / 0.22     
+nfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.01 / 0.00   0.38 / 0.00    0.47 / 0.00    absent       absent       absent       absent       3.54 / 0.00       4.83 / 0.02      11.73 / 0.17      12.33 / 0.21    
+nfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.34 / 0.00    0.64 / 0.00    absent       absent       absent       absent       2.35 / 0.00       3.26 / 0.02      8.49 / 0.15       9.64 / 0.22     
+pfet_01v8          0.42    0.15    no    classical   0.02 / 0.00    2.12 / 0.00   1.41 / 0.14    1.79 / 0.35    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  54.10 / 0.33      12.09 / 2.20     27.72 / 2.04      33.54 / 2.98    
+pfet_01v8          1       0.15    no    classical   0.85 / 0.00    5.06 / 0.00   2.92 / 0.25    3.39 / 0.50    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00  70.92 / 0.51      19.19 / 4.08     34.89 / 1.29      51.03 / 2.11    
+pfet_01v8          0.42    0.18    no    classical   0.00 / 0.00    0.48 / 0.00   1.14 / 0.04    1.31 / 0.18    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  50.92 / 0.06      10.28 / 1.24     23.44 / 1.78      28.76 / 2.76    
+pfet_01v8          1       0.18    no    classical   0.00 / 0.00    0.93 / 0.00   1.36 / 0.03    1.47 / 0.14    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  55.85 / 0.04      11.51 / 1.26     20.73 / 1.64      27.19 / 2.46    
+pfet_01v8          0.42    0.25    no    classical   0.00 / 0.00    0.03 / 0.00   1.00 / 0.01    1.48 / 0.04    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  45.73 / 0.00      11.11 / 0.25     14.68 / 1.88      18.38 / 2.42    
+pfet_01v8          1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.22 / 0.00    0.47 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  11.78 / 0.00      4.50 / 0.00      4.49 / 0.43       5.42 / 0.70     
+pfet_01v8          0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.05 / 0.00    0.19 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.99 / 0.00       3.72 / 0.00      3.91 / 0.11       4.72 / 0.26     
+pfet_01v8          1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.07 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.27 / 0.00       1.34 / 0.00      1.51 / 0.02       2.46 / 0.07     
+pfet_01v8          0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.02 / 0.00    0.10 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.08 / 0.00       3.71 / 0.00      2.86 / 0.04       3.46 / 0.13     
+pfet_01v8          1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.02 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.71 / 0.00      0.97 / 0.00       1.69 / 0.02     
+nfet_01v8_lvt      0.42    0.15    no    capacitive  0.00 / 0.00    0.02 / 0.00   0.47 / 0.00    0.42 / 0.01    absent       absent       absent       absent       1.66 / 0.02       1.08 / 0.14      6.25 / 0.24       7.95 / 0.27     
+nfet_01v8_lvt      1       0.15    no    capacitive  0.00 / 0.00    0.08 / 0.00   0.33 / 0.00    0.39 / 0.01    absent       absent       absent       absent       2.59 / 0.06       1.77 / 0.17      6.81 / 0.26       8.73 / 0.26     
+nfet_01v8_lvt      0.42    0.18    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.32 / 0.00    0.38 / 0.00    absent       absent       absent       absent       3.65 / 0.02       1.80 / 0.12      6.95 / 0.23       8.04 / 0.23     
+nfet_01v8_lvt      1       0.18    no    capacitive  0.00 / 0.00    0.03 / 0.00   0.38 / 0.00    0.37 / 0.00    absent       absent       absent       absent       1.64 / 0.03       1.65 / 0.13      7.13 / 0.21       8.61 / 0.24     
+nfet_01v8_lvt      0.42    0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.48 / 0.00    0.52 / 0.00    absent       absent       absent       absent       3.52 / 0.03       4.55 / 0.15      10.66 / 0.25      11.14 / 0.27    
+nfet_01v8_lvt      1       0.25    no    capacitive  0.00 / 0.00    0.01 / 0.00   0.40 / 0.00    0.46 / 0.00    absent       absent       absent       absent       3.60 / 0.02       3.78 / 0.11      9.93 / 0.22       10.23 / 0.25    
+nfet_01v8_lvt      0.42    0.5     no    capacitive  0.00 / 0.00    0.01 / 0.00   0.54 / 0.00    0.68 / 0.00    absent       absent       absent       absent       5.09 / 0.03       9.47 / 0.14      15.69 / 0.29      16.78 / 0.35    
+nfet_01v8_lvt      1       0.5     no    capacitive  0.00 / 0.00    0.03 / 0.00   0.33 / 0.00    0.27 / 0.00    absent       absent       absent       absent       6.15 / 0.05       9.55 / 0.15      16.35 / 0.22      16.74 / 0.28    
+nfet_01v8_lvt      0.42    1       no    capacitive  0.00 / 0.00    0.01 / 0.00   0.78 / 0.00    0.93 / 0.00    absent       absent       absent       absent       6.34 / 0.04       12.09 / 0.14     18.48 / 0.34      19.75 / 0.40    
+nfet_01v8_lvt      1       1       no    capacitive  0.00 / 0.00    0.03 / 0.00   0.55 / 0.00    0.63 / 0.00    absent       absent       absent       absent       7.54 / 0.04       11.98 / 0.14     17.92 / 0.27      18.25 / 0.34    
+pfet_01v8_hvt      0.42    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.13 / 0.00    0.47 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  9.82 / 0.00       4.10 / 0.00      5.46 / 0.47       7.26 / 0.63     
+pfet_01v8_hvt      0.64    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.20 / 0.00    0.43 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  8.37 / 0.00       3.80 / 0.01      5.35 / 0.58       7.59 / 0.72     
+pfet_01v8_hvt      0.75    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.24 / 0.00    0.39 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  6.79 / 0.00       3.50 / 0.01      4.64 / 0.53       6.70 / 0.66     
+pfet_01v8_hvt      0.84    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.25 / 0.00    0.36 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.73 / 0.00       3.31 / 0.01      4.20 / 0.49       6.13 / 0.62     
+pfet_01v8_hvt      1       0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.26 / 0.00    0.32 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.29 / 0.00       3.03 / 0.00      3.65 / 0.43       5.38 / 0.55     
+pfet_01v8_hvt      0.42    0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.10 / 0.00    0.30 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  5.79 / 0.00       2.75 / 0.00      4.12 / 0.29       5.83 / 0.43     
+pfet_01v8_hvt      1       0.18    no    classical   0.00 / 0.00    0.00 / 0.00   0.06 / 0.00    0.26 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  4.83 / 0.00       2.96 / 0.00      2.93 / 0.29       3.70 / 0.43     
+pfet_01v8_hvt      0.42    0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.03 / 0.00    0.13 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  2.17 / 0.00       2.10 / 0.00      2.62 / 0.10       3.73 / 0.21     
+pfet_01v8_hvt      1       0.25    no    classical   0.00 / 0.00    0.00 / 0.00   0.01 / 0.00    0.05 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.14 / 0.00       0.70 / 0.00      1.31 / 0.03       1.99 / 0.08     
+pfet_01v8_hvt      0.42    0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.01 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.02 / 0.00       0.35 / 0.00      0.51 / 0.00       1.03 / 0.01     
+pfet_01v8_hvt      1       0.5     no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.01 / 0.00       0.26 / 0.00      0.57 / 0.00       1.03 / 0.01     
+pfet_01v8_hvt      0.42    1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.36 / 0.00      0.45 / 0.00       0.66 / 0.00     
+pfet_01v8_hvt      1       1       no    classical   0.00 / 0.00    0.00 / 0.00   0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00  0.00 / 0.00       0.17 / 0.00      0.34 / 0.00       0.46 / 0.00     
+special_nfet_01v8  0.36    0.15    yes   classical   0.00 / 0.00    0.00 / 0.00   0.39 / 0.00    0.45 / 0.00    absent       absent       absent       absent       2.39 / 0.00       1.76 / 0.02      1.37 / 0.20       1.79 / 0.25     
 =================  ======  ======  ====  ==========  =============  ============  =============  =============  ===========  ===========  ===========  ===========  ================  ===============  ================  ================
 
 Stability of the fit
@@ -601,72 +601,72 @@ Stability of the fit
 
 From the same run, ``build/report/fit_stability.rst``, copied here (``doc/method.rst``, Stability of the fit).
 
-.. Written by gileak stability from the fit records (commit 3463881, 2026-12-21).
+.. Written by gileak stability from the fit records (commit 7f8de00, 2026-12-21).
 
 Each flavour's table, every current times 1 + 1e-06 u with u uniform in [-1, 1] at each seed, fitted again by the same code. The form, every verdict and the headroom must hold, and no gated validation error may move by more than 0.01 of its bound (error shift). The parameter shift is the largest move of a fitted parameter over its bound range. The condition number is that of the nominal fit's Jacobian in the parameters' own units, the worst geometry's, with the parameter that leads its weakest direction.
 
 =================  ==========  ========  ======  =============  ===========  ===============  ======================  =============================  =======
 flavour            form        seed      result  largest count  error shift  parameter shift  worst condition number  weakest parameter              CPU (s)
 =================  ==========  ========  ======  =============  ===========  ===============  ======================  =============================  =======
-nfet_01v8          capacitive  20270101  held    969 of 4000    2.52e-05     1.52e-06         9.97e+04                theta_square (W 0.42, L 0.15)  44     
-nfet_01v8          capacitive  20270102  held    969 of 4000    2.29e-05     1.42e-06         9.97e+04                theta_square (W 0.42, L 0.15)  48     
-pfet_01v8          classical   20270101  held    1473 of 4000   1.08e-04     5.36e-06         1.41e+06                output_body (W 0.42, L 0.15)   61     
-pfet_01v8          classical   20270102  held    1473 of 4000   1.07e-04     1.46e-04         1.41e+06                output_body (W 0.42, L 0.15)   57     
-nfet_01v8_lvt      capacitive  20270101  held    1726 of 4000   3.24e-05     2.69e-05         1.39e+05                fudge_slope (W 0.42, L 0.15)   69     
-nfet_01v8_lvt      capacitive  20270102  held    1780 of 4000   2.76e-05     2.97e-05         1.39e+05                fudge_slope (W 0.42, L 0.15)   70     
-pfet_01v8_hvt      classical   20270101  held    821 of 4000    1.08e-04     2.29e-06         9.14e+04                output_body (W 1, L 0.5)       42     
-pfet_01v8_hvt      classical   20270102  held    822 of 4000    1.07e-04     1.97e-06         9.14e+04                output_body (W 1, L 0.5)       42     
-special_nfet_01v8  capacitive  20270101  held    1082 of 4000   3.09e-05     1.13e-06         7.85e+04                theta_square (W 0.36, L 0.15)  22     
-special_nfet_01v8  capacitive  20270102  held    1060 of 4000   2.02e-05     4.60e-06         7.85e+04                theta_square (W 0.36, L 0.15)  22     
+nfet_01v8          classical   20270101  held    1160 of 4000   2.52e-05     1.32e-06         1.49e+05                theta_square (W 1, L 0.15)     42     
+nfet_01v8          classical   20270102  held    947 of 4000    2.27e-05     1.19e-06         1.49e+05                theta_square (W 1, L 0.15)     36     
+pfet_01v8          classical   20270101  held    1403 of 4000   1.08e-04     3.74e-04         1.41e+06                output_body (W 0.42, L 0.15)   60     
+pfet_01v8          classical   20270102  held    1452 of 4000   1.10e-04     6.13e-06         1.41e+06                output_body (W 0.42, L 0.15)   61     
+nfet_01v8_lvt      capacitive  20270101  held    1470 of 4000   9.10e-05     2.26e-04         1.32e+05                fudge_slope (W 0.42, L 0.15)   71     
+nfet_01v8_lvt      capacitive  20270102  held    1365 of 4000   1.41e-04     3.33e-04         1.32e+05                fudge_slope (W 0.42, L 0.15)   69     
+pfet_01v8_hvt      classical   20270101  held    922 of 4000    1.08e-04     2.86e-06         8.54e+04                output_body (W 1, L 0.5)       34     
+pfet_01v8_hvt      classical   20270102  held    922 of 4000    1.07e-04     2.73e-06         8.54e+04                output_body (W 1, L 0.5)       38     
+special_nfet_01v8  classical   20270101  held    1013 of 4000   2.29e-05     4.10e-06         7.12e+04                theta_square (W 0.36, L 0.15)  30     
+special_nfet_01v8  classical   20270102  held    1039 of 4000   1.80e-05     4.18e-06         7.12e+04                theta_square (W 0.36, L 0.15)  25     
 =================  ==========  ========  ======  =============  ===========  ===============  ======================  =============================  =======
 
-* nfet_01v8, seed 20270101: largest error shift 2.52e-05 (id at W 0.42 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs -0.02 V); largest parameter shift 1.52e-06 (mobility_exponent at W 0.64 um, L 0.15 um, -2.604 to -2.604)
-* nfet_01v8, seed 20270102: largest error shift 2.29e-05 (id at W 0.65 um, L 0.15 um, 150 C, Vsb 0 V, Vds 0.8 V, Vgs -0.03 V); largest parameter shift 1.42e-06 (mobility_exponent at W 0.42 um, L 0.25 um, -3.227 to -3.227)
-* pfet_01v8, seed 20270101: largest error shift 0.000108 (igidl at W 1 um, L 0.5 um, 25 C, Vsb 1.8 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 5.36e-06 (output_body at W 1 um, L 0.18 um, 4.314e-06 to -2.514e-05)
-* pfet_01v8, seed 20270102: largest error shift 0.000107 (igidl at W 0.42 um, L 0.5 um, 150 C, Vsb 0.1 V, Vds 1.8 V, Vgs -0.39 V); largest parameter shift 0.000146 (output_body at W 1 um, L 0.18 um, 4.314e-06 to -0.0007974)
-* nfet_01v8_lvt, seed 20270101: largest error shift 3.24e-05 (id at W 1 um, L 0.15 um, 150 C, Vsb 0.4 V, Vds 1.8 V, Vgs -0.17 V); largest parameter shift 2.69e-05 (fudge_slope at W 0.42 um, L 0.15 um, -2.506 to -2.506)
-* nfet_01v8_lvt, seed 20270102: largest error shift 2.76e-05 (id at W 1 um, L 0.15 um, 125 C, Vsb 0 V, Vds 1.8 V, Vgs -0.04 V); largest parameter shift 2.97e-05 (fudge_slope at W 0.42 um, L 0.15 um, -2.506 to -2.506)
-* pfet_01v8_hvt, seed 20270101: largest error shift 0.000108 (igidl at W 0.42 um, L 0.25 um, 25 C, Vsb 1.8 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 2.29e-06 (mobility_exponent at W 1 um, L 1 um, -2.9 to -2.9)
-* pfet_01v8_hvt, seed 20270102: largest error shift 0.000107 (igidl at W 1 um, L 0.18 um, 150 C, Vsb 0.1 V, Vds 1.8 V, Vgs -0.39 V); largest parameter shift 1.97e-06 (mobility_exponent at W 1 um, L 1 um, -2.9 to -2.9)
-* special_nfet_01v8, seed 20270101: largest error shift 3.09e-05 (id at W 0.36 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs -0.02 V); largest parameter shift 1.13e-06 (log_mobility at W 0.36 um, L 0.15 um, -2.44 to -2.44)
-* special_nfet_01v8, seed 20270102: largest error shift 2.02e-05 (id at W 0.36 um, L 0.15 um, 150 C, Vsb 0 V, Vds 0.4 V, Vgs 0 V); largest parameter shift 4.6e-06 (mobility_exponent at W 0.36 um, L 0.15 um, -1.039 to -1.039)
+* nfet_01v8, seed 20270101: largest error shift 2.52e-05 (id at W 0.42 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs -0.02 V); largest parameter shift 1.32e-06 (mobility_exponent at W 0.42 um, L 0.25 um, -3.07 to -3.07)
+* nfet_01v8, seed 20270102: largest error shift 2.27e-05 (id at W 1 um, L 1 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 1.19e-06 (mobility_exponent at W 0.65 um, L 0.15 um, -0.309 to -0.309)
+* pfet_01v8, seed 20270101: largest error shift 0.000108 (igidl at W 1 um, L 0.5 um, 25 C, Vsb 1.8 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 0.000374 (output_body at W 0.42 um, L 0.15 um, -1.346e-16 to 0.002055)
+* pfet_01v8, seed 20270102: largest error shift 0.00011 (id at W 1 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 6.13e-06 (abulk at W 1 um, L 0.18 um, 1.364 to 1.364)
+* nfet_01v8_lvt, seed 20270101: largest error shift 9.1e-05 (id at W 1 um, L 0.15 um, 125 C, Vsb 0.2 V, Vds 1.8 V, Vgs -0.12 V); largest parameter shift 0.000226 (fudge_slope at W 0.42 um, L 0.15 um, -2.717 to -2.715)
+* nfet_01v8_lvt, seed 20270102: largest error shift 0.000141 (id at W 1 um, L 0.15 um, 150 C, Vsb 0.2 V, Vds 1.8 V, Vgs -0.19 V); largest parameter shift 0.000333 (fudge_slope at W 0.42 um, L 0.15 um, -2.717 to -2.715)
+* pfet_01v8_hvt, seed 20270101: largest error shift 0.000108 (igidl at W 0.42 um, L 0.25 um, 25 C, Vsb 1.8 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 2.86e-06 (mobility_exponent at W 1 um, L 1 um, -2.957 to -2.957)
+* pfet_01v8_hvt, seed 20270102: largest error shift 0.000107 (igidl at W 1 um, L 0.18 um, 150 C, Vsb 0.1 V, Vds 1.8 V, Vgs -0.39 V); largest parameter shift 2.73e-06 (mobility_exponent at W 1 um, L 1 um, -2.957 to -2.957)
+* special_nfet_01v8, seed 20270101: largest error shift 2.29e-05 (id at W 0.36 um, L 0.15 um, 150 C, Vsb 0 V, Vds 1.8 V, Vgs -0.02 V); largest parameter shift 4.1e-06 (mobility_exponent at W 0.36 um, L 0.15 um, -0.1636 to -0.1636)
+* special_nfet_01v8, seed 20270102: largest error shift 1.8e-05 (id at W 0.36 um, L 0.15 um, 150 C, Vsb 0.1 V, Vds 1.8 V, Vgs 0 V); largest parameter shift 4.18e-06 (mobility_exponent at W 0.36 um, L 0.15 um, -0.1636 to -0.1636)
 
 Stack estimator
 ---------------
 
-From the same run: ``gileak estimate`` took 131 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.204 (dfrtp_1 at 125 C, VPWR 1.02 % high), and the largest error in percent is 6.68 % on VPWR of dlclkp_4 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 5.9 to 6.7 % high at each cell's worst state, the off-current bias of nfet_01v8 (``doc/method.rst``, Bias of the off current), while the total there is within 0.63 %. The playback agrees within 0.035 %. The estimator takes 80 to 192 ms of CPU a state, ngspice's operating point 6 to 19 ms once its model is loaded (about 10 s a deck), and 823 and 441 ms for edfxtp_1 and sdfxtp_2 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
+From the same run: ``gileak estimate`` took 110 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.185 (dlclkp_4 at 125 C, VPWR 0.92 % high), and the largest error in percent is 2.68 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 2.6 to 2.7 % high at each cell's worst state, the off-current bias of nfet_01v8 (``doc/method.rst``, Bias of the off current), against 5.9 to 6.7 % with drain_slope at commit 3463881, while the total there is within 0.27 %. The playback agrees within 0.036 %. The estimator takes 102 to 243 ms of CPU a state, ngspice's operating point 8 to 23 ms once its model is loaded (about 10 s a deck), and 786 and 527 ms for edfxtp_1 and sdfxtp_2 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
 
-.. Written by gileak estimate (commit 3463881, 2026-12-21).
+.. Written by gileak estimate (commit 7f8de00, 2026-12-21).
 
 Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load, from the timing file beside the leak table; 'not timed' where a state has no time there). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: a geometry of the cell misses the fit's gate at that corner or has no verdict there.
 
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
 cell       corner        states  total worst (%)  VPWR worst (%)  VPB worst (%)  over bound  channel (%)  GIDL and GISL (%)  junction (%)  gate  GIDL vs settle (%)  junction vs settle (%)  playback worst (%)  estimator CPU per state (ms)  ngspice op CPU per state (ms)
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
-dfrtp_1    tt_n40C_1v80  12      0.03             0.12            0.03           0.005       0.0          98.5               1.5           0     0.02                0.07                    0.0222              162                           14.5                         
-dfrtp_1    tt_025C_1v80  12      0.28             5.89            0.01           0.045       2.0          96.4               1.6           0     0.00                0.43                    0.0067              119                           13.7                         
-dfrtp_1    tt_125C_1v80  12      0.96             1.02            0.02           0.204       93.3         6.5                0.1           0     0.01                0.12                    0.0000              111                           11.1                         
-dfrtp_1    tt_150C_1v80  12      0.69             0.70            0.05           0.140       98.2         1.8                0.0           0     0.02                0.10                    0.0000              129                           11.0                         
-dlclkp_4   tt_n40C_1v80  6       0.01             0.31            0.01           0.002       0.0          98.5               1.5           0     0.01                0.04                    0.0202              124                           13.6                         
-dlclkp_4   tt_025C_1v80  6       0.61             6.68            0.01           0.082       4.0          94.4               1.5           0     0.00                0.54                    0.0068              108                           14.9                         
-dlclkp_4   tt_125C_1v80  6       0.86             0.90            0.03           0.179       96.5         3.4                0.1           0     0.00                0.12                    0.0000              95                            15.1                         
-dlclkp_4   tt_150C_1v80  6       0.82             0.83            0.07           0.165       99.1         0.9                0.0           0     0.02                0.09                    0.0000              116                           12.3                         
-dlxtn_1    tt_n40C_1v80  6       0.01             0.19            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0353              106                           5.8                          
-dlxtn_1    tt_025C_1v80  6       0.55             6.03            0.02           0.032       4.0          94.1               1.9           0     0.00                0.78                    0.0046              102                           8.9                          
-dlxtn_1    tt_125C_1v80  6       0.45             0.46            0.02           0.091       96.4         3.6                0.1           0     0.01                0.18                    0.0001              95                            8.0                          
-dlxtn_1    tt_150C_1v80  6       0.63             0.63            0.05           0.126       99.0         0.9                0.0           0     0.01                0.13                    0.0001              88                            6.4                          
-edfxtp_1   tt_n40C_1v80  16      0.03             0.16            0.03           0.005       0.0          98.0               2.0           0     0.03                0.12                    0.0265              153                           822.5                        
-edfxtp_1   tt_025C_1v80  16      0.35             6.32            0.01           0.051       2.9          94.9               2.1           0     0.00                0.91                    0.0076              135                           18.9                         
-edfxtp_1   tt_125C_1v80  16      0.81             0.84            0.04           0.168       95.5         4.4                0.1           0     0.02                0.18                    0.0000              119                           17.7                         
-edfxtp_1   tt_150C_1v80  16      0.76             0.76            0.08           0.153       98.8         1.2                0.0           0     0.02                0.15                    0.0000              135                           17.5                         
-sdfxtp_2   tt_n40C_1v80  32      0.04             0.15            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              192                           441.3                        
-sdfxtp_2   tt_025C_1v80  32      0.63             5.99            0.01           0.068       3.7          94.3               2.0           0     0.00                0.34                    0.0050              152                           17.6                         
-sdfxtp_2   tt_125C_1v80  32      0.81             0.84            0.03           0.167       95.8         4.1                0.1           0     0.04                0.11                    0.0000              137                           16.3                         
-sdfxtp_2   tt_150C_1v80  32      0.70             0.71            0.08           0.142       98.9         1.1                0.0           0     0.03                0.12                    0.0000              124                           17.5                         
-sdlclkp_1  tt_n40C_1v80  12      0.01             0.21            0.01           0.003       0.0          98.4               1.6           0     0.01                0.04                    0.0293              83                            7.8                          
-sdlclkp_1  tt_025C_1v80  12      0.38             6.23            0.02           0.049       2.9          95.5               1.6           0     0.00                0.53                    0.0061              88                            8.4                          
-sdlclkp_1  tt_125C_1v80  12      0.48             0.49            0.03           0.099       95.4         4.5                0.1           0     0.02                0.15                    0.0000              80                            7.6                          
-sdlclkp_1  tt_150C_1v80  12      0.64             0.65            0.06           0.129       98.8         1.2                0.0           0     0.02                0.11                    0.0000              86                            7.8                          
+dfrtp_1    tt_n40C_1v80  12      0.03             0.04            0.03           0.005       0.0          98.5               1.5           0     0.02                0.06                    0.0222              163                           21.8                         
+dfrtp_1    tt_025C_1v80  12      0.12             2.64            0.01           0.020       1.9          96.5               1.6           0     0.00                0.28                    0.0068              171                           22.8                         
+dfrtp_1    tt_125C_1v80  12      0.80             0.84            0.02           0.168       93.3         6.5                0.1           0     0.01                0.11                    0.0000              118                           20.1                         
+dfrtp_1    tt_150C_1v80  12      0.65             0.66            0.05           0.132       98.2         1.8                0.0           0     0.02                0.09                    0.0000              133                           20.3                         
+dlclkp_4   tt_n40C_1v80  6       0.01             0.13            0.01           0.002       0.0          98.5               1.5           0     0.01                0.02                    0.0202              170                           16.0                         
+dlclkp_4   tt_025C_1v80  6       0.24             2.62            0.01           0.033       3.9          94.6               1.5           0     0.00                0.53                    0.0069              117                           14.4                         
+dlclkp_4   tt_125C_1v80  6       0.89             0.92            0.03           0.185       96.5         3.4                0.1           0     0.01                0.10                    0.0000              151                           10.4                         
+dlclkp_4   tt_150C_1v80  6       0.78             0.79            0.07           0.158       99.1         0.9                0.0           0     0.01                0.08                    0.0000              154                           10.4                         
+dlxtn_1    tt_n40C_1v80  6       0.01             0.08            0.01           0.001       0.0          98.1               1.9           0     0.01                0.02                    0.0354              163                           8.4                          
+dlxtn_1    tt_025C_1v80  6       0.26             2.55            0.02           0.015       3.9          94.3               1.9           0     0.00                0.77                    0.0047              150                           9.0                          
+dlxtn_1    tt_125C_1v80  6       0.28             0.29            0.02           0.058       96.4         3.6                0.1           0     0.01                0.16                    0.0001              145                           8.0                          
+dlxtn_1    tt_150C_1v80  6       0.55             0.56            0.05           0.112       99.0         0.9                0.0           0     0.01                0.12                    0.0001              146                           7.9                          
+edfxtp_1   tt_n40C_1v80  16      0.03             0.07            0.03           0.005       0.0          98.0               2.0           0     0.03                0.12                    0.0265              243                           786.0                        
+edfxtp_1   tt_025C_1v80  16      0.16             2.68            0.01           0.023       2.8          95.0               2.1           0     0.00                0.89                    0.0077              212                           20.0                         
+edfxtp_1   tt_125C_1v80  16      0.64             0.67            0.04           0.133       95.5         4.4                0.1           0     0.03                0.15                    0.0000              177                           18.4                         
+edfxtp_1   tt_150C_1v80  16      0.72             0.72            0.08           0.145       98.8         1.2                0.0           0     0.02                0.14                    0.0000              129                           19.4                         
+sdfxtp_2   tt_n40C_1v80  32      0.04             0.06            0.04           0.006       0.0          98.1               1.9           0     0.03                0.08                    0.0248              228                           526.5                        
+sdfxtp_2   tt_025C_1v80  32      0.27             2.59            0.01           0.030       3.6          94.5               2.0           0     0.00                0.25                    0.0051              225                           19.7                         
+sdfxtp_2   tt_125C_1v80  32      0.63             0.65            0.03           0.129       95.8         4.1                0.1           0     0.04                0.10                    0.0000              185                           22.6                         
+sdfxtp_2   tt_150C_1v80  32      0.64             0.65            0.07           0.130       98.9         1.1                0.0           0     0.03                0.11                    0.0000              186                           19.1                         
+sdlclkp_1  tt_n40C_1v80  12      0.01             0.07            0.01           0.003       0.0          98.4               1.6           0     0.01                0.05                    0.0293              124                           7.9                          
+sdlclkp_1  tt_025C_1v80  12      0.17             2.63            0.02           0.021       2.8          95.6               1.6           0     0.00                0.38                    0.0062              106                           8.3                          
+sdlclkp_1  tt_125C_1v80  12      0.40             0.41            0.03           0.083       95.4         4.5                0.1           0     0.03                0.13                    0.0000              104                           7.9                          
+sdlclkp_1  tt_150C_1v80  12      0.56             0.57            0.06           0.113       98.8         1.2                0.0           0     0.02                0.10                    0.0000              102                           8.1                          
 =========  ============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
 
 Cells described in a folder of their own
