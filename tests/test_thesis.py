@@ -368,6 +368,12 @@ def test_additions_on_the_joined_current_need_the_joining():
             thesis.channel_current("classical", ADDED, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH, (addition,))
 
 
+def test_abulks_body_term_needs_the_drain_saturation():
+    for addition in thesis.NEEDS_DRAIN_SATURATION:
+        with pytest.raises(DeviceError, match=f"the {addition} addition acts on Abulk and needs the drain_saturation"):
+            thesis.channel_current("classical", ADDED, 0.0, 0.1, 0.0, 300.0, 0.42e-6, LENGTH, ("joining", addition))
+
+
 def test_all_additions_together_and_in_the_off_region():
     additions = tuple(thesis.ADDITIONS)
     for vgs, vds, vsb, temperature in ((0.35, 0.4, 1.2, 400.0), (-0.4, 1.8, 0.0, 218.15), (0.0, 0.01, 1.8, 448.15)):

@@ -214,19 +214,22 @@ def capacitive_multiplier(sigma, xo, length):
     return 1 + 2 / 3 * sigma * length ** 2 / (xo * (length - xo))
 
 
+def depletion_growth(phi_f, vsb):
+    """Theta0's growth with the depletion depth, sqrt(1 + Vsb / 2 phiF)."""
+    return numpy.sqrt(1 + numpy.asarray(vsb, dtype=float) / (2 * numpy.asarray(phi_f, dtype=float)))
+
+
 def body_coupling(coupling_body, coupling_depth, phi_f, vsb):
     """BSIM4's cdscb term of the slope factor, Cb Vsb Theta(Vsb), with Theta = sqrt(1 + Vsb / 2 phiF)
     (1 + d2 Vsb)^2 standing for Theta0's growth with the depletion depth and dvt2."""
     vsb = numpy.asarray(vsb, dtype=float)
-    theta = numpy.sqrt(1 + vsb / (2 * numpy.asarray(phi_f, dtype=float))) * (1 + coupling_depth * vsb) ** 2
-    return coupling_body * vsb * theta
+    return coupling_body * vsb * (depletion_growth(phi_f, vsb) * (1 + coupling_depth * vsb) ** 2)
 
 
 def drain_coupling(coupling_drain, phi_f, vds, vsb):
-    """BSIM4's cdscd term of the slope factor, Cd Vds sqrt(1 + Vsb / 2 phiF), Theta0 growing with the
-    depletion depth alone."""
-    theta = numpy.sqrt(1 + numpy.asarray(vsb, dtype=float) / (2 * numpy.asarray(phi_f, dtype=float)))
-    return coupling_drain * numpy.asarray(vds, dtype=float) * theta
+    """BSIM4's cdscd term of the slope factor, Cd Vds Theta(Vsb), Theta0 growing with the depletion depth
+    alone."""
+    return coupling_drain * numpy.asarray(vds, dtype=float) * depletion_growth(phi_f, vsb)
 
 
 def bulk_charge(abulk, phi_f, vsb):
