@@ -14,7 +14,18 @@ export TMPDIR ?= /tmp
 CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_150C_1v80
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-.PHONY: venv sweep fit leak cap lib report verify sta yosys power unit check signoff pending clean
+# The threshold-voltage sigma of every geometry of the device sweep costs more CPU time than
+# make check can spend (doc/results.rst, Threshold-voltage sigma), so make check runs the geometries the
+# cells draw and the nfet_01v8 length ladder at W 0.42 um. make lib runs them all.
+SIGMA_GEOMETRIES ?=
+SIGMA_CHECK := \
+	nfet_01v8:W0.42_L0.15 nfet_01v8:W0.64_L0.15 nfet_01v8:W0.65_L0.15 \
+	nfet_01v8:W0.42_L0.18 nfet_01v8:W0.42_L0.25 nfet_01v8:W0.42_L0.5 nfet_01v8:W0.42_L1 \
+	pfet_01v8_hvt:W0.42_L0.15 pfet_01v8_hvt:W0.64_L0.15 pfet_01v8_hvt:W0.75_L0.15 \
+	pfet_01v8_hvt:W0.84_L0.15 pfet_01v8_hvt:W1_L0.15 \
+	special_nfet_01v8:W0.36_L0.15
+
+.PHONY: venv sweep fit sigma sigma-gate leak cap lib report verify sta yosys power unit check signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -30,6 +41,13 @@ fit: sweep
 	$(GILEAK) fit --build $(BUILD)
 	$(GILEAK) stability --build $(BUILD)
 
+sigma: venv
+	$(GILEAK) sigma --build $(BUILD) $(foreach geometry,$(SIGMA_GEOMETRIES),--geometry $(geometry))
+
+# fails while any judged geometry misses either reference, even when it stands in the pending list
+sigma-gate: venv
+	$(PY) -m gileak.devices.sigma gate $(BUILD)
+
 leak: venv
 	$(GILEAK) leak --build $(BUILD)
 
@@ -37,6 +55,7 @@ cap: venv
 	$(GILEAK) cap --build $(BUILD)
 
 lib: fit leak cap
+	$(MAKE) sigma
 	$(GILEAK) compare --build $(BUILD)
 	$(GILEAK) estimate --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
@@ -70,7 +89,8 @@ signoff:
 
 check: venv
 	$(MAKE) unit
-	$(MAKE) lib
+	$(MAKE) lib SIGMA_GEOMETRIES="$(SIGMA_CHECK)"
+	$(MAKE) sigma-gate
 	$(MAKE) verify
 	$(MAKE) sta
 	$(MAKE) yosys

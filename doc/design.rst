@@ -205,7 +205,11 @@ workers, starts no further flavour of the sweep, and the stage says which signal
 status 130 or 143). ``gileak verify`` ends its running ngspice processes the same way and starts no
 further deck. The pool (``spice.Workers``) hands one job at a time to each spawned worker over a pipe
 of its own and watches every worker's exit, so a worker that is lost (killed, out of memory) is
-noticed at once and is an error naming the jobs that were running or waiting. A sweep flavour that
+noticed at once and is an error naming the jobs that were running or waiting. Each job runs in a
+worker process of its own, which then makes way for a new one: libngspice keeps part of every
+circuit it has loaded, and each later load of the kit's library in one process takes longer. Five
+loads of a one-device deck with the ``tt_mm`` section took 9, 22, 37, 60 and 80 s in one process,
+and 8.6 to 9.9 s each in fresh ones (probe at commit d179013). A sweep flavour that
 fails lets the running ones finish, because each is one long job whose table and cache entry are
 still of use, but starts no other, and the error names each failed, finished and unstarted flavour.
 

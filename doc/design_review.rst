@@ -188,6 +188,47 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        while its conducting region is off by up to 3.33 times the bound (16.7 %) at 25 C and 3.15
        times (15.8 %) at 150 C, with medians of 0.34 times or less. The estimator's gate on the states then holds every cell
        within 5 % or 1 pW at every corner (``doc/results.rst``, Stack estimator).
+   * - V3
+     - special_nfet_01v8 draws vth0 (3.356e-3), voff (7e-3) and toxe (3.443e-3 relative) per
+       instance, not one ``delvto``. 400 instances at W 0.36 um gave sigma(ln id) 1.053, so 36.1 mV,
+       where the vth0 term alone gives 14.4 mV; against vth0 alone the check misses by 14 times its
+       bound, and the rule that a deck without a mismatch term shows no spread had no flavour left to
+       test it.
+     - high
+     - The card reference is the rms sum of every draw of the card, each simulated at plus and minus
+       one on a renamed copy of the flavour's subcircuit in the same deck, so toxe acts through K1ox
+       and the slope factor as BSIM4 has it (``doc/method.rst``, Threshold-voltage sigma). The rule of
+       no spread is tested on the ``tt`` section.
+     - ``tests/test_sigma.py::test_card_copies_against_the_card_expressions_by_hand`` (each flavour's
+       draw against its expression in the kit file, and special_nfet_01v8's vth0, voff and toxe);
+       ``test_deck_without_mismatch_shows_no_spread`` (sigma(ln id) below 1e-9 on the ``tt`` section,
+       the copy at zero draws equal to the kit's device); ``test_draws_of_the_kit_cards``. The
+       special_nfet_01v8 geometry meets its card reference in every set (``doc/results.rst``).
+   * - V4
+     - The per-instance constant-current threshold shares the instances with the log form, so their
+       sampling errors cancel: 57.15 against 57.18 mV on nfet_01v8 W 0.42 um, a ratio with a bootstrap
+       standard error of 0.008 %. Holding it to the card's 10.6 % would let any method error below
+       about 10 % pass.
+     - medium
+     - The card reference keeps three standard errors of a sample sigma; the paired reference is bound
+       by three bootstrap standard errors of the ratio plus a 2 % method allowance, the swing span of
+       the read window.
+     - ``tests/test_sigma.py::test_card_reference_just_inside_and_just_past_its_bound`` and
+       ``test_paired_reference_just_inside_and_just_past_its_bound`` (both sides of each bound),
+       ``test_paired_bound_grows_with_the_bootstrap_error``.
+   * - V5
+     - With one seed a flavour every geometry repeats the same normalised draws (ln id of W 0.42 and
+       W 0.65 correlated at 1.0000), so all geometries share one sampling error and the Pelgrom fit
+       shows no scatter.
+     - medium
+     - ``gileak/devices/sigma_seeds.toml`` fixes one seed a flavour and geometry, and a geometry without
+       one stops the stage by name. The stage checks that no two geometries of a flavour correlate
+       beyond their sampling error, and the Pelgrom fit reports its scatter.
+     - ``tests/test_sigma.py::test_seed_fixes_the_draws_and_each_geometry_draws_its_own`` (100
+       instances of W 0.42 and W 0.65 um with their own seeds pass the check, W 0.65 um on W 0.42 um's
+       seed correlates above 0.999 and fails it, and a second run repeats the draws);
+       ``test_geometry_without_a_seed_is_named``, ``test_garbled_seed_table_is_refused`` and
+       ``test_independent_draws_pass_and_a_repeated_sample_fails``.
    * - V6
      - ``gileak fit`` stopped on an 8-core Xeon with AVX-512: the capacitive form of pfet_01v8 W 1 um,
        L 0.25 um did not converge within 3000 evaluations, where another machine had chosen the

@@ -818,3 +818,93 @@ alone, after the model load, shared over the states of the deck) in a timing fil
 (``build/leak/CORNER/CELL.timing.csv``), so that a rerun which moves no figure leaves the table, and
 with it the compare verdict, as it was. The report sets the time beside the estimator's CPU time per
 state. A cell without a timing file shows 'not timed'.
+
+Threshold-voltage sigma
+-----------------------
+
+``gileak sigma`` (``gileak/devices/sigma.py``) infers the threshold-voltage sigma of every
+geometry of the device sweep from the spread of its subthreshold current, following Chapter 4 of
+the subthreshold mismatch thesis (Sections 4.1 and 4.2). A tt library gives the nominal device,
+while a chip's standby current sums millions of mismatched instances, so this is the first figure
+of a statistical leakage budget.
+
+Samples. One deck a geometry holds 400 instances of the kit's subcircuit from the ``tt_mm``
+section, where every instance draws its own mismatch when the deck is parsed, each with its own
+0 V drain source. The deck sets ``.option seed`` from ``gileak/devices/sigma_seeds.toml``, one seed
+a flavour and geometry. With one seed a flavour every geometry would repeat the same normalised
+draws, so all would share one sampling error. A seed is derived from SHA-256 of the flavour and
+the geometry by ``python -m gileak.devices.sigma seeds``, which adds the seeds of new geometries and
+never changes a written one, so no seed was chosen by its outcome. The gate is swept from -1.0 to
+1.0 V (magnitudes, in steps of 20 mV) at Vds 0.05 and 1.8 V and the four corner temperatures, and
+each instance's channel current ``id`` is saved. The terminal current is never used, because the
+junction floor of the plain netlist dilutes the spread.
+
+Log form. In subthreshold a threshold shift moves the current by exp(-dVth / (n Vt)), so
+
+    sigma(Vth) = sigma(ln id) / (d ln id_median / d Vgs) = n Vt sigma(ln id),
+
+where the slope is that of the median curve at each gate voltage. We read it pointwise over a
+window and report its median. Eq. 28 of the thesis, n Vt sigma(Id) / Id, is the first-order form of
+the same relation and holds only for a narrow spread: for a lognormal current it reads
+sqrt(exp(s^2) - 1) / s times too high, with s = sigma(ln id), which is 5 % at s = 0.44 and 2.2
+times at s = 1.6, and a sample's long tail adds to that. The report gives it beside the log form
+(Results, Threshold-voltage sigma).
+
+Read window. A gate voltage is read where the median current lies a decade or more below the
+threshold current, every instance carries more than 1e-16 A and the median curve rises. The
+threshold current is the thesis's constant current, 1e-7 A times W / L. The figures of this and
+the next two paragraphs come from probes of 400 instances at commit d179013 (seed 12345, and seeds 1,
+2 and 3 for special_nfet_01v8). In sky130 it lies above the
+subthreshold stretch (nfet_01v8 at W 0.42 um, L 0.15 um reaches it at Vgs 0.71 V at 25 C), and the
+cards' minv = 0 bends the curves well below it (What the thesis form lacks): n of pfet_01v8_hvt at
+W 0.42 um, L 0.15 um rises from 1.31 at Vgs 0.1 V to 2.4 at 0.7 V. So the window is further held to
+the run of such points about the least slope factor where n stays within 2 % of it. A window of
+fewer than three points, like an instance whose current is not positive, stops the stage.
+
+Card reference. The card's own sigma is the rms sum of the threshold shifts of all its draws. The
+stage copies the flavour's subcircuit from the ``tt_mm`` section under a new name and replaces each
+``AGAUSS(0,1.0,1)`` by a parameter of its own, named after the assignment that holds it. The copy is
+placed in the same deck at zero draws and at plus and minus one for each draw, and the shift of a
+draw at a gate voltage is
+
+    dV = (ln id(+1) - ln id(-1)) / 2 / (d ln id(0) / d Vgs).
+
+The draws are ``swx_vth`` for nfet_01v8 (the ``sw_mm_vth0`` term inside the bin's size factors of
+``delvto``), ``delvto`` for nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt, and ``toxe``, ``vth0`` and
+``voff`` for special_nfet_01v8. Simulating the copy rather than evaluating the expressions by hand
+carries each draw's whole effect on the subthreshold current. For ``toxe`` that is mostly the
+threshold, through K1ox = K1 toxe / toxm, rather than the slope factor: at W 0.36 um, L 0.15 um
+``toxe`` shifts it by 12 to 14 mV over the window, close to the 12.6 mV of
+K1 sqrt(Phi) (sqrt(1 + lpe0 / Leff) + sqrt(1 + lpeb / Leff) - 1) times the relative draw, while
+vth0 and voff alone give 33.4 mV against the 35.3 to 38.3 mV that four seeds inferred. The shift of
+a ``delvto`` draw is 1.5 % larger than the expression for nfet_01v8 and 4 % smaller for
+pfet_01v8_hvt, because mobmod 0 makes the mobility depend on Vth as well. The inferred sigma is a
+sample of the population value, so it must agree with the card within three standard errors of a
+sample sigma, 3 / sqrt(2 (N - 1)) = 10.62 % at N = 400, a 0.3 % chance of a false failure.
+
+Paired reference. Each instance's threshold is also read by the constant-current method on the
+same curves: its gate voltage at the median current of the window's middle point, by linear
+interpolation of ln id. The thesis's constant current of 1e-7 A W / L would put this point above
+the subthreshold stretch, where the ``voff`` draw no longer acts (special_nfet_01v8 gave 27.4 mV
+there against 36.1 mV in the window, at 25 C). Both sigmas come from the same instances, so their
+sampling errors cancel. The bound is three bootstrap standard errors of their ratio (200
+resamples of the instances, seed 4242, both sigmas recomputed on each) plus a method allowance of
+2 %. The allowance is the window's own rule: the log form divides by the slope at one gate voltage
+while an instance shifted by dV reads its current at Vgs - dV, and within the window the slope
+changes by at most 2 %.
+
+Gates. A geometry passes when both references agree at all eight temperatures and drain voltages.
+A geometry that misses either is left out of ``build/sigma/FLAVOUR.json`` (its figures go under
+``missed``) and out of the CSV, and must stand in ``signoff/pending`` as
+``own:sigma:FLAVOUR:W0.42_L0.15`` with its worst ratio; the stage writes nothing when its misses
+and the list disagree. ``make sigma-gate`` then fails ``make check`` while any record holds a miss.
+The draws of two geometries of a flavour must also be independent: ln id at the window's middle at
+25 C and Vds 0.05 V may not correlate between any two geometries beyond z / sqrt(N - 3), with z for
+a 0.27 % chance of a false alarm over all pairs of the flavour, otherwise the stage stops. A deck of
+the ``tt`` section, without mismatch, shows no spread (``tests/test_sigma.py``).
+
+Pelgrom fit. sigma(Vth) at 25 C and Vds 0.05 V against 1 / sqrt(W L) gives A_VT by least squares
+through the origin and its scatter as the rms share by which the geometries leave the line. The
+same fit of the card references stands beside it, so that a flavour whose card is not a pure
+Pelgrom law (nfet_01v8, whose size factors grow at short L and narrow W) shows the same scatter in
+both.

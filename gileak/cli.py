@@ -8,7 +8,7 @@ from pathlib import Path
 from . import cap, cells, compare, estimate, leak, liberty, pending, playback, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
-from .devices import fit, geometry, stability, sweep
+from .devices import fit, geometry, sigma, stability, sweep
 from .files import FileWriteError, write_atomically
 from .kit import Kit, KitError
 from .lock import BuildBusy, build_lock
@@ -139,6 +139,27 @@ def run_stability(args):
           f"{args.pending}")
 
 
+def run_sigma(args):
+    kit = Kit(args.kit)
+    rows = pending.read(args.pending)
+    chosen = [sigma.parse_geometry(text) for text in args.geometries or []]
+    named = list(dict.fromkeys([*(args.flavours or []), *(flavour for flavour, _, _ in chosen)])) or None
+    flavours = geometry.stage_flavours(kit, named, args.cell_dir)
+    outcomes = sigma.run(kit, flavours, args.build, Path(args.build) / "run", args.cell_dir, chosen)
+    for key, reason in sigma.missed(outcomes).items():
+        print(f"sigma: {key}  {reason}")
+    problems = sigma.check_pending(outcomes, rows)
+    if problems:
+        raise DeviceError(f"the sigma stage's misses and {args.pending} disagree, so nothing was written:\n  "
+                          + "\n  ".join(problems))
+    for path in sigma.write(outcomes, args.build, report.run_label()):
+        print(f"sigma: {path}")
+    judged = [result for outcome in outcomes.values() for result in outcome.results]
+    passed = sum(result.passed for result in judged)
+    print(f"sigma: {passed} of {len(judged)} geometries meet both references in every set, the rest listed in "
+          f"{args.pending}; {_tally()}")
+
+
 def run_estimate(args):
     kit, chosen, corners = _select(args)
     rows = pending.read(args.pending)
@@ -261,10 +282,14 @@ def run_histograms(args):
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 
 
-# stages whose misses are held against the pending list
-GATED = ("fit", "stability", "estimate", "compare")
+# stages over the device flavours rather than the cells
+DEVICE_STAGES = ("sweep", "fit", "stability", "sigma")
 
-STAGES = {"sweep": run_sweep, "fit": run_fit, "stability": run_stability, "estimate": run_estimate, "leak": run_leak, "cap": run_cap,
+# stages whose misses are held against the pending list
+GATED = ("fit", "stability", "sigma", "estimate", "compare")
+
+STAGES = {"sweep": run_sweep, "fit": run_fit, "stability": run_stability, "sigma": run_sigma, "estimate": run_estimate,
+          "leak": run_leak, "cap": run_cap,
           "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms,
           "verify": run_verify}
 ERRORS = (KitError, cells.CellError, leak.StateError, cap.CapacitanceError, liberty.LibertyError,
@@ -278,10 +303,13 @@ def main(argv=None):
     for name in STAGES:
         stage = commands.add_parser(name, allow_abbrev=False)
         # the device stages cover every flavour and temperature of the sweep, so they take no cell or corner
-        _options(stage, per_cell=name not in ("sweep", "fit", "stability"))
+        _options(stage, per_cell=name not in DEVICE_STAGES)
         if name in GATED:
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
-        if name in ("sweep", "fit", "stability"):
+        if name == "sigma":
+            stage.add_argument("--geometry", action="append", dest="geometries",
+                               help="one geometry of the device sweep, FLAVOUR:W0.42_L0.15; every one when left out")
+        if name in DEVICE_STAGES:
             stage.add_argument("--flavour", action="append", dest="flavours",
                                help=f"device flavour; when left out, all of {', '.join(FLAVOURS)} and every "
                                     f"flavour that a described cell draws")

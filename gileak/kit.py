@@ -17,6 +17,7 @@ KITS = {
         "models": "libs.tech/combined/sky130.lib.spice",
         "spinit": "libs.tech/combined/spinit",
         "section": "tt",
+        "mismatch_section": "tt_mm",
         "netlist": "libs.ref/{lib}/spice/{lib}.spice",
         "header": "libs.ref/{lib}/lib/{lib}__tt_025C_1v80.lib",
         "lef": "libs.ref/{lib}/lef/{lib}.lef",
@@ -100,6 +101,7 @@ class Kit:
             raise KitError("PDK_ROOT is not set, so the kit cannot be found")
         self.root = Path(root) / spec["pdk"]
         self.section = spec["section"]
+        self.mismatch_section = spec["mismatch_section"]
         self.models = self._path(spec["models"])
         self.spinit = self._path(spec["spinit"])
         self.netlist = self._path(spec["netlist"])

@@ -255,12 +255,14 @@ class RemoteTraceback(Exception):
         return f'\n"""\n{self.args[0]}"""'
 
 
-def _serve(link, index, initializer, arguments):
+def _serve(link, index, initializer, arguments, calls=None):
     # A terminal's Ctrl-C reaches the whole process group; the parent ends the workers itself, so
     # a worker ignores it rather than print a traceback of its own.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     initializer(index, *arguments)
-    while True:
+    served = 0
+    while calls is None or served < calls:
+        served += 1
         try:
             function, call_arguments = link.recv()
         except EOFError:
@@ -284,23 +286,37 @@ class Workers:
     its next wake-up, which may be the end of a long job, and reaches its processes only through a
     private attribute."""
 
-    def __init__(self, count, initializer, arguments=()):
+    def __init__(self, count, initializer, arguments=(), calls=None):
         self.count = count
         self.initializer = initializer
         self.arguments = tuple(arguments)
+        self.calls = calls          # calls a process serves before a new one takes its place
         self.processes = []
         self.links = []
 
-    def start(self):
+    def _spawn(self, index):
         context = multiprocessing.get_context("spawn")
+        ours, theirs = context.Pipe()
+        process = context.Process(target=_serve, args=(theirs, index, self.initializer, self.arguments, self.calls),
+                                  name=f"gileak-worker{index}", daemon=True)
+        process.start()
+        theirs.close()
+        return process, ours
+
+    def start(self):
         for index in range(self.count):
-            ours, theirs = context.Pipe()
-            process = context.Process(target=_serve, args=(theirs, index, self.initializer, self.arguments),
-                                      name=f"gileak-worker{index}", daemon=True)
-            process.start()
-            theirs.close()
+            process, link = self._spawn(index)
             self.processes.append(process)
-            self.links.append(ours)
+            self.links.append(link)
+
+    def _renew(self, index):
+        """A new process in the place of one that has served its calls and is leaving."""
+        self.links[index].close()
+        self.processes[index].join(END_GRACE)
+        if self.processes[index].is_alive():
+            self.processes[index].kill()
+            self.processes[index].join()
+        self.processes[index], self.links[index] = self._spawn(index)
 
     def results(self, calls, stop=None):
         """Yields (number, result) for each (function, arguments) call as it finishes.
@@ -310,6 +326,8 @@ class Workers:
         waiting = deque(range(len(calls)))
         idle = deque(range(len(self.processes)))
         busy = {}
+        served = [0] * len(self.processes)
+        gone = set()        # left after their calls, with nothing more to serve
         unfinished = len(calls)
 
         def dispatch():
@@ -326,11 +344,11 @@ class Workers:
             if stop is not None and stop.is_set():
                 raise Interrupted("stopped by its caller")
             watched = {self.links[worker]: worker for worker in busy}
-            sentinels = {process.sentinel for process in self.processes}
+            sentinels = {process.sentinel for worker, process in enumerate(self.processes) if worker not in gone}
             ready = wait_for(list(watched) + list(sentinels), timeout=STOP_POLL if stop is not None else None)
 
             # answers first, since a worker may answer and then end
-            answers = []
+            answers, answered = [], set()
             for link in [item for item in ready if item in watched]:
                 try:
                     done, value, text = link.recv()
@@ -340,9 +358,22 @@ class Workers:
                     raise value from RemoteTraceback(text)
                 worker = watched[link]
                 answers.append((busy.pop(worker), value))
-                idle.append(worker)
-            if len(answers) < unfinished and any(item in sentinels for item in ready):
+                answered.add(worker)
+                served[worker] += 1
+            # a worker that has served its calls leaves on its own, and only once it has answered
+            leaving = {worker for worker in answered if self.calls is not None and served[worker] >= self.calls}
+            if len(answers) < unfinished and any(process.sentinel in ready for worker, process
+                                                 in enumerate(self.processes) if worker not in leaving):
                 raise WorkerLost()
+            for worker in sorted(answered):
+                if worker not in leaving:
+                    idle.append(worker)
+                elif waiting:
+                    self._renew(worker)
+                    served[worker] = 0
+                    idle.append(worker)
+                else:
+                    gone.add(worker)
 
             # the next calls go out before the answers are handed on, so that no worker waits on the caller
             dispatch()
@@ -393,7 +424,11 @@ def run_jobs(jobs, kit, root="build/run", workers=None, cache=None, stop=None):
 def _run_pending(jobs, keys, pending, results, store, kit, root, workers, stop):
     if stop is not None and stop.is_set():
         raise Interrupted("stopped by its caller before its workers started")
-    pool = Workers(min(workers or worker_count(), len(pending)), _start_worker, (str(root), worker_init(kit)))
+    # libngspice keeps part of every circuit it has loaded, and each later load of the kit's library
+    # takes longer (9, 22, 37, 60 and 80 s for five one-device decks in one process), so every job
+    # runs in a process of its own
+    pool = Workers(min(workers or worker_count(), len(pending)), _start_worker, (str(root), worker_init(kit)),
+                   calls=1)
     finished = False
     try:
         pool.start()

@@ -368,3 +368,24 @@ def test_stopped_check_starts_no_ngspice(tmp_path, stalled, monkeypatch):
     with pytest.raises(spice.Interrupted, match="no further deck starts"):
         verify.run_deck(stand_in_deck(), stand_in_kit(tmp_path), tmp_path / "run", runs)
     assert list(marks.iterdir()) == []
+
+
+def _nothing(index):
+    pass
+
+
+def _pid(value):
+    return os.getpid(), value
+
+
+@pytest.mark.parametrize("calls, processes", [(1, 5), (2, 3), (None, 2)])
+def test_workers_serve_their_calls_then_make_way(calls, processes):
+    pool = spice.Workers(2, _nothing, calls=calls)
+    pool.start()
+    try:
+        answers = dict(pool.results([(_pid, (k,)) for k in range(5)]))
+    finally:
+        pool.end(at_once=False)
+    assert sorted(value for pid, value in answers.values()) == list(range(5))
+    assert len({pid for pid, value in answers.values()}) == processes
+    assert not any(process.is_alive() for process in pool.processes)

@@ -29,6 +29,7 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak sweep` | kit models, the cells' device geometries | `build/devices/FLAVOUR.npz`: currents of each flavour over geometry, temperature and bias |
 | `gileak fit` | `build/devices/` (the fit-set temperatures for the fit, the corner temperatures for its gate), `signoff/pending` | `build/fit/FLAVOUR.json` and `_validation.csv`, `build/report/fit_errors_FLAVOUR.png`, `fit_summary.rst` and `fit_bias.rst` (the signed off-current error of every drawn geometry); fails when a geometry that misses the gate at a corner temperature is not listed in `signoff/pending`, or when a fit needs more than half its evaluation limit |
 | `gileak stability` | `build/devices/`, `build/fit/`, `signoff/pending` | the `stability` section of each fit record and `build/report/fit_stability.rst`: every flavour's table moved by one part in a million at two fixed seeds and fitted again over the worker pool; fails when a flavour whose form, verdicts, headroom or validation errors (1 % of the bound) moved is not listed in `signoff/pending`, and the estimator leaves such a flavour out |
+| `gileak sigma` | kit models (the `tt_mm` section), the seed table `gileak/devices/sigma_seeds.toml`, `signoff/pending` | `build/sigma/FLAVOUR.json` and `.csv`, `build/report/sigma.rst`, `sigma_histograms.png` and `sigma_pelgrom.png`: the threshold-voltage sigma of each geometry of the device sweep, inferred from 400 mismatched instances, with the card reference and the constant-current reference; a geometry that misses either is left out of the results and must stand in `signoff/pending` |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv`, its job record and `CELL.timing.csv` (the CPU time of each state's operating point) |
 | `gileak estimate` | kit netlist, cell descriptions, `build/fit/`, the leak tables, `signoff/pending` | `build/estimate/CORNER/CELL.csv` (each state, its supplies and parts, and the playback) and `CELL.devices.csv` (each device's parts), `build/report/estimate.rst` and `estimate_errors.png`; fails when a cell and corner that misses 5 % or 1 pW against the leak stage, or that the fit leaves out, is not listed in `signoff/pending` |
 | `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
@@ -39,6 +40,8 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak histograms` | the verify and compare tables | `build/report/verify_errors.png`, `build/report/kit_errors.png` |
 | `python -m gileak.power` | every written Liberty file, the leak tables | `build/power/report_power.csv`: OpenSTA's leakage of each cell and input combination against the table; fails past 1 % |
 
-Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). `sweep`, `fit` and `stability` take `--flavour NAME`, and `--cells DIR`, whose described cells give the sizes the sweep covers, and refuse `--cell` and `--corner`. Without `--flavour` they cover the five flavours of the specification and every flavour that a described cell draws (`sky130_fd_pr__special_pfet_01v8_hvt` for some latches), each with its bins read from its cards, and a flavour the kit's models lack stops them by name. `fit`, `stability`, `compare` and `estimate` hold their misses against the pending list named by `--pending FILE` (`signoff/pending` by default), read it before any work and write nothing when their misses disagree with it; a fit record holds the SHA-256 of its device table's contents, and every stage that reads a record refuses one whose table has changed since; `estimate` names each cell that the fit records cannot serve (a flavour or size they do not hold), estimates the rest, writes their tables, leaves its report as it was and then fails. Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
+`make lib` runs `gileak sigma` on every geometry of the device sweep; `make check` runs it on the fixed list `SIGMA_CHECK` in the `Makefile` (the geometries the cells draw and one length ladder) and then `make sigma-gate`, which fails while any judged geometry misses either reference, listed or not. `gileak sigma --geometry FLAVOUR:W0.42_L0.15` runs one geometry, and a geometry the seed table lacks stops the stage by name (`python -m gileak.devices.sigma seeds` adds the missing ones and never changes a written seed).
+
+Each cell stage takes `--cell NAME` and `--corner NAME` to run part of the library, and `--cells DIR` to read cell descriptions from a folder of your own (the keys are in `doc/cells.rst`). `sweep`, `fit`, `stability` and `sigma` take `--flavour NAME`, and `--cells DIR`, whose described cells give the sizes the sweep covers, and refuse `--cell` and `--corner`. Without `--flavour` they cover the five flavours of the specification and every flavour that a described cell draws (`sky130_fd_pr__special_pfet_01v8_hvt` for some latches), each with its bins read from its cards, and a flavour the kit's models lack stops them by name. `fit`, `stability`, `sigma`, `compare` and `estimate` hold their misses against the pending list named by `--pending FILE` (`signoff/pending` by default), read it before any work and write nothing when their misses disagree with it; a fit record holds the SHA-256 of its device table's contents, and every stage that reads a record refuses one whose table has changed since; `estimate` names each cell that the fit records cannot serve (a flavour or size they do not hold), estimates the rest, writes their tables, leaves its report as it was and then fails. Two stages never run on one `--build` folder at once: the second stops and names the first. `bin/gileak` runs the package from the checkout with the project's venv.
 
 The method is described in `doc/design.rst`, the figures of the last full run in `doc/results.rst`, and the review findings with the tests that cover them in `doc/design_review.rst`.
