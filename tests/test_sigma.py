@@ -626,13 +626,17 @@ def test_seed_fixes_the_draws_and_each_geometry_draws_its_own(kit, tmp_path):
     made = [sigma.job(kit, record, card, 0.42, 0.15, seeds["W0.42_L0.15"], count=100),
             sigma.job(kit, record, card, 0.65, 0.15, seeds["W0.65_L0.15"], count=100),
             sigma.job(kit, record, card, 0.65, 0.15, seeds["W0.42_L0.15"], count=100)]
+    # the draws are made at the parse, so one sweep at 25 C shows them
+    for m in made:
+        m[0].commands = ["option temp=25", *m[0].commands[1:3]]
+        m[3][:] = [(25.0, 0.05)]
     results = _run(kit, made, tmp_path)
     again = _run(kit, made[:1], tmp_path, "again")
     k = _gate_index(0.1)
 
     def sample(m, result):
-        curves = sigma.assemble(record, result.plots, m[1], m[2], m[3], "nfet_01v8")
-        return numpy.log(next(c for c in curves if (c.temperature, c.vds) == (25.0, 0.05)).currents[:, k])
+        [curves] = sigma.assemble(record, result.plots, m[1], m[2], m[3], "nfet_01v8")
+        return numpy.log(curves.currents[:, k])
 
     first, second, shared = (sample(m, r) for m, r in zip(made, results))
     assert sample(made[0], again[0]) == pytest.approx(first, rel=1e-12)
