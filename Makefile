@@ -6,6 +6,12 @@ PY := $(VENV)/bin/python
 GILEAK := bin/gileak
 BUILD := build
 SIGNOFF_CONFIG := signoff/gileak.toml
+SIGNOFF_HDLL := signoff/gileak-hdll.toml
+
+# the hdll twins: their own descriptions, a netlist converted from the kit's CDL, and their products
+# below $(BUILD)/hdll
+HDLL := --kit sky130_fd_sc_hdll
+HDLL_CELLS := gileak/cells/hdll
 
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
@@ -25,7 +31,8 @@ SIGMA_CHECK := \
 	pfet_01v8_hvt:W0.84_L0.15 pfet_01v8_hvt:W1_L0.15 \
 	special_nfet_01v8:W0.36_L0.15
 
-.PHONY: venv sweep fit sigma sigma-gate leak cap lib report verify sta yosys power unit check signoff pending clean
+.PHONY: venv convert sweep fit sigma sigma-gate leak cap lib lib-hdll report verify sta yosys power unit check \
+	signoff pending clean
 
 venv: $(VENV)/.installed
 
@@ -33,6 +40,9 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+convert: venv
+	$(GILEAK) convert $(HDLL) --build $(BUILD)
 
 sweep: venv
 	$(GILEAK) sweep --build $(BUILD)
@@ -60,21 +70,34 @@ lib: fit leak cap
 	$(GILEAK) estimate --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
 	$(GILEAK) report --build $(BUILD)
+	$(MAKE) lib-hdll
+
+lib-hdll: convert
+	$(GILEAK) leak $(HDLL) --build $(BUILD)
+	$(GILEAK) cap $(HDLL) --build $(BUILD)
+	$(GILEAK) compare $(HDLL) --build $(BUILD)
+	$(GILEAK) lib $(HDLL) --build $(BUILD)
+	$(GILEAK) report $(HDLL) --build $(BUILD)
 
 verify: venv
 	$(GILEAK) verify --build $(BUILD)
 	$(GILEAK) histograms --build $(BUILD)
+	$(GILEAK) verify $(HDLL) --build $(BUILD)
+	$(GILEAK) histograms $(HDLL) --build $(BUILD)
 
 # every written library, merged and per cell
 sta: venv
 	$(PY) -m gileak.reads sta $(BUILD)/lib
+	$(PY) -m gileak.reads sta $(BUILD)/hdll/lib --cells $(HDLL_CELLS)
 
 yosys: venv
 	$(PY) -m gileak.reads yosys $(BUILD)/lib
+	$(PY) -m gileak.reads yosys $(BUILD)/hdll/lib --cells $(HDLL_CELLS)
 
 # OpenSTA's report_power leakage of each cell against its leak table
 power: venv
 	$(PY) -m gileak.power --build $(BUILD)
+	$(PY) -m gileak.power --build $(BUILD)/hdll --cells $(HDLL_CELLS)
 
 # one pytest worker a core, each module's tests in one worker so that its fixtures are made once; nproc
 # would count one, because it follows the OMP_NUM_THREADS set above
@@ -84,8 +107,9 @@ unit: venv
 pending: venv
 	$(PY) -m gileak.pending signoff/pending
 
+# both configurations run before either verdict fails the target
 signoff:
-	signoff run $(SIGNOFF_CONFIG)
+	status=0; signoff run $(SIGNOFF_CONFIG) || status=1; signoff run $(SIGNOFF_HDLL) || status=1; exit $$status
 
 check: venv
 	$(MAKE) unit

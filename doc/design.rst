@@ -27,6 +27,30 @@ The models are not qualified above 125 C, so the 150 C library carries a header 
 defined library attribute ``gileak_models_extrapolated : "true"``, and every CSV row has an
 ``extrapolated`` column. Cell areas come from ``SIZE x BY y`` in the kit's LEF.
 
+The hdll kit has no SPICE netlist, only ``sky130_fd_sc_hdll.cdl``. ``gileak/cdl.py`` writes each
+needed subcircuit as an ngspice netlist in the hd netlist's form: every M element becomes an
+instance of the kit's ``sky130_fd_pr__`` subcircuit with its w, l, m, mult, sa, sb and sd, and
+``topography``, ``area`` and ``perim`` are dropped. The decks' ``.option scale=1e-6`` applies to
+sa, sb and sd as it does to w and l, so they are written the same way (``sa=265000u``); written as
+``0.265u`` they would be a million times too small. The stress distances stay, because the cards'
+stress terms act only when sa and sb are above zero, and they halve the off current of nfet_01v8
+at W 0.42 um, L 0.15 um (25 C, Vgs 0, Vds 1.8 V: 30.2 fA without them and 14.1 fA with them, probe
+at commit 9617637).
+
+Every converted device is checked against the bins of the combined cards before any run, and all
+devices outside them are named in one error. The rule of the hd netlist applies: an nfet_01v8
+narrower than every nfet_01v8 bin is drawn as special_nfet_01v8, whose bins hold W 0.36 um. The
+four hdll cells have twelve such devices, all W 0.36 um, L 0.15 um:
+
+==============================  ============================
+Cell                            Devices drawn as special_nfet_01v8
+==============================  ============================
+sky130_fd_sc_hdll__dfrtp_1      MI42, MI4, MI655, MI649
+sky130_fd_sc_hdll__sdfxtp_2     MI652, MI657, MI648, MI642
+sky130_fd_sc_hdll__dlxtn_1      MI652, MI19
+sky130_fd_sc_hdll__sdlclkp_1    MI42, MI655
+==============================  ============================
+
 Cell descriptions
 -----------------
 

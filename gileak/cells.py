@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import RETURNS, SUPPLIES, KitError
+from .kit import DEFAULT_KIT, KITS, RETURNS, SUPPLIES, KitError
 
 CELL_DIR = Path(__file__).parent / "cells"
 
@@ -152,6 +152,8 @@ class Key:
 SCHEMA = {
     "": {
         "cell": Key(STRING, True, "Full cell name, the subcircuit name in the kit netlist"),
+        "kit": Key(STRING, False, "Cell library of the cell, sky130_fd_sc_hd unless given; every stage takes the "
+                                  "netlist, the Liberty header and the LEF from it"),
         "inputs": Key(STRINGS, True, "Input pins, in the order of the state key and the when terms"),
         "outputs": Key(STRING_TABLE, True, "Output pins and their functions"),
         "ff": Key(TABLE, ELEMENT, "Flip-flop group in Liberty terms"),
@@ -307,6 +309,10 @@ def schema_faults(data):
     elif not present:
         faults.append(("ff, latch", "a cell has either an ff or a latch group, and this one has neither"))
 
+    kit = data.get("kit", DEFAULT_KIT)
+    if isinstance(kit, str) and kit not in KITS:
+        faults.append(("kit", f"unknown kit '{kit}' (known: {', '.join(sorted(KITS))})"))
+
     inputs = data.get("inputs")
     if isinstance(inputs, list):
         if not inputs:
@@ -420,6 +426,7 @@ class Cell:
             raise CellError(*faults)
         self.path = path
         self.name = data["cell"]
+        self.kit = data.get("kit", DEFAULT_KIT)
         self.inputs = list(data["inputs"])
         self.outputs = {pin: Expression(text) for pin, text in data["outputs"].items()}
         self.storage_net = data["storage"]["net"]
@@ -653,6 +660,22 @@ def load_checked(names, kit, directory=CELL_DIR):
     if faults:
         raise CellError(*dict.fromkeys(faults))
     return chosen
+
+
+def kit_folder(kit):
+    """The package's own folder of the cells of a kit."""
+    if kit not in KITS:
+        raise CellError(f"unknown kit '{kit}' (known: {', '.join(sorted(KITS))})")
+    return CELL_DIR / KITS[kit].get("folder", "")
+
+
+def folder_kit(directory=CELL_DIR):
+    """The one kit of every cell described in the folder."""
+    kits = {load(name, directory).kit for name in available(directory)}
+    if len(kits) != 1:
+        raise CellError(f"{shown(directory)}: the described cells belong to the kits {', '.join(sorted(kits))}, "
+                        f"and a folder holds the cells of one kit")
+    return kits.pop()
 
 
 def available(directory=CELL_DIR):

@@ -5,24 +5,25 @@ import sys
 import time
 from pathlib import Path
 
-from . import cap, cells, compare, estimate, leak, liberty, pending, playback, report, spice, verify
+from . import cap, cdl, cells, compare, estimate, leak, liberty, pending, playback, report, spice, verify
 from .devices import FLAVOURS, DeviceError
 from .devices import report as device_report
 from .devices import fit, geometry, sigma, stability, sweep
 from .files import FileWriteError, write_atomically
-from .kit import Kit, KitError
+from .kit import DEFAULT_KIT, KITS, Kit, KitError
 from .lock import BuildBusy, build_lock
 
 
 def _options(parser, per_cell=True):
-    parser.add_argument("--kit", default="sky130_fd_sc_hd")
+    parser.add_argument("--kit", help=f"cell kit; {DEFAULT_KIT} for the device stages, and for the cell stages the "
+                                      f"kit of the described cells")
     if per_cell:
         parser.add_argument("--cell", action="append", dest="cells",
                             help="cell by full or short name; every described cell when left out")
         parser.add_argument("--corner", action="append", dest="corners",
                             help="corner name; all four when left out")
-    parser.add_argument("--cells", dest="cell_dir", default=str(cells.CELL_DIR),
-                        help="folder of cell descriptions (default: the package's own)")
+    parser.add_argument("--cells", dest="cell_dir",
+                        help="folder of cell descriptions (default: the package's own for the kit)")
     parser.add_argument("--build", default="build")
 
 
@@ -30,8 +31,41 @@ def _described(args):
     return cells.available(args.cell_dir)
 
 
+def _kit(args):
+    return Kit(args.kit, build=args.devices)
+
+
+def _prepare(args):
+    """Settles the kit and the folders: a cell stage takes the kit of its described cells and writes below
+    the kit's own folder of the build, and every stage reads the devices and the fit from the build."""
+    args.devices = args.build
+    if args.command in DEVICE_STAGES:
+        args.kit = args.kit or DEFAULT_KIT
+        args.cell_dir = args.cell_dir or str(cells.CELL_DIR)
+        return
+    if args.cell_dir is None:
+        args.cell_dir = str(cells.kit_folder(args.kit or DEFAULT_KIT))
+    described = cells.folder_kit(args.cell_dir)
+    if args.kit and args.kit != described:
+        raise cells.CellError(f"--kit {args.kit}: the cells described in {args.cell_dir} belong to {described}")
+    args.kit = described
+    args.build = str(Path(args.build) / KITS[described].get("folder", ""))
+
+
+def run_convert(args):
+    kit = _kit(args)
+    if kit.cdl is None:
+        print(f"convert: {kit.name} has a SPICE netlist of its own, {kit.netlist}")
+        return
+    path, mapped = cdl.write(kit.cdl, _described(args), kit, kit.netlist)
+    print(f"convert: {path}, {len(mapped)} devices drawn as another flavour")
+    for cell, device in mapped:
+        print(f"convert: {cell} {device.name}: {device.mapped_from} W {device.w:g} um, L {device.l:g} um as "
+              f"{device.flavour}")
+
+
 def _select(args):
-    kit = Kit(args.kit)
+    kit = _kit(args)
     names = args.cells or _described(args)
     chosen = cells.load_checked(names, kit, args.cell_dir)
     corners = kit.corners()
@@ -74,7 +108,7 @@ def _ordered(flavours):
 
 
 def run_sweep(args):
-    kit = Kit(args.kit)
+    kit = _kit(args)
     flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
     sweep.run(kit, flavours, args.build, Path(args.build) / "run", cell_dir=args.cell_dir)
     for path in device_report.write(args.build, flavours):
@@ -83,7 +117,7 @@ def run_sweep(args):
 
 
 def run_fit(args):
-    kit = Kit(args.kit)
+    kit = _kit(args)
     build = Path(args.build)
     rows = pending.read(args.pending)
     flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
@@ -120,7 +154,7 @@ def run_fit(args):
 
 
 def run_stability(args):
-    kit = Kit(args.kit)
+    kit = _kit(args)
     rows = pending.read(args.pending)
     flavours = geometry.stage_flavours(kit, args.flavours, args.cell_dir)
     outcomes = stability.run(kit, flavours, args.build, cell_dir=args.cell_dir)
@@ -140,7 +174,7 @@ def run_stability(args):
 
 
 def run_sigma(args):
-    kit = Kit(args.kit)
+    kit = _kit(args)
     rows = pending.read(args.pending)
     chosen = [sigma.parse_geometry(text) for text in args.geometries or []]
     named = list(dict.fromkeys([*(args.flavours or []), *(flavour for flavour, _, _ in chosen)])) or None
@@ -163,7 +197,7 @@ def run_sigma(args):
 def run_estimate(args):
     kit, chosen, corners = _select(args)
     rows = pending.read(args.pending)
-    outcomes, problems = estimate.run(kit, chosen, corners, args.build, args.cell_dir)
+    outcomes, problems = estimate.run(kit, chosen, corners, args.build, args.cell_dir, fits=args.devices)
     for key, reason in estimate.missed(outcomes).items():
         print(f"estimate: {key}  {reason}")
     disagreements = estimate.check_pending(outcomes, rows)
@@ -204,7 +238,7 @@ def run_lib(args):
     verdicts = {cell.name: compare.current_verdict(build, cell.name) for cell in chosen}
     for cell in chosen:
         if verdicts[cell.name] == compare.LEFT_OUT:
-            print(f"lib: {cell.name} left out, it misses the kit median (build/compare/cells.csv)")
+            print(f"lib: {cell.name} left out, it misses the kit median ({build / 'compare' / 'cells.csv'})")
             for stale in build.glob(f"lib/*/{cell.name}.lib"):
                 stale.unlink()
 
@@ -237,7 +271,10 @@ def run_lib(args):
     for path in removed:
         path.unlink()
         print(f"lib: {path} removed, it holds no passing cell")
-    names = ", ".join(cell.name.split("__")[-1] for cell in merged) or "no cell"
+    if not merged:
+        print(f"lib: no described cell of {kit.name} meets the kit median, so no library is written")
+        return
+    names = ", ".join(cell.name.split("__")[-1] for cell in merged)
     print(f"lib: {', '.join(corner.name for corner in renewed)} written with {names}")
 
 
@@ -269,9 +306,13 @@ def run_histograms(args):
     rows = compare.verdicts(args.build)
     missed = {name for name, row in rows.items() if row["result"] != compare.PASS}
     names = [cell.name for cell in chosen if cell.name not in missed]
-    independent = report.verify_errors(args.build, names, [corner.name for corner in corners])
-    report.histogram(independent, folder / "verify_errors.png",
-                     "Written state totals against the independent run", "error (%)")
+    independent = []
+    if names:
+        independent = report.verify_errors(args.build, names, [corner.name for corner in corners])
+        report.histogram(independent, folder / "verify_errors.png",
+                         "Written state totals against the independent run", "error (%)")
+    else:
+        print("histograms: every cell misses the kit median, so no library was written or checked")
     shipped = report.kit_errors(args.build)
     report.histogram(shipped, folder / "kit_errors.png",
                      "State totals against the shipped tt_025C_1v80 library", "error (%)")
@@ -288,7 +329,7 @@ DEVICE_STAGES = ("sweep", "fit", "stability", "sigma")
 # stages whose misses are held against the pending list
 GATED = ("fit", "stability", "sigma", "estimate", "compare")
 
-STAGES = {"sweep": run_sweep, "fit": run_fit, "stability": run_stability, "sigma": run_sigma, "estimate": run_estimate,
+STAGES = {"convert": run_convert, "sweep": run_sweep, "fit": run_fit, "stability": run_stability, "sigma": run_sigma, "estimate": run_estimate,
           "leak": run_leak, "cap": run_cap,
           "compare": run_compare, "lib": run_lib, "report": run_report, "histograms": run_histograms,
           "verify": run_verify}
@@ -303,7 +344,7 @@ def main(argv=None):
     for name in STAGES:
         stage = commands.add_parser(name, allow_abbrev=False)
         # the device stages cover every flavour and temperature of the sweep, so they take no cell or corner
-        _options(stage, per_cell=name not in DEVICE_STAGES)
+        _options(stage, per_cell=name not in DEVICE_STAGES and name != "convert")
         if name in GATED:
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
         if name == "sigma":
@@ -318,6 +359,7 @@ def main(argv=None):
     try:
         spice.worker_count()
         with build_lock(args.build), spice.interruptible():
+            _prepare(args)
             STAGES[args.command](args)
     except spice.Interrupted as error:
         print(f"gileak {args.command}: {error}", file=sys.stderr)

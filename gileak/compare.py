@@ -236,6 +236,19 @@ def current_verdict(build, cell_name):
     return row["result"]
 
 
+def all_left_out(build):
+    """The compared cells where every one misses the kit median and no library is written, else None.
+
+    The checks that read the written libraries then have nothing to read, and each such cell stands
+    in the pending list, which the compare stage holds it to."""
+    rows = verdicts(build)
+    if not rows or any(row["result"] != LEFT_OUT for row in rows.values()):
+        return None
+    if list((Path(build) / "lib").rglob("*.lib")):
+        return None
+    return sorted(rows)
+
+
 def passing(build, described):
     """Described cells, in their order, whose compare row is current and passes."""
     found = []

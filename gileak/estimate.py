@@ -797,23 +797,25 @@ def confirm(kit, models, build, cell_dir=cells_module.CELL_DIR):
         del table
 
 
-def run(kit, cells, corners, build, cell_dir=cells_module.CELL_DIR):
+def run(kit, cells, corners, build, cell_dir=cells_module.CELL_DIR, fits=None):
     """Estimates every cell at every corner and plays each back; returns (outcomes, problems).
 
     Nothing is written here (see write()). A cell that the fit records cannot serve at all is left out
-    and named in problems, and the rest go on."""
+    and named in problems, and the rest go on. The device tables and fit records are read from the
+    build folder `fits`, the build folder itself unless given."""
     build = Path(build)
+    fitted = Path(fits) if fits is not None else build
     transistors = {cell.name: devices(kit.subckt(cell.name)) for cell in cells}
     flavours = sorted({device.flavour for found in transistors.values() for device in found})
     models, problems = {}, []
     for flavour in flavours:
         try:
-            models[flavour] = read_model(kit, flavour, build / "fit")
+            models[flavour] = read_model(kit, flavour, fitted / "fit")
         except EstimateError as problem:
-            if not (build / "fit" / f"{flavour}.json").exists():
+            if not (fitted / "fit" / f"{flavour}.json").exists():
                 continue
             raise problem from None
-    confirm(kit, models, build, cell_dir)
+    confirm(kit, models, fitted, cell_dir)
     for cell in cells:
         for corner in corners:
             leak.confirm(kit, cell, build, corner.name)

@@ -1,5 +1,6 @@
 """Reading the process kit: netlists, models, the shipped Liberty header and the LEF."""
 
+import gzip
 import os
 import re
 from dataclasses import dataclass, field
@@ -22,7 +23,21 @@ KITS = {
         "header": "libs.ref/{lib}/lib/{lib}__tt_025C_1v80.lib",
         "lef": "libs.ref/{lib}/lef/{lib}.lef",
     },
+    # no SPICE netlist: the cells are converted from the CDL (gileak/cdl.py) into the build folder
+    "sky130_fd_sc_hdll": {
+        "pdk": "sky130A",
+        "models": "libs.tech/combined/sky130.lib.spice",
+        "spinit": "libs.tech/combined/spinit",
+        "section": "tt",
+        "mismatch_section": "tt_mm",
+        "cdl": "../{lib}/cdl/{lib}.cdl",
+        "header": "../{lib}/nldm/{lib}__tt_025C_1v80.lib.gz",
+        "lef": "../{lib}/lef/{lib}_merged.lef",
+        "folder": "hdll",
+    },
 }
+
+DEFAULT_KIT = "sky130_fd_sc_hd"
 
 TEMPERATURES = (-40, 25, 125, 150)
 
@@ -90,7 +105,7 @@ class Subckt:
 
 
 class Kit:
-    def __init__(self, name="sky130_fd_sc_hd", pdk_root=None):
+    def __init__(self, name=DEFAULT_KIT, pdk_root=None, build="build"):
         if name not in KITS:
             known = ", ".join(sorted(KITS))
             raise KitError(f"unknown kit '{name}' (known: {known})")
@@ -104,7 +119,13 @@ class Kit:
         self.mismatch_section = spec["mismatch_section"]
         self.models = self._path(spec["models"])
         self.spinit = self._path(spec["spinit"])
-        self.netlist = self._path(spec["netlist"])
+        # a kit's cell products go to a folder of their own below the build folder
+        self.folder = spec.get("folder", "")
+        self.cdl = self._path(spec["cdl"]) if "cdl" in spec else None
+        if self.cdl is None:
+            self.netlist = self._path(spec["netlist"])
+        else:
+            self.netlist = (Path(build) / "kit" / f"{name}.spice").resolve()
         self.header_path = self._path(spec["header"])
         self.lef = self._path(spec["lef"])
         self._header = None
@@ -112,7 +133,7 @@ class Kit:
         self._areas = None
 
     def _path(self, pattern):
-        path = self.root / pattern.format(lib=self.name)
+        path = Path(os.path.normpath(self.root / pattern.format(lib=self.name)))
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
         return path
@@ -136,10 +157,25 @@ class Kit:
         raise KitError(f"unknown corner '{name}' (known: {known})")
 
     def subckt(self, cell):
+        if self.cdl is not None:
+            return self._converted(cell)
         if self._subckts is None:
             self._subckts = read_subckts(self.netlist)
         if cell not in self._subckts:
             raise KitError(f"cell {cell} not found in {self.netlist}")
+        return self._subckts[cell]
+
+    def _converted(self, cell):
+        """A cell of a CDL kit, converted as the netlist in the build folder holds it."""
+        from .cdl import ConversionError, convert
+        if self._subckts is None:
+            self._subckts = {}
+        if cell not in self._subckts:
+            try:
+                text, mapped = convert(self.cdl, [cell], self)
+            except ConversionError as error:
+                raise KitError(str(error)) from None
+            self._subckts.update(parse_subckts(text, self.cdl))
         return self._subckts[cell]
 
     def area(self, cell):
@@ -195,11 +231,20 @@ def _attribute(text, name):
     return match.group(1).strip()
 
 
+def liberty_text(path):
+    """A Liberty file's text, gzip-compressed or plain."""
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt", errors="replace") as handle:
+            return handle.read()
+    return path.read_text(errors="replace")
+
+
 def read_header(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"Liberty header missing: {path}")
-    text = path.read_text(errors="replace")
+    text = liberty_text(path)
     cut = re.search(r"^\s*cell\s*\(", text, re.M)
     if not cut:
         raise KitError(f"no cell group after the header in {path}")
@@ -263,8 +308,12 @@ def _number(text, name):
 # netlist and LEF
 
 def read_subckts(path):
+    return parse_subckts(Path(path).read_text(), path)
+
+
+def parse_subckts(text, path):
     lines = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:

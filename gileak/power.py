@@ -334,6 +334,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.build) / "lib"
+    from .compare import all_left_out
+    left_out = all_left_out(args.build)
+    if left_out:
+        print(f"power: no library in {folder}, since every compared cell misses the kit median "
+              f"({', '.join(left_out)}), so nothing was read")
+        return 0
     try:
         libraries = find_libraries(folder)
     except ReadError as error:

@@ -474,6 +474,12 @@ def main(argv=None):
                         help="folder of the cell descriptions the Yosys designs are written from")
     args = parser.parse_args(argv)
 
+    from .compare import all_left_out
+    left_out = all_left_out(Path(args.folder).parent)
+    if left_out:
+        print(f"{args.check}: no library in {args.folder}, since every compared cell misses the kit median "
+              f"({', '.join(left_out)}), so nothing was read")
+        return 0
     try:
         libraries = find_libraries(args.folder)
     except ReadError as error:

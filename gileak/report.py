@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import cap, leak
 from .cells import Expression
+from .kit import liberty_text
 
 # the shipped library is read here only, and only for comparison
 
@@ -20,7 +21,7 @@ def kit_leakage(path, cell_name):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"shipped Liberty missing: {path}")
-    text = path.read_text(errors="replace")
+    text = liberty_text(path)
     start = text.find(f'cell ("{cell_name}")')
     if start < 0:
         raise ReportError(f"{cell_name} not in {path}")

@@ -33,6 +33,13 @@ KITS = {
         "spinit": "libs.tech/combined/spinit",
         "netlist": "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
     },
+    # the netlist that gileak convert writes from the kit's CDL, in the build folder
+    "sky130_fd_sc_hdll": {
+        "pdk": "sky130A",
+        "models": "libs.tech/combined/sky130.lib.spice",
+        "spinit": "libs.tech/combined/spinit",
+        "netlist": None,
+    },
 }
 CORNERS = ("tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80", "tt_150C_1v80")
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
@@ -96,7 +103,7 @@ class KitFiles:
     netlist: Path
 
 
-def kit_files(name, pdk_root=None):
+def kit_files(name, pdk_root=None, converted="build"):
     if name not in KITS:
         raise VerifyError(f"unknown kit '{name}' (known: {', '.join(sorted(KITS))})")
     spec = KITS[name]
@@ -106,7 +113,7 @@ def kit_files(name, pdk_root=None):
     root = Path(root) / spec["pdk"]
     paths = {}
     for key in ("models", "spinit", "netlist"):
-        path = root / spec[key]
+        path = root / spec[key] if spec[key] else (Path(converted) / "kit" / f"{name}.spice").resolve()
         if not path.is_file():
             raise VerifyError(f"kit file missing: {path}")
         paths[key] = path
@@ -1127,8 +1134,9 @@ def merged_library(build, corner, chosen, left_out, directory):
     return held, problems
 
 
-def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, directory=cells.CELL_DIR):
-    kit = kit_files(kit_name, pdk_root)
+def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, directory=cells.CELL_DIR,
+          converted="build"):
+    kit = kit_files(kit_name, pdk_root, converted)
     out = out or sys.stdout
     left_out = compare_results(build)
     names = list(dict.fromkeys(cells.load(name, directory).name for name in cell_names)) if cell_names \
@@ -1140,6 +1148,10 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, di
                   f"not compared", file=out)
     skipped = [name for name in names if left_out.get(name) == "left out"]
     names = [name for name in names if name not in skipped]
+    if not names and not cell_names and not list((Path(build) / "lib").rglob("*.lib")):
+        print(f"verify: no library is written, since every described cell misses the kit median, so nothing "
+              f"was compared", file=out)
+        return [], []
     if not names:
         raise VerifyError(f"nothing to compare: {', '.join(skipped)} left out of the written libraries")
     chosen = [cells.load(name, directory) for name in names]
@@ -1236,7 +1248,8 @@ def check(kit_name, cell_names, corner_names, build, pdk_root=None, out=None, di
 
 def run(args):
     figures, problems = check(args.kit, args.cells, args.corners, args.build,
-                              directory=getattr(args, "cell_dir", cells.CELL_DIR))
+                              directory=getattr(args, "cell_dir", cells.CELL_DIR),
+                              converted=getattr(args, "devices", args.build))
     misses = [figure for figure in figures if not figure.passes]
     if misses or problems:
         worst_line = f"; worst: {worst(misses).line()}" if misses else ""

@@ -121,7 +121,7 @@ def test_every_fault_is_reported_together():
     where = shown(path)
     assert caught.value.faults == [
         f"{where}: [ff] claer: unknown key (allowed: clocked_on, next_state, clear, preset, dominant)",
-        f"{where}: flop: unknown key (allowed: cell, inputs, outputs, ff, latch, clock_gate, storage)",
+        f"{where}: flop: unknown key (allowed: cell, kit, inputs, outputs, ff, latch, clock_gate, storage)",
         f"{where}: [storage] inverted: must be a boolean, not a string ('true')",
         f"{where}: [ff] next_state: cannot parse 'D |'",
     ]

@@ -1,0 +1,12 @@
+* Two small cells in the hdll kit's CDL form, written for the converter's tests.
+.SUBCKT cell_a A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MI1 Y A VPWR VPB pfet_01v8_hvt m=1 w=0.64 l=0.18 mult=1
++ sa=0.265 sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+MI2 Y A VGND VNB nfet_01v8 m=2 w=0.42 l=0.15 mult=1 sa=0.265
++ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+MI3 net1 A VGND VNB nfet_01v8 m=1 w=0.36 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+.ENDS cell_a
+.SUBCKT cell_b A VGND VNB VPB VPWR Y
+MI1 Y A VGND VNB nfet_01v8 w=0.42 l=0.15
+.ENDS cell_b
