@@ -188,6 +188,32 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        while its conducting region is off by up to 3.33 times the bound (16.7 %) at 25 C and 3.15
        times (15.8 %) at 150 C, with medians of 0.34 times or less. The estimator's gate on the states then holds every cell
        within 5 % or 1 pW at every corner (``doc/results.rst``, Stack estimator).
+   * - V1
+     - All four hdll cells draw ``nfet_01v8 w=0.36 l=0.15`` (dfrtp_1 four devices), and the smallest
+       nfet_01v8 bin of the combined library starts at W 0.42 um, so every converted netlist stops
+       with "could not find a valid modelname", in signoff too. The hd netlist draws
+       special_nfet_01v8 for its W 0.36 um devices.
+     - high
+     - ``gileak/cdl.py`` checks every converted device against the combined cards' bins before any
+       run, draws a W 0.36 um nfet_01v8 as special_nfet_01v8 as the hd netlist does, and names every
+       other device outside the bins in one error; the rule and its twelve devices stand in
+       ``doc/design.rst`` (Kit and corners).
+     - ``tests/test_cdl.py::test_every_converted_hdll_netlist_loads`` (the four cells in one ngspice
+       deck), ``test_narrow_nfet_is_drawn_as_special_nfet_01v8``,
+       ``test_device_outside_every_bin_is_named`` and ``test_every_bad_device_is_named_at_once``.
+   * - V2
+     - Every hdll device carries sa = sb = 0.265 and sd = 0.28. The cards have stress terms (kvth0
+       1.1e-8 among them) that BSIM4 applies only when sa and sb are above zero. At 25 C, Vgs 0,
+       Vds 1.8 V the channel current of nfet_01v8 W 0.42, L 0.15 um is 30.2 fA without them and
+       14.1 fA with them; pfet_01v8_hvt W 0.42, L 0.18 um is 0.78 and 4.96 fA.
+     - high
+     - The conversion keeps sa, sb and sd, written like w and l under the decks' scale, because written
+       as ``0.265u`` they would be a million times too small (0.31 fA for that nfet_01v8). The report's
+       per-state totals with and without them are not built yet and stand under
+       ``own:release2:hdll``.
+     - ``tests/test_cdl.py::test_device_line_with_every_cdl_parameter`` (one device line, every CDL
+       parameter) and ``test_two_devices_in_parallel_draw_twice_the_current_of_one`` (with the
+       stress distances the device conducts less than without).
    * - V3
      - special_nfet_01v8 draws vth0 (3.356e-3), voff (7e-3) and toxe (3.443e-3 relative) per
        instance, not one ``delvto``. 400 instances at W 0.36 um gave sigma(ln id) 1.053, so 36.1 mV,
