@@ -77,6 +77,7 @@ lib-hdll: convert
 	$(GILEAK) cap $(HDLL) --build $(BUILD)
 	$(GILEAK) compare $(HDLL) --build $(BUILD)
 	$(GILEAK) lib $(HDLL) --build $(BUILD)
+	$(GILEAK) leak $(HDLL) --bare --corner tt_025C_1v80 --corner tt_150C_1v80 --build $(BUILD)
 	$(GILEAK) report $(HDLL) --build $(BUILD)
 
 verify: venv

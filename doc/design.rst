@@ -490,6 +490,16 @@ geometry, the channel current and the GIDL apart. Every ngspice process runs one
 Running the stages
 ------------------
 
+A description names its kit (``kit``, ``sky130_fd_sc_hd`` when left out), and a folder holds the
+cells of one kit: ``gileak/cells`` for hd and ``gileak/cells/hdll`` for the hdll twins. A cell stage
+takes the kit of its described cells (``--kit`` must agree where it is given, and ``--kit`` alone
+picks the package's folder of that kit), reads that kit's netlist, Liberty header and LEF, and
+writes below the kit's own folder of the build (``build/hdll``), while the device stages and their
+records stay in ``build``, where the estimator reads them. ``gileak convert`` writes the hdll
+netlist to ``build/kit/sky130_fd_sc_hdll.spice`` and a copy without the stress distances,
+``.bare.spice``, which only ``gileak leak --bare`` reads (into ``build/hdll/bare``) for the report's
+per-state comparison at 25 and 150 C.
+
 Every stage takes ``--cell``, ``--corner``, ``--cells DIR`` and ``--build``. Each named description
 is checked against its kit subcircuit before anything is simulated, and an unknown corner is
 refused with the list of known ones. ``PDK_ROOT`` must be set for every stage, ``verify`` included.

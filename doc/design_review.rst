@@ -208,12 +208,14 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
        14.1 fA with them; pfet_01v8_hvt W 0.42, L 0.18 um is 0.78 and 4.96 fA.
      - high
      - The conversion keeps sa, sb and sd, written like w and l under the decks' scale, because written
-       as ``0.265u`` they would be a million times too small (0.31 fA for that nfet_01v8). The report's
-       per-state totals with and without them are not built yet and stand under
-       ``own:release2:hdll``.
+       as ``0.265u`` they would be a million times too small (0.31 fA for that nfet_01v8). The report
+       gives each hdll state's total with and without them at 25 and 150 C, from a second netlist
+       without them that only ``gileak leak --bare`` reads.
      - ``tests/test_cdl.py::test_device_line_with_every_cdl_parameter`` (one device line, every CDL
        parameter) and ``test_two_devices_in_parallel_draw_twice_the_current_of_one`` (with the
-       stress distances the device conducts less than without).
+       stress distances the device conducts less than without);
+       ``tests/test_hdll.py::test_stress_table_against_the_two_tables_by_hand``. The side-by-side
+       figures are in ``doc/results.rst`` (hdll twins).
    * - V3
      - special_nfet_01v8 draws vth0 (3.356e-3), voff (7e-3) and toxe (3.443e-3 relative) per
        instance, not one ``delvto``. 400 instances at W 0.36 um gave sigma(ln id) 1.053, so 36.1 mV,

@@ -137,6 +137,11 @@ def _um(value):
     return f"{value * 1e6:.6g}u"
 
 
+def bare(device):
+    """The device without its stress distances, for the report's comparison."""
+    return Device(**{**device.__dict__, "sa": 0.0, "sb": 0.0, "sd": 0.0})
+
+
 def device_line(device):
     """The device in the hd netlist's form. The decks' scale of 1e-6 applies to sa, sb and sd as well as to w
     and l, so each is written in the same way."""
@@ -145,8 +150,10 @@ def device_line(device):
             f"sd={_um(device.sd)}")
 
 
-def convert(path, names, kit):
-    """(netlist text, mapped devices) of the named cells; every device outside the bins is named at once."""
+def convert(path, names, kit, stress=True):
+    """(netlist text, mapped devices) of the named cells; every device outside the bins is named at once.
+
+    Without `stress` the devices lose sa, sb and sd, which only the report's comparison reads."""
     cells = read(path, names)
     lines = geometry.library_lines(kit.models, kit.section)
     flavours = sorted({parse_device(line, f"{path}:{number}").flavour
@@ -171,17 +178,18 @@ def convert(path, names, kit):
                 continue
             if device.mapped_from:
                 mapped.append((name, device))
-            out.append(device_line(device))
+            out.append(device_line(device if stress else bare(device)))
         out += [".ends", ""]
     if problems:
         raise ConversionError("; ".join(problems))
     return "\n".join(out), mapped
 
 
-def write(path, names, kit, target):
-    text, mapped = convert(path, names, kit)
+def write(path, names, kit, target, stress=True):
+    text, mapped = convert(path, names, kit, stress)
+    kept = "sizes and stress distances" if stress else "sizes, without the stress distances,"
     header = (f"* Written by gileak.cdl from {path}: each M element as the kit's {PREFIX} subcircuit,\n"
-              f"* sizes and stress distances under the decks' scale of 1e-6, topography, area and perim dropped.\n")
+              f"* {kept} under the decks' scale of 1e-6, topography, area and perim dropped.\n")
     return write_atomically(target, lambda temporary: temporary.write_text(header + text)), mapped
 
 

@@ -32,7 +32,7 @@ def _described(args):
 
 
 def _kit(args):
-    return Kit(args.kit, build=args.devices)
+    return Kit(args.kit, build=args.devices, bare=getattr(args, "bare", False))
 
 
 def _prepare(args):
@@ -49,7 +49,8 @@ def _prepare(args):
     if args.kit and args.kit != described:
         raise cells.CellError(f"--kit {args.kit}: the cells described in {args.cell_dir} belong to {described}")
     args.kit = described
-    args.build = str(Path(args.build) / KITS[described].get("folder", ""))
+    args.build = str(Path(args.build) / KITS[described].get("folder", "") / ("bare" if getattr(args, "bare", False)
+                                                                          else ""))
 
 
 def run_convert(args):
@@ -59,6 +60,8 @@ def run_convert(args):
         return
     path, mapped = cdl.write(kit.cdl, _described(args), kit, kit.netlist)
     print(f"convert: {path}, {len(mapped)} devices drawn as another flavour")
+    bare = Kit(args.kit, build=args.devices, bare=True).netlist
+    print(f"convert: {cdl.write(kit.cdl, _described(args), kit, bare, stress=False)[0]}, for the report only")
     for cell, device in mapped:
         print(f"convert: {cell} {device.name}: {device.mapped_from} W {device.w:g} um, L {device.l:g} um as "
               f"{device.flavour}")
@@ -78,7 +81,13 @@ def _measure(args, stage, module):
     kit, chosen, corners = _select(args)
     manifests, timings = {}, {}
     extra = {"timings": timings} if stage == "leak" else {}
-    table = module.measure(kit, chosen, corners, run_root=Path(args.build) / "run", manifests=manifests, **extra)
+    run_root = Path(args.build) / "run"
+    if getattr(args, "bare", False):
+        # the bare netlist settles from the states the converted netlist wrote, whose write jobs the
+        # kit folder's cache serves
+        extra["write_kit"] = Kit(args.kit, build=args.devices)
+        run_root = Path(args.build).parent / "run"
+    table = module.measure(kit, chosen, corners, run_root=run_root, manifests=manifests, **extra)
     for cell in chosen:
         for corner_name, rows in table[cell.name].items():
             folder = Path(args.build) / stage
@@ -289,6 +298,11 @@ def run_report(args):
         parts += [cell.name, "-" * len(cell.name), "",
                   "Leakage power per state in pW, from VPWR and from VPB.", ""]
         parts += [report.rst_table(*report.leakage_table(kit, cell, args.build, corners, shipped)), ""]
+        bare = Path(args.build) / "bare"
+        if kit.cdl is not None:
+            parts += [f"Total leakage with the stress distances of the CDL and without them, at "
+                      f"{' and '.join(report.STRESS_CORNERS)}.", ""]
+            parts += [report.rst_table(*report.stress_table(cell, args.build, bare)), ""]
         parts += ["Pin capacitance in fF, the largest over the states whose edge changes no output.", ""]
         parts += [report.rst_table(*report.capacitance_table(cell, args.build, corners)), ""]
     text = "\n".join(parts)
@@ -347,6 +361,10 @@ def main(argv=None):
         _options(stage, per_cell=name not in DEVICE_STAGES and name != "convert")
         if name in GATED:
             stage.add_argument("--pending", default="signoff/pending", help="the pending list to hold misses against")
+        if name == "leak":
+            stage.add_argument("--bare", action="store_true",
+                               help="the converted netlist without the stress distances, into a bare/ folder; "
+                                    "a CDL kit only, for the report's comparison")
         if name == "sigma":
             stage.add_argument("--geometry", action="append", dest="geometries",
                                help="one geometry of the device sweep, FLAVOUR:W0.42_L0.15; every one when left out")

@@ -105,7 +105,7 @@ class Subckt:
 
 
 class Kit:
-    def __init__(self, name=DEFAULT_KIT, pdk_root=None, build="build"):
+    def __init__(self, name=DEFAULT_KIT, pdk_root=None, build="build", bare=False):
         if name not in KITS:
             known = ", ".join(sorted(KITS))
             raise KitError(f"unknown kit '{name}' (known: {known})")
@@ -122,10 +122,13 @@ class Kit:
         # a kit's cell products go to a folder of their own below the build folder
         self.folder = spec.get("folder", "")
         self.cdl = self._path(spec["cdl"]) if "cdl" in spec else None
+        if bare and self.cdl is None:
+            raise KitError(f"{name} has a netlist of its own, with no converted variant without stress distances")
+        self.bare = bare
         if self.cdl is None:
             self.netlist = self._path(spec["netlist"])
         else:
-            self.netlist = (Path(build) / "kit" / f"{name}.spice").resolve()
+            self.netlist = (Path(build) / "kit" / f"{name}{'.bare' if bare else ''}.spice").resolve()
         self.header_path = self._path(spec["header"])
         self.lef = self._path(spec["lef"])
         self._header = None

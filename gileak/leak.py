@@ -175,7 +175,8 @@ def settle_jobs(kit, cell, instances, written, corners, settings):
     return jobs
 
 
-def measure(kit, cells, corners, settings=None, states=None, run_root="build/run", manifests=None, timings=None):
+def measure(kit, cells, corners, settings=None, states=None, run_root="build/run", manifests=None, timings=None,
+            write_kit=None):
     """Rows of per-state leakage for each cell and corner: {cell name: {corner name: [rows]}}.
 
     `manifests`, where given, receives for each cell the keys of the jobs that made its rows, and
@@ -184,8 +185,11 @@ def measure(kit, cells, corners, settings=None, states=None, run_root="build/run
     settings = settings or Settings()
     vdd = corners[0].voltage
     plans = {cell.name: instances_for(cell, states) for cell in cells}
-    writes = spice.run_jobs([write_job(kit, cell, plans[cell.name], vdd, settings) for cell in cells],
-                            kit, run_root)
+    # A run on another netlist of the same cells may settle from the states that `write_kit`'s netlist
+    # wrote, whose write jobs the cache then serves.
+    writer = write_kit or kit
+    writes = spice.run_jobs([write_job(writer, cell, plans[cell.name], vdd, settings) for cell in cells],
+                            writer, run_root)
     settles = []
     for cell, result in zip(cells, writes):
         written = result.plots[0]

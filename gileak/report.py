@@ -88,6 +88,34 @@ def leakage_table(kit, cell, build, corners, shipped):
     return header, lines
 
 
+# the issue's corner, and the hottest, where the channel carries most of the leakage
+STRESS_CORNERS = ("tt_025C_1v80", "tt_150C_1v80")
+
+
+def stress_table(cell, build, bare, corners=STRESS_CORNERS):
+    """Each state's total at each corner with the stress distances and from the bare netlist."""
+    tables = {}
+    for corner in corners:
+        for kind, folder in (("with", build), ("without", bare)):
+            path = Path(folder) / "leak" / corner / f"{cell.name}.csv"
+            if not path.is_file():
+                raise ReportError(f"{cell.name}: leakage table missing: {path} (gileak leak --bare --corner "
+                                  f"{corner} writes the one without the stress distances)")
+            tables[(corner, kind)] = {row["when"]: float(row["power_total_W"]) for row in leak.read_csv(path)}
+    header = ["State (when)"] + [f"{corner} with / without (pW), ratio" for corner in corners]
+    lines = []
+    for state in cell.states():
+        when = cell.when(state)
+        row = [f"``{when}``"]
+        for corner in corners:
+            pair = [tables[(corner, kind)].get(when) for kind in ("with", "without")]
+            if None in pair:
+                raise ReportError(f"{cell.name} {corner}: no row for {when} in both tables")
+            row.append(f"{_pw(pair[0])} / {_pw(pair[1])}, {pair[0] / pair[1]:.3f}")
+        lines.append(row)
+    return header, lines
+
+
 def capacitance_table(cell, build, corners):
     header = ["Pin"] + [f"{c.name} rise / fall" for c in corners]
     summaries = {c.name: cap.summary(cap.read_csv(Path(build) / "cap" / c.name / f"{cell.name}.csv"))

@@ -110,3 +110,50 @@ def test_checks_still_fail_on_a_missing_library_of_a_passing_cell(tmp_path, kit,
     build = _left_out(tmp_path, kit, dfrtp, dlxtn, passing=(dlxtn,))
     assert reads.main(["sta", str(build / "lib")]) == 1
     assert power.main(["--build", str(build)]) == 1
+
+
+# the report's comparison with and without the stress distances
+
+def test_bare_netlist_lacks_only_the_stress_distances(hdll):
+    from gileak import cdl
+    names = ["sky130_fd_sc_hdll__dlxtn_1"]
+    stressed, _ = cdl.convert(hdll.cdl, names, hdll)
+    bare, _ = cdl.convert(hdll.cdl, names, hdll, stress=False)
+    assert "sa=265000u" in stressed and "sa=265000u" not in bare
+    assert bare == stressed.replace("sa=265000u sb=265000u sd=280000u", "sa=0u sb=0u sd=0u")
+
+
+def test_bare_variant_only_for_a_converted_kit(tmp_path):
+    assert Kit(HDLL, build=tmp_path, bare=True).netlist.name == f"{HDLL}.bare.spice"
+    with pytest.raises(KitError, match="no converted variant"):
+        Kit("sky130_fd_sc_hd", bare=True)
+
+
+def _totals(folder, cell, corner, scale):
+    from gileak import leak
+    rows = [{"state": state.key, "when": cell.when(state), "power_total_W": f"{scale * (k + 1) * 1e-12:.6e}"}
+            for k, state in enumerate(cell.states())]
+    leak.write_csv(rows, folder / "leak" / corner / f"{cell.name}.csv")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stress_table_against_the_two_tables_by_hand(tmp_path, dlxtn, order):
+    from gileak import report
+    build, bare = tmp_path / "with", tmp_path / "without"
+    scales = {"tt_025C_1v80": (1.0, 1.25), "tt_150C_1v80": (3.0, 1.5)}
+    for corner, (with_scale, without_scale) in scales.items():
+        first, second = (with_scale, without_scale) if order == 0 else (without_scale, with_scale)
+        _totals(build, dlxtn, corner, first)
+        _totals(bare, dlxtn, corner, second)
+    header, lines = report.stress_table(dlxtn, build, bare)
+    assert header[1] == "tt_025C_1v80 with / without (pW), ratio"
+    ratio_25, ratio_150 = (0.8, 2.0) if order == 0 else (1.25, 0.5)
+    assert lines[1][1].endswith(f", {ratio_25:.3f}") and lines[1][2].endswith(f", {ratio_150:.3f}")
+    assert lines[1][1].startswith("2.000 / 2.500" if order == 0 else "2.500 / 2.000")
+
+
+def test_stress_table_without_the_bare_run_is_an_error(tmp_path, dlxtn):
+    from gileak import report
+    _totals(tmp_path / "with", dlxtn, "tt_025C_1v80", 1.0)
+    with pytest.raises(report.ReportError, match="leakage table missing"):
+        report.stress_table(dlxtn, tmp_path / "with", tmp_path / "without")

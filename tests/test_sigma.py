@@ -134,6 +134,16 @@ def test_constant_current_threshold_of_each_instance():
     assert found == pytest.approx(crossing + shifts, abs=1e-12)
 
 
+def test_constant_current_threshold_in_the_last_interval():
+    shifts = numpy.array([0.0, 0.004])
+    logs = _instances(VGS, shifts)
+    level = logs[1, -1] - 0.25 * (logs[1, -1] - logs[1, -2])
+    found = sigma.constant_current_thresholds(logs, VGS, level)
+    assert VGS[-2] < found[1] < VGS[-1]
+    assert found[1] == pytest.approx(VGS[-1] - 0.25 * 0.01, abs=1e-12)
+    assert found[0] == pytest.approx(found[1] - 0.004, abs=1e-12)
+
+
 @pytest.mark.parametrize("level, message", [(-100.0, "does not cross"), (100.0, "does not cross")])
 def test_curve_that_does_not_reach_the_constant_current_is_an_error(level, message):
     logs = _instances(VGS, [0.0, 0.01])
@@ -586,20 +596,34 @@ def _hand(w, l):
 
 @pytest.mark.sim
 def test_card_copies_against_the_card_expressions_by_hand(kit, tmp_path):
+    from gileak import spice
     flavours = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "special_nfet_01v8")
     records = geometry.flavours(kit, list(flavours))
     lines = geometry.library_lines(kit.models, kit.mismatch_section)
     sizes = {name: (0.42, 0.15) for name in flavours}
     sizes["special_nfet_01v8"] = (0.36, 0.15)
-    made = [sigma.job(kit, records[name], sigma.card_copy(lines, name), *sizes[name], 11, count=0)
-            for name in flavours]
-    results = _run(kit, made, tmp_path)
+
+    # every flavour's copies in one deck, so that the library loads once; the pfets' gate and drain
+    # follow the nfets' mirrored
+    body = ["vg gn 0 0", "eg gp 0 gn 0 -1", "vd dn 0 0.05", "vdp dp 0 -0.05"]
+    names, cards = {}, {}
+    for name in flavours:
+        card = cards[name] = sigma.card_copy(lines, name)
+        side = "n" if records[name].polarity > 0 else "p"
+        body.append(card.text)
+        for j, (label, values) in enumerate(sigma.card_instances(card)):
+            settings = " ".join(f"gileak_draw_{draw}={value}" for draw, value in values.items())
+            body += [f"x{name}{j} {name}{j} g{side} 0 0 {card.name} w={sizes[name][0]} l={sizes[name][1]} {settings}",
+                     f"v{name}{j} d{side} {name}{j} 0"]
+            names[(name, label)] = sigma.vector(f"x{name}{j}", card.element)
+    deck = "\n".join(["* card copies", f'.lib "{kit.models}" {kit.mismatch_section}', spice.options_line(),
+                      ".temp 25", ".option scale=1.0u", *body, ".save " + " ".join(names.values()), ".end", ""])
+    [result] = spice.run_jobs([spice.Job("cards", deck, ["dc vg -0.04 0.04 0.02"])], kit, tmp_path / "run")
+    plot, gates, k = result.plots[0], numpy.array([-0.04, -0.02, 0.0, 0.02, 0.04]), 2
     found = {}
-    for name, m, result in zip(flavours, made, results):
-        curves = sigma.assemble(records[name], result.plots, m[1], m[2], m[3], name)
-        at_25 = next(c for c in curves if (c.temperature, c.vds) == (25.0, 0.05))
-        k = _gate_index(0.0)
-        found[name] = {draw: float(part[0]) for draw, part in sigma.card_parts(at_25.card, at_25.vgs, k, k).items()}
+    for name in flavours:
+        copies = {label: plot[vector.lower()] for (owner, label), vector in names.items() if owner == name}
+        found[name] = {draw: float(part[0]) for draw, part in sigma.card_parts(copies, gates, k, k).items()}
 
     for name, parts in _hand(0.42, 0.15).items():
         for draw, value in parts.items():
