@@ -64,9 +64,11 @@ leak: venv
 cap: venv
 	$(GILEAK) cap --build $(BUILD)
 
-lib: fit leak cap
+# compare runs before cap, which measures no cell that compare leaves out of every library
+lib: fit leak
 	$(MAKE) sigma
 	$(GILEAK) compare --build $(BUILD)
+	$(GILEAK) cap --build $(BUILD)
 	$(GILEAK) estimate --build $(BUILD)
 	$(GILEAK) lib --build $(BUILD)
 	$(GILEAK) report --build $(BUILD)
@@ -74,8 +76,8 @@ lib: fit leak cap
 
 lib-hdll: convert
 	$(GILEAK) leak $(HDLL) --build $(BUILD)
-	$(GILEAK) cap $(HDLL) --build $(BUILD)
 	$(GILEAK) compare $(HDLL) --build $(BUILD)
+	$(GILEAK) cap $(HDLL) --build $(BUILD)
 	$(GILEAK) lib $(HDLL) --build $(BUILD)
 	$(GILEAK) leak $(HDLL) --bare --corner tt_025C_1v80 --corner tt_150C_1v80 --build $(BUILD)
 	$(GILEAK) report $(HDLL) --build $(BUILD)

@@ -260,6 +260,9 @@ instance per pin, state and edge, held at the state by nodesets, and runs one sh
 corner. Only states in which the edge changes no output and no stored value are used, and the
 output and storage checks run before and after the edge. The largest value over those states is
 written, so that STA sees the heavier load, and ``capacitance`` is the larger of rise and fall.
+A cell that the kit comparison leaves out of every library is not measured, since no library would
+carry its capacitance, so ``make lib`` runs ``gileak cap`` after ``gileak compare`` and the report
+says so for such a cell.
 
 Liberty
 -------

@@ -77,8 +77,29 @@ def _select(args):
     return kit, chosen, corners
 
 
+def _left_out(args, chosen):
+    """The chosen cells whose present compare verdict leaves them out of every library."""
+    found = []
+    for cell in chosen:
+        try:
+            if compare.current_verdict(args.build, cell.name) == compare.LEFT_OUT:
+                found.append(cell)
+        except compare.CompareError:
+            continue
+    return found
+
+
 def _measure(args, stage, module):
     kit, chosen, corners = _select(args)
+    if stage == "cap" and not args.cells:
+        # a cell left out of every library gets no capacitance, which only a library would carry
+        skipped = _left_out(args, chosen)
+        for cell in skipped:
+            print(f"cap: {cell.name} not measured, it misses the kit median and is left out of every library")
+        chosen = [cell for cell in chosen if cell not in skipped]
+        if not chosen:
+            print("cap: every described cell is left out, so nothing was measured")
+            return
     manifests, timings = {}, {}
     extra = {"timings": timings} if stage == "leak" else {}
     run_root = Path(args.build) / "run"
@@ -291,10 +312,14 @@ def run_report(args):
     kit, chosen, corners = _select(args)
     shipped = kit.header_path
     parts = [f".. Written by gileak report from {args.build}/ ({report.run_label()}).", ""]
+    left_out = _left_out(args, chosen)
     for cell in chosen:
+        measured = not (cell in left_out and not any((Path(args.build) / "cap" / corner.name /
+                                                      f"{cell.name}.csv").is_file() for corner in corners))
         for corner in corners:
             leak.confirm(kit, cell, args.build, corner.name)
-            cap.confirm(kit, cell, args.build, corner.name)
+            if measured:
+                cap.confirm(kit, cell, args.build, corner.name)
         parts += [cell.name, "-" * len(cell.name), "",
                   "Leakage power per state in pW, from VPWR and from VPB.", ""]
         parts += [report.rst_table(*report.leakage_table(kit, cell, args.build, corners, shipped)), ""]
@@ -303,6 +328,10 @@ def run_report(args):
             parts += [f"Total leakage with the stress distances of the CDL and without them, at "
                       f"{' and '.join(report.STRESS_CORNERS)}.", ""]
             parts += [report.rst_table(*report.stress_table(cell, args.build, bare)), ""]
+        if not measured:
+            parts += ["Pin capacitance not measured: the cell misses the kit median and is left out of every "
+                      "library.", ""]
+            continue
         parts += ["Pin capacitance in fF, the largest over the states whose edge changes no output.", ""]
         parts += [report.rst_table(*report.capacitance_table(cell, args.build, corners)), ""]
     text = "\n".join(parts)

@@ -291,3 +291,27 @@ def test_a_missing_timing_file_is_not_timed_and_a_garbled_one_fails(tmp_path):
     garbled.write_text("state,op_cpu_s\na,fast\n")
     with pytest.raises(leak.StateError, match="timing file .* cannot be read"):
         leak.read_timings(garbled)
+
+
+# no capacitance for a cell that no library carries
+
+def test_cap_measures_no_cell_that_compare_leaves_out(tmp_path, kit, dfrtp, dlxtn, capsys):
+    build = compared(tmp_path, kit, {dfrtp: 0.9, dlxtn: 0.9})
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for cell in (dfrtp, dlxtn):
+        (folder / cell.path.name).write_text(cell.path.read_text())
+    assert gileak(build, "cap", "--cells", str(folder)) == 0
+    out = capsys.readouterr().out
+    assert f"cap: {dfrtp.name} not measured, it misses the kit median" in out
+    assert "every described cell is left out, so nothing was measured" in out
+
+
+def test_report_says_why_a_left_out_cell_has_no_capacitance(tmp_path, kit, dfrtp, dlxtn):
+    build = compared(tmp_path, kit, {dfrtp: 0.9, dlxtn: 0.1})
+    for path in build.glob(f"cap/*/{dfrtp.name}.csv"):
+        path.unlink()
+    assert gileak(build, "report", "--cell", "dfrtp_1", "--cell", "dlxtn_1", "--corner", CORNER) == 0
+    text = (build / "report" / "tables.rst").read_text()
+    assert text.count("Pin capacitance not measured: the cell misses the kit median") == 1
+    assert text.count("Pin capacitance in fF") == 1

@@ -33,7 +33,7 @@ The venv is made from Debian's `python3` (3.13), because InSpice 1.7 needs Pytho
 | `gileak sigma` | kit models (the `tt_mm` section), the seed table `gileak/devices/sigma_seeds.toml`, `signoff/pending` | `build/sigma/FLAVOUR.json` and `.csv`, `build/report/sigma.rst`, `sigma_histograms.png` and `sigma_pelgrom.png`: the threshold-voltage sigma of each geometry of the device sweep, inferred from 400 mismatched instances, with the card reference and the constant-current reference; a geometry that misses either is left out of the results and must stand in `signoff/pending` |
 | `gileak leak` | kit netlist and models, cell descriptions | `build/leak/CORNER/CELL.csv`, its job record and `CELL.timing.csv` (the CPU time of each state's operating point) |
 | `gileak estimate` | kit netlist, cell descriptions, `build/fit/`, the leak tables, `signoff/pending` | `build/estimate/CORNER/CELL.csv` (each state, its supplies and parts, and the playback) and `CELL.devices.csv` (each device's parts), `build/report/estimate.rst` and `estimate_errors.png`; fails when a cell and corner that misses 5 % or 1 pW against the leak stage, or that the fit leaves out, is not listed in `signoff/pending` |
-| `gileak cap` | kit netlist and models, cell descriptions | `build/cap/CORNER/CELL.csv` |
+| `gileak cap` | kit netlist and models, cell descriptions, the compare verdicts | `build/cap/CORNER/CELL.csv`; without `--cell` it measures no cell that compare leaves out of every library, so `make lib` runs it after `compare` |
 | `gileak compare` | the 25 C leakage table, the shipped tt_025C_1v80 library | `build/compare/`: median error per cell and per stored value, the verdict of every compared cell |
 | `gileak lib` | the tables above, the compare verdicts, the kit's Liberty header and LEF | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` (every passing cell) |
 | `gileak report` | the tables above | `build/report/tables.rst` |
