@@ -288,7 +288,7 @@ Addition               What it does                                             
 slope_body             body terms of eq. 2.5 free of the threshold's gamma and Gamma       the card's nfactor
 nominal_potentials     phiF and Vbi held at TNOM, while Vt, VFB and mu follow T            BSIM4's temperature update
 joining                EKV-type joining, prefactor (F^2 - R^2), in place of Ilimit         moderate inversion
-output                 current times 1 + a (1 + b Vsb) Vds / Vt                           pdiblc1, pdiblc2
+output                 current times 1 + a (1 + b Vsb) Vds / Vt                            pdiblc1, pdiblc2
 dibl_square            VTs lowered by a Vds^2 term                                         (none named)
 held_potential         psi0 held at 1.5 phiF + Vsb                                         psi0 of eq. 2.28 reaches 0
 threshold_body_tc      threshold_tc + threshold_tc_body Vsb                                kt2

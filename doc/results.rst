@@ -703,23 +703,23 @@ temperatures and drain voltages. The table copies ``build/report/sigma.rst`` of 
 is the log form at 25 C and Vds 0.05 V, the card and constant-current figures are those of the same
 set, and each ratio is the worst of the eight sets against its bound (card 0.1062; paired as given).
 
-=================  ======  ======  ====  =============  =======  ==========  =====================  ======================  ================================  ==========
-Flavour            W (um)  L (um)  cell  sigma(Vth) mV  card mV  card ratio  constant current mV    paired ratio (bound)    sigma(ln id) -40 / 25 / 125 / 150 C  eq. 28 mV
-=================  ======  ======  ====  =============  =======  ==========  =====================  ======================  ================================  ==========
-nfet_01v8          0.42    0.15    yes   56.79          56.27    1.0099      56.85                  0.9972 (0.0232)         2.05 / 1.61 / 1.21 / 1.14         185.2
-nfet_01v8          0.64    0.15    yes   33.31          33.03    1.0085      33.31                  0.9999 (0.0202)         1.16 / 0.91 / 0.68 / 0.64         37.7
-nfet_01v8          0.65    0.15    yes   31.89          32.44    0.9831      31.89                  0.9999 (0.0202)         1.11 / 0.87 / 0.65 / 0.61         35.1
-nfet_01v8          0.42    0.18    no    44.55          44.45    1.0027      44.58                  0.9969 (0.0233)         1.88 / 1.48 / 1.11 / 1.05         95.9
-nfet_01v8          0.42    0.25    no    31.47          30.73    1.0242      31.47                  0.9999 (0.0201)         1.06 / 0.83 / 0.62 / 0.58         33.7
-nfet_01v8          0.42    0.5     no    16.72          15.98    1.0460      16.72                  1.0000 (0.0201)         0.54 / 0.42 / 0.31 / 0.30         18.0
-nfet_01v8          0.42    1       no    9.63           9.52     1.0116      9.63                   1.0000 (0.0200)         0.31 / 0.25 / 0.19 / 0.18         9.9
-pfet_01v8_hvt      0.42    0.15    yes   20.15          21.01    0.9590      20.15                  1.0000 (0.0202)         0.77 / 0.60 / 0.44 / 0.42         20.8
-pfet_01v8_hvt      0.64    0.15    yes   18.06          17.02    1.0612      18.07                  0.9996 (0.0204)         0.69 / 0.54 / 0.40 / 0.37         19.9
-pfet_01v8_hvt      0.75    0.15    yes   15.59          15.74    0.9899      15.59                  0.9996 (0.0205)         0.60 / 0.46 / 0.34 / 0.32         17.7
-pfet_01v8_hvt      0.84    0.15    yes   14.88          14.88    0.9995      14.88                  1.0000 (0.0203)         0.57 / 0.44 / 0.33 / 0.31         15.3
-pfet_01v8_hvt      1       0.15    yes   13.34          13.66    0.9770      13.35                  0.9998 (0.0202)         0.51 / 0.40 / 0.29 / 0.27         14.1
-special_nfet_01v8  0.36    0.15    yes   35.33          35.95    0.9793      35.36                  0.9980 (0.0270)         1.32 / 1.03 / 0.77 / 0.72         42.6
-=================  ======  ======  ====  =============  =======  ==========  =====================  ======================  ================================  ==========
+=================  ======  ======  ====  =============  =======  ==========  ===================  ====================  ===================================  =========
+Flavour            W (um)  L (um)  cell  sigma(Vth) mV  card mV  card ratio  constant current mV  paired ratio (bound)  sigma(ln id) -40 / 25 / 125 / 150 C  eq. 28 mV
+=================  ======  ======  ====  =============  =======  ==========  ===================  ====================  ===================================  =========
+nfet_01v8          0.42    0.15    yes   56.79          56.27    1.0099      56.85                0.9972 (0.0232)       2.05 / 1.61 / 1.21 / 1.14            185.2    
+nfet_01v8          0.64    0.15    yes   33.31          33.03    1.0085      33.31                0.9999 (0.0202)       1.16 / 0.91 / 0.68 / 0.64            37.7     
+nfet_01v8          0.65    0.15    yes   31.89          32.44    0.9831      31.89                0.9999 (0.0202)       1.11 / 0.87 / 0.65 / 0.61            35.1     
+nfet_01v8          0.42    0.18    no    44.55          44.45    1.0027      44.58                0.9969 (0.0233)       1.88 / 1.48 / 1.11 / 1.05            95.9     
+nfet_01v8          0.42    0.25    no    31.47          30.73    1.0242      31.47                0.9999 (0.0201)       1.06 / 0.83 / 0.62 / 0.58            33.7     
+nfet_01v8          0.42    0.5     no    16.72          15.98    1.0460      16.72                1.0000 (0.0201)       0.54 / 0.42 / 0.31 / 0.30            18.0     
+nfet_01v8          0.42    1       no    9.63           9.52     1.0116      9.63                 1.0000 (0.0200)       0.31 / 0.25 / 0.19 / 0.18            9.9      
+pfet_01v8_hvt      0.42    0.15    yes   20.15          21.01    0.9590      20.15                1.0000 (0.0202)       0.77 / 0.60 / 0.44 / 0.42            20.8     
+pfet_01v8_hvt      0.64    0.15    yes   18.06          17.02    1.0612      18.07                0.9996 (0.0204)       0.69 / 0.54 / 0.40 / 0.37            19.9     
+pfet_01v8_hvt      0.75    0.15    yes   15.59          15.74    0.9899      15.59                0.9996 (0.0205)       0.60 / 0.46 / 0.34 / 0.32            17.7     
+pfet_01v8_hvt      0.84    0.15    yes   14.88          14.88    0.9995      14.88                1.0000 (0.0203)       0.57 / 0.44 / 0.33 / 0.31            15.3     
+pfet_01v8_hvt      1       0.15    yes   13.34          13.66    0.9770      13.35                0.9998 (0.0202)       0.51 / 0.40 / 0.29 / 0.27            14.1     
+special_nfet_01v8  0.36    0.15    yes   35.33          35.95    0.9793      35.36                0.9980 (0.0270)       1.32 / 1.03 / 0.77 / 0.72            42.6     
+=================  ======  ======  ====  =============  =======  ==========  ===================  ====================  ===================================  =========
 
 sigma(Vth) moves by 3.9 % at most over the four temperatures and both drain voltages, while
 sigma(ln id) falls as n Vt grows. Eq. 28 reads 3 to 14 % high where sigma(ln id) at 25 C lies below
@@ -733,18 +733,58 @@ The whole set, 46 geometries of the five flavours, was run at the same commit in
 182 s, all 46 within both references (the card ratios lie between 0.923 at pfet_01v8_hvt W 0.42 um,
 L 0.5 um and 1.098 at nfet_01v8_lvt W 1 um, L 0.5 um). The Pelgrom fits of that run:
 
-=================  ==========  ================  =======  ======================  ============  ======================
-Flavour            Geometries  A_VT (mV um)      Scatter  Card A_VT (mV um)       Card scatter  Largest draw correlation
-=================  ==========  ================  =======  ======================  ============  ======================
-nfet_01v8          12          10.26             32.3 %   10.19                   32.7 %        0.172 (bound 0.206)
-nfet_01v8_lvt      10          5.39              5.0 %    5.38                    1.0 %         0.114 (bound 0.201)
-pfet_01v8          10          5.64              4.6 %    5.69                    1.9 %         0.122 (bound 0.201)
-pfet_01v8_hvt      13          5.27              3.3 %    5.32                    2.1 %         0.183 (bound 0.208)
-special_nfet_01v8  1           8.21              -        8.36                    -             -
-=================  ==========  ================  =======  ======================  ============  ======================
+=================  ==========  ============  =======  =================  ============  ========================
+Flavour            Geometries  A_VT (mV um)  Scatter  Card A_VT (mV um)  Card scatter  Largest draw correlation
+=================  ==========  ============  =======  =================  ============  ========================
+nfet_01v8          12          10.26         32.3 %   10.19              32.7 %        0.172 (bound 0.206)     
+nfet_01v8_lvt      10          5.39          5.0 %    5.38               1.0 %         0.114 (bound 0.201)     
+pfet_01v8          10          5.64          4.6 %    5.69               1.9 %         0.122 (bound 0.201)     
+pfet_01v8_hvt      13          5.27          3.3 %    5.32               2.1 %         0.183 (bound 0.208)     
+special_nfet_01v8  1           8.21          -        8.36               -             -                       
+=================  ==========  ============  =======  =================  ============  ========================
 
 The cards' matching constants are 5.456 (nfet_01v8_lvt), 5.856 (pfet_01v8) and 5.5 mV um
 (pfet_01v8_hvt). nfet_01v8 scatters by a third about its line in both columns, because its draw
 sits inside the bin's size factors, which grow at short L and narrow W, so A_VT of 3.356 mV um in
 the card's constant becomes 10 mV um over these geometries. The scatter of the inferred fits beyond
 the card's is the sampling error of 400 instances, 3.5 % a geometry.
+
+hdll twins
+----------
+
+The clean-clone ``bash .ci/run`` at commit 5ae648e converted, measured and compared the four hdll
+twins. Every one misses the kit median against the hdll tt_025C_1v80 Liberty under the class bound of
+50 %, which applies because GIDL is at least 88 % of every state's leakage at 25 C (in 47 of 62
+states the shipped figure lies between our total less its GIDL and our total). So no hdll library is
+written, no capacitance of them is measured, the checks of the written libraries say that none is
+written, and ``signoff run signoff/gileak-hdll.toml`` ends ``SIGNOFF OPEN`` with its liberty,
+logic, arcs and reference checks listed. The table copies ``build/hdll/compare/cells.csv``.
+
+============================  ======  ===========  ===========  ===========
+Cell                          States  Median       IQ=0         IQ=1
+============================  ======  ===========  ===========  ===========
+sky130_fd_sc_hdll__dfrtp_1    12      161.2 %      114.6 %      306.5 %
+sky130_fd_sc_hdll__dlxtn_1    6       117.3 %      149.5 %      80.5 %
+sky130_fd_sc_hdll__sdfxtp_2   32      102.0 %      194.6 %      71.1 %
+sky130_fd_sc_hdll__sdlclkp_1  12      150.0 %      55.6 %       235.5 %
+============================  ======  ===========  ===========  ===========
+
+The stress distances of the CDL (sa = sb = 0.265 um, sd = 0.28 um) hardly move the 25 C totals,
+which GIDL carries, but at 150 C, where the channel carries most of the leakage, they raise every
+state. The ranges over each cell's states, from ``build/hdll/report/tables.rst`` of the same run
+(with the stress distances against the bare netlist):
+
+============================  ==================  ==================  ======================
+Cell                          with / without      with / without      Totals with them
+                              at 25 C             at 150 C            at 150 C (pW)
+============================  ==================  ==================  ======================
+sky130_fd_sc_hdll__dfrtp_1    0.983 to 1.002      1.388 to 2.832      622 to 881
+sky130_fd_sc_hdll__dlxtn_1    0.935 to 0.994      1.449 to 2.425      573 to 801
+sky130_fd_sc_hdll__sdfxtp_2   0.940 to 0.997      1.201 to 2.649      857 to 1506
+sky130_fd_sc_hdll__sdlclkp_1  0.973 to 0.997      1.463 to 2.578      592 to 993
+============================  ==================  ==================  ======================
+
+A characterisation that drops the stress distances with the CDL's areas would understate the hdll
+cells' standby current at 150 C by up to 2.8 times. The device sweep, fit and sigma do not yet take
+the hdll geometries with their stress distances, so the estimator does not run on the hdll states;
+that part stands in ``signoff/pending`` under ``own:release2:hdll``.
