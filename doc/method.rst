@@ -570,10 +570,14 @@ to 4000 so that half of it clears them. The largest count in the run named under
 1574 of 4000 (the capacitive form of nfet_01v8_lvt on the cells' geometry, whose two body_coupling
 parameters are free), and the flavours that the cells draw stay under 1400. Of the three trimmed
 tables that the tests refit (``tests/cases/devices``), those of pfet_01v8 and pfet_01v8_hvt converge
-within half the limit in every fit. On nfet_01v8's one fold of the improved form (without -55 C)
-takes 3495 of 4000 evaluations since drain_coupling took the place of drain_slope, and that test
-stands as a listed miss (``own:test:fit-sample-nfet_01v8``). No form follows pfet_01v8's change of
-slope inside the off region.
+within half the limit in every fit. On nfet_01v8's, a fit of the improved form ends near its limit,
+and the processor decides on which table. On an Intel Xeon the fold without -55 C of the committed
+table takes 3495 of 4000 evaluations. On an AMD EPYC every fit of the committed table ends within
+1401, but one fit of the improved form on the table moved by one part in a million does not
+converge within 4000, which leaves that table's form choice undecided (``pytest tests/test_fit.py``
+at commit 661d65b). The headroom tests of both tables and the perturbation test of this sample
+stand as listed misses (``own:test:fit-sample-nfet_01v8``). The full tables' fits end within half
+the limit on both processors. No form follows pfet_01v8's change of slope inside the off region.
 
 Gate. At each corner temperature (-40, 25, 125 and 150 C) every off-region point (Vgs -0.4 to 0 V,
 every Vds and Vsb) must agree with the table within 5 % or 0.56 pA, whichever is larger, for the
