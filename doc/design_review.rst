@@ -406,3 +406,9 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - ``tests/test_fit.py::test_a_partial_fit_on_a_record_without_bias_rows_writes_nothing``,
        ``test_a_partial_fit_beside_a_record_of_another_table_writes_nothing``;
        ``tests/test_estimate_stage.py::test_a_missing_fit_record_leaves_the_report_as_it_was``.
+   * - V16
+     - Figures at 150 C in the cap and estimate tables and in every cell report carried no
+       extrapolation mark.
+     - low
+     - Each writer takes the corner's flag: an ``extrapolated`` column, ``*`` and a note.
+     - ``tests/test_extrapolated.py``.

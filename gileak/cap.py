@@ -173,16 +173,19 @@ def measure(kit, cells, corners, settings=None, run_root="build/run", manifests=
                 if not 0 < farads < 1e-12:
                     raise CapacitanceError(f"{cell.name} {pin} {cell.when(state)} at {corner.name}: "
                                            f"{farads:.4g} F is not a pin load")
-                rows.append({"cell": cell.name, "corner": corner.name, "pin": pin,
-                             "edge": "rise" if rising else "fall", "state": state.key,
-                             "when": cell.when(state), "slew_s": f"{REFERENCE_SLEW:.4g}",
-                             "capacitance_F": f"{farads:.6e}"})
+                rows.append(edge_row(cell, corner, pin, state, rising, farads))
     if manifests is not None:
         for cell, write in zip(cells, writes):
             keys = [write.key] + [result.key for (owner, pairs, job, instances), result in zip(jobs, results)
                                   if owner is cell]
             manifests[cell.name] = manifest("cap", corners, keys)
     return table
+
+
+def edge_row(cell, corner, pin, state, rising, farads):
+    return {"cell": cell.name, "corner": corner.name, "extrapolated": "yes" if corner.extrapolated else "no",
+            "pin": pin, "edge": "rise" if rising else "fall", "state": state.key, "when": cell.when(state),
+            "slew_s": f"{REFERENCE_SLEW:.4g}", "capacitance_F": f"{farads:.6e}"}
 
 
 def confirm(kit, cell, build, corner_name):

@@ -310,7 +310,6 @@ def run_lib(args):
 
 def run_report(args):
     kit, chosen, corners = _select(args)
-    shipped = kit.header_path
     parts = [f".. Written by gileak report from {args.build}/ ({report.run_label()}).", ""]
     left_out = _left_out(args, chosen)
     for cell in chosen:
@@ -320,20 +319,7 @@ def run_report(args):
             leak.confirm(kit, cell, args.build, corner.name)
             if measured:
                 cap.confirm(kit, cell, args.build, corner.name)
-        parts += [cell.name, "-" * len(cell.name), "",
-                  "Leakage power per state in pW, from VPWR and from VPB.", ""]
-        parts += [report.rst_table(*report.leakage_table(kit, cell, args.build, corners, shipped)), ""]
-        bare = Path(args.build) / "bare"
-        if kit.cdl is not None:
-            parts += [f"Total leakage with the stress distances of the CDL and without them, at "
-                      f"{' and '.join(report.STRESS_CORNERS)}.", ""]
-            parts += [report.rst_table(*report.stress_table(cell, args.build, bare)), ""]
-        if not measured:
-            parts += ["Pin capacitance not measured: the cell misses the kit median and is left out of every "
-                      "library.", ""]
-            continue
-        parts += ["Pin capacitance in fF, the largest over the states whose edge changes no output.", ""]
-        parts += [report.rst_table(*report.capacitance_table(cell, args.build, corners)), ""]
+        parts += report.cell_section(kit, cell, args.build, corners, measured)
     text = "\n".join(parts)
     path = write_atomically(Path(args.build) / "report" / "tables.rst", lambda temporary: temporary.write_text(text))
     print(f"report: {path}")
@@ -359,9 +345,9 @@ def run_histograms(args):
     shipped = report.kit_errors(args.build)
     report.histogram(shipped, folder / "kit_errors.png",
                      "State totals against the shipped tt_025C_1v80 library", "error (%)")
-    table = report.rst_table(*report.summary_table(args.build, [cell.name for cell in chosen],
-                                                   [corner.name for corner in corners], missed))
-    text = f".. Written by gileak histograms from {args.build}/ ({report.run_label()}).\n\n{table}\n"
+    table = report.rst_table(*report.summary_table(args.build, [cell.name for cell in chosen], corners, missed))
+    text = "\n".join([f".. Written by gileak histograms from {args.build}/ ({report.run_label()}).", "", table, ""]
+                     + report.note(corner.extrapolated for corner in corners))
     write_atomically(folder / "summary.rst", lambda temporary: temporary.write_text(text))
     print(f"histograms: {len(independent)} independent and {len(shipped)} shipped comparisons in {folder}")
 

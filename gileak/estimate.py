@@ -552,6 +552,7 @@ def not_estimable(models, transistors):
 class CellOutcome:
     cell: str
     corner: str
+    extrapolated: bool = field(kw_only=True)         # the corner lies above the models' qualified range
     rows: list = field(default_factory=list)
     skipped: list = field(default_factory=list)     # why each left-out geometry is left out at this corner
 
@@ -579,7 +580,7 @@ class CellOutcome:
 def estimate_cell(kit, cell, corner, models, build):
     subckt = kit.subckt(cell.name)
     transistors = devices(subckt)
-    outcome = CellOutcome(cell.name, corner.name)
+    outcome = CellOutcome(cell.name, corner.name, extrapolated=corner.extrapolated)
     outcome.skipped = unfit(models, transistors, corner.temperature)
     if outcome.skipped:
         return outcome
@@ -611,32 +612,37 @@ def estimate_cell(kit, cell, corner, models, build):
 
 def write_devices_csv(outcome, path):
     """Each state's per-device currents by part, in A, beside the state table."""
+    extrapolated = "yes" if outcome.extrapolated else "no"
+
     def write(temporary):
         with open(temporary, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["state", "when", "device", "flavour", "w_um", "l_um"] + [f"{part}_A" for part in PARTS])
+            writer.writerow(["state", "when", "extrapolated", "device", "flavour", "w_um", "l_um"]
+                            + [f"{part}_A" for part in PARTS])
             for row in outcome.rows:
                 for part in row.devices:
-                    writer.writerow([row.state, row.when, part["device"], part["flavour"], f"{part['w_um']:g}",
-                                     f"{part['l_um']:g}"] + [f"{part[name]:.6e}" for name in PARTS])
+                    writer.writerow([row.state, row.when, extrapolated, part["device"], part["flavour"],
+                                     f"{part['w_um']:g}", f"{part['l_um']:g}"]
+                                    + [f"{part[name]:.6e}" for name in PARTS])
 
     return write_atomically(path, write)
 
 
 def write_csv(outcome, path):
-    header = ["state", "when", "estimate_VPWR_W", "estimate_VPB_W", "estimate_total_W", "leak_VPWR_W",
-              "leak_VPB_W", "leak_total_W"]
+    header = ["state", "when", "extrapolated", "estimate_VPWR_W", "estimate_VPB_W", "estimate_total_W",
+              "leak_VPWR_W", "leak_VPB_W", "leak_total_W"]
     header += [f"{supply}_{part}_W" for supply in ("VPWR", "VPB") for part in PARTS]
     header += ["playback_VPWR_W", "playback_VPB_W", "newton_steps", "cpu_s", "leak_op_cpu_s"]
+    extrapolated = "yes" if outcome.extrapolated else "no"
 
     def write(temporary):
         with open(temporary, "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(header)
             for row in outcome.rows:
-                writer.writerow([row.state, row.when, f"{row.power['VPWR']:.6e}", f"{row.power['VPB']:.6e}",
-                                 f"{row.total:.6e}", f"{row.measured['VPWR']:.6e}", f"{row.measured['VPB']:.6e}",
-                                 f"{row.measured['total']:.6e}"]
+                writer.writerow([row.state, row.when, extrapolated, f"{row.power['VPWR']:.6e}",
+                                 f"{row.power['VPB']:.6e}", f"{row.total:.6e}", f"{row.measured['VPWR']:.6e}",
+                                 f"{row.measured['VPB']:.6e}", f"{row.measured['total']:.6e}"]
                                 + [f"{row.shares[supply][part]:.6e}" for supply in ("VPWR", "VPB") for part in PARTS]
                                 + [f"{row.playback.get('VPWR', math.nan):.6e}",
                                    f"{row.playback.get('VPB', math.nan):.6e}", row.iterations, f"{row.seconds:.4f}",
@@ -649,7 +655,7 @@ def write_csv(outcome, path):
 
 def report(outcomes, folder, label):
     """build/report/estimate.rst and estimate_errors.png: worst errors, part shares and time per state."""
-    from .report import rst_table
+    from .report import corner_label, note, rst_table
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = ("cell", "corner", "states", "total worst (%)", "VPWR worst (%)", "VPB worst (%)", "over bound",
@@ -659,8 +665,9 @@ def report(outcomes, folder, label):
     lines, errors = [], {"total": [], "VPWR": [], "VPB": []}
     for outcome in outcomes:
         name = outcome.cell.split("__")[-1]
+        corner = corner_label(outcome.corner, outcome.extrapolated)
         if not outcome.rows:
-            lines.append([name, outcome.corner, "0", "-", "-", "-", "left out"] + ["-"] * 10)
+            lines.append([name, corner, "0", "-", "-", "-", "left out"] + ["-"] * 10)
             continue
         worst = {key: 0.0 for key in errors}
         for row in outcome.rows:
@@ -682,21 +689,21 @@ def report(outcomes, folder, label):
         spent = [row.op_seconds for row in outcome.rows if math.isfinite(row.op_seconds)]
         op = f"{1000 * sum(spent) / len(spent):.1f}" if len(spent) == len(outcome.rows) else "not timed"
         played = 100 * outcome.worst_playback()[4] * PLAYBACK_BOUND
-        lines.append([name, outcome.corner, str(len(outcome.rows)), f"{worst['total']:.2f}", f"{worst['VPWR']:.2f}",
+        lines.append([name, corner, str(len(outcome.rows)), f"{worst['total']:.2f}", f"{worst['VPWR']:.2f}",
                       f"{worst['VPB']:.2f}", f"{outcome.worst()[4]:.3f}", f"{part['channel']:.1f}",
                       f"{part['gidl']:.1f}", f"{part['junction']:.1f}", "0", settle["gidl"], settle["junction"],
                       f"{played:.4f}", f"{cpu:.0f}", op])
-    note = (f".. Written by gileak estimate ({label}).\n\nPer cell and corner: the worst error of the estimate "
-            f"against the leak stage's operating point over the states, on the total and on each supply, in % "
-            f"and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in "
-            f"the summed total; the largest difference of the GIDL and junction parts from the sums of the "
-            f"settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the "
-            f"ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator "
-            f"and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, "
-            f"without the model load, from the timing file beside the leak table; 'not timed' where a state has "
-            f"no time there). The gate part is zero: {GATE_REASON}. Left out: a geometry of the cell misses the "
-            f"fit's gate at that corner or has no verdict there.\n")
-    text = note + "\n" + rst_table(header, lines) + "\n"
+    preamble = (f".. Written by gileak estimate ({label}).\n\nPer cell and corner: the worst error of the estimate "
+                f"against the leak stage's operating point over the states, on the total and on each supply, in % "
+                f"and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in "
+                f"the summed total; the largest difference of the GIDL and junction parts from the sums of the "
+                f"settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the "
+                f"ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator "
+                f"and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, "
+                f"without the model load, from the timing file beside the leak table; 'not timed' where a state has "
+                f"no time there). The gate part is zero: {GATE_REASON}. Left out: a geometry of the cell misses the "
+                f"fit's gate at that corner or has no verdict there.\n")
+    text = "\n".join([preamble, rst_table(header, lines), ""] + note(outcome.extrapolated for outcome in outcomes))
     write_atomically(folder / "estimate.rst", lambda temporary: temporary.write_text(text))
 
     import matplotlib

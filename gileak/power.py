@@ -6,7 +6,7 @@ import itertools
 import re
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells
@@ -26,6 +26,7 @@ _TOTAL = re.compile(r"^Total\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+(
 _MARK = re.compile(r"^gileak (design|levels) (\S+)$")
 _PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
 _CORNER = re.compile(r'^\s*default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', re.M)
+_EXTRAPOLATED = re.compile(r'^\s*gileak_models_extrapolated\s*:\s*"?(\w+)"?\s*;', re.M)
 
 
 class PowerError(Exception):
@@ -42,6 +43,7 @@ class Result:
     iq_duty: str
     logic: float = 0.0
     problem: str = ""       # why no expected figure could be formed, where none could
+    extrapolated: bool = field(kw_only=True)    # the library's corner lies above the models' qualified range
 
     @property
     def error(self):
@@ -250,12 +252,21 @@ def library_corner(path):
     return match.group(1)
 
 
+def library_extrapolated(path):
+    """The library's own mark of a corner above the models' qualified range."""
+    found = _EXTRAPOLATED.findall(Path(path).read_text())
+    if len(found) != 1 or found[0] not in ("true", "false"):
+        raise PowerError(f"{path}: no single gileak_models_extrapolated of true or false")
+    return found[0] == "true"
+
+
 def check_library(path, build, directory=cells.CELL_DIR):
     """Results for every cell of one written library and every static input combination."""
     path = Path(path)
     if not path.is_file():
         raise PowerError(f"Liberty file missing: {path}")
     corner = library_corner(path)
+    extrapolated = library_extrapolated(path)
     try:
         names = library_cells(path)
         chosen = [cells.load(name, directory) for name in names]
@@ -287,14 +298,15 @@ def check_library(path, build, directory=cells.CELL_DIR):
                 expected, iq_text = expected_leakage(cell, levels, report[key]["groups"], totals)
             except PowerError as error:
                 results.append(Result(str(path), cell.name, key[1], report[key]["total"], float("nan"), "",
-                                      logic, str(error)))
+                                      logic, str(error), extrapolated=extrapolated))
                 continue
-            results.append(Result(str(path), cell.name, key[1], report[key]["total"], expected, iq_text, logic))
+            results.append(Result(str(path), cell.name, key[1], report[key]["total"], expected, iq_text, logic,
+                                  extrapolated=extrapolated))
     return results
 
 
-FIELDS = ["library", "cell", "levels", "report_power_W", "table_W", "error_pct", "iq_duty", "result",
-          "logic_W", "report_power_against_logic_pct"]
+FIELDS = ["library", "extrapolated", "cell", "levels", "report_power_W", "table_W", "error_pct", "iq_duty",
+          "result", "logic_W", "report_power_against_logic_pct"]
 
 
 def write_csv(results, path):
@@ -304,27 +316,28 @@ def write_csv(results, path):
         writer = csv.writer(handle)
         writer.writerow(FIELDS)
         for result in results:
-            writer.writerow([result.library, result.cell, result.levels, f"{result.reported:.6e}",
-                             f"{result.expected:.6e}", f"{100 * result.error:.3f}", result.iq_duty,
-                             "pass" if result.passes else "off", f"{result.logic:.6e}",
+            writer.writerow([result.library, "yes" if result.extrapolated else "no", result.cell, result.levels,
+                             f"{result.reported:.6e}", f"{result.expected:.6e}", f"{100 * result.error:.3f}",
+                             result.iq_duty, "pass" if result.passes else "off", f"{result.logic:.6e}",
                              f"{100 * (result.reported - result.logic) / result.logic:.2f}"])
 
 
 def summary_rst(results, label):
     """The per-cell libraries' figures in pW, one row a cell, corner and input combination."""
-    from .report import rst_table
+    from .report import corner_label, note, rst_table
     rows = []
     for result in results:
         path = Path(result.library)
         if path.parent.name == "lib":
             continue
-        rows.append([result.cell.split("__")[-1], path.parent.name, f"``{result.levels}``",
-                     f"{result.reported * 1e12:.3f}", f"{result.expected * 1e12:.3f}",
+        rows.append([result.cell.split("__")[-1], corner_label(path.parent.name, result.extrapolated),
+                     f"``{result.levels}``", f"{result.reported * 1e12:.3f}", f"{result.expected * 1e12:.3f}",
                      f"{100 * result.error:+.2f} %" if not result.problem else "n/a", result.iq_duty,
                      f"{result.logic * 1e12:.3f}"])
     header = ["Cell", "Corner", "Static inputs", "report_power (pW)", "Table, OpenSTA's weights (pW)",
               "Error", "Stored value's share", "Table, logic weights (pW)"]
-    return f".. Written by python -m gileak.power ({label}).\n\n{rst_table(header, rows)}\n"
+    marked = note(result.extrapolated for result in results if Path(result.library).parent.name != "lib")
+    return "\n".join([f".. Written by python -m gileak.power ({label}).", "", rst_table(header, rows), ""] + marked)
 
 
 def main(argv=None):

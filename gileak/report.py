@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import cap, leak
 from .cells import Expression
-from .kit import liberty_text
+from .kit import MODEL_MAX_TEMP, liberty_text
 
 # the shipped library is read here only, and only for comparison
 
@@ -63,6 +63,25 @@ def run_label():
     return f"commit {commit}{' with local changes' if dirty else ''}, {time.strftime('%Y-%m-%d')}"
 
 
+# the models are qualified up to MODEL_MAX_TEMP, so a hotter corner's figures are extrapolated
+MARK = "*"
+EXTRAPOLATED_NOTE = (f"Corners above {MODEL_MAX_TEMP} C lie beyond the models' qualified range, so their "
+                     f"figures are extrapolated (marked {MARK}).")
+
+
+def corner_label(name, extrapolated):
+    return f"{name} {MARK}" if extrapolated else name
+
+
+def label(corner):
+    return corner_label(corner.name, corner.extrapolated)
+
+
+def note(extrapolated):
+    """The note that goes with a table, where any of its corners is extrapolated."""
+    return [EXTRAPOLATED_NOTE, ""] if any(extrapolated) else []
+
+
 def _pw(watts):
     return f"{watts * 1e12:.3f}"
 
@@ -72,7 +91,7 @@ def leakage_table(kit, cell, build, corners, shipped):
     by_corner = {corner.name: {row["when"]: row for row in
                                leak.read_csv(Path(build) / "leak" / corner.name / f"{cell.name}.csv")}
                  for corner in corners}
-    header = ["State (when)"] + [f"{c.name} VPWR / VPB" for c in corners] + ["kit tt_025C_1v80"]
+    header = ["State (when)"] + [f"{label(c)} VPWR / VPB" for c in corners] + ["kit tt_025C_1v80"]
     lines = []
     for state in cell.states():
         when = cell.when(state)
@@ -92,32 +111,32 @@ def leakage_table(kit, cell, build, corners, shipped):
 STRESS_CORNERS = ("tt_025C_1v80", "tt_150C_1v80")
 
 
-def stress_table(cell, build, bare, corners=STRESS_CORNERS):
+def stress_table(cell, build, bare, corners):
     """Each state's total at each corner with the stress distances and from the bare netlist."""
     tables = {}
     for corner in corners:
         for kind, folder in (("with", build), ("without", bare)):
-            path = Path(folder) / "leak" / corner / f"{cell.name}.csv"
+            path = Path(folder) / "leak" / corner.name / f"{cell.name}.csv"
             if not path.is_file():
                 raise ReportError(f"{cell.name}: leakage table missing: {path} (gileak leak --bare --corner "
-                                  f"{corner} writes the one without the stress distances)")
-            tables[(corner, kind)] = {row["when"]: float(row["power_total_W"]) for row in leak.read_csv(path)}
-    header = ["State (when)"] + [f"{corner} with / without (pW), ratio" for corner in corners]
+                                  f"{corner.name} writes the one without the stress distances)")
+            tables[(corner.name, kind)] = {row["when"]: float(row["power_total_W"]) for row in leak.read_csv(path)}
+    header = ["State (when)"] + [f"{label(corner)} with / without (pW), ratio" for corner in corners]
     lines = []
     for state in cell.states():
         when = cell.when(state)
         row = [f"``{when}``"]
         for corner in corners:
-            pair = [tables[(corner, kind)].get(when) for kind in ("with", "without")]
+            pair = [tables[(corner.name, kind)].get(when) for kind in ("with", "without")]
             if None in pair:
-                raise ReportError(f"{cell.name} {corner}: no row for {when} in both tables")
+                raise ReportError(f"{cell.name} {corner.name}: no row for {when} in both tables")
             row.append(f"{_pw(pair[0])} / {_pw(pair[1])}, {pair[0] / pair[1]:.3f}")
         lines.append(row)
     return header, lines
 
 
 def capacitance_table(cell, build, corners):
-    header = ["Pin"] + [f"{c.name} rise / fall" for c in corners]
+    header = ["Pin"] + [f"{label(c)} rise / fall" for c in corners]
     summaries = {c.name: cap.summary(cap.read_csv(Path(build) / "cap" / c.name / f"{cell.name}.csv"))
                  for c in corners}
     lines = []
@@ -128,6 +147,25 @@ def capacitance_table(cell, build, corners):
             row.append(f"{values['rise'] * 1e15:.3f} / {values['fall'] * 1e15:.3f}")
         lines.append(row)
     return header, lines
+
+
+def cell_section(kit, cell, build, corners, measured):
+    """The rst of one cell in tables.rst: leakage per state, with and without the stress distances
+    for a converted kit, and pin capacitance where it was measured."""
+    flags = [corner.extrapolated for corner in corners]
+    parts = [cell.name, "-" * len(cell.name), "", "Leakage power per state in pW, from VPWR and from VPB.", ""]
+    parts += [rst_table(*leakage_table(kit, cell, build, corners, kit.header_path)), ""] + note(flags)
+    if kit.cdl is not None:
+        stressed = [kit.corner(name) for name in STRESS_CORNERS]
+        parts += [f"Total leakage with the stress distances of the CDL and without them, at "
+                  f"{' and '.join(label(corner) for corner in stressed)}.", ""]
+        parts += [rst_table(*stress_table(cell, build, Path(build) / "bare", stressed)), ""]
+        parts += note(corner.extrapolated for corner in stressed)
+    if not measured:
+        return parts + ["Pin capacitance not measured: the cell misses the kit median and is left out of every "
+                        "library.", ""]
+    parts += ["Pin capacitance in fF, the largest over the states whose edge changes no output.", ""]
+    return parts + [rst_table(*capacitance_table(cell, build, corners)), ""] + note(flags)
 
 
 def rst_table(header, rows):
@@ -186,22 +224,22 @@ def histogram(values, path, title, label):
     pyplot.close(figure)
 
 
-def summary_table(build, cell_names, corner_names, left_out=()):
+def summary_table(build, cell_names, corners, left_out=()):
     """Worst independent-check error per cell and corner, and the kit median of each cell."""
     medians = {row["cell"]: row for row in _read_rows(Path(build) / "compare" / "cells.csv")}
-    header = ["Cell"] + [f"{corner} total / currents / cap" for corner in corner_names] + ["kit median",
-                                                                                          "IQ=0 / IQ=1"]
+    header = ["Cell"] + [f"{label(corner)} total / currents / cap" for corner in corners] + ["kit median",
+                                                                                            "IQ=0 / IQ=1"]
     lines = []
     for cell in cell_names:
         row = [cell.split("__")[-1]]
-        for corner in corner_names:
+        for corner in corners:
             if cell in left_out:
                 row.append("not written")
                 continue
             worst = {"leakage": 0.0, "current": 0.0, "capacitance": 0.0}
-            for figure in _read_rows(Path(build) / "verify" / corner / f"{cell}.csv"):
+            for figure in _read_rows(Path(build) / "verify" / corner.name / f"{cell}.csv"):
                 if figure["kind"] not in worst:
-                    raise ReportError(f"{cell} {corner}: verify row of unknown kind '{figure['kind']}'")
+                    raise ReportError(f"{cell} {corner.name}: verify row of unknown kind '{figure['kind']}'")
                 worst[figure["kind"]] = max(worst[figure["kind"]], abs(float(figure["error_pct"])))
             row.append(" / ".join(f"{worst[kind]:.2f} %" for kind in worst))
         median = medians.get(cell)

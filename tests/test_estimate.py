@@ -178,7 +178,7 @@ def test_gate_just_past_and_inside_one_picowatt(excess, passed):
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.5), (1.5, 1.2)])
 def test_the_worst_of_unequal_errors_in_both_orders(first, second):
-    outcome = estimate.CellOutcome("c", "k", rows=[_row(100e-12 * first, 0.0, 100e-12, 0.0),
+    outcome = estimate.CellOutcome("c", "k", extrapolated=False, rows=[_row(100e-12 * first, 0.0, 100e-12, 0.0),
                                                    _row(100e-12 * second, 0.0, 100e-12, 0.0)])
     outcome.rows[1].when = "second"
     name, when, estimate_, measured, share = outcome.worst()
@@ -307,10 +307,10 @@ def test_a_garbled_netlist_device_fails():
 
 
 def test_each_miss_needs_its_row_and_a_passing_row_must_go():
-    missed = estimate.CellOutcome("c", "k", rows=[_row(110e-12, 1e-15, 100e-12, 1e-15)])
-    skipped = estimate.CellOutcome("d", "k", skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
-    passing = estimate.CellOutcome("e", "k", rows=[_row(100e-12, 1e-15, 100e-12, 1e-15)])
-    played = estimate.CellOutcome("f", "k", rows=[_row(100e-12, 1e-15, 100e-12, 1e-15)])
+    missed = estimate.CellOutcome("c", "k", extrapolated=False, rows=[_row(110e-12, 1e-15, 100e-12, 1e-15)])
+    skipped = estimate.CellOutcome("d", "k", extrapolated=False, skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
+    passing = estimate.CellOutcome("e", "k", extrapolated=False, rows=[_row(100e-12, 1e-15, 100e-12, 1e-15)])
+    played = estimate.CellOutcome("f", "k", extrapolated=False, rows=[_row(100e-12, 1e-15, 100e-12, 1e-15)])
     played.rows[0].playback = {"VPWR": 98e-12, "VPB": 1e-15}
     assert "playback differs: VPWR" in estimate.missed([played])["own:estimate:f:k"]
     assert "estimate misses" not in estimate.missed([played])["own:estimate:f:k"]
@@ -382,7 +382,7 @@ def test_the_worst_playback_difference_in_both_orders(first, second):
     rows[1].when = "second"
     rows[0].playback = {"VPWR": 100e-12 / first, "VPB": 1e-15}
     rows[1].playback = {"VPWR": 100e-12 / second, "VPB": 1e-15}
-    outcome = estimate.CellOutcome("c", "k", rows=rows)
+    outcome = estimate.CellOutcome("c", "k", extrapolated=False, rows=rows)
     rows[0].power["VPB"] = rows[1].power["VPB"] = 1e-15
     name, when, value, reference, share = outcome.worst_playback()
     assert when == ("second" if second > first else "w")

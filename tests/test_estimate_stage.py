@@ -94,8 +94,9 @@ def test_report_writes_its_table_and_histogram(tmp_path, dfrtp, dlxtn, solved):
     row.measured = {name: 1.02 * watts for name, watts in row.measured.items()}
     row.playback = dict(power)
     row.parts_measured = {"gidl": shares["VPB"]["gidl"] + shares["VPB"]["gisl"], "junction": 1e-13}
-    estimated = estimate.CellOutcome(dfrtp.name, CORNER, rows=[row])
-    left_out = estimate.CellOutcome(dlxtn.name, CORNER, skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
+    estimated = estimate.CellOutcome(dfrtp.name, CORNER, extrapolated=False, rows=[row])
+    left_out = estimate.CellOutcome(dlxtn.name, CORNER, extrapolated=False,
+                                    skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
 
     written = estimate.report([estimated, left_out], tmp_path / "report", "a test label")
     assert written == (tmp_path / "report" / "estimate.rst", tmp_path / "report" / "estimate_errors.png")
@@ -115,7 +116,7 @@ def estimated_cell(kit, cell, models):
     """Every state of a cell at 25 C, estimated without a leak table."""
     corner = kit.corner(CORNER)
     transistors = estimate.devices(kit.subckt(cell.name))
-    outcome = estimate.CellOutcome(cell.name, CORNER)
+    outcome = estimate.CellOutcome(cell.name, CORNER, extrapolated=False)
     for state in cell.states():
         solution = estimate.estimate_state(models, transistors, cell, state, corner.temperature, VDD)
         power, shares = estimate.split(transistors, solution.devices, solution.supplies, VDD)
@@ -128,7 +129,8 @@ def test_playback_fills_every_row_and_passes_over_a_cell_left_out(kit, dlxtn, df
                                                                    monkeypatch):
     monkeypatch.setenv("GILEAK_WORKERS", "1")
     outcome = estimated_cell(kit, dlxtn, fitted)
-    left_out = estimate.CellOutcome(dfrtp.name, CORNER, skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
+    left_out = estimate.CellOutcome(dfrtp.name, CORNER, extrapolated=False,
+                                    skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
     estimate.play(kit, [dlxtn], [left_out, outcome], fitted, tmp_path)
     assert len(outcome.rows) == len(dlxtn.states())
     for row in outcome.rows:
@@ -140,7 +142,8 @@ def test_playback_fills_every_row_and_passes_over_a_cell_left_out(kit, dlxtn, df
 
 
 def test_playback_of_a_selection_without_rows_runs_nothing(kit, dfrtp, fitted, tmp_path):
-    left_out = estimate.CellOutcome(dfrtp.name, CORNER, skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
+    left_out = estimate.CellOutcome(dfrtp.name, CORNER, extrapolated=False,
+                                    skipped=["pfet_01v8_hvt W 0.64 um, L 0.15 um"])
     tally = dict(spice.TALLY)
     estimate.play(kit, [dfrtp], [left_out], fitted, tmp_path)
     assert spice.TALLY == tally

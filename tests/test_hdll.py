@@ -137,7 +137,7 @@ def _totals(folder, cell, corner, scale):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_stress_table_against_the_two_tables_by_hand(tmp_path, dlxtn, order):
+def test_stress_table_against_the_two_tables_by_hand(tmp_path, hdll, dlxtn, order):
     from gileak import report
     build, bare = tmp_path / "with", tmp_path / "without"
     scales = {"tt_025C_1v80": (1.0, 1.25), "tt_150C_1v80": (3.0, 1.5)}
@@ -145,15 +145,15 @@ def test_stress_table_against_the_two_tables_by_hand(tmp_path, dlxtn, order):
         first, second = (with_scale, without_scale) if order == 0 else (without_scale, with_scale)
         _totals(build, dlxtn, corner, first)
         _totals(bare, dlxtn, corner, second)
-    header, lines = report.stress_table(dlxtn, build, bare)
+    header, lines = report.stress_table(dlxtn, build, bare, [hdll.corner(name) for name in scales])
     assert header[1] == "tt_025C_1v80 with / without (pW), ratio"
     ratio_25, ratio_150 = (0.8, 2.0) if order == 0 else (1.25, 0.5)
     assert lines[1][1].endswith(f", {ratio_25:.3f}") and lines[1][2].endswith(f", {ratio_150:.3f}")
     assert lines[1][1].startswith("2.000 / 2.500" if order == 0 else "2.500 / 2.000")
 
 
-def test_stress_table_without_the_bare_run_is_an_error(tmp_path, dlxtn):
+def test_stress_table_without_the_bare_run_is_an_error(tmp_path, hdll, dlxtn):
     from gileak import report
     _totals(tmp_path / "with", dlxtn, "tt_025C_1v80", 1.0)
     with pytest.raises(report.ReportError, match="leakage table missing"):
-        report.stress_table(dlxtn, tmp_path / "with", tmp_path / "without")
+        report.stress_table(dlxtn, tmp_path / "with", tmp_path / "without", [hdll.corner("tt_025C_1v80")])

@@ -169,7 +169,7 @@ def test_unit_slip_fails(tmp_path):
 
 @pytest.mark.parametrize("factor, passes", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
 def test_one_percent_bound(factor, passes):
-    result = power.Result("x", DFRTP, "!D&!RESET_B", 14.48e-12 * factor, 14.48e-12, "forced")
+    result = power.Result("x", DFRTP, "!D&!RESET_B", 14.48e-12 * factor, 14.48e-12, "forced", extrapolated=False)
     assert result.passes == passes
 
 
