@@ -66,7 +66,7 @@ def run_label():
 # the models are qualified up to MODEL_MAX_TEMP, so a hotter corner's figures are extrapolated
 MARK = "*"
 EXTRAPOLATED_NOTE = (f"Corners above {MODEL_MAX_TEMP} C lie beyond the models' qualified range, so their "
-                     f"figures are extrapolated (marked {MARK}).")
+                     f"figures are extrapolated (marked ``{MARK}``).")
 
 
 def corner_label(name, extrapolated):
