@@ -412,3 +412,9 @@ the part is not built yet, the row says so and the part stands in ``signoff/pend
      - low
      - Each writer takes the corner's flag: an ``extrapolated`` column, ``*`` and a note.
      - ``tests/test_extrapolated.py``.
+   * - V17
+     - The documents did not say that every figure is that of the kit netlist, without drawn
+       junction areas or wiring.
+     - medium
+     - README and results say so, and name the estimator's junction part the zero-area floor.
+     - ``README.md``, ``doc/results.rst``.

@@ -332,11 +332,14 @@ W (um)  L (um)  cell  T (C)  Ioff (A)    SS 0.05 V (mV/dec)  SS 1.8 V (mV/dec)  
 Per-state leakage and pin capacitance
 -------------------------------------
 
-VPB carries almost all of the leakage at -40 and 25 C, because the pfet_01v8_hvt devices draw pA of
-GIDL into the n-well. VPWR grows by three to four decades between 25 and 150 C as subthreshold
-channel current takes over, and at 150 C it is 97 % or more of the total (VPB is 89 % or more at
-25 C). The last leakage column is the shipped figure of the same state, for reference. The three
-cells that are left out are listed too, because their measurement is complete.
+These tables hold the figures of the kit's netlists as they stand, which give no source or drain
+areas and no wiring, so neither the leakage of the drawn junctions nor wiring and diffusion
+capacitance is in them. VPB carries almost all of the leakage at -40 and 25 C, because the
+pfet_01v8_hvt devices draw pA of GIDL into the n-well. VPWR grows by three to four decades between
+25 and 150 C as subthreshold channel current takes over, and at 150 C it is 97 % or more of the
+total (VPB is 89 % or more at 25 C). The last leakage column is the shipped figure of the same
+state, for reference. The three cells that are left out are listed too, because their measurement is
+complete.
 
 
 sky130_fd_sc_hd__dfrtp_1
@@ -664,11 +667,11 @@ special_nfet_01v8  classical   20270102  held    1039 of 4000   1.80e-05     4.1
 Stack estimator
 ---------------
 
-From the same run: ``gileak estimate`` took 110 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.185 (dlclkp_4 at 125 C, VPWR 0.92 % high), and the largest error in percent is 2.68 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 2.6 to 2.7 % high at each cell's worst state, the off-current bias of nfet_01v8 (``doc/method.rst``, Bias of the off current), against 5.9 to 6.7 % with drain_slope at commit 3463881, while the total there is within 0.27 %. The playback agrees within 0.036 %. The estimator takes 102 to 243 ms of CPU a state, ngspice's operating point 8 to 23 ms once its model is loaded (about 10 s a deck), and 786 and 527 ms for edfxtp_1 and sdfxtp_2 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here.
+From the same run: ``gileak estimate`` took 110 s, every state of every cell at every corner, 336 states in all. Every cell and corner is within 5 % or 1 pW of the leak stage on the total and on each supply; the largest share of the bound is 0.185 (dlclkp_4 at 125 C, VPWR 0.92 % high), and the largest error in percent is 2.68 % on VPWR of edfxtp_1 at 25 C, where VPWR is a few percent of the state's total and the 1 pW floor holds it. On VPWR at 25 C the estimator is 2.6 to 2.7 % high at each cell's worst state, the off-current bias of nfet_01v8 (``doc/method.rst``, Bias of the off current), against 5.9 to 6.7 % with drain_slope at commit 3463881, while the total there is within 0.27 %. The playback agrees within 0.036 %. The estimator takes 102 to 243 ms of CPU a state, ngspice's operating point 8 to 23 ms once its model is loaded (about 10 s a deck), and 786 and 527 ms for edfxtp_1 and sdfxtp_2 at -40 C, where the abstol ladder runs the point again. The table is ``build/report/estimate.rst`` of that run, copied here; the last sentence of its note, on the junction part, is added.
 
 .. Written by gileak estimate (commit 7f8de00, 2026-12-21).
 
-Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load, from the timing file beside the leak table; 'not timed' where a state has no time there). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: a geometry of the cell misses the fit's gate at that corner or has no verdict there.
+Per cell and corner: the worst error of the estimate against the leak stage's operating point over the states, on the total and on each supply, in % and as the largest share of the bound (5 % or 1 pW, whichever is larger); the share of each part in the summed total; the largest difference of the GIDL and junction parts from the sums of the settle's own per-device currents (igidl, igisl, ibd, ibs); the largest difference from the ngspice playback of the same fitted devices (bound 1 %); and the CPU time per state of the estimator and of the leak stage's ngspice operating point (the op alone, its share of the deck's states, without the model load, from the timing file beside the leak table; 'not timed' where a state has no time there). The gate part is zero: the cards set igcmod = igbmod = 0, so BSIM4 computes no gate tunnelling current and the gate part is zero. Left out: a geometry of the cell misses the fit's gate at that corner or has no verdict there. The junction part is the floor of the netlist's zero-area diffusions: the kit's netlist gives no source or drain areas, so the leakage of the drawn junctions is in no figure here.
 
 =========  ==============  ======  ===============  ==============  =============  ==========  ===========  =================  ============  ====  ==================  ======================  ==================  ============================  =============================
 cell       corner          states  total worst (%)  VPWR worst (%)  VPB worst (%)  over bound  channel (%)  GIDL and GISL (%)  junction (%)  gate  GIDL vs settle (%)  junction vs settle (%)  playback worst (%)  estimator CPU per state (ms)  ngspice op CPU per state (ms)

@@ -1,6 +1,6 @@
 # gileak
 
-gileak characterises the standby leakage of sky130 flip-flops, latches and clock gates per stored state and per temperature, and writes Liberty that OpenSTA and Yosys read. Every figure comes from the project's own ngspice runs on the kit's BSIM4 models (tt, 1.80 V) at -40, 25, 125 and 150 C. The device models are not qualified above 125 C, so every 150 C figure in the libraries, in the leak, cap and estimate tables and in the cell stages' reports is marked as extrapolated.
+gileak characterises the standby leakage of sky130 flip-flops, latches and clock gates per stored state and per temperature, and writes Liberty that OpenSTA and Yosys read. Every figure comes from the project's own ngspice runs on the kit's BSIM4 models on the kit's netlists as they stand, which give no source or drain areas and no wiring, so neither the leakage of the drawn junctions nor wiring and diffusion capacitance is in any figure. The runs take the tt models at 1.80 V and -40, 25, 125 and 150 C. The device models are not qualified above 125 C, so every 150 C figure in the libraries, in the leak, cap and estimate tables and in the cell stages' reports is marked as extrapolated.
 
 ## Set-up
 
