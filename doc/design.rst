@@ -26,8 +26,8 @@ tt_150C_1v80    150 C        extrapolated
 The models are not qualified above 125 C, so the 150 C library carries a header comment and the
 defined library attribute ``gileak_models_extrapolated : "true"``. Every row of the leak, cap and
 estimate tables and of the power check's CSV has an ``extrapolated`` column, taken from the corner.
-In the rst tables of the report, estimate, histograms and power stages such a corner is written
-``tt_150C_1v80 *``, and a one-line note follows each table that holds one. Cell areas come from
+In the rst tables of the report, estimate, histograms and power stages a corner above 125 C is
+written ``tt_150C_1v80 *``, and a one-line note follows each table that holds one. Cell areas come from
 ``SIZE x BY y`` in the kit's LEF.
 
 The hdll kit has no SPICE netlist, only ``sky130_fd_sc_hdll.cdl``. ``gileak/cdl.py`` writes each

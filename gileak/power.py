@@ -325,19 +325,20 @@ def write_csv(results, path):
 def summary_rst(results, label):
     """The per-cell libraries' figures in pW, one row a cell, corner and input combination."""
     from .report import corner_label, note, rst_table
-    rows = []
+    rows, flags = [], []
     for result in results:
         path = Path(result.library)
         if path.parent.name == "lib":
             continue
+        flags.append(result.extrapolated)
         rows.append([result.cell.split("__")[-1], corner_label(path.parent.name, result.extrapolated),
                      f"``{result.levels}``", f"{result.reported * 1e12:.3f}", f"{result.expected * 1e12:.3f}",
                      f"{100 * result.error:+.2f} %" if not result.problem else "n/a", result.iq_duty,
                      f"{result.logic * 1e12:.3f}"])
     header = ["Cell", "Corner", "Static inputs", "report_power (pW)", "Table, OpenSTA's weights (pW)",
               "Error", "Stored value's share", "Table, logic weights (pW)"]
-    marked = note(result.extrapolated for result in results if Path(result.library).parent.name != "lib")
-    return "\n".join([f".. Written by python -m gileak.power ({label}).", "", rst_table(header, rows), ""] + marked)
+    text = [f".. Written by python -m gileak.power ({label}).", "", rst_table(header, rows), ""]
+    return "\n".join(text + note(flags))
 
 
 def main(argv=None):
